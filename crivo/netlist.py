@@ -1,0 +1,82 @@
+import argparse
+import math
+import tomllib
+from pathlib import Path
+
+import jinja2
+
+TEMPLATES = Path(__file__).parent / "templates"
+
+# Model bins of the 5 V devices
+MIN_WIDTH = 0.42
+MIN_LENGTH = 0.5
+
+
+class SizeError(ValueError):
+    pass
+
+
+def check_size(group, kind, size):
+    where = f"{group}.{kind}"
+    if not isinstance(size, dict):
+        raise SizeError(f"{where}: expected a table of width, length and fingers")
+    for key in ("width", "length", "fingers"):
+        if key not in size:
+            raise SizeError(f"{where}: {key} is missing")
+    width, length, fingers = size["width"], size["length"], size["fingers"]
+    for key, value in (("width", width), ("length", length)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SizeError(f"{where}: {key} {value!r} is not a number")
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise SizeError(f"{where}: fingers {fingers!r} is not a whole number of at least 1")
+    if width < MIN_WIDTH:
+        raise SizeError(f"{where}: width {width} um is under {MIN_WIDTH} um")
+    if length < MIN_LENGTH:
+        raise SizeError(f"{where}: length {length} um is under {MIN_LENGTH} um")
+    extra = set(size) - {"width", "length", "fingers"}
+    if extra:
+        raise SizeError(f"{where}: unknown keys {sorted(extra)}")
+
+
+def load_sizes(path):
+    try:
+        sizes = tomllib.loads(Path(path).read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizeError(f"{path}: {error}") from error
+    for group, kinds in sizes.items():
+        if not isinstance(kinds, dict):
+            raise SizeError(f"{group}: expected a table")
+        for kind, size in kinds.items():
+            if kind not in ("nfet", "pfet"):
+                raise SizeError(f"{group}: unknown device type {kind}")
+            check_size(group, kind, size)
+    return sizes
+
+
+def render(template_name, sizes, design_name):
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATES),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+    template = environment.get_template(template_name)
+    return template.render(s=sizes, design_name=design_name)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Render a cell's netlist from its template and sizes")
+    parser.add_argument("cell")
+    parser.add_argument("--sizes", required=True)
+    parser.add_argument("--output", required=True)
+    args = parser.parse_args(argv)
+
+    sizes = load_sizes(args.sizes)
+    text = render(f"{args.cell}.spice.j2", sizes, Path(args.sizes).as_posix())
+
+    output = Path(args.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)
+
+
+if __name__ == "__main__":
+    main()

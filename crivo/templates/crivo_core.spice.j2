@@ -1,0 +1,45 @@
+{%- macro fet(name, kind, drain, gate, source, size) -%}
+{%- set bulk = "VSS" if kind == "nfet" else "VDD" -%}
+{%- for finger in range(size.fingers) %}
+X{{ name }}{% if size.fingers > 1 %}_{{ finger }}{% endif %} {{ drain }} {{ gate }} {{ source }} {{ bulk }} sky130_fd_pr__{{ kind }}_g5v0d10v5 w={{ "%.3f" | format(size.width) }} l={{ "%.3f" | format(size.length) }}
+{%- endfor %}
+{%- endmacro -%}
+{%- macro inverter(name, input, output, sizes) -%}
+{{ fet(name ~ "n", "nfet", output, input, "VSS", sizes.nfet) }}
+{{ fet(name ~ "p", "pfet", output, input, "VDD", sizes.pfet) }}
+{%- endmacro -%}
+* crivo_core, rendered by crivo.netlist from crivo/templates/crivo_core.spice.j2
+* and {{ design_name }}; edit those, not this file
+.subckt crivo_core VDD VSS INP INN CLK OUTP OUTN
+
+* CLOCK BUFFER AND DELAY
+{{ inverter("Mck1", "CLK", "clk_bar", s.clock_in) }}
+{{ inverter("Mck2", "clk_bar", "clk1", s.clock_drive) }}
+{{ inverter("Mdl1", "clk1", "clk2_bar", s.delay_first) }}
+{{ inverter("Mdl2", "clk2_bar", "clk2", s.delay_second) }}
+
+* PREAMPLIFIER
+{{ fet("Mt1", "nfet", "tail", "clk1", "VSS", s.tail.nfet) }}
+{{ fet("M1", "nfet", "pre_minus", "INP", "tail", s.pair.nfet) }}
+{{ fet("M2", "nfet", "pre_plus", "INN", "tail", s.pair.nfet) }}
+{{ fet("Md1", "nfet", "tail", "VSS", "VSS", s.pair_dummy.nfet) }}
+{{ fet("Md2", "nfet", "tail", "VSS", "VSS", s.pair_dummy.nfet) }}
+{{ fet("Meq", "pfet", "pre_minus", "clk1", "pre_plus", s.equaliser.pfet) }}
+
+* SWITCHES, GATES IN PHASE WITH THE OPPOSITE LATCH NODE
+{{ fet("M3", "nfet", "latch_minus", "latch_plus", "pre_minus", s.switch.nfet) }}
+{{ fet("M4", "nfet", "latch_plus", "latch_minus", "pre_plus", s.switch.nfet) }}
+
+* LATCH
+{{ fet("M5", "pfet", "latch_minus", "latch_plus", "VDD", s.latch.pfet) }}
+{{ fet("M6", "pfet", "latch_plus", "latch_minus", "VDD", s.latch.pfet) }}
+{{ fet("M7", "nfet", "latch_minus", "latch_plus", "latch_tail", s.latch.nfet) }}
+{{ fet("M8", "nfet", "latch_plus", "latch_minus", "latch_tail", s.latch.nfet) }}
+{{ fet("M9", "pfet", "latch_minus", "clk1", "VDD", s.reset.pfet) }}
+{{ fet("M10", "pfet", "latch_plus", "clk1", "VDD", s.reset.pfet) }}
+{{ fet("Mt2", "nfet", "latch_tail", "clk2", "VSS", s.latch_tail.nfet) }}
+
+* OUTPUT INVERTERS, OUTP HIGH WHEN INP > INN
+{{ inverter("Mop", "latch_minus", "OUTP", s.output) }}
+{{ inverter("Mon", "latch_plus", "OUTN", s.output) }}
+.ends crivo_core
