@@ -1,0 +1,35 @@
+PYTHON ?= python3
+SIZES := design/crivo_core.toml
+NETLIST := build/netlist/crivo_core.spice
+GDS := build/gds/crivo_core.gds
+
+.PHONY: all deps netlist layout signoff unit test clean
+
+all: deps netlist layout signoff
+
+# PYTHON PACKAGES
+deps:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore -e ".[test]"
+
+# BUILD
+netlist: $(NETLIST)
+
+$(NETLIST): $(SIZES) crivo/netlist.py crivo/templates/crivo_core.spice.j2
+	$(PYTHON) -m crivo.netlist crivo_core --sizes $(SIZES) --output $@
+
+layout: $(GDS)
+
+$(GDS): $(NETLIST) $(wildcard crivo/layout/*.py)
+	$(PYTHON) -m crivo.layout crivo_core --netlist $(NETLIST) --output $@
+
+# CHECKS
+signoff: deps netlist layout
+	signoff run signoff/comparator.toml
+
+unit: deps
+	$(PYTHON) -m pytest -q tests
+
+test: unit signoff
+
+clean:
+	rm -rf build spec

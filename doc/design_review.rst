@@ -1,0 +1,72 @@
+Design review table
+===================
+
+This table carries every finding of the review of the plan ("Crivo design review of the plan") into the project. Each row names the failing case, the fix the plan adopted, and the test or run of ours that covers it. Where the covering part is not built yet, the row says so and the finding stands in signoff/pending as crivo:review:N until it is.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - high
+     - A DAC summing node on whichever drain TRIM[4] selects loads one preamp drain by a few fF even at code zero, which is 10 to 100 mV of systematic offset.
+     - Two mirrored half-DACs, one fixed on each drain, with foot switches below the cascodes, so that the code changes only current.
+     - Not built. The trim DAC, the offset and trim benches and the trim transfer test come later (crivo:review:1).
+   * - 2
+     - high
+     - The planned CI took about 190 CPU-minutes, past the limit on 2 cores.
+     - Cheaper searches, a CPU-second budget, and the cost of one comparison on the extracted tile measured and recorded.
+     - doc/ci_time.md, with the CI time of each landing and the measured cost of one comparison on the extracted crivo_core. The budget is rechecked as benches are added.
+   * - 3
+     - high
+     - A truncating trim search leaves up to one LSB of residual, so an LSB 33 % high misses the 1.5 mV limit too often.
+     - LSB near 1.0 mV from a simulated transfer curve, fifteen LSBs covering systematic offset plus three sigma, sigma held at or below 5 mV.
+     - Not built. Needs the trim DAC, trim bench and sizer (crivo:review:3).
+   * - 4
+     - high
+     - The sizer's delay counted the clk1 to clk2 interval into a figure measured from clk2.
+     - Delay predicted and measured from clk2, t12 reported on its own.
+     - The decision bench measures delay_ns from clk2 and prints t12_ns apart. The sizer's prediction and its acceptance check are not built (crivo:review:4).
+   * - 5
+     - medium
+     - An offset outside its search window printed nothing and voided the run, so a planted fault crashed instead of failing.
+     - Wide offset window, window edge printed, trim_pass from two decisions.
+     - Not built. Needs the offset and trim benches (crivo:review:5). The decision bench follows the same rule and prints a window edge for a wrong or missing decision.
+   * - 6
+     - medium
+     - The sixteenfold pair cut made fingers below the model bins, so the sigma row was void.
+     - The sizer and the generator produce legal devices for the cut.
+     - The netlist renderer refuses a width under 0.42 um or a length under 0.5 um (tests/test_netlist.py), and the layout primitives refuse a dimension under its rule. The sizer and the fault are not built (crivo:review:6).
+   * - 7
+     - medium
+     - A fully-on nfet_g5v0d10v5 has negative thermal noise in the kit, so .noise reads low or NaN.
+     - Switches replaced by their on-resistance in the .noise deck, and a negative or NaN contribution fails the run.
+     - Not built. Needs the noise bench (crivo:review:7).
+   * - 8
+     - medium
+     - A stacked-diode cascode leaves the DAC sink out of saturation below about 1.3 V on the preamp drain.
+     - Wide-swing cascode bias from the mirror cell.
+     - Not built. Needs the bias mirror and the trim transfer bench (crivo:review:8).
+   * - 9
+     - note
+     - At Vcm 3.0 V the pair leaves saturation once its drains fall below about 2 V.
+     - Open point and crossing run.
+     - Partly. The static bench runs at Vcm 3.0 V on the extracted core. The cm_sweep bench and the crossing runs are not built (crivo:review:9).
+   * - 10
+     - note
+     - The clock buffer and delay line are about half of the energy per comparison.
+     - In the sizer's energy model.
+     - Partly. crivo_core holds its clock buffer and delay line, so the energy row measures them. The sizer's energy model is not built (crivo:review:10).
+   * - 11
+     - high
+     - The hand-sized core drew 1.9 pJ, not the 0.55 to 0.62 pJ given to the reviewers, and the whole tile would pass 3 pJ.
+     - Energy is the binding row, and the pair takes its area in length.
+     - Partly. The energy row runs at nine corners on the extracted core, whose pair is drawn with long fingers. The sizer's energy model and the energy with the DAC are not built (crivo:review:11, crivo:energy_with_dac).

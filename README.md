@@ -1,0 +1,41 @@
+# Crivo
+
+Crivo sizes, draws and trims a 3.3 V output-gated dynamic comparator for a 3.3 V SAR ADC on SKY130, with its 5-bit trim DAC and bias. The comparator follows "Low Power High Speed Dynamic Comparator" (section III). Every device is a thick-oxide 5 V transistor. Netlists are rendered from Jinja2 templates, layouts are drawn by our own gdstk generator, and everything is built from source by Make.
+
+This release builds the comparator core, crivo_core, from its template to a layout that is clean in DRC and LVS, and judges it after extraction. The trim DAC, bias, reference, tile and hand-over views are listed in signoff/pending.
+
+## Tools
+
+| Tool | Version | Used for |
+|---|---|---|
+| Python | 3.11 | the crivo package (numpy, scipy, gdstk, jinja2, pytest) |
+| ngspice | 45 | every simulation |
+| Magic | 8.3 | extraction, Magic's DRC rules |
+| netgen | 1.5 | LVS |
+| KLayout | 0.30 | the kit's DRC deck |
+| signoff | 1.6 | the project's sign-off |
+| SKY130 | sky130A under $PDK_ROOT | models and rules |
+
+`signoff run signoff/comparator.toml` is the sign-off. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
+
+## Set-up and use
+
+On a fresh machine with the tools above, two commands do all the set-up. Each installs the Python packages first.
+
+    make         # netlist, layout and the sign-off run
+    make test    # unit tests, then the same sign-off run
+
+CI runs `.ci/run`, which checks that the tools are on PATH, calls `make test` and prints signoff/pending.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| crivo/ | the package: netlist rendering, templates, layout generator |
+| design/ | sizes of each cell, picked by hand until the sizer writes them |
+| benches/ | ngspice decks that signoff runs |
+| signoff/ | comparator.toml, the locked comparator.limits.toml, pending |
+| tests/ | pytest, with tests/cases/ for own inputs and tests/faults/ for planted bugs |
+| doc/ | design review table, CI time and design notes |
+
+Build output goes to build/: the netlist to build/netlist/crivo_core.spice, the layout to build/gds/crivo_core.gds and the sign-off run to build/signoff/comparator/.
