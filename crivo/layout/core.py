@@ -115,24 +115,38 @@ class Group:
 # Left to right in one row. Each group sits in its own guard ring, nfets in a
 # P+ ring on the substrate and pfets in an N+ ring in the n-well. A chain shares
 # one diffusion wherever neighbouring strips carry the same net.
+# Groups on the preamp drains and latch nodes are mirror images about their
+# centres, so each side of the comparator sees the same neighbours. The clock
+# block sits beside the devices it drives, the pair at the far end.
 GROUPS = (
     Group("clock_pfets", "pfet", (("Mck1p", "Mck2p", "Mdl2p"), ("Mdl1p",))),
-    Group("clock_nfets", "nfet", (("Mck1n", "Mdl2n"), ("Mdl1n",), ("Mck2n", "Mt1"))),
-    Group("pair", "nfet", (Pair("M1", "M2", "Md1", "Md2"),)),
-    Group("latch_nfets", "nfet", (("M3", "M7", "M8", "M4"), ("Mt2",))),
+    Group("clock_nfets", "nfet", (("Mck1n", "Mdl2n"), ("Mdl1n",), ("Mck2n",))),
+    Group("latch_tail", "nfet", (("Mt2",),)),
     Group("output_nfets", "nfet", (("Mopn", "Monn"),)),
-    Group("latch_pfets", "pfet", (("Meq",), ("M9", "M5", "M6", "M10"))),
     Group("output_pfets", "pfet", (("Mopp", "Monp"),)),
+    Group("latch_pfets", "pfet", (("M9", "M5"), ("Meq",), ("M6", "M10"))),
+    Group("latch_nfets", "nfet", (("M3", "M7", "M8", "M4"),)),
+    Group("tail", "nfet", (("Mt1",),)),
+    Group("pair", "nfet", (Pair("M1", "M2", "Md1", "Md2"),)),
 )
 
-# Tracks from the row upwards. The preamp drains sit between the supplies, on
-# tracks of equal length, so that each sees the same neighbours.
-TRACK_ORDER = (
-    "CLK", "clk_bar", "clk1", "clk2_bar", "clk2", "tail", "latch_tail", "INP", "INN",
-    "latch_minus", "latch_plus", "OUTP", "OUTN", "VSS", "pre_minus", "pre_plus", "VDD",
-)
+# Track rows from the device row upwards. The preamp drains and the latch nodes
+# nest between the supplies, each net with the same neighbours as its twin.
+# pre_plus takes the lower drain row. With pre_minus there, Magic gave
+# pre_minus 0.18 fF more than pre_plus; this way round the difference is
+# 0.04 fF (sizes of design/crivo_core.toml, rc extraction).
+FIXED_ROWS = ("VSS", "pre_plus", "latch_plus", "latch_minus", "pre_minus", "VDD", "INP", "INN")
+
+# The other nets fill free stretches of rows from the bottom, in this order,
+# and keep well clear of track ends already in the row
+PACKED = ("clk1", "clk2", "tail", "latch_tail", "clk_bar", "CLK", "clk2_bar", "OUTP", "OUTN")
+ROW_GAP = 1000
 SUPPLIES = ("VSS", "VDD")
 MIRRORED = (("pre_minus", "pre_plus"), ("INP", "INN"), ("latch_minus", "latch_plus"), ("OUTP", "OUTN"))
+
+# Stubs of each set reach its highest track, so that every net of a set
+# crosses the same tracks
+REACHING = (("pre_minus", "latch_minus", "latch_plus", "pre_plus"), ("INP", "INN"), ("OUTP", "OUTN"))
 LABELLED = ("clk1", "clk2")
 
 # Double met2 spacing between tracks to cut their coupling
@@ -318,11 +332,41 @@ def draw_wells(drawing, groups):
 # ROUTING
 
 
-def track_order(nets):
-    known = [net for net in TRACK_ORDER if net in nets]
-    others = sorted(nets - set(TRACK_ORDER))
-    split = known.index("VSS") if "VSS" in known else len(known)
-    return known[:split] + others + known[split:]
+def assign_rows(boxes):
+    """Row index of each net's track from its x extent.
+
+    A row of a reaching set is closed to other nets over the whole set's extent,
+    so that twins keep the same neighbours.
+    """
+    rows, taken = {}, []
+    for net in FIXED_ROWS:
+        if net in boxes:
+            family = next((nets for nets in REACHING if net in nets), (net,))
+            extents = [boxes[other] for other in family if other in boxes]
+            rows[net] = len(taken)
+            taken.append([(min(low for low, _ in extents), max(high for _, high in extents))])
+
+    units, seen = [], set()
+    for net in list(PACKED) + sorted(set(boxes) - set(FIXED_ROWS) - set(PACKED)):
+        if net in boxes and net not in seen:
+            unit = next((pair for pair in MIRRORED if net in pair and all(other in boxes for other in pair)), (net,))
+            units.append(unit)
+            seen.update(unit)
+
+    for unit in units:
+        low, high = boxes[unit[0]]
+        index = 0
+        while True:
+            while len(taken) < index + len(unit):
+                taken.append([])
+            rows_here = taken[index : index + len(unit)]
+            if all(high + ROW_GAP <= start or end + ROW_GAP <= low for row in rows_here for start, end in row):
+                break
+            index += 1
+        for offset, net in enumerate(unit):
+            taken[index + offset].append((low, high))
+            rows[net] = index + offset
+    return rows
 
 
 def route(drawing, netlist, groups):
@@ -330,17 +374,13 @@ def route(drawing, netlist, groups):
     for placed in groups:
         for chain in placed.chains:
             terminals += chain.strips + chain.gates
-        terminals.append(placed.ring.tie)
+        terminals += placed.ring.ties
     terminals.sort(key=lambda terminal: terminal.x)
     for before, after in zip(terminals, terminals[1:]):
         if after.x - before.x < STUB_PITCH:
             raise ValueError(f"stubs of {before.net} and {after.net} closer than the stub pitch at x {after.x / 1000} um")
 
     row = bounding(placed.ring.outer for placed in groups)
-    base = row.y1 + CHANNEL_GAP
-    nets = {terminal.net for terminal in terminals}
-    heights = {net: base + index * TRACK_PITCH for index, net in enumerate(track_order(nets))}
-
     spans = {}
     for terminal in terminals:
         low, high = spans.get(terminal.net, (terminal.x, terminal.x))
@@ -355,24 +395,36 @@ def route(drawing, netlist, groups):
             for net in pair:
                 spans[net] = (low, high)
 
+    # Track boxes reach past their outermost vias
     via = nm(rules.VIA_1A)
+    end = via // 2 + nm(rules.M2_5)
+    boxes = {net: (low - end, high + end) for net, (low, high) in spans.items()}
+    base = row.y1 + CHANNEL_GAP
+    heights = {net: base + index * TRACK_PITCH for net, index in assign_rows(boxes).items()}
+
+    reach = dict(heights)
+    for nets in REACHING:
+        present = [net for net in nets if net in heights]
+        for net in present:
+            reach[net] = max(heights[other] for other in present)
+
     for terminal in terminals:
         y = heights[terminal.net]
-        wire(drawing, "met1", Box(terminal.x - STUB_WIDTH // 2, terminal.bottom, terminal.x + STUB_WIDTH // 2, y + via // 2 + nm(rules.VIA_5A)))
+        top = reach[terminal.net] + via // 2 + nm(rules.VIA_5A)
+        wire(drawing, "met1", Box(terminal.x - STUB_WIDTH // 2, terminal.bottom, terminal.x + STUB_WIDTH // 2, top))
         drawing.rect("via", centred(terminal.x, y, via, via))
 
     tracks = {}
-    for net, (low, high) in spans.items():
+    for net, (low, high) in boxes.items():
         y = heights[net]
-        end = via // 2 + nm(rules.M2_5)
-        tracks[net] = Box(low - end, y - TRACK_WIDTH // 2, high + end, y + TRACK_WIDTH // 2)
+        tracks[net] = Box(low, y - TRACK_WIDTH // 2, high, y + TRACK_WIDTH // 2)
         wire(drawing, "met2", tracks[net])
 
     for net in list(netlist.ports) + [net for net in LABELLED if net in tracks]:
         if net not in tracks:
             raise ValueError(f"port {net} reaches no device")
         track = tracks[net]
-        pin(drawing, "met2", Box(track.x0, track.y0, track.x0 + 2 * STUB_PITCH, track.y1), net)
+        pin(drawing, "met2", Box(track.x0, track.y0, min(track.x1, track.x0 + 2 * STUB_PITCH), track.y1), net)
     return tracks
 
 

@@ -362,7 +362,7 @@ class Ring:
     kind: str
     inner: Box
     outer: Box
-    tie: Terminal
+    ties: list
 
 
 def check_tap_kind(kind):
@@ -402,8 +402,8 @@ def tap(drawing, kind, box, net):
 def guard_ring(drawing, kind, inner, net, width=RING_WIDTH):
     """A closed tap ring around inner, drawn in tap, licon and li only.
 
-    Met1 may cross it anywhere. It is tied through one mcon at its top left
-    corner, whose pad the router extends to the net's track.
+    Met1 may cross it anywhere. It is tied through an mcon at each top corner,
+    whose pads the router extends to the net's track.
     """
     check_tap_kind(kind)
     require(width, rules.DIFFTAP_1, "difftap.1", "ring width")
@@ -441,7 +441,10 @@ def guard_ring(drawing, kind, inner, net, width=RING_WIDTH):
     drawing.rect("li", Box(right - licon // 2, lower, right + licon // 2, upper))
 
     mcon = nm(rules.CT_1)
-    drawing.rect("mcon", centred(left, upper, mcon, mcon))
-    pad = centred(left, upper, STUB_WIDTH, MET1_ON_MCON[1])
-    drawing.rect("met1", pad)
-    return Ring(kind, inner, outer, Terminal(left, pad.y0, pad.y1, net))
+    ties = []
+    for x in (left, right):
+        drawing.rect("mcon", centred(x, upper, mcon, mcon))
+        pad = centred(x, upper, STUB_WIDTH, MET1_ON_MCON[1])
+        drawing.rect("met1", pad)
+        ties.append(Terminal(x, pad.y0, pad.y1, net))
+    return Ring(kind, inner, outer, ties)
