@@ -9,12 +9,13 @@ from crivo.layout.primitives import (
     HEAD_GAP,
     MET2_ON_VIA,
     RING_WIDTH,
-    TAP_IMPLANT,
     STUB_PITCH,
     STUB_WIDTH,
+    TAP_IMPLANT,
     Box,
-    Finger,
     Drawing,
+    Finger,
+    Ring,
     bounding,
     centred,
     guard_ring,
@@ -22,7 +23,6 @@ from crivo.layout.primitives import (
     nm,
     pin,
     snap_up,
-    wire,
 )
 
 MODELS = {
@@ -76,7 +76,9 @@ def read_netlist(path, cell):
             ports, inside = words[2:], True
         elif keyword == ".ends" and inside:
             inside = False
-        elif inside and keyword.startswith("x"):
+        elif inside and not keyword.startswith("x"):
+            raise ValueError(f"{path}: no layout for {line}")
+        elif inside:
             name, drain, gate, source, bulk, model = words[:6]
             if model not in MODELS:
                 raise ValueError(f"{name}: no layout for model {model}")
@@ -115,9 +117,10 @@ class Group:
 # Left to right in one row. Each group sits in its own guard ring, nfets in a
 # P+ ring on the substrate and pfets in an N+ ring in the n-well. A chain shares
 # one diffusion wherever neighbouring strips carry the same net.
+#
 # Groups on the preamp drains and latch nodes are mirror images about their
 # centres, so each side of the comparator sees the same neighbours. The clock
-# block sits beside the devices it drives, the pair at the far end.
+# block sits beside the devices it drives and the pair at the far end.
 GROUPS = (
     Group("clock_pfets", "pfet", (("Mck1p", "Mck2p", "Mdl2p"), ("Mdl1p",))),
     Group("clock_nfets", "nfet", (("Mck1n", "Mdl2n"), ("Mdl1n",), ("Mck2n",))),
@@ -132,9 +135,9 @@ GROUPS = (
 
 # Track rows from the device row upwards. The preamp drains and the latch nodes
 # nest between the supplies, each net with the same neighbours as its twin.
-# pre_plus takes the lower drain row. With pre_minus there, Magic gave
-# pre_minus 0.18 fF more than pre_plus; this way round the difference is
-# 0.04 fF (sizes of design/crivo_core.toml, rc extraction).
+# pre_plus takes the lower drain row. At the first sizes of design/crivo_core.toml,
+# Magic's rc extraction gave pre_minus 0.18 fF more than pre_plus the other way
+# round, and 0.04 fF less this way.
 FIXED_ROWS = ("VSS", "pre_plus", "latch_plus", "latch_minus", "pre_minus", "VDD", "INP", "INN")
 
 # The other nets fill free stretches of rows from the bottom, in this order,
@@ -158,8 +161,8 @@ RING_KIND = {"nfet": "substrate", "pfet": "well"}
 RING_IMPLANT_ENCLOSURE = {"nfet": nm(rules.PSD_5B), "pfet": nm(rules.NSD_5B)}
 DEVICE_IMPLANT = {"nfet": "nsdm", "pfet": "psdm"}
 
-# Device to ring tap on both kinds; the n+ diff value also keeps the p+ diff
-# implant clear of the N+ ring's
+# Device to ring tap, on both kinds. The n+ diff value also keeps the p+ diff
+# implant clear of the N+ ring's.
 RING_CLEARANCE = nm(rules.DIFFTAP_15B)
 
 
@@ -233,7 +236,7 @@ class PlacedGroup:
     group: Group
     instances: list
     chains: list
-    ring: object
+    ring: Ring
 
 
 def ring_top(chains):
@@ -283,7 +286,7 @@ def place_group(drawing, group, netlist, left):
 def group_gap(before, after):
     if before.kind == after.kind:
         return nm(rules.DIFFTAP_3)
-    return nm(rules.DIFFTAP_20)
+    return nm(max(rules.DIFFTAP_20, rules.DIFFTAP_19 + rules.DIFFTAP_11))
 
 
 def bridge_implants(drawing, groups):
@@ -298,7 +301,7 @@ def bridge_implants(drawing, groups):
         implant, enclosure = TAP_IMPLANT[RING_KIND[before.group.kind]]
         low = max(before.ring.outer.y0, after.ring.outer.y0)
         high = min(before.ring.outer.y1, after.ring.outer.y1)
-        drawing.rect(implant, Box(before.ring.outer.x1, low, after.ring.outer.x0, high).grow(0, nm(enclosure)))
+        drawing.rect(implant, Box(before.ring.outer.x1, low, after.ring.outer.x0, high).grow(nm(enclosure)))
 
 
 def check_coverage(netlist, groups):
@@ -411,14 +414,14 @@ def route(drawing, netlist, groups):
     for terminal in terminals:
         y = heights[terminal.net]
         top = reach[terminal.net] + via // 2 + nm(rules.VIA_5A)
-        wire(drawing, "met1", Box(terminal.x - STUB_WIDTH // 2, terminal.bottom, terminal.x + STUB_WIDTH // 2, top))
+        drawing.rect("met1", Box(terminal.x - STUB_WIDTH // 2, terminal.bottom, terminal.x + STUB_WIDTH // 2, top))
         drawing.rect("via", centred(terminal.x, y, via, via))
 
     tracks = {}
     for net, (low, high) in boxes.items():
         y = heights[net]
         tracks[net] = Box(low, y - TRACK_WIDTH // 2, high, y + TRACK_WIDTH // 2)
-        wire(drawing, "met2", tracks[net])
+        drawing.rect("met2", tracks[net])
 
     for net in list(netlist.ports) + [net for net in LABELLED if net in tracks]:
         if net not in tracks:

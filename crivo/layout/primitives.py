@@ -79,9 +79,9 @@ class Box:
     def centre(self):
         return ((self.x0 + self.x1) // 2, (self.y0 + self.y1) // 2)
 
-    def grow(self, dx, dy=None):
-        dy = dx if dy is None else dy
-        return Box(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
+    def grow(self, horizontal, vertical=None):
+        vertical = horizontal if vertical is None else vertical
+        return Box(self.x0 - horizontal, self.y0 - vertical, self.x1 + horizontal, self.y1 + vertical)
 
     def union(self, other):
         return Box(min(self.x0, other.x0), min(self.y0, other.y0), max(self.x1, other.x1), max(self.y1, other.y1))
@@ -112,7 +112,31 @@ class Terminal:
     net: str
 
 
+# Least width of a lone rectangle on each layer
+WIDTH_RULES = {
+    "nwell": (rules.NWELL_1, "nwell.1"),
+    "diff": (rules.DIFFTAP_1, "difftap.1"),
+    "tap": (rules.DIFFTAP_1, "difftap.1"),
+    "poly": (rules.POLY_1A, "poly.1a"),
+    "licon": (rules.LICON_1, "licon.1"),
+    "li": (rules.LI_1, "li.1"),
+    "mcon": (rules.CT_1, "ct.1"),
+    "met1": (rules.M1_1, "m1.1"),
+    "via": (rules.VIA_1A, "via.1a"),
+    "met2": (rules.M2_1, "m2.1"),
+    "via2": (rules.VIA2_1A, "via2.1a"),
+    "met3": (rules.M3_1, "m3.1"),
+    "hvi": (rules.HVI_1, "hvi.1"),
+    "nsdm": (rules.NSD_1, "nsd.1"),
+    "psdm": (rules.PSD_1, "psd.1"),
+    "npc": (rules.NPC_1, "npc.1"),
+    "hvntm": (rules.HVNTM_1, "hvntm.1"),
+}
+
+
 class Drawing:
+    """A flat cell. Every rectangle is snapped to the grid and held to its layer's width rule."""
+
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
 
@@ -121,8 +145,8 @@ class Drawing:
         if purpose is not None:
             datatype = purpose
         x0, y0, x1, y1 = (snap(value) for value in (box.x0, box.y0, box.x1, box.y1))
-        if x1 <= x0 or y1 <= y0:
-            raise ValueError(f"empty {layer} rectangle {box}")
+        minimum, rule = WIDTH_RULES[layer]
+        require(min(x1 - x0, y1 - y0), minimum, rule, f"{layer} width")
         self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=number, datatype=datatype))
 
     def text(self, layer, x, y, text):
@@ -132,7 +156,6 @@ class Drawing:
 
 # PADS
 
-METAL_WIDTH = {"li": (rules.LI_1, "li.1"), "met1": (rules.M1_1, "m1.1"), "met2": (rules.M2_1, "m2.1"), "met3": (rules.M3_1, "m3.1")}
 METAL_AREA = {"li": rules.LI_6, "met1": rules.M1_6, "met2": rules.M2_6, "met3": rules.M3_6}
 
 
@@ -140,7 +163,7 @@ def pad_size(cut, enclosure, enclosure_long, layer):
     """Width and height of a landing pad, lengthened until it clears the layer's area rule."""
     width = nm(cut + 2 * enclosure)
     height = nm(cut + 2 * enclosure_long)
-    area = nm(METAL_AREA[layer] * 1000)
+    area = round(METAL_AREA[layer] * 1e6)
     if width * height <= area:
         height = snap_up(area // width + 1, 2 * GRID)
     return width, height
@@ -159,15 +182,9 @@ STUB_WIDTH = MET1_ON_VIA[0]
 STUB_PITCH = STUB_WIDTH + nm(rules.M1_2)
 
 
-def wire(drawing, layer, box):
-    minimum, rule = METAL_WIDTH[layer]
-    require(min(box.width, box.height), minimum, rule, f"{layer} width")
-    drawing.rect(layer, box)
-
-
 def pin(drawing, layer, box, text):
     """A labelled pin: metal, its pin shape and a label at its centre."""
-    wire(drawing, layer, box)
+    drawing.rect(layer, box)
     drawing.rect(layer, box, purpose=PIN_PURPOSE)
     x, y = box.centre
     drawing.text(layer, x, y, text)
@@ -247,7 +264,7 @@ class Chain:
 
 def strip_width(lengths, outer):
     """Width of a source or drain strip between gates of the given lengths."""
-    width = nm(rules.LICON_1 + 2 * rules.LICON_11)
+    width = nm(max(rules.LICON_1 + 2 * rules.LICON_11, rules.POLY_2))
     for length in lengths:
         width = max(width, 2 * STUB_PITCH - length)
     if outer:

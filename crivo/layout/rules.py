@@ -1,23 +1,15 @@
-# Periphery rule values of sky130A in um, named after their rules. They come from
-# Magic's sky130A.tech (drc section) and the KLayout deck sky130A_mr.drc under
-# $PDK_ROOT/sky130A/libs.tech. Where the 5 V (hv) value differs, both are given
-# and the hv one is what our devices use.
-
-# Manufacturing grid
+# GRID
 GRID = 0.005
 
 # NWELL AND THICK OXIDE
 NWELL_1 = 0.84  # width
-NWELL_2A = 1.27  # spacing
 NWELL_8 = 2.0  # spacing of an hv well to any other well
 HVI_1 = 0.6  # width
-HVI_2A = 0.7  # spacing
 
 # DIFFUSION AND TAP
 DIFFTAP_1 = 0.15  # width of diff or tap
 DIFFTAP_2 = 0.42  # transistor width
 DIFFTAP_3 = 0.27  # spacing, and hv diff to hv tap
-DIFFTAP_9 = 0.34  # n+ diff to nwell
 DIFFTAP_11 = 0.13  # p+ tap to nwell
 DIFFTAP_14 = 0.29  # hv diff width
 DIFFTAP_15A = 0.30  # hv diff spacing
@@ -29,7 +21,6 @@ DIFFTAP_20 = 0.76  # hv diff or tap in nwell to p+ tap
 # POLY
 POLY_1A = 0.15  # width
 POLY_2 = 0.21  # spacing
-POLY_4 = 0.075  # field poly to diff
 POLY_5 = 0.055  # field poly to tap
 POLY_7 = 0.25  # diff extension past the gate
 POLY_8 = 0.13  # gate extension past the diff
@@ -37,22 +28,18 @@ POLY_13 = 0.5  # hv gate length
 
 # IMPLANTS
 NSD_1 = 0.38  # nsdm width
-NSD_2 = 0.38  # nsdm spacing
 NSD_5A = 0.125  # nsdm enclosure of n+ diff
 NSD_5B = 0.125  # nsdm enclosure of n+ tap
 NSD_10B = 0.07011  # n+ tap area
 PSD_1 = 0.38  # psdm width
-PSD_2 = 0.38  # psdm spacing
 PSD_5A = 0.125  # psdm enclosure of p+ diff
 PSD_5B = 0.125  # psdm enclosure of p+ tap
 PSD_10B = 0.07011  # p+ tap area
 NPC_1 = 0.27  # width
-NPC_2 = 0.27  # spacing
 
-# Magic derives the hv n-tip implant by growing n+ hv diff by 0.185 and cutting
-# it 0.185 around p+ hv taps, then checks it for width and spacing
+# Magic rebuilds the hv n-tip implant from n+ hv diff grown by 0.185, cut back
+# 0.185 around hv p+ taps, and checks that
 HVNTM_1 = 0.7  # width
-HVNTM_2 = 0.7  # spacing
 HVNTM_3 = 0.185  # enclosure of hv n+ diff, and clearance of hv p+ tap
 
 # LICON
@@ -78,7 +65,6 @@ LI_6 = 0.0561  # area
 # MCON
 CT_1 = 0.17  # size
 CT_2 = 0.19  # spacing
-CT_4 = 0.0  # li enclosure
 
 # MET1
 M1_1 = 0.14  # width
@@ -89,7 +75,6 @@ M1_6 = 0.083  # area
 
 # VIA
 VIA_1A = 0.15  # size
-VIA_2 = 0.17  # spacing
 VIA_4A = 0.055  # met1 enclosure
 VIA_5A = 0.085  # met1 enclosure in one direction
 
@@ -102,12 +87,10 @@ M2_6 = 0.0676  # area
 
 # VIA2
 VIA2_1A = 0.2  # size
-VIA2_2 = 0.2  # spacing
 VIA2_4 = 0.04  # met2 enclosure
 VIA2_5 = 0.085  # met2 enclosure in one direction
 
 # MET3
 M3_1 = 0.3  # width
-M3_2 = 0.3  # spacing
 M3_4 = 0.065  # enclosure of via2
 M3_6 = 0.24  # area

@@ -1,0 +1,123 @@
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from crivo.layout import core, primitives
+from crivo.layout.primitives import Box, Drawing, Finger, RuleError
+from crivo.netlist import load_sizes, render
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def build(tmp_path, **changes):
+    sizes = load_sizes(ROOT / "design" / "crivo_core.toml")
+    for group, size in changes.items():
+        sizes[group]["nfet"].update(size)
+    netlist = tmp_path / "crivo_core.spice"
+    netlist.write_text(render("crivo_core.spice.j2", sizes, "design/crivo_core.toml"))
+    return core.build_core(netlist)
+
+
+@pytest.fixture(scope="module")
+def layout(tmp_path_factory):
+    return build(tmp_path_factory.mktemp("core"))
+
+
+def draw_fet(width, length):
+    finger = Finger("M0", "d", "g", "s", width, length)
+    primitives.mos(Drawing("fet"), "nfet", [finger], 0, 0)
+
+
+def draw_ring(width):
+    primitives.guard_ring(Drawing("ring"), "substrate", Box(0, 0, 2000, 2000), "VSS", width)
+
+
+def draw_pin(width):
+    primitives.pin(Drawing("pin"), "met2", Box(0, 0, 1000, width), "A")
+
+
+def draw_tap(length):
+    primitives.tap(Drawing("tap"), "well", Box(0, 0, length, 250), "VDD")
+
+
+# REFUSALS
+
+
+@pytest.mark.parametrize(
+    "draw, rule",
+    [
+        (lambda: draw_fet(415, 500), "difftap.2"),
+        (lambda: draw_fet(420, 495), "poly.13"),
+        (lambda: draw_ring(245), "licon.5a"),
+        (lambda: draw_pin(135), "m2.1"),
+        (lambda: draw_tap(405), "licon.7"),
+    ],
+)
+def test_dimension_under_minimum_is_refused(draw, rule):
+    with pytest.raises(RuleError, match=rule):
+        draw()
+
+
+def test_via_stack_reaches_met3():
+    drawing = Drawing("stack")
+    primitives.via_stack(drawing, 0, 0, "poly", "met3")
+    layers = {(polygon.layer, polygon.datatype) for polygon in drawing.cell.polygons}
+    assert {primitives.LAYERS[cut] for cut in ("licon", "mcon", "via", "via2", "met3")} <= layers
+
+
+# GRID
+
+
+def test_core_is_on_grid(layout):
+    points = [point for polygon in layout.cell.polygons for point in polygon.points]
+    points += [label.origin for label in layout.cell.labels]
+    off = [point for point in points for value in point if abs(value * 1000 / 5 - round(value * 1000 / 5)) > 1e-6]
+    assert not off
+
+
+# GUARD RINGS
+
+
+def rectangle(box):
+    x0, y0, x1, y1 = box.as_um()
+    return gdstk.rectangle((x0, y0), (x1, y1))
+
+
+def enclosed(cell, outer):
+    """Regions inside outer that the taps cut off from its edge."""
+    taps = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == primitives.LAYERS["tap"]]
+    x0, y0, x1, y1 = outer.as_um()
+    inside = []
+    for piece in gdstk.boolean(rectangle(outer), taps, "not"):
+        (left, bottom), (right, top) = piece.bounding_box()
+        if min(left - x0, bottom - y0, x1 - right, y1 - top) > 1e-6:
+            inside.append(piece)
+    return inside
+
+
+def test_rings_close_around_their_devices(layout):
+    for name, placed in layout.groups.items():
+        holes = enclosed(layout.cell, placed.ring.outer)
+        assert len(holes) == 1, name
+        diffs = [rectangle(chain.diff) for chain in placed.chains]
+        assert not gdstk.boolean(diffs, holes, "not"), name
+
+
+def test_ring_check_sees_a_break():
+    drawing = Drawing("ring")
+    ring = primitives.guard_ring(drawing, "substrate", Box(0, 0, 2000, 2000), "VSS")
+    taps = [polygon for polygon in drawing.cell.polygons if (polygon.layer, polygon.datatype) == primitives.LAYERS["tap"]]
+    drawing.cell.remove(taps[0])
+    assert not enclosed(drawing.cell, ring.outer)
+
+
+# SIZES
+
+
+def test_generator_follows_sizes(tmp_path, layout):
+    changed = build(tmp_path, pair={"width": 1.5, "fingers": 2}, pair_dummy={"width": 1.5})
+    before = {chain.diff.height for chain in layout.groups["pair"].chains}
+    after = {chain.diff.height for chain in changed.groups["pair"].chains}
+    assert before == {1000} and after == {1500}
+    assert len(changed.groups["pair"].instances) == 6
