@@ -1,0 +1,53 @@
+crivo_core static bench
+
+.param vid = 1m
+.param edge = 100p
+.param period = {1/fclk}
+
+* SUPPLY AND CLOCK
+Vvdd VDD 0 {vdd}
+Vvss VSS 0 0
+Vclk CLK 0 PULSE(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
+
+* INPUTS
+* Periods 0 to 2 take -vid, +vid and -vid. Period 0 only settles the start.
+Vinp INP 0 PWL(0 {vcm-vid/2}
++ {1.25*period} {vcm-vid/2} {1.25*period+edge} {vcm+vid/2}
++ {2.25*period} {vcm+vid/2} {2.25*period+edge} {vcm-vid/2})
+Vinn INN 0 PWL(0 {vcm+vid/2}
++ {1.25*period} {vcm+vid/2} {1.25*period+edge} {vcm-vid/2}
++ {2.25*period} {vcm-vid/2} {2.25*period+edge} {vcm+vid/2})
+
+* DEVICE UNDER TEST
+Xdut VDD VSS INP INN CLK OUTP OUTN crivo_core
+Cloadp OUTP 0 {cload}
+Cloadn OUTN 0 {cload}
+
+.csparam vdd_value = {vdd}
+.csparam period_value = {period}
+
+.control
+let period = period_value
+let half = period/2
+let midpoint = vdd_value/2
+let stop = 3*period
+
+* Trapezoidal integration rings in the supply current of a settled tile by
+* about 0.35 uA from one step to the next, so one sample reads hundreds of nA.
+* Gear does not ring.
+option method=gear
+tran 10p $&stop
+
+* CURRENT AFTER EACH DECISION
+* Periods 1 and 2, drawn current positive
+foreach k 1 2
+  let start = $k*period + half
+  let end = start + half
+  meas tran clk2_time when v(xdut.clk2)=$&midpoint rise=1 from=$&start to=$&end
+  let static_time = clk2_time + 5n
+  meas tran supply_current find i(vvdd) at=$&static_time
+  let idd_na = -supply_current*1e9
+  echo "idd_na = $&idd_na"
+end
+.endc
+.end
