@@ -3,7 +3,7 @@ SIZES := design/crivo_core.toml
 NETLIST := build/netlist/crivo_core.spice
 GDS := build/gds/crivo_core.gds
 
-.PHONY: all deps netlist layout signoff unit test clean
+.PHONY: all deps netlist layout signoff unit test comparison-cost clean
 
 all: deps netlist layout signoff
 
@@ -30,6 +30,12 @@ unit: deps
 	$(PYTHON) -m pytest -q tests
 
 test: unit signoff
+
+# CHARACTERISATION, OUTSIDE CI
+comparison-cost: netlist layout
+	signoff extract signoff/comparator.toml crivo_core
+	char/comparison_cost.sh build/extracted/crivo_core.spice 10
+	char/comparison_cost.sh $(NETLIST) 10
 
 clean:
 	rm -rf build spec

@@ -1,6 +1,7 @@
 crivo_core static bench
 
 .param vid = 1m
+.param large = 0.5
 .param edge = 100p
 .param period = {1/fclk}
 
@@ -10,13 +11,18 @@ Vvss VSS 0 0
 Vclk CLK 0 PULSE(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
 
 * INPUTS
-* Periods 0 to 2 take -vid, +vid and -vid. Period 0 only settles the start.
+* Periods 0 to 4 take -vid, +vid, -vid, +large and -large. Period 0 only
+* settles the start. The large inputs are the first decisions of a conversion.
 Vinp INP 0 PWL(0 {vcm-vid/2}
 + {1.25*period} {vcm-vid/2} {1.25*period+edge} {vcm+vid/2}
-+ {2.25*period} {vcm+vid/2} {2.25*period+edge} {vcm-vid/2})
++ {2.25*period} {vcm+vid/2} {2.25*period+edge} {vcm-vid/2}
++ {3.25*period} {vcm-vid/2} {3.25*period+edge} {vcm+large/2}
++ {4.25*period} {vcm+large/2} {4.25*period+edge} {vcm-large/2})
 Vinn INN 0 PWL(0 {vcm+vid/2}
 + {1.25*period} {vcm+vid/2} {1.25*period+edge} {vcm-vid/2}
-+ {2.25*period} {vcm-vid/2} {2.25*period+edge} {vcm+vid/2})
++ {2.25*period} {vcm-vid/2} {2.25*period+edge} {vcm+vid/2}
++ {3.25*period} {vcm+vid/2} {3.25*period+edge} {vcm-large/2}
++ {4.25*period} {vcm-large/2} {4.25*period+edge} {vcm+large/2})
 
 * DEVICE UNDER TEST
 Xdut VDD VSS INP INN CLK OUTP OUTN crivo_core
@@ -30,7 +36,7 @@ Cloadn OUTN 0 {cload}
 let period = period_value
 let half = period/2
 let midpoint = vdd_value/2
-let stop = 3*period
+let stop = 5*period
 
 * Trapezoidal integration rings in the supply current of a settled tile by
 * about 0.35 uA from one step to the next, so one sample reads hundreds of nA.
@@ -39,8 +45,8 @@ option method=gear
 tran 10p $&stop
 
 * CURRENT AFTER EACH DECISION
-* Periods 1 and 2, drawn current positive
-foreach k 1 2
+* Periods 1 to 4, drawn current positive
+foreach k 1 2 3 4
   let start = $k*period + half
   let end = start + half
   meas tran clk2_time when v(xdut.clk2)=$&midpoint rise=1 from=$&start to=$&end

@@ -70,3 +70,33 @@ Findings of the plan review
      - The hand-sized core drew 1.9 pJ, not the 0.55 to 0.62 pJ given to the reviewers, and the whole tile would pass 3 pJ.
      - Energy is the binding row, and the pair takes its area in length.
      - Partly. The energy row runs at nine corners on the extracted core, whose pair is drawn with long fingers. The sizer's energy model and the energy with the DAC are not built (crivo:review:11, crivo:energy_with_dac).
+
+Cases from a second review of the plan
+--------------------------------------
+
+A second reading of the plan and the specification raised four cases, without simulation. We ran the shortest simulation that shows each case where its part exists. The figures and runs are in benches/cases.md. Cases 1 and 3 held on the schematic, and each is now a row of our own configuration with a planted fault that must fail it. Cases 2 and 4 concern the trim DAC, which is not built, so their rules stand in doc/comparator.md and the cases stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - After a large input the preamp drains reset unequally through the NMOS switches and creep, so the next 1 mV input of the other sign is decided wrongly. Held at tt and 27 C on the schematic, with both following decisions wrong.
+     - Meq, a small pfet between the preamp drains that is on while clk1 is low.
+     - Row overload_recovery (decision.recovered at least 1) and fault no_equaliser, which removes Meq.
+   * - 2
+     - A DAC unit is a fixed current while the pair's gm follows Vcm, so a code found at 1.65 V corrects a different offset at 1.4 V and 3.0 V. cm_sweep at code zero would miss it.
+     - cm_sweep also runs the trim search at 1.65 V and judges the shift at that code. If it fails, the unit current tracks the pair's gm.
+     - Not built. Waits for the trim DAC and cm_sweep (crivo:second_review:2).
+   * - 3
+     - With 1 mV at the input both latch nodes dip together, and inverters switching near VDD/2 drive both outputs high for a while. Held on the schematic with plain inverters, where the losing output reached 1.85 V at ff, 125 C and Vcm 3.0 V. A delay taken at the winner's first crossing would time the dip.
+     - Output inverters skewed to a low switching point, delay measured to the winner's last VDD/2 crossing.
+     - Row losing_output (decision.loser_peak_v at most VDD/2 at Vcm 1.4, 1.65, 2.2 and 3.0 V) and fault plain_output_inverters.
+   * - 4
+     - The plan does not say which sign of offset TRIM[4] = 1 corrects, so the DAC and the ADC's calibration logic can read it oppositely.
+     - The port table states it. TRIM[4] = 1 sinks from M1's drain and moves the offset negative, TRIM[4] = 0 sinks from M2's and moves it positive. The Verilog-A model is checked at a nonzero code of each sign.
+     - Not built. Waits for the trim DAC, the trim bench and the Verilog-A model (crivo:second_review:4).
