@@ -104,12 +104,18 @@ def bounding(boxes):
 
 @dataclass
 class Terminal:
-    """A met1 pad that the router extends upwards on a stub."""
+    """A met1 pad that the router extends on a stub to the channel above or below.
+
+    A gate's pad can only go out past its head. A strip's pad can go either
+    way, and goes both ways where its net has tracks on both sides of its row.
+    """
 
     x: int
     bottom: int
     top: int
     net: str
+    sides: tuple = ("up", "down")
+    row: int = None
 
 
 # Least width of a lone rectangle on each layer
@@ -336,7 +342,7 @@ def mos(drawing, kind, fingers, x, top, wells=True):
         drawing.rect("li", centred(centre, head_bottom + licon // 2, *LI_PAD))
         pad = centred(centre, head_bottom + licon // 2, STUB_WIDTH, MET1_ON_MCON[1])
         drawing.rect("met1", pad)
-        gates.append(Terminal(centre, pad.y0, pad.y1, finger.gate))
+        gates.append(Terminal(centre, pad.y0, pad.y1, finger.gate, ("up",)))
         cursor += length
 
     draw_strip(None, fingers[0].length, fingers[0].left)
@@ -419,8 +425,8 @@ def tap(drawing, kind, box, net):
 def guard_ring(drawing, kind, inner, net, width=RING_WIDTH):
     """A closed tap ring around inner, drawn in tap, licon and li only.
 
-    Met1 may cross it anywhere. It is tied through an mcon at each top corner,
-    whose pads the router extends to the net's track.
+    Met1 may cross it anywhere. It has an mcon at each corner, and the router
+    extends the pads on the side that faces the net's track.
     """
     check_tap_kind(kind)
     require(width, rules.DIFFTAP_1, "difftap.1", "ring width")
@@ -459,9 +465,10 @@ def guard_ring(drawing, kind, inner, net, width=RING_WIDTH):
 
     mcon = nm(rules.CT_1)
     ties = []
-    for x in (left, right):
-        drawing.rect("mcon", centred(x, upper, mcon, mcon))
-        pad = centred(x, upper, STUB_WIDTH, MET1_ON_MCON[1])
-        drawing.rect("met1", pad)
-        ties.append(Terminal(x, pad.y0, pad.y1, net))
+    for y, side in ((upper, "up"), (lower, "down")):
+        for x in (left, right):
+            drawing.rect("mcon", centred(x, y, mcon, mcon))
+            pad = centred(x, y, STUB_WIDTH, MET1_ON_MCON[1])
+            drawing.rect("met1", pad)
+            ties.append(Terminal(x, pad.y0, pad.y1, net, (side,)))
     return Ring(kind, inner, outer, ties)
