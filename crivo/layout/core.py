@@ -24,7 +24,9 @@ from crivo.layout.primitives import (
     mos,
     nm,
     pin,
+    snap,
     snap_up,
+    strip_width,
 )
 
 MODELS = {
@@ -115,17 +117,20 @@ class Group:
 
     In a symmetric group the chains from the right end are the mirror images of
     their twins from the left end, and each finger turns its drain the other way.
+    Sides names nets whose strips and ring ties take only one side of the row,
+    in the group's own frame with its heads up.
     """
 
     name: str
     kind: str
     chains: tuple
     symmetric: bool = False
+    sides: tuple = ()
 
 
 @dataclass(frozen=True)
 class Row:
-    """Groups side by side, the centre group on the axis x = 0.
+    """Groups side by side, the centre group on the row's axis.
 
     Left and right groups are listed outwards from the centre. Heads "down"
     draws the row upside down, so that its gates meet the channel below.
@@ -139,38 +144,33 @@ class Row:
 
 GROUPS = (
     Group("pair", "nfet", (Pair("M1", "M2", "Md1", "Md2"),)),
-    Group("latch_nfets", "nfet", (("Mopn",), ("M3", "M7"), ("Mt2",), ("M8", "M4"), ("Monn",)), symmetric=True),
-    Group("tail", "nfet", (("Mt1",),)),
-    Group("clock_nfets", "nfet", (("Mck1n", "Mdl2n"), ("Mdl1n",), ("Mck2n",))),
-    Group("latch_pfets", "pfet", (("Mopp", "M9", "M5"), ("Meq",), ("M6", "M10", "Monp")), symmetric=True),
-    Group("clock_pfets", "pfet", (("Mdl1p",), ("Mdl2p", "Mck1p", "Mck2p"))),
+    Group("latch_nfets", "nfet", (("Mopn",), ("M3", "M7"), (), ("M8", "M4"), ("Monn",)), symmetric=True, sides=(("VSS", "up"),)),
+    Group("tails", "nfet", (("Mt2", "Mt1"),)),
+    Group("clock_nfets", "nfet", (("Mck1n", "Mck2n", "Mdl1n", "Mdl2n"),), sides=(("VSS", "down"),)),
+    Group("latch_pfets", "pfet", (("Mopp",), ("M9", "M5"), ("Meq",), ("M6", "M10"), ("Monp",)), symmetric=True, sides=(("VDD", "down"),)),
+    Group("clock_pfets", "pfet", (("Mck1p", "Mck2p", "Mdl1p", "Mdl2p"),), sides=(("VDD", "down"),)),
 )
 
 # Rows from the bottom, with a channel of met2 tracks below each row and one
-# above the top row. The pair sits alone with its gates on the channel below,
-# which holds only the inputs. The latch rows face each other across the
-# middle channel, where every switched net of the latch and the clock runs.
+# above the top row. The pair sits alone with its gates on the channel below.
+# The latch rows face each other across the channel between them, where the
+# latch and the clock are wired.
 ROWS = (
     Row("down", "pair"),
-    Row("up", "latch_nfets", left=("tail", "clock_nfets")),
+    Row("up", "latch_nfets", left=("tails", "clock_nfets")),
     Row("down", "latch_pfets", left=("clock_pfets",)),
 )
 
-# Twins take equal spans. Where their spans overlap they take neighbouring rows
-# of one channel, and every stub of either reaches the farther row, so that
-# each crosses the same tracks as its twin.
-MIRRORED = (("INP", "INN"), ("pre_minus", "pre_plus"), ("latch_minus", "latch_plus"), ("OUTP", "OUTN"))
-SUPPLIES = ("VSS", "VDD")
+# The latch and the clock stand in columns, each nfet under the pfet that
+# shares its drain, and M3 under M9, whose gate is clk1. Only stubs of one net
+# then meet across the channel, except clk1 over latch_plus, whose track runs higher.
+STACKS = (("clock_nfets", "clock_pfets"), ("latch_nfets", "latch_pfets"))
 
-# A net whose terminals reach two channels equally well takes the lower one,
-# except these
-HIGHER = ("VDD",)
-LABELLED = ("clk1", "clk2")
-
-TRACK_WIDTH = MET2_ON_VIA[0]
-TRACK_PITCH = TRACK_WIDTH + 2 * nm(rules.M2_2)
-ROW_GAP = 500
-CHANNEL_MARGIN = 200
+# The source strips of M3 and M4 stand straight over drain strips of the pair on
+# the same nets, so that each preamp drain rises in one column from the pair to
+# the latch. The upper rows share an axis, set by this and centred between
+# the two columns, and the latch groups spread at their centres to reach them.
+COLUMNS = ("pre_minus", "pre_plus")
 
 RING_KIND = {"nfet": "substrate", "pfet": "well"}
 RING_IMPLANT_ENCLOSURE = {"nfet": nm(rules.PSD_5B), "pfet": nm(rules.NSD_5B)}
@@ -211,6 +211,8 @@ def expand(chain, netlist):
 
 def orient(instances):
     """Drain left or right for each finger, sharing as many strips as possible."""
+    if not instances:
+        return []
     options = [((item.drain, item.source), (item.source, item.drain)) for item in instances]
     best = [(0, None), (0, None)]
     history = []
@@ -298,33 +300,163 @@ def group_sides(group, netlist):
     return expanded, sides
 
 
-def place_group(group, netlist):
-    """A group in its own frame: ring's left edge at zero, diffusion tops at zero, heads up."""
+def place_group(group, netlist, spread=0):
+    """A group in its own frame: ring's left edge at zero, diffusion tops at zero, heads up.
+
+    Spread widens the centre of a symmetric group on each side.
+    """
     drawing = Drawing(group.name)
     instances, chains = [], []
     cursor = RING_WIDTH + RING_CLEARANCE
-    for expanded, sides in zip(*group_sides(group, netlist)):
-        for instance in expanded:
-            if instance.kind != group.kind:
-                raise ValueError(f"{instance.name} is an {instance.kind}, placed among {group.kind}s")
+    count = len(group.chains)
+    for index, (expanded, sides) in enumerate(zip(*group_sides(group, netlist))):
+        if group.symmetric and index == count // 2:
+            cursor += spread if count % 2 else 2 * spread
         instances += expanded
         for fingers in segments(expanded, sides):
             placed = mos(drawing, group.kind, fingers, cursor, 0, wells=False)
             chains.append(placed)
             cursor = placed.diff.x1 + nm(rules.DIFFTAP_15A)
+        if group.symmetric and count % 2 and index == count // 2:
+            cursor += spread
+    return finish_group(drawing, group, instances, chains)
 
+
+def finish_group(drawing, group, instances, chains, right=None):
+    """Ring, implants and side limits around placed chains; right sets the ring's inner right edge."""
+    for instance in instances:
+        if instance.kind != group.kind:
+            raise ValueError(f"{instance.name} is an {instance.kind}, placed among {group.kind}s")
     bulks = {instance.bulk for instance in instances}
     if len(bulks) != 1:
         raise ValueError(f"group {group.name} mixes bulk nets {sorted(bulks)}")
     diffs = bounding(chain.diff for chain in chains)
-    inner = Box(RING_WIDTH, diffs.y0 - RING_CLEARANCE, diffs.x1 + RING_CLEARANCE, ring_top(chains))
+    inner = Box(RING_WIDTH, diffs.y0 - RING_CLEARANCE, right or diffs.x1 + RING_CLEARANCE, ring_top(chains))
     ring = guard_ring(drawing, RING_KIND[group.kind], inner, bulks.pop())
 
     # Device implant meets the ring's
     drawing.rect(DEVICE_IMPLANT[group.kind], inner.grow(-RING_IMPLANT_ENCLOSURE[group.kind]))
     if group.kind == "nfet":
         drawing.rect("hvntm", diffs.grow(nm(rules.HVNTM_3)))
+
+    only = dict(group.sides)
+    for item in [item for chain in chains for item in chain.strips] + ring.ties:
+        if item.net in only:
+            item.sides = tuple(side for side in item.sides if side == only[item.net])
+    ring.ties = [item for item in ring.ties if item.sides]
     return PlacedGroup(group, instances, chains, ring, drawing.cell)
+
+
+def stack_sides(group, netlist, below=None):
+    """Instances of each chain and each finger's drain side; fingers over a lower chain copy its sides."""
+    expanded = [expand(chain, netlist) for chain in group.chains]
+    count = len(expanded)
+    sides = []
+    for index, instances in enumerate(expanded):
+        twin = count - 1 - index
+        if group.symmetric and twin < index:
+            sides.append(mirror_orientation(instances, expanded[twin], sides[twin]) if instances else [])
+        elif below and below[0][index]:
+            under, under_sides = below[0][index], below[1][index]
+            if len(under) != len(instances):
+                raise ValueError(f"{group.name}: chain {index} differs in fingers from the one below it")
+            sides.append([(item.drain, item.source) if left == first.drain else (item.source, item.drain) for item, first, (left, _) in zip(instances, under, under_sides)])
+        else:
+            sides.append(orient(instances) if instances else [])
+    return expanded, sides
+
+
+def place_stack(lower, upper, netlist, spread=0):
+    """Two groups in neighbouring rows whose fingers stand in the same columns.
+
+    Chain by chain, each finger stands over the finger of the same place in the
+    chain below and turns its drain the same way; a chain may be empty in one
+    row. A diffusion breaks in both rows wherever it breaks in either, so that
+    gates over gates and drains over drains are mostly on one net. Spread widens
+    the centre of a symmetric stack on each side.
+    """
+    if len(lower.chains) != len(upper.chains):
+        raise ValueError(f"{lower.name} and {upper.name} differ in chains")
+    below = stack_sides(lower, netlist)
+    above = stack_sides(upper, netlist, below)
+    count = len(lower.chains)
+
+    # Columns, chain by chain: a finger or None for each row
+    columns, first = [], []
+    for index in range(count):
+        size = max(len(below[0][index]), len(above[0][index]))
+        for number in range(size):
+            column = []
+            for instances, sides in (below, above):
+                if instances[index]:
+                    item, (left, right) = instances[index][number], sides[index][number]
+                    column.append(Finger(item.name, left, item.gate, right, item.width, item.length))
+                else:
+                    column.append(None)
+            columns.append(column)
+            first.append(number == 0)
+    joined = [False] + [
+        not first[index]
+        and all(
+            before.right == after.left and before.width == after.width
+            for before, after in zip(columns[index - 1], columns[index])
+            if before is not None and after is not None
+        )
+        for index in range(1, len(columns))
+    ]
+    chain_of = [index for index in range(count) for _ in range(max(len(below[0][index]), len(above[0][index])))]
+    middle = count // 2
+
+    # Gate centres shared by both rows
+    cursors = [RING_WIDTH + RING_CLEARANCE] * 2
+    centres, previous = [], [None, None]
+    for index, column in enumerate(columns):
+        if lower.symmetric and first[index] and chain_of[index] == middle:
+            cursors = [cursor + (spread if count % 2 else 2 * spread) for cursor in cursors]
+        wanted = 0
+        for row, finger in enumerate(column):
+            if finger is None:
+                continue
+            length = snap(finger.length)
+            if joined[index] and previous[row] is not None:
+                before, at = previous[row]
+                wanted = max(wanted, at + snap(before.length) // 2 + strip_width([snap(before.length), length], False) + length // 2)
+            else:
+                wanted = max(wanted, cursors[row] + strip_width([length], True) + length // 2)
+        centres.append(wanted)
+        for row, finger in enumerate(column):
+            if finger is not None:
+                previous[row] = (finger, wanted)
+                ends = index + 1 == len(columns) or not joined[index + 1]
+                if ends:
+                    length = snap(finger.length)
+                    cursors[row] = wanted + length // 2 + strip_width([length], True) + nm(rules.DIFFTAP_15A)
+        if lower.symmetric and count % 2 and chain_of[index] == middle and (index + 1 == len(columns) or chain_of[index + 1] != middle):
+            cursors = [cursor + spread for cursor in cursors]
+
+    placed = []
+    for row, group in enumerate((lower, upper)):
+        drawing = Drawing(group.name)
+        chains, run = [], []
+        for index, column in enumerate(columns + [[None, None]]):
+            finger = column[row]
+            if run and (finger is None or not joined[index]):
+                lengths = [snap(item.length) for _, item in run]
+                left = centres[run[0][0]] - lengths[0] // 2 - strip_width([lengths[0]], True)
+                widths = [strip_width([lengths[0]], True)]
+                for (before, _), (after, _), length_before, length_after in zip(run, run[1:], lengths, lengths[1:]):
+                    widths.append(centres[after] - length_after // 2 - (centres[before] + length_before // 2))
+                widths.append(strip_width([lengths[-1]], True))
+                chains.append(mos(drawing, group.kind, [item for _, item in run], left, 0, wells=False, widths=widths))
+                run = []
+            if finger is not None:
+                run.append((index, finger))
+        placed.append((group, drawing, chains))
+    right = max(bounding(chain.diff for chain in chains).x1 for _, _, chains in placed) + RING_CLEARANCE
+    result = []
+    for (group, drawing, chains), (instances, _) in zip(placed, (below, above)):
+        result.append(finish_group(drawing, group, [item for chain in instances for item in chain], chains, right))
+    return result
 
 
 def move(placed, dx, dy, flip=False):
@@ -357,23 +489,27 @@ def move(placed, dx, dy, flip=False):
         terminal(item)
 
 
+def axis_of(placed):
+    outer = placed.ring.outer
+    return (outer.x0 + outer.x1) // 2
+
+
 def group_gap(before, after):
     if before.kind == after.kind:
         return nm(rules.DIFFTAP_3)
     return nm(max(rules.DIFFTAP_20, rules.DIFFTAP_19 + rules.DIFFTAP_11))
 
 
-def place_row(index, row, placed):
-    """Groups of a row side by side about x = 0, in the row's own height frame."""
+def place_row(index, row, placed, axis, gaps):
+    """Groups of a row side by side, the centre group on the axis; gaps adds room before a group."""
     centre = placed[row.centre]
-    outer = centre.ring.outer
-    move(centre, -((outer.x0 + outer.x1) // 2 // GRID) * GRID, 0)
+    move(centre, axis - axis_of(centre), 0)
     members = [centre]
     for names, direction in ((row.left, -1), (row.right, 1)):
         neighbour = centre
         for name in names:
             group = placed[name]
-            gap = group_gap(neighbour.group, group.group)
+            gap = group_gap(neighbour.group, group.group) + gaps.get(name, 0)
             if direction < 0:
                 move(group, neighbour.ring.outer.x0 - gap - group.ring.outer.x1, 0)
                 members.insert(0, group)
@@ -387,12 +523,82 @@ def place_row(index, row, placed):
         if row.heads == "down":
             move(group, 0, 0, flip=True)
         group.row = index
-        for chain in group.chains:
-            for item in chain.strips + chain.gates:
-                item.row = index
-        for item in group.ring.ties:
+        for item in terminals_of(group):
             item.row = index
     return members
+
+
+def terminals_of(placed):
+    return [item for chain in placed.chains for item in chain.strips + chain.gates] + placed.ring.ties
+
+
+def strips_on(placed, net):
+    return sorted(item.x for chain in placed.chains for item in chain.strips if item.net == net)
+
+
+def outer_strip(placed):
+    return min(item.x for chain in placed.chains for item in chain.strips)
+
+
+def column_spread(placed):
+    """Axis of the upper rows and the latch group's spread that put its column strips over the pair's."""
+    bottom = placed[ROWS[0].centre]
+    latch = placed[ROWS[1].centre]
+    minus, plus = COLUMNS
+    natural = strips_on(latch, plus)[0] - strips_on(latch, minus)[0]
+    targets = sorted((right - left, left, right) for left in strips_on(bottom, minus) for right in strips_on(bottom, plus) if right > left)
+    for distance, left, right in targets:
+        spread = distance - natural
+        if spread >= 0 and spread % (2 * GRID) == 0:
+            return (left + right) // 2, spread // 2
+    raise ValueError(f"no drains of the pair on {minus} and {plus} that the latch can stand over")
+
+
+def layout_groups(netlist):
+    """Every group placed in its row.
+
+    A stacked upper group stands over its lower one. Where that crowds its row,
+    the lower one moves out in its own row by the overlap, and all is placed again.
+    """
+    gaps = {}
+    while True:
+        rows, crowded = place_all(netlist, gaps)
+        if not crowded:
+            return rows
+        for lower, amount in crowded.items():
+            gaps[lower] = gaps.get(lower, 0) + amount
+
+
+def place_all(netlist, gaps):
+    by_name = {group.name: group for group in GROUPS}
+    stacked = {name for pair in STACKS for name in pair}
+    placed = {group.name: place_group(group, netlist) for group in GROUPS if group.name not in stacked}
+    for lower, upper in STACKS:
+        placed[lower], placed[upper] = place_stack(by_name[lower], by_name[upper], netlist)
+    named = [name for row in ROWS for name in (row.centre, *row.left, *row.right)]
+    unplaced = sorted(set(placed) - set(named))
+    if unplaced:
+        raise ValueError(f"groups in no row: {', '.join(unplaced)}")
+
+    bottom = placed[ROWS[0].centre]
+    move(bottom, -axis_of(bottom), 0)
+    axis, spread = column_spread(placed)
+    lower = ROWS[1].centre
+    upper = next(pair[1] for pair in STACKS if pair[0] == lower)
+    placed[lower], placed[upper] = place_stack(by_name[lower], by_name[upper], netlist, spread)
+
+    rows = [place_row(index, row, placed, 0 if index == 0 else axis, gaps) for index, row in enumerate(ROWS)]
+    crowded = {}
+    for lower, upper in STACKS:
+        below, above = placed[lower], placed[upper]
+        move(above, below.ring.outer.x0 - above.ring.outer.x0, 0)
+        row = next(members for members in rows if above in members)
+        for other in row:
+            gap = group_gap(other.group, above.group)
+            if other is not above and other.ring.outer.x0 < above.ring.outer.x1 + gap and above.ring.outer.x0 < other.ring.outer.x1 + gap:
+                overlap = min(above.ring.outer.x1 + gap - other.ring.outer.x0, other.ring.outer.x1 + gap - above.ring.outer.x0)
+                crowded[lower] = max(crowded.get(lower, 0), snap_up(overlap))
+    return rows, crowded
 
 
 def bridge_implants(drawing, row):
@@ -443,6 +649,48 @@ def draw_wells(drawing, rows):
 
 # ROUTING
 
+
+@dataclass(frozen=True)
+class Twins:
+    """Twins whose spans overlap: a row each, side by side in height."""
+
+    lower: str
+    upper: str
+
+
+@dataclass(frozen=True)
+class Beside:
+    """Twins apart in x, sharing one row."""
+
+    left: str
+    right: str
+
+
+FREE = "free"
+
+# Rows of each channel from the bottom. A row holds a net, twins, or a tuple of
+# these side by side. A net may take several rows of a channel. Nets listed
+# nowhere go to the channel marked FREE that reaches them, into the lowest row
+# without twins where they fit, or into new rows on top.
+#
+# Each pair of twins that share a span lies between two tracks of one static
+# net as wide as they are, so that both twins face the same conductors. The
+# pair's drain stubs reach higher than anything but the tail's stubs, which
+# stand between them all the way up.
+CHANNELS = (
+    ("VSS", Twins("INP", "INN"), "VSS"),
+    ("VSS", Twins("pre_minus", "pre_plus"), "VSS", "tail", "VSS"),
+    ("latch_tail", "VSS", Twins("latch_minus", "latch_plus"), "VSS", (Beside("OUTP", "OUTN"), Beside("pre_minus", "pre_plus")), "clk1", FREE),
+    ("VDD",),
+)
+LABELLED = ("clk1", "clk2")
+SUPPLIES = ("VSS", "VDD")
+
+TRACK_WIDTH = MET2_ON_VIA[0]
+TRACK_PITCH = TRACK_WIDTH + 2 * nm(rules.M2_2)
+ROW_GAP = 500
+CHANNEL_MARGIN = 200
+
 VIA = nm(rules.VIA_1A)
 # Met1 of a stub past its via, and met2 of a track past its last via
 STUB_END = VIA // 2 + nm(rules.VIA_5A)
@@ -450,7 +698,7 @@ TRACK_END = VIA // 2 + nm(rules.M2_5)
 
 
 class Blocked(ValueError):
-    """Stubs from the two sides of a channel that no order of tracks keeps apart."""
+    """Stubs from the two sides of a channel that the rows given cannot keep apart."""
 
 
 @dataclass
@@ -458,211 +706,217 @@ class Stub:
     terminal: Terminal
     channel: int
     rising: bool
+    tie: bool
+    vias: tuple = ()
+    end: int = None
 
 
-@dataclass
-class Unit:
-    """Nets that take rows of a channel together, lowest row first.
-
-    Twins whose spans overlap take a row each. Twins apart share one row.
-    """
-
-    nets: tuple
-    rows: int
-    spans: dict
-    score: int = 0
-    first: int = None
-
-    def row_of(self, net):
-        return self.first + (self.nets.index(net) if self.rows > 1 else 0)
+def row_nets(entry):
+    if entry == FREE:
+        return []
+    if isinstance(entry, str):
+        return [entry]
+    if isinstance(entry, Twins):
+        return [entry.lower, entry.upper]
+    if isinstance(entry, Beside):
+        return [entry.left, entry.right]
+    return [net for item in entry for net in row_nets(item)]
 
 
-def twin_of(net):
-    for pair in MIRRORED:
-        if net in pair:
-            return pair[1 - pair.index(net)]
-    return None
+def channel_rows(spec):
+    """Rows of a channel as lists of nets, twins taking two."""
+    rows, twins = [], {}
+    for entry in spec:
+        if isinstance(entry, Twins):
+            twins[entry.lower] = twins[entry.upper] = (len(rows), len(rows) + 1)
+            rows += [[entry.lower], [entry.upper]]
+        else:
+            rows.append(row_nets(entry))
+    return rows, twins
+
+
+def twinned():
+    """Every net that has a twin in some channel."""
+    nets = set()
+    for spec in CHANNELS:
+        for entry in spec:
+            for item in entry if isinstance(entry, tuple) else (entry,):
+                if isinstance(item, (Twins, Beside)):
+                    nets.update(row_nets(item))
+    return nets
 
 
 def channel_options(terminal):
     return {side: terminal.row + (1 if side == "up" else 0) for side in terminal.sides}
 
 
-def choose_channels(net, terminals, rings, rows):
-    """The fewest neighbouring channels that every terminal and ring reaches.
-
-    Two channels join only through a strip of the row between them, whose pad
-    takes a stub to each. A ring reaches the channels on both its sides.
-    """
-    count = rows + 1
-    order = sorted(
-        ((low, high) for low in range(count) for high in range(low, count)),
-        key=lambda span: (span[1] - span[0], -span[0] if net in HIGHER else span[0]),
-    )
-    for low, high in order:
-        chosen = set(range(low, high + 1))
-        if not all(chosen & set(channel_options(item).values()) for item in terminals):
-            continue
-        if not all(chosen & {row, row + 1} for row in rings):
-            continue
-        if all(any(item.row == channel and len(item.sides) == 2 for item in terminals) for channel in range(low, high)):
-            return chosen
-    raise ValueError(f"{net}: no run of channels reaches all its terminals")
+def listed_channels():
+    channels = {}
+    for index, spec in enumerate(CHANNELS):
+        for entry in spec:
+            for net in row_nets(entry):
+                channels.setdefault(net, set()).add(index)
+    return channels
 
 
-def assign_stubs(terminals, groups, rows):
+def choose_channel(net, terminals):
+    """The one channel with free rows that every terminal of an unlisted net reaches."""
+    free = [index for index, spec in enumerate(CHANNELS) if FREE in spec]
+    for index in free:
+        if all(index in channel_options(item).values() for item in terminals):
+            return {index}
+    raise ValueError(f"{net}: no channel with free rows reaches all its terminals")
+
+
+def make_stubs(terminals, ties):
+    listed = listed_channels()
     by_net = {}
     for item in terminals:
         by_net.setdefault(item.net, []).append(item)
-
-    ties = {id(item) for placed in groups for item in placed.ring.ties}
-    stubs, channels = [], {}
+    stubs = []
     for net, items in by_net.items():
-        reach = [item for item in items if id(item) not in ties]
-        rings = [placed.row for placed in groups if placed.ring.ties[0].net == net]
-        chosen = choose_channels(net, reach, rings, rows)
-        channels[net] = chosen
+        channels = listed.get(net) or choose_channel(net, [item for item in items if id(item) not in ties])
         for item in items:
-            for side, channel in channel_options(item).items():
-                if channel in chosen:
-                    stubs.append(Stub(item, channel, side == "up"))
-    return stubs, channels
+            used = [(side, channel) for side, channel in channel_options(item).items() if channel in channels]
+            if not used and id(item) not in ties:
+                raise ValueError(f"{net}: a terminal in row {item.row} reaches none of channels {sorted(channels)}")
+            for side, channel in used:
+                stubs.append(Stub(item, channel, side == "up", id(item) in ties))
+    return stubs
 
 
 def core_span(groups, channel):
-    """Axis and half width of the centre groups next to a channel, the upper one's axis first."""
-    centres = [placed for placed in groups if placed.row in (channel - 1, channel) and any(placed.group.name == row.centre for row in ROWS)]
-    centres.sort(key=lambda placed: -placed.row)
-    outer = centres[0].ring.outer
-    axis = (outer.x0 + outer.x1) // 2
-    half = max(max(axis - placed.ring.outer.x0, placed.ring.outer.x1 - axis) for placed in centres)
-    return axis, half
+    """Axis and half width of the centre groups on both sides of a channel, if they share an axis."""
+    centres = [placed for placed in groups if placed.row in (channel - 1, channel) and placed.group.name == ROWS[placed.row].centre]
+    if len(centres) < 2 or len({axis_of(placed) for placed in centres}) > 1:
+        return None
+    axis = axis_of(centres[0])
+    return axis, max(axis - placed.ring.outer.x0 for placed in centres)
 
 
-def make_units(stubs, core):
-    spans, counts = {}, {}
-    for stub in stubs:
-        net, x = stub.terminal.net, stub.terminal.x
-        low, high = spans.get(net, (x, x))
-        spans[net] = (min(low, x), max(high, x))
-        rising, falling = counts.get(net, (0, 0))
-        counts[net] = (rising + stub.rising, falling + (not stub.rising))
-    spans = {net: (low - TRACK_END, high + TRACK_END) for net, (low, high) in spans.items()}
+def reach_rows(stub, rows_of, twins):
+    """Rows a stub carries a via on, and the row it ends at.
 
-    # Single nets over the core cover it symmetrically, so that twins on either
-    # side of the axis cross the same clock and tail tracks
-    axis, half = core
-    for net, (low, high) in list(spans.items()):
-        if twin_of(net) or net in SUPPLIES or high <= axis - half or low >= axis + half:
-            continue
-        reach = max(axis - max(low, axis - half), min(high, axis + half) - axis)
-        spans[net] = (min(low, axis - reach), max(high, axis + reach))
-
-    units, seen = [], set()
-    for net in sorted(spans):
-        if net in seen:
-            continue
-        twin = twin_of(net)
-        if twin in spans:
-            pair = next(pair for pair in MIRRORED if net in pair)
-            (low_a, high_a), (low_b, high_b) = spans[pair[0]], spans[pair[1]]
-            if high_a + ROW_GAP <= low_b or high_b + ROW_GAP <= low_a:
-                unit = Unit(pair, 1, {pair[0]: spans[pair[0]], pair[1]: spans[pair[1]]})
-            else:
-                joint = (min(low_a, low_b), max(high_a, high_b))
-                unit = Unit(pair, 2, {pair[0]: joint, pair[1]: joint})
-        else:
-            unit = Unit((net,), 1, {net: spans[net]})
-        unit.score = sum(counts[member][1] - counts[member][0] for member in unit.nets)
-        units.append(unit)
-        seen.update(unit.nets)
-    return units
-
-
-def assign_rows(stubs, units, separation):
-    """Rows of each unit, lowest first, keeping every crossing stub pair apart.
-
-    Where a stub rising from the row below and a stub falling from the row
-    above stand closer than the stub pitch, the falling stub's net must run
-    above the rising one's.
+    A stub stops at the nearest track of its net; a twin's stub goes on to its
+    twin's row, and a centre group's ring tie to its net's farthest track.
     """
-    unit_of = {net: unit for unit in units for net in unit.nets}
-    below = {id(unit): set() for unit in units}
-    rising = [stub for stub in stubs if stub.rising]
-    falling = [stub for stub in stubs if not stub.rising]
-    for up in rising:
-        for down in falling:
-            if up.terminal.net == down.terminal.net or abs(up.terminal.x - down.terminal.x) >= STUB_PITCH:
+    own = rows_of[stub.terminal.net]
+    net = stub.terminal.net
+    if net in twins:
+        low, high = twins[net]
+        return own, high if stub.rising else low
+    if stub.tie:
+        return own, max(own) if stub.rising else min(own)
+    nearest = min(own) if stub.rising else max(own)
+    return [nearest], nearest
+
+
+def plan_channel(index, stubs, groups, spec):
+    """Rows, spans and stub ends of one channel; free rows packed last."""
+    rows, twins = channel_rows(spec)
+    listed = {net for row in rows for net in row}
+    free = [number for number, row in enumerate(rows) if not row]
+    rows_of = {}
+    for number, row in enumerate(rows):
+        for net in row:
+            rows_of.setdefault(net, []).append(number)
+
+    packed = sorted({stub.terminal.net for stub in stubs} - listed)
+    fixed = [stub for stub in stubs if stub.terminal.net in listed]
+    spans = {}
+
+    def span_of(net, number, members):
+        xs = [stub.terminal.x for stub in members if number in stub.vias]
+        return (min(xs) - TRACK_END, max(xs) + TRACK_END) if xs else None
+
+    for stub in fixed:
+        stub.vias, stub.end = reach_rows(stub, rows_of, twins)
+    for net in listed:
+        members = [stub for stub in fixed if stub.terminal.net == net]
+        for number in rows_of[net]:
+            span = span_of(net, number, members)
+            if span:
+                spans[(number, net)] = span
+
+    # Twins take one span; the rows of a static net next to them cover it
+    for net, (low, high) in twins.items():
+        joint = [spans[key] for key in ((low, rows[low][0]), (high, rows[high][0])) if key in spans]
+        joint = (min(span[0] for span in joint), max(span[1] for span in joint))
+        spans[(low, rows[low][0])] = spans[(high, rows[high][0])] = joint
+        for number in (low - 1, high + 1):
+            if 0 <= number < len(rows):
+                for other in rows[number]:
+                    if other in twins:
+                        continue
+                    start, end = spans.get((number, other), joint)
+                    spans[(number, other)] = (min(start, joint[0]), max(end, joint[1]))
+
+    # Single nets over the core cover it symmetrically
+    core = core_span(groups, index)
+    if core:
+        axis, half = core
+        for (number, net), (low, high) in list(spans.items()):
+            if net in SUPPLIES or net in twinned() or high <= axis - half or low >= axis + half:
                 continue
-            lower, upper = unit_of[up.terminal.net], unit_of[down.terminal.net]
-            if lower is upper:
-                raise Blocked(f"stubs of twins {up.terminal.net} and {down.terminal.net} meet at x {up.terminal.x / 1000} um")
-            below[id(upper)].add(id(lower))
+            reach = max(axis - max(low, axis - half), min(high, axis + half) - axis)
+            spans[(number, net)] = (min(low, axis - reach), max(high, axis + reach))
 
-    taken, placed = [], {}
-    waiting = list(units)
-    while waiting:
-        ready = [unit for unit in waiting if below[id(unit)] <= set(placed)]
-        if not ready:
-            names = ", ".join("/".join(unit.nets) for unit in waiting)
-            raise Blocked(f"stubs of {names} block each other in a loop")
-        unit = min(ready, key=lambda item: (item.score, item.nets))
-        start = max((placed[other].first + placed[other].rows - 1 + separation for other in below[id(unit)]), default=0)
-        index = start
-        while True:
-            while len(taken) < index + unit.rows:
-                taken.append([])
-            free = True
-            for offset in range(unit.rows):
-                wanted = [span for net, span in unit.spans.items() if unit.rows == 1 or unit.nets[offset] == net]
-                for low, high in wanted:
-                    if any(not (high + ROW_GAP <= start_x or end_x + ROW_GAP <= low) for start_x, end_x in taken[index + offset]):
-                        free = False
-            if free:
-                break
-            index += 1
-        for offset in range(unit.rows):
-            for net, span in unit.spans.items():
-                if unit.rows == 1 or unit.nets[offset] == net:
-                    taken[index + offset].append(span)
-        unit.first = index
-        placed[id(unit)] = unit
-        waiting.remove(unit)
-    return len(taken)
+    # Packed nets take the lowest row without twins that they fit
+    open_rows = [number for number, row in enumerate(rows) if not any(net in twinned() for net in row)]
+    for net in packed:
+        members = [stub for stub in stubs if stub.terminal.net == net]
+        xs = [stub.terminal.x for stub in members]
+        span = (min(xs) - TRACK_END, max(xs) + TRACK_END)
+        for number in open_rows + list(range(len(rows), len(rows) + len(packed))):
+            while number >= len(rows):
+                rows.append([])
+            others = [value for (row, _), value in spans.items() if row == number]
+            if any(not (span[1] + ROW_GAP <= start or end + ROW_GAP <= span[0]) for start, end in others):
+                continue
+            for stub in members:
+                stub.vias, stub.end = [number], number
+            if clashes(members, [stub for stub in stubs if stub.terminal.net != net and stub.end is not None]):
+                continue
+            spans[(number, net)] = span
+            rows[number].append(net)
+            break
+        else:
+            raise Blocked(f"channel {index}: no row for {net}")
+    while rows and not rows[-1]:
+        rows.pop()
+
+    # Nets side by side in a row keep apart
+    for number, row in enumerate(rows):
+        placed = sorted(spans[(number, net)] for net in row if (number, net) in spans)
+        for (_, end), (start, _) in zip(placed, placed[1:]):
+            if start - end < nm(rules.M2_2):
+                raise ValueError(f"channel {index} row {number}: tracks of {', '.join(row)} overlap")
+
+    blocked = clashes(stubs, stubs)
+    if blocked:
+        raise Blocked(f"channel {index}: {blocked}")
+    return rows, spans
 
 
-def plan_channels(stubs, groups, rows):
+def clashes(first, second):
+    """A rising and a falling stub of two nets that would come closer than met1 spacing, by row numbers.
+
+    Stubs of one net that meet are joined instead (see fillers).
+    """
     separation = -(-(2 * STUB_END + nm(rules.M1_2)) // TRACK_PITCH)
-    plans = []
-    for channel in range(rows + 1):
-        inside = [stub for stub in stubs if stub.channel == channel]
-        units = make_units(inside, core_span(groups, channel))
-        plans.append((inside, units, assign_rows(inside, units, separation) if units else 0))
-    return plans
+    for up in first:
+        for down in second:
+            if up.rising == down.rising or up.terminal.net == down.terminal.net:
+                continue
+            rising, falling = (up, down) if up.rising else (down, up)
+            if abs(rising.terminal.x - falling.terminal.x) >= STUB_PITCH:
+                continue
+            if falling.end - rising.end < separation:
+                return f"{falling.terminal.net} falling and {rising.terminal.net} rising meet at x {falling.terminal.x / 1000} um"
+    return None
 
 
-# The rows above the pair share one axis. Where their stubs would meet the
-# pair's in the channel between, the axis moves sideways a little; twins there
-# keep equal spans, so this costs no symmetry.
-AXIS_STEP = 10
-AXIS_RANGE = 3000
-
-
-def axis_shifts():
-    yield 0
-    for step in range(AXIS_STEP, AXIS_RANGE, AXIS_STEP):
-        yield step
-        yield -step
-
-
-def move_upper_rows(groups, shift):
-    if shift:
-        for placed in groups:
-            if placed.row > 0:
-                move(placed, shift, 0)
-
-
-def route(drawing, netlist, groups):
+def plan_routes(groups):
     terminals = []
     for placed in groups:
         for chain in placed.chains:
@@ -673,65 +927,83 @@ def route(drawing, netlist, groups):
         if before.row == after.row and after.x - before.x < STUB_PITCH and set(before.sides) & set(after.sides):
             raise ValueError(f"stubs of {before.net} and {after.net} closer than the stub pitch at x {after.x / 1000} um")
 
-    rows = len(ROWS)
-    stubs, channels = assign_stubs(terminals, groups, rows)
-    plans = None
-    for shift in axis_shifts():
-        move_upper_rows(groups, shift)
-        try:
-            plans = plan_channels(stubs, groups, rows)
-            break
-        except Blocked as error:
-            reason = error
-        move_upper_rows(groups, -shift)
-    if plans is None:
-        raise ValueError(f"no axis for the upper rows clears the channels: {reason}")
+    ties = {id(item) for placed in groups for item in placed.ring.ties}
+    stubs = make_stubs(terminals, ties)
+
+    # Ties of the centre groups run through every track of their net, so the
+    # shields beside the twins are tied and wall the centre off at its ends
+    centres = {id(item) for placed in groups if placed.group.name == ROWS[placed.row].centre for item in placed.ring.ties}
+    for stub in stubs:
+        stub.tie = id(stub.terminal) in centres
+    count = len(ROWS)
+    if len(CHANNELS) != count + 1:
+        raise ValueError(f"{count} rows need {count + 1} channels")
+    plans = [plan_channel(index, [stub for stub in stubs if stub.channel == index], groups, CHANNELS[index]) for index in range(count + 1)]
+    return stubs, plans
+
+
+def fillers(boxes):
+    """Met1 between stubs of one net that stand closer than met1 spacing side by side."""
+    result = []
+    for index, (net, first) in enumerate(boxes):
+        for other, second in boxes[index + 1 :]:
+            if other != net:
+                continue
+            left, right = sorted((first, second), key=lambda box: box.x0)
+            low, high = max(left.y0, right.y0), min(left.y1, right.y1)
+            if left.x1 < right.x0 < left.x1 + nm(rules.M1_2) and high > low:
+                result.append(Box(left.x0, low, right.x1, high))
+    return result
+
+
+def route(drawing, netlist, groups, stubs, plans):
+    count = len(ROWS)
 
     # Stack channels and rows from the bottom
-    heights = {}
-    cursor = 0
-    offsets = []
-    for index in range(rows + 1):
-        inside, units, count = plans[index]
+    heights, offsets, cursor = {}, [], 0
+    for index in range(count + 1):
+        rows, _ = plans[index]
         base = cursor + CHANNEL_MARGIN + TRACK_WIDTH // 2
-        for unit in units:
-            for net in unit.nets:
-                heights[(index, net)] = base + unit.row_of(net) * TRACK_PITCH
-        cursor = base + max(count - 1, 0) * TRACK_PITCH + TRACK_WIDTH // 2 + CHANNEL_MARGIN
-        if index < rows:
+        for number in range(len(rows)):
+            heights[(index, number)] = base + number * TRACK_PITCH
+        cursor = base + max(len(rows) - 1, 0) * TRACK_PITCH + TRACK_WIDTH // 2 + CHANNEL_MARGIN
+        if index < count:
             members = [placed for placed in groups if placed.row == index]
-            bottom = min(placed.ring.outer.y0 for placed in members)
-            top = max(placed.ring.outer.y1 for placed in members)
-            offsets.append(cursor - bottom)
-            cursor += top - bottom
+            low = min(placed.ring.outer.y0 for placed in members)
+            high = max(placed.ring.outer.y1 for placed in members)
+            offsets.append(cursor - low)
+            cursor += high - low
     for placed in groups:
         move(placed, 0, offsets[placed.row])
 
-    # Stubs reach the farther row of their unit
+    boxes = []
+    for stub in stubs:
+        item = stub.terminal
+        end = heights[(stub.channel, stub.end)]
+        if stub.rising:
+            box = Box(item.x - STUB_WIDTH // 2, item.bottom, item.x + STUB_WIDTH // 2, end + STUB_END)
+        else:
+            box = Box(item.x - STUB_WIDTH // 2, end - STUB_END, item.x + STUB_WIDTH // 2, item.top)
+        drawing.rect("met1", box)
+        boxes.append((item.net, box))
+        for number in stub.vias:
+            drawing.rect("via", centred(item.x, heights[(stub.channel, number)], VIA, VIA))
+
+    for box in fillers(boxes):
+        drawing.rect("met1", box)
+
     tracks = {}
-    for index, (inside, units, count) in enumerate(plans):
-        unit_of = {net: unit for unit in units for net in unit.nets}
-        for stub in inside:
-            item, unit = stub.terminal, unit_of[stub.terminal.net]
-            y = heights[(index, item.net)]
-            rows_y = [heights[(index, net)] for net in unit.nets] if unit.rows > 1 else [y]
-            if stub.rising:
-                box = Box(item.x - STUB_WIDTH // 2, item.bottom, item.x + STUB_WIDTH // 2, max(rows_y) + STUB_END)
-            else:
-                box = Box(item.x - STUB_WIDTH // 2, min(rows_y) - STUB_END, item.x + STUB_WIDTH // 2, item.top)
-            drawing.rect("met1", box)
-            drawing.rect("via", centred(item.x, y, VIA, VIA))
-        for unit in units:
-            for net, (low, high) in unit.spans.items():
-                y = heights[(index, net)]
-                track = Box(low, y - TRACK_WIDTH // 2, high, y + TRACK_WIDTH // 2)
-                drawing.rect("met2", track)
-                tracks.setdefault(net, []).append((sum(stub.terminal.net == net for stub in inside), index, track))
+    for index, (rows, spans) in enumerate(plans):
+        for (number, net), (low, high) in spans.items():
+            y = heights[(index, number)]
+            track = Box(low, y - TRACK_WIDTH // 2, high, y + TRACK_WIDTH // 2)
+            drawing.rect("met2", track)
+            tracks.setdefault(net, []).append(track)
 
     for net in list(netlist.ports) + [net for net in LABELLED if net in tracks]:
         if net not in tracks:
             raise ValueError(f"port {net} reaches no device")
-        _, _, track = max(tracks[net], key=lambda entry: (entry[0], -entry[1]))
+        track = max(tracks[net], key=lambda box: (box.width, -box.y0))
         x, _ = track.centre
         half = min(track.width, 2 * STUB_PITCH) // 2
         pin(drawing, "met2", Box(x - half, track.y0, x + half, track.y1), net)
@@ -751,15 +1023,11 @@ class Layout:
 
 def build(netlist):
     drawing = Drawing(netlist.name)
-    placed = {group.name: place_group(group, netlist) for group in GROUPS}
-    named = [name for row in ROWS for name in (row.centre, *row.left, *row.right)]
-    unplaced = sorted(set(placed) - set(named))
-    if unplaced:
-        raise ValueError(f"groups in no row: {', '.join(unplaced)}")
-    rows = [place_row(index, row, placed) for index, row in enumerate(ROWS)]
+    rows = layout_groups(netlist)
     groups = [group for row in rows for group in row]
     check_coverage(netlist, groups)
-    tracks = route(drawing, netlist, groups)
+    stubs, plans = plan_routes(groups)
+    tracks = route(drawing, netlist, groups, stubs, plans)
     for group in groups:
         for polygon in group.cell.polygons:
             drawing.cell.add(polygon)

@@ -283,11 +283,12 @@ def check_finger(finger):
     require(finger.length, rules.POLY_13, "poly.13", f"{finger.name} length")
 
 
-def mos(drawing, kind, fingers, x, top, wells=True):
+def mos(drawing, kind, fingers, x, top, wells=True, widths=None):
     """5 V fets on one diffusion, left to right from x, diffusion top at top.
 
-    Neighbouring fingers share the strip between them. With wells, the chain gets
-    its own implant, n-tip implant or n-well, and thick-oxide marker; a group of
+    Neighbouring fingers share the strip between them. Widths, if given, sets
+    each strip's width, at least the least one. With wells, the chain gets its
+    own implant, n-tip implant or n-well, and thick-oxide marker; a group of
     chains draws those once for all instead.
     """
     if kind not in IMPLANT:
@@ -307,11 +308,18 @@ def mos(drawing, kind, fingers, x, top, wells=True):
     head_top = head_bottom + licon + nm(rules.LICON_8A)
     strips, gates = [], []
     cursor = x
+    if widths is not None and len(widths) != len(fingers) + 1:
+        raise ValueError(f"{len(fingers)} fingers need {len(fingers) + 1} strip widths")
 
     def draw_strip(left_length, right_length, net):
         nonlocal cursor
         lengths = [length for length in (left_length, right_length) if length is not None]
         strip = strip_width(lengths, outer=len(lengths) < 2)
+        if widths is not None:
+            wanted = widths[len(strips)]
+            if wanted < strip:
+                raise RuleError(f"strip {len(strips)} of {fingers[0].name}: {wanted / 1000:.3f} um is under {strip / 1000:.3f} um")
+            strip = wanted
         centre = cursor + strip // 2
         rows = cut_row(bottom + nm(rules.LICON_5C), top - nm(rules.LICON_5C), licon, nm(rules.LICON_2))
         for y in rows:
