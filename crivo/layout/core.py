@@ -144,10 +144,10 @@ class Row:
 
 GROUPS = (
     Group("pair", "nfet", (Pair("M1", "M2", "Md1", "Md2"),)),
-    Group("latch_nfets", "nfet", (("Mopn",), ("M3", "M7"), (), ("M8", "M4"), ("Monn",)), symmetric=True, sides=(("VSS", "up"),)),
+    Group("latch_nfets", "nfet", (("Mopn",), ("M7", "M3"), (), ("M4", "M8"), ("Monn",)), symmetric=True, sides=(("VSS", "up"),)),
     Group("tails", "nfet", (("Mt2", "Mt1"),)),
     Group("clock_nfets", "nfet", (("Mck1n", "Mck2n", "Mdl1n", "Mdl2n"),), sides=(("VSS", "down"),)),
-    Group("latch_pfets", "pfet", (("Mopp",), ("M9", "M5"), ("Meq",), ("M6", "M10"), ("Monp",)), symmetric=True, sides=(("VDD", "down"),)),
+    Group("latch_pfets", "pfet", (("Mopp",), ("M5", "M9"), ("Meq",), ("M10", "M6"), ("Monp",)), symmetric=True, sides=(("VDD", "down"),)),
     Group("clock_pfets", "pfet", (("Mck1p", "Mck2p", "Mdl1p", "Mdl2p"),), sides=(("VDD", "down"),)),
 )
 
@@ -679,22 +679,25 @@ FREE = "free"
 # stand between them all the way up.
 CHANNELS = (
     ("VSS", Twins("INP", "INN"), "VSS"),
-    ("VSS", Twins("pre_minus", "pre_plus"), "VSS", "tail", "VSS"),
-    ("latch_tail", "VSS", Twins("latch_minus", "latch_plus"), "VSS", (Beside("OUTP", "OUTN"), Beside("pre_minus", "pre_plus")), "clk1", FREE),
+    ("VSS", Twins("pre_minus", "pre_plus"), "VSS", "tail", "latch_tail"),
+    ("VSS", Twins("latch_minus", "latch_plus"), "VSS", (Beside("OUTP", "OUTN"), Beside("pre_minus", "pre_plus")), "clk1", FREE),
     ("VDD",),
 )
 LABELLED = ("clk1", "clk2")
 SUPPLIES = ("VSS", "VDD")
 
-TRACK_WIDTH = MET2_ON_VIA[0]
-TRACK_PITCH = TRACK_WIDTH + 2 * nm(rules.M2_2)
-ROW_GAP = 500
-CHANNEL_MARGIN = 200
-
 VIA = nm(rules.VIA_1A)
 # Met1 of a stub past its via, and met2 of a track past its last via
 STUB_END = VIA // 2 + nm(rules.VIA_5A)
 TRACK_END = VIA // 2 + nm(rules.M2_5)
+
+# Tracks at double met2 spacing, which a rising and a falling stub ending on
+# neighbouring rows also need. Closer rows saved stub length but added as
+# much coupling.
+TRACK_WIDTH = MET2_ON_VIA[0]
+TRACK_PITCH = max(TRACK_WIDTH + 2 * nm(rules.M2_2), 2 * STUB_END + nm(rules.M1_2))
+ROW_GAP = 500
+CHANNEL_MARGIN = 200
 
 
 class Blocked(ValueError):
