@@ -309,17 +309,31 @@ def place_group(group, netlist, spread=0):
     instances, chains = [], []
     cursor = RING_WIDTH + RING_CLEARANCE
     count = len(group.chains)
+    idle = {item.name for chain in group.chains if isinstance(chain, Pair) for item in netlist.devices[chain.left_dummy] + netlist.devices[chain.right_dummy]}
     for index, (expanded, sides) in enumerate(zip(*group_sides(group, netlist))):
         if group.symmetric and index == count // 2:
             cursor += spread if count % 2 else 2 * spread
         instances += expanded
         for fingers in segments(expanded, sides):
-            placed = mos(drawing, group.kind, fingers, cursor, 0, wells=False)
+            placed = mos(drawing, group.kind, fingers, cursor, 0, wells=False, doubled=shared_strips(fingers, idle) if idle else ())
             chains.append(placed)
             cursor = placed.diff.x1 + nm(rules.DIFFTAP_15A)
         if group.symmetric and count % 2 and index == count // 2:
             cursor += spread
     return finish_group(drawing, group, instances, chains)
+
+
+def shared_strips(fingers, idle):
+    """Strips of the pair that carry the current of two fingers.
+
+    They take two columns of contacts, so that every finger sees the same
+    contact resistance in its source and drain. With one column, the B fingers,
+    whose middle source strip carries two currents, sat 37 ohm times the
+    finger current higher than the A fingers, whose outer strips carry one
+    current beside an idle dummy.
+    """
+    working = [finger.name not in idle for finger in fingers]
+    return {index for index in range(1, len(fingers)) if working[index - 1] and working[index]}
 
 
 def finish_group(drawing, group, instances, chains, right=None):
@@ -696,6 +710,10 @@ TRACK_END = VIA // 2 + nm(rules.M2_5)
 # much coupling.
 TRACK_WIDTH = MET2_ON_VIA[0]
 TRACK_PITCH = max(TRACK_WIDTH + 2 * nm(rules.M2_2), 2 * STUB_END + nm(rules.M1_2))
+
+# The tail feeds the pair's sources from one end. On a narrow track the far
+# sources saw 9 ohm more than the near ones, worth 0.6 mV of offset.
+WIDE = {"tail": 1000}
 ROW_GAP = 500
 CHANNEL_MARGIN = 200
 
@@ -945,6 +963,10 @@ def plan_routes(groups):
     return stubs, plans
 
 
+def row_width(row):
+    return max([WIDE.get(net, TRACK_WIDTH) for net in row] + [TRACK_WIDTH])
+
+
 def fillers(boxes):
     """Met1 between stubs of one net that stand closer than met1 spacing side by side."""
     result = []
@@ -966,10 +988,14 @@ def route(drawing, netlist, groups, stubs, plans):
     heights, offsets, cursor = {}, [], 0
     for index in range(count + 1):
         rows, _ = plans[index]
-        base = cursor + CHANNEL_MARGIN + TRACK_WIDTH // 2
-        for number in range(len(rows)):
-            heights[(index, number)] = base + number * TRACK_PITCH
-        cursor = base + max(len(rows) - 1, 0) * TRACK_PITCH + TRACK_WIDTH // 2 + CHANNEL_MARGIN
+        cursor += CHANNEL_MARGIN
+        for number, row in enumerate(rows):
+            width = row_width(row)
+            if number:
+                cursor += TRACK_PITCH - TRACK_WIDTH
+            heights[(index, number)] = cursor + width // 2
+            cursor += width
+        cursor += CHANNEL_MARGIN
         if index < count:
             members = [placed for placed in groups if placed.row == index]
             low = min(placed.ring.outer.y0 for placed in members)
@@ -979,7 +1005,7 @@ def route(drawing, netlist, groups, stubs, plans):
     for placed in groups:
         move(placed, 0, offsets[placed.row])
 
-    boxes = []
+    boxes, vias = [], set()
     for stub in stubs:
         item = stub.terminal
         end = heights[(stub.channel, stub.end)]
@@ -990,7 +1016,15 @@ def route(drawing, netlist, groups, stubs, plans):
         drawing.rect("met1", box)
         boxes.append((item.net, box))
         for number in stub.vias:
-            drawing.rect("via", centred(item.x, heights[(stub.channel, number)], VIA, VIA))
+            vias.add((heights[(stub.channel, number)], item.x))
+
+    # Stubs of one net that stand closer than a via space share one via
+    previous = None
+    for y, x in sorted(vias):
+        if previous and previous[0] == y and x - previous[1] < VIA + nm(rules.VIA_2):
+            continue
+        drawing.rect("via", centred(x, y, VIA, VIA))
+        previous = (y, x)
 
     for box in fillers(boxes):
         drawing.rect("met1", box)
@@ -999,7 +1033,8 @@ def route(drawing, netlist, groups, stubs, plans):
     for index, (rows, spans) in enumerate(plans):
         for (number, net), (low, high) in spans.items():
             y = heights[(index, number)]
-            track = Box(low, y - TRACK_WIDTH // 2, high, y + TRACK_WIDTH // 2)
+            width = WIDE.get(net, TRACK_WIDTH)
+            track = Box(low, y - width // 2, high, y + width // 2)
             drawing.rect("met2", track)
             tracks.setdefault(net, []).append(track)
 

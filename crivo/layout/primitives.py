@@ -283,13 +283,14 @@ def check_finger(finger):
     require(finger.length, rules.POLY_13, "poly.13", f"{finger.name} length")
 
 
-def mos(drawing, kind, fingers, x, top, wells=True, widths=None):
+def mos(drawing, kind, fingers, x, top, wells=True, widths=None, doubled=()):
     """5 V fets on one diffusion, left to right from x, diffusion top at top.
 
     Neighbouring fingers share the strip between them. Widths, if given, sets
-    each strip's width, at least the least one. With wells, the chain gets its
-    own implant, n-tip implant or n-well, and thick-oxide marker; a group of
-    chains draws those once for all instead.
+    each strip's width, at least the least one. Strips numbered in doubled get
+    two columns of contacts. With wells, the chain gets its own implant, n-tip
+    implant or n-well, and thick-oxide marker; a group of chains draws those
+    once for all instead.
     """
     if kind not in IMPLANT:
         raise ValueError(f"unknown device kind {kind}")
@@ -315,6 +316,11 @@ def mos(drawing, kind, fingers, x, top, wells=True, widths=None):
         nonlocal cursor
         lengths = [length for length in (left_length, right_length) if length is not None]
         strip = strip_width(lengths, outer=len(lengths) < 2)
+        columns = [0]
+        if len(strips) in doubled:
+            step = licon + nm(rules.LICON_2)
+            columns = [-step // 2, step - step // 2]
+            strip = max(strip, snap_up(licon + step + 2 * nm(rules.LICON_11), 2 * GRID))
         if widths is not None:
             wanted = widths[len(strips)]
             if wanted < strip:
@@ -323,8 +329,9 @@ def mos(drawing, kind, fingers, x, top, wells=True, widths=None):
         centre = cursor + strip // 2
         rows = cut_row(bottom + nm(rules.LICON_5C), top - nm(rules.LICON_5C), licon, nm(rules.LICON_2))
         for y in rows:
-            drawing.rect("licon", Box(centre - licon // 2, y, centre + licon // 2, y + licon))
-        li = Box(centre - licon // 2, rows[0] - nm(rules.LI_5), centre + licon // 2, rows[-1] + licon + nm(rules.LI_5))
+            for offset in columns:
+                drawing.rect("licon", Box(centre + offset - licon // 2, y, centre + offset + licon // 2, y + licon))
+        li = Box(centre + columns[0] - licon // 2, rows[0] - nm(rules.LI_5), centre + columns[-1] + licon // 2, rows[-1] + licon + nm(rules.LI_5))
         if li.height < LI_PAD[1]:
             li = centred(centre, (li.y0 + li.y1) // 2, *LI_PAD)
         drawing.rect("li", li)

@@ -75,6 +75,7 @@ M1_6 = 0.083  # area
 
 # VIA
 VIA_1A = 0.15  # size
+VIA_2 = 0.17  # spacing
 VIA_4A = 0.055  # met1 enclosure
 VIA_5A = 0.085  # met1 enclosure in one direction
 
