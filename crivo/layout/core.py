@@ -713,9 +713,9 @@ TRACK_PITCH = max(TRACK_WIDTH + 2 * nm(rules.M2_2), 2 * STUB_END + nm(rules.M1_2
 
 # The tail feeds the pair's sources from one end. On a narrow track the far
 # sources saw 9 ohm more than the near ones, worth 0.6 mV of offset.
-WIDE = {"tail": 1000}
+WIDE = {}
 ROW_GAP = 500
-CHANNEL_MARGIN = 200
+CHANNEL_MARGIN = -RING_WIDTH
 
 
 class Blocked(ValueError):
