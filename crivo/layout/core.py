@@ -8,6 +8,7 @@ from crivo.layout import rules
 from crivo.layout.primitives import (
     GRID,
     HEAD_GAP,
+    MET1_ON_VIA,
     MET2_ON_VIA,
     RING_WIDTH,
     STUB_PITCH,
@@ -708,6 +709,10 @@ TRACK_END = VIA // 2 + nm(rules.M2_5)
 # Tracks at double met2 spacing, which a rising and a falling stub ending on
 # neighbouring rows also need. Closer rows saved stub length but added as
 # much coupling.
+# Stubs and tracks run at least width between their vias, which cut their
+# coupling to the neighbours at the stub pitch of the fingers
+STUB_LINE = nm(rules.M1_1)
+TRACK_LINE = nm(rules.M2_1)
 TRACK_WIDTH = MET2_ON_VIA[0]
 TRACK_PITCH = max(TRACK_WIDTH + 2 * nm(rules.M2_2), 2 * STUB_END + nm(rules.M1_2))
 
@@ -968,7 +973,8 @@ def row_width(row):
 
 
 def fillers(boxes):
-    """Met1 between stubs of one net that stand closer than met1 spacing side by side."""
+    """Met1 between shapes of one net that stand closer than met1 spacing, side by side or end to end."""
+    space = nm(rules.M1_2)
     result = []
     for index, (net, first) in enumerate(boxes):
         for other, second in boxes[index + 1 :]:
@@ -976,8 +982,13 @@ def fillers(boxes):
                 continue
             left, right = sorted((first, second), key=lambda box: box.x0)
             low, high = max(left.y0, right.y0), min(left.y1, right.y1)
-            if left.x1 < right.x0 < left.x1 + nm(rules.M1_2) and high > low:
-                result.append(Box(left.x0, low, right.x1, high))
+            if left.x1 < right.x0 < left.x1 + space and high > low:
+                result.append((net, Box(left.x0, low, right.x1, high)))
+            below, above = sorted((first, second), key=lambda box: box.y0)
+            start, end = max(below.x0, above.x0), min(below.x1, above.x1)
+            if below.y1 < above.y0 < below.y1 + space and end > start:
+                reach = snap_up(max(0, nm(rules.M1_1) - (above.y0 - below.y1)) // 2 + GRID)
+                result.append((net, Box(min(below.x0, above.x0), below.y1 - reach, max(below.x1, above.x1), above.y0 + reach)))
     return result
 
 
@@ -1005,35 +1016,38 @@ def route(drawing, netlist, groups, stubs, plans):
     for placed in groups:
         move(placed, 0, offsets[placed.row])
 
-    boxes, vias = [], set()
+    # Stubs and tracks are drawn at least width, with a landing under each via
+    boxes, vias = [], {}
     for stub in stubs:
         item = stub.terminal
         end = heights[(stub.channel, stub.end)]
         if stub.rising:
-            box = Box(item.x - STUB_WIDTH // 2, item.bottom, item.x + STUB_WIDTH // 2, end + STUB_END)
+            box = Box(item.x - STUB_LINE // 2, item.bottom, item.x + STUB_LINE // 2, end + STUB_END)
         else:
-            box = Box(item.x - STUB_WIDTH // 2, end - STUB_END, item.x + STUB_WIDTH // 2, item.top)
-        drawing.rect("met1", box)
+            box = Box(item.x - STUB_LINE // 2, end - STUB_END, item.x + STUB_LINE // 2, item.top)
         boxes.append((item.net, box))
         for number in stub.vias:
-            vias.add((heights[(stub.channel, number)], item.x))
+            vias[(heights[(stub.channel, number)], item.x)] = item.net
 
     # Stubs of one net that stand closer than a via space share one via
     previous = None
-    for y, x in sorted(vias):
+    for (y, x), net in sorted(vias.items()):
         if previous and previous[0] == y and x - previous[1] < VIA + nm(rules.VIA_2):
             continue
         drawing.rect("via", centred(x, y, VIA, VIA))
+        drawing.rect("met2", centred(x, y, *MET2_ON_VIA[::-1]))
+        boxes.append((net, centred(x, y, *MET1_ON_VIA)))
         previous = (y, x)
 
-    for box in fillers(boxes):
+    pads = [(stub.terminal.net, Box(stub.terminal.x - STUB_WIDTH // 2, stub.terminal.bottom, stub.terminal.x + STUB_WIDTH // 2, stub.terminal.top)) for stub in stubs]
+    for net, box in boxes + fillers(boxes + pads):
         drawing.rect("met1", box)
 
     tracks = {}
     for index, (rows, spans) in enumerate(plans):
         for (number, net), (low, high) in spans.items():
             y = heights[(index, number)]
-            width = WIDE.get(net, TRACK_WIDTH)
+            width = WIDE.get(net, TRACK_LINE)
             track = Box(low, y - width // 2, high, y + width // 2)
             drawing.rect("met2", track)
             tracks.setdefault(net, []).append(track)
