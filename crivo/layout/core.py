@@ -682,6 +682,7 @@ class Beside:
 
 
 FREE = "free"
+GAP = "gap"
 
 # Rows of each channel from the bottom. A row holds a net, twins, or a tuple of
 # these side by side. A net may take several rows of a channel. Nets listed
@@ -694,7 +695,7 @@ FREE = "free"
 # stand between them all the way up.
 CHANNELS = (
     ("VSS", Twins("INP", "INN"), "VSS"),
-    ("VSS", Twins("pre_minus", "pre_plus"), "VSS", "tail", "latch_tail"),
+    ("VSS", Twins("pre_minus", "pre_plus"), "VSS", "tail", GAP, "latch_tail"),
     ("VSS", Twins("latch_minus", "latch_plus"), "VSS", (Beside("OUTP", "OUTN"), Beside("pre_minus", "pre_plus")), "clk1", FREE),
     ("VDD",),
 )
@@ -738,7 +739,7 @@ class Stub:
 
 
 def row_nets(entry):
-    if entry == FREE:
+    if entry in (FREE, GAP):
         return []
     if isinstance(entry, str):
         return [entry]
@@ -888,7 +889,8 @@ def plan_channel(index, stubs, groups, spec):
             spans[(number, net)] = (min(low, axis - reach), max(high, axis + reach))
 
     # Packed nets take the lowest row without twins that they fit
-    open_rows = [number for number, row in enumerate(rows) if not any(net in twinned() for net in row)]
+    gaps = [number for number, entry in enumerate(entry for entry in spec for _ in range(2 if isinstance(entry, Twins) else 1)) if entry == GAP]
+    open_rows = [number for number, row in enumerate(rows) if number not in gaps and not any(net in twinned() for net in row)]
     for net in packed:
         members = [stub for stub in stubs if stub.terminal.net == net]
         xs = [stub.terminal.x for stub in members]

@@ -349,8 +349,12 @@ def mos(drawing, kind, fingers, x, top, wells=True, widths=None, doubled=()):
     def draw_gate(finger):
         nonlocal cursor
         length = snap(finger.length)
-        drawing.rect("poly", Box(cursor, bottom - nm(rules.POLY_8), cursor + length, head_top))
         centre = snap(cursor + length // 2)
+
+        # Past its end cap the gate narrows to the contact's landing
+        drawing.rect("poly", Box(cursor, bottom - nm(rules.POLY_8), cursor + length, top + nm(rules.POLY_8)))
+        neck = min(length, licon + 2 * nm(rules.LICON_8))
+        drawing.rect("poly", Box(centre - neck // 2, top, centre - neck // 2 + neck, head_top))
         contact = Box(centre - licon // 2, head_bottom, centre + licon // 2, head_bottom + licon)
         drawing.rect("licon", contact)
         drawing.rect("mcon", contact)
