@@ -104,12 +104,18 @@ def bounding(boxes):
 
 @dataclass
 class Terminal:
-    """A met1 pad that the router extends upwards on a stub."""
+    """A met1 pad that the router extends on a stub to the channel above or below.
+
+    A gate's pad can only go out past its head. A strip's pad can go either
+    way, and goes both ways where its net has tracks on both sides of its row.
+    """
 
     x: int
     bottom: int
     top: int
     net: str
+    sides: tuple = ("up", "down")
+    row: int = None
 
 
 # Least width of a lone rectangle on each layer
@@ -277,12 +283,14 @@ def check_finger(finger):
     require(finger.length, rules.POLY_13, "poly.13", f"{finger.name} length")
 
 
-def mos(drawing, kind, fingers, x, top, wells=True):
+def mos(drawing, kind, fingers, x, top, wells=True, widths=None, doubled=()):
     """5 V fets on one diffusion, left to right from x, diffusion top at top.
 
-    Neighbouring fingers share the strip between them. With wells, the chain gets
-    its own implant, n-tip implant or n-well, and thick-oxide marker; a group of
-    chains draws those once for all instead.
+    Neighbouring fingers share the strip between them. Widths, if given, sets
+    each strip's width, at least the least one. Strips numbered in doubled get
+    two columns of contacts. With wells, the chain gets its own implant, n-tip
+    implant or n-well, and thick-oxide marker; a group of chains draws those
+    once for all instead.
     """
     if kind not in IMPLANT:
         raise ValueError(f"unknown device kind {kind}")
@@ -301,16 +309,29 @@ def mos(drawing, kind, fingers, x, top, wells=True):
     head_top = head_bottom + licon + nm(rules.LICON_8A)
     strips, gates = [], []
     cursor = x
+    if widths is not None and len(widths) != len(fingers) + 1:
+        raise ValueError(f"{len(fingers)} fingers need {len(fingers) + 1} strip widths")
 
     def draw_strip(left_length, right_length, net):
         nonlocal cursor
         lengths = [length for length in (left_length, right_length) if length is not None]
         strip = strip_width(lengths, outer=len(lengths) < 2)
+        columns = [0]
+        if len(strips) in doubled:
+            step = licon + nm(rules.LICON_2)
+            columns = [-step // 2, step - step // 2]
+            strip = max(strip, snap_up(licon + step + 2 * nm(rules.LICON_11), 2 * GRID))
+        if widths is not None:
+            wanted = widths[len(strips)]
+            if wanted < strip:
+                raise RuleError(f"strip {len(strips)} of {fingers[0].name}: {wanted / 1000:.3f} um is under {strip / 1000:.3f} um")
+            strip = wanted
         centre = cursor + strip // 2
         rows = cut_row(bottom + nm(rules.LICON_5C), top - nm(rules.LICON_5C), licon, nm(rules.LICON_2))
         for y in rows:
-            drawing.rect("licon", Box(centre - licon // 2, y, centre + licon // 2, y + licon))
-        li = Box(centre - licon // 2, rows[0] - nm(rules.LI_5), centre + licon // 2, rows[-1] + licon + nm(rules.LI_5))
+            for offset in columns:
+                drawing.rect("licon", Box(centre + offset - licon // 2, y, centre + offset + licon // 2, y + licon))
+        li = Box(centre + columns[0] - licon // 2, rows[0] - nm(rules.LI_5), centre + columns[-1] + licon // 2, rows[-1] + licon + nm(rules.LI_5))
         if li.height < LI_PAD[1]:
             li = centred(centre, (li.y0 + li.y1) // 2, *LI_PAD)
         drawing.rect("li", li)
@@ -328,15 +349,19 @@ def mos(drawing, kind, fingers, x, top, wells=True):
     def draw_gate(finger):
         nonlocal cursor
         length = snap(finger.length)
-        drawing.rect("poly", Box(cursor, bottom - nm(rules.POLY_8), cursor + length, head_top))
         centre = snap(cursor + length // 2)
+
+        # Past its end cap the gate narrows to the contact's landing
+        drawing.rect("poly", Box(cursor, bottom - nm(rules.POLY_8), cursor + length, top + nm(rules.POLY_8)))
+        neck = min(length, licon + 2 * nm(rules.LICON_8))
+        drawing.rect("poly", Box(centre - neck // 2, top, centre - neck // 2 + neck, head_top))
         contact = Box(centre - licon // 2, head_bottom, centre + licon // 2, head_bottom + licon)
         drawing.rect("licon", contact)
         drawing.rect("mcon", contact)
         drawing.rect("li", centred(centre, head_bottom + licon // 2, *LI_PAD))
         pad = centred(centre, head_bottom + licon // 2, STUB_WIDTH, MET1_ON_MCON[1])
         drawing.rect("met1", pad)
-        gates.append(Terminal(centre, pad.y0, pad.y1, finger.gate))
+        gates.append(Terminal(centre, pad.y0, pad.y1, finger.gate, ("up",)))
         cursor += length
 
     draw_strip(None, fingers[0].length, fingers[0].left)
@@ -419,8 +444,8 @@ def tap(drawing, kind, box, net):
 def guard_ring(drawing, kind, inner, net, width=RING_WIDTH):
     """A closed tap ring around inner, drawn in tap, licon and li only.
 
-    Met1 may cross it anywhere. It is tied through an mcon at each top corner,
-    whose pads the router extends to the net's track.
+    Met1 may cross it anywhere. It has an mcon at each corner, and the router
+    extends the pads on the side that faces the net's track.
     """
     check_tap_kind(kind)
     require(width, rules.DIFFTAP_1, "difftap.1", "ring width")
@@ -459,9 +484,10 @@ def guard_ring(drawing, kind, inner, net, width=RING_WIDTH):
 
     mcon = nm(rules.CT_1)
     ties = []
-    for x in (left, right):
-        drawing.rect("mcon", centred(x, upper, mcon, mcon))
-        pad = centred(x, upper, STUB_WIDTH, MET1_ON_MCON[1])
-        drawing.rect("met1", pad)
-        ties.append(Terminal(x, pad.y0, pad.y1, net))
+    for y, side in ((upper, "up"), (lower, "down")):
+        for x in (left, right):
+            drawing.rect("mcon", centred(x, y, mcon, mcon))
+            pad = centred(x, y, STUB_WIDTH, MET1_ON_MCON[1])
+            drawing.rect("met1", pad)
+            ties.append(Terminal(x, pad.y0, pad.y1, net, (side,)))
     return Ring(kind, inner, outer, ties)
