@@ -118,8 +118,8 @@ class Group:
 
     In a symmetric group the chains from the right end are the mirror images of
     their twins from the left end, and each finger turns its drain the other way.
-    Sides names nets whose strips and ring ties take only one side of the row,
-    in the group's own frame with its heads up.
+    Sides names nets whose strips take only one side of the row, and ties the
+    sides of the ring that are tied, in the group's own frame with its heads up.
     """
 
     name: str
@@ -127,6 +127,7 @@ class Group:
     chains: tuple
     symmetric: bool = False
     sides: tuple = ()
+    ties: tuple = ("up", "down")
 
 
 @dataclass(frozen=True)
@@ -135,21 +136,24 @@ class Row:
 
     Left and right groups are listed outwards from the centre. Heads "down"
     draws the row upside down, so that its gates meet the channel below.
+    Through gives the sides, up or down in the finished layout, where the
+    centre group's ring ties run through every track of their net.
     """
 
     heads: str
     centre: str
     left: tuple = ()
     right: tuple = ()
+    through: tuple = ()
 
 
 GROUPS = (
     Group("pair", "nfet", (Pair("M1", "M2", "Md1", "Md2"),)),
     Group("latch_nfets", "nfet", (("Mopn",), ("M7", "M3"), (), ("M4", "M8"), ("Monn",)), symmetric=True, sides=(("VSS", "up"),)),
     Group("tails", "nfet", (("Mt2", "Mt1"),)),
-    Group("clock_nfets", "nfet", (("Mck1n", "Mck2n", "Mdl1n", "Mdl2n"),), sides=(("VSS", "down"),)),
-    Group("latch_pfets", "pfet", (("Mopp",), ("M5", "M9"), ("Meq",), ("M10", "M6"), ("Monp",)), symmetric=True, sides=(("VDD", "down"),)),
-    Group("clock_pfets", "pfet", (("Mck1p", "Mck2p", "Mdl1p", "Mdl2p"),), sides=(("VDD", "down"),)),
+    Group("clock_nfets", "nfet", (("Mck1n", "Mck2n", "Mdl1n", "Mdl2n"),), sides=(("VSS", "down"),), ties=("down",)),
+    Group("latch_pfets", "pfet", (("Mopp",), ("M5", "M9"), ("Meq",), ("M10", "M6"), ("Monp",)), symmetric=True, sides=(("VDD", "down"),), ties=("down",)),
+    Group("clock_pfets", "pfet", (("Mck1p", "Mck2p", "Mdl1p", "Mdl2p"),), sides=(("VDD", "down"),), ties=("down",)),
 )
 
 # Rows from the bottom, with a channel of met2 tracks below each row and one
@@ -157,8 +161,8 @@ GROUPS = (
 # The latch rows face each other across the channel between them, where the
 # latch and the clock are wired.
 ROWS = (
-    Row("down", "pair"),
-    Row("up", "latch_nfets", left=("tails", "clock_nfets")),
+    Row("down", "pair", through=("up", "down")),
+    Row("up", "latch_nfets", left=("tails", "clock_nfets"), through=("up",)),
     Row("down", "latch_pfets", left=("clock_pfets",)),
 )
 
@@ -327,11 +331,12 @@ def place_group(group, netlist, spread=0):
 def shared_strips(fingers, idle):
     """Strips of the pair that carry the current of two fingers.
 
-    They take two columns of contacts, so that every finger sees the same
-    contact resistance in its source and drain. With one column, the B fingers,
-    whose middle source strip carries two currents, sat 37 ohm times the
-    finger current higher than the A fingers, whose outer strips carry one
-    current beside an idle dummy.
+    They take a column of contacts, a pad and a stub for each finger, so that
+    every finger sees the same resistance to its drain and tail tracks. With
+    one path, the B fingers, whose middle source strip carries two currents,
+    sat 37 ohm times the finger current higher than the A fingers, whose outer
+    strips carry one current beside an idle dummy; a second column of contacts
+    alone left 17 ohm.
     """
     working = [finger.name not in idle for finger in fingers]
     return {index for index in range(1, len(fingers)) if working[index - 1] and working[index]}
@@ -355,10 +360,10 @@ def finish_group(drawing, group, instances, chains, right=None):
         drawing.rect("hvntm", diffs.grow(nm(rules.HVNTM_3)))
 
     only = dict(group.sides)
-    for item in [item for chain in chains for item in chain.strips] + ring.ties:
+    for item in [item for chain in chains for item in chain.strips]:
         if item.net in only:
             item.sides = tuple(side for side in item.sides if side == only[item.net])
-    ring.ties = [item for item in ring.ties if item.sides]
+    ring.ties = [item for item in ring.ties if set(item.sides) & set(group.ties)]
     return PlacedGroup(group, instances, chains, ring, drawing.cell)
 
 
@@ -496,6 +501,7 @@ def move(placed, dx, dy, flip=False):
         polygon.translate(dx / 1000, dy / 1000)
     for chain in placed.chains:
         chain.diff, chain.extent, chain.npc = box(chain.diff), box(chain.extent), box(chain.npc)
+        chain.centres = [(x + dx, net) for x, net in chain.centres]
         chain.head_top = y(chain.head_top)
         for item in chain.strips + chain.gates:
             terminal(item)
@@ -548,11 +554,7 @@ def terminals_of(placed):
 
 
 def strips_on(placed, net):
-    return sorted(item.x for chain in placed.chains for item in chain.strips if item.net == net)
-
-
-def outer_strip(placed):
-    return min(item.x for chain in placed.chains for item in chain.strips)
+    return sorted(x for chain in placed.chains for x, name in chain.centres if name == net)
 
 
 def column_spread(placed):
@@ -959,10 +961,13 @@ def plan_routes(groups):
     stubs = make_stubs(terminals, ties)
 
     # Ties of the centre groups run through every track of their net, so the
-    # shields beside the twins are tied and wall the centre off at its ends
+    # shields beside the twins are tied and wall the centre off at its ends.
+    # The latch's lower ties stop at the first track, above the pair's drain
+    # stubs, and wall its columns off from the groups beside it.
     centres = {id(item) for placed in groups if placed.group.name == ROWS[placed.row].centre for item in placed.ring.ties}
     for stub in stubs:
-        stub.tie = id(stub.terminal) in centres
+        side = "up" if stub.rising else "down"
+        stub.tie = id(stub.terminal) in centres and side in ROWS[stub.terminal.row].through
     count = len(ROWS)
     if len(CHANNELS) != count + 1:
         raise ValueError(f"{count} rows need {count + 1} channels")
@@ -1031,15 +1036,22 @@ def route(drawing, netlist, groups, stubs, plans):
         for number in stub.vias:
             vias[(heights[(stub.channel, number)], item.x)] = item.net
 
-    # Stubs of one net that stand closer than a via space share one via
-    previous = None
+    # Stubs of one net that stand closer than a via space share one via, and
+    # landings closer than met2 spacing merge into one
+    previous, landings = None, []
     for (y, x), net in sorted(vias.items()):
         if previous and previous[0] == y and x - previous[1] < VIA + nm(rules.VIA_2):
             continue
         drawing.rect("via", centred(x, y, VIA, VIA))
-        drawing.rect("met2", centred(x, y, *MET2_ON_VIA[::-1]))
         boxes.append((net, centred(x, y, *MET1_ON_VIA)))
+        landing = centred(x, y, *MET2_ON_VIA[::-1])
+        if landings and landings[-1][0] == net and landings[-1][1].y0 == landing.y0 and landing.x0 - landings[-1][1].x1 < nm(rules.M2_2):
+            landings[-1] = (net, landings[-1][1].union(landing))
+        else:
+            landings.append((net, landing))
         previous = (y, x)
+    for _, landing in landings:
+        drawing.rect("met2", landing)
 
     pads = [(stub.terminal.net, Box(stub.terminal.x - STUB_WIDTH // 2, stub.terminal.bottom, stub.terminal.x + STUB_WIDTH // 2, stub.terminal.top)) for stub in stubs]
     for net, box in boxes + fillers(boxes + pads):

@@ -266,6 +266,7 @@ class Chain:
     npc: Box
     strips: list
     gates: list
+    centres: list
 
 
 def strip_width(lengths, outer):
@@ -288,7 +289,7 @@ def mos(drawing, kind, fingers, x, top, wells=True, widths=None, doubled=()):
 
     Neighbouring fingers share the strip between them. Widths, if given, sets
     each strip's width, at least the least one. Strips numbered in doubled get
-    two columns of contacts. With wells, the chain gets its own implant, n-tip
+    two columns of contacts, each with its own pad. With wells, the chain gets its own implant, n-tip
     implant or n-well, and thick-oxide marker; a group of chains draws those
     once for all instead.
     """
@@ -307,43 +308,45 @@ def mos(drawing, kind, fingers, x, top, wells=True, widths=None, doubled=()):
     licon = nm(rules.LICON_1)
     head_bottom = top + HEAD_GAP
     head_top = head_bottom + licon + nm(rules.LICON_8A)
-    strips, gates = [], []
+    strips, gates, centres = [], [], []
     cursor = x
     if widths is not None and len(widths) != len(fingers) + 1:
         raise ValueError(f"{len(fingers)} fingers need {len(fingers) + 1} strip widths")
 
     def draw_strip(left_length, right_length, net):
         nonlocal cursor
+        index = len(centres)
         lengths = [length for length in (left_length, right_length) if length is not None]
         strip = strip_width(lengths, outer=len(lengths) < 2)
         columns = [0]
-        if len(strips) in doubled:
-            step = licon + nm(rules.LICON_2)
-            columns = [-step // 2, step - step // 2]
-            strip = max(strip, snap_up(licon + step + 2 * nm(rules.LICON_11), 2 * GRID))
+        if index in doubled:
+            columns = [-STUB_PITCH // 2, STUB_PITCH - STUB_PITCH // 2]
+            strip = max(strip, snap_up(STUB_PITCH + licon + 2 * nm(rules.LICON_11), 2 * GRID))
         if widths is not None:
-            wanted = widths[len(strips)]
+            wanted = widths[index]
             if wanted < strip:
-                raise RuleError(f"strip {len(strips)} of {fingers[0].name}: {wanted / 1000:.3f} um is under {strip / 1000:.3f} um")
+                raise RuleError(f"strip {index} of {fingers[0].name}: {wanted / 1000:.3f} um is under {strip / 1000:.3f} um")
             strip = wanted
         centre = cursor + strip // 2
+        centres.append((centre, net))
         rows = cut_row(bottom + nm(rules.LICON_5C), top - nm(rules.LICON_5C), licon, nm(rules.LICON_2))
-        for y in rows:
-            for offset in columns:
-                drawing.rect("licon", Box(centre + offset - licon // 2, y, centre + offset + licon // 2, y + licon))
-        li = Box(centre + columns[0] - licon // 2, rows[0] - nm(rules.LI_5), centre + columns[-1] + licon // 2, rows[-1] + licon + nm(rules.LI_5))
-        if li.height < LI_PAD[1]:
-            li = centred(centre, (li.y0 + li.y1) // 2, *LI_PAD)
-        drawing.rect("li", li)
-        mcon = nm(rules.CT_1)
-        cuts = cut_row(li.y0, li.y1, mcon, nm(rules.CT_2))
-        for y in cuts:
-            drawing.rect("mcon", Box(centre - mcon // 2, y, centre + mcon // 2, y + mcon))
-        pad = Box(centre - STUB_WIDTH // 2, cuts[0] - nm(rules.M1_5), centre + STUB_WIDTH // 2, cuts[-1] + mcon + nm(rules.M1_5))
-        if pad.height < MET1_ON_MCON[1]:
-            pad = centred(centre, (pad.y0 + pad.y1) // 2, STUB_WIDTH, MET1_ON_MCON[1])
-        drawing.rect("met1", pad)
-        strips.append(Terminal(centre, pad.y0, pad.y1, net))
+        for offset in columns:
+            x = centre + offset
+            for y in rows:
+                drawing.rect("licon", Box(x - licon // 2, y, x + licon // 2, y + licon))
+            li = Box(x - licon // 2, rows[0] - nm(rules.LI_5), x + licon // 2, rows[-1] + licon + nm(rules.LI_5))
+            if li.height < LI_PAD[1]:
+                li = centred(x, (li.y0 + li.y1) // 2, *LI_PAD)
+            drawing.rect("li", li)
+            mcon = nm(rules.CT_1)
+            cuts = cut_row(li.y0, li.y1, mcon, nm(rules.CT_2))
+            for y in cuts:
+                drawing.rect("mcon", Box(x - mcon // 2, y, x + mcon // 2, y + mcon))
+            pad = Box(x - STUB_WIDTH // 2, cuts[0] - nm(rules.M1_5), x + STUB_WIDTH // 2, cuts[-1] + mcon + nm(rules.M1_5))
+            if pad.height < MET1_ON_MCON[1]:
+                pad = centred(x, (pad.y0 + pad.y1) // 2, STUB_WIDTH, MET1_ON_MCON[1])
+            drawing.rect("met1", pad)
+            strips.append(Terminal(x, pad.y0, pad.y1, net))
         cursor += strip
 
     def draw_gate(finger):
@@ -390,7 +393,7 @@ def mos(drawing, kind, fingers, x, top, wells=True, widths=None, doubled=()):
         marker = bounding([marker, extent])
         drawing.rect("hvi", marker)
         extent = extent.union(marker)
-    return Chain(kind, diff, extent, head_top, npc, strips, gates)
+    return Chain(kind, diff, extent, head_top, npc, strips, gates, centres)
 
 
 # TAPS AND GUARD RINGS
