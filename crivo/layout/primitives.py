@@ -308,7 +308,7 @@ def mos(drawing, kind, fingers, x, top, wells=True, widths=None, doubled=()):
     licon = nm(rules.LICON_1)
     head_bottom = top + HEAD_GAP
     head_top = head_bottom + licon + nm(rules.LICON_8A)
-    strips, gates, centres = [], [], []
+    strips, gates, centres, heads = [], [], [], []
     cursor = x
     if widths is not None and len(widths) != len(fingers) + 1:
         raise ValueError(f"{len(fingers)} fingers need {len(fingers) + 1} strip widths")
@@ -354,15 +354,24 @@ def mos(drawing, kind, fingers, x, top, wells=True, widths=None, doubled=()):
         length = snap(finger.length)
         centre = snap(cursor + length // 2)
 
-        # Past its end cap the gate narrows to the contact's landing
+        # A long gate takes a row of contacts over its whole length, since each
+        # poly contact is some 150 ohm and the input pair's kickback flows
+        # through it. A short one narrows to the landing of one contact.
         drawing.rect("poly", Box(cursor, bottom - nm(rules.POLY_8), cursor + length, top + nm(rules.POLY_8)))
-        neck = min(length, licon + 2 * nm(rules.LICON_8))
-        drawing.rect("poly", Box(centre - neck // 2, top, centre - neck // 2 + neck, head_top))
-        contact = Box(centre - licon // 2, head_bottom, centre + licon // 2, head_bottom + licon)
-        drawing.rect("licon", contact)
-        drawing.rect("mcon", contact)
-        drawing.rect("li", centred(centre, head_bottom + licon // 2, *LI_PAD))
-        pad = centred(centre, head_bottom + licon // 2, STUB_WIDTH, MET1_ON_MCON[1])
+        row = cut_row(cursor + nm(rules.LICON_8), cursor + length - nm(rules.LICON_8), licon, nm(rules.LICON_2))
+        if len(row) < 2:
+            row = [centre - licon // 2]
+            neck = min(length, licon + 2 * nm(rules.LICON_8))
+            drawing.rect("poly", Box(centre - neck // 2, top, centre - neck // 2 + neck, head_top))
+        else:
+            drawing.rect("poly", Box(cursor, top, cursor + length, head_top))
+        middle = head_bottom + licon // 2
+        for left in row:
+            drawing.rect("licon", Box(left, head_bottom, left + licon, head_bottom + licon))
+        heads.append(Box(row[0], head_bottom, row[-1] + licon, head_bottom + licon))
+        drawing.rect("mcon", centred(centre, middle, licon, licon))
+        drawing.rect("li", bounding([centred(row[0] + licon // 2, middle, *LI_PAD), centred(row[-1] + licon // 2, middle, *LI_PAD)]))
+        pad = centred(centre, middle, STUB_WIDTH, MET1_ON_MCON[1])
         drawing.rect("met1", pad)
         gates.append(Terminal(centre, pad.y0, pad.y1, finger.gate, ("up",)))
         cursor += length
@@ -375,7 +384,7 @@ def mos(drawing, kind, fingers, x, top, wells=True, widths=None, doubled=()):
 
     diff = Box(x, bottom, cursor, top)
     drawing.rect("diff", diff)
-    npc = Box(gates[0].x - licon // 2, head_bottom, gates[-1].x + licon // 2, head_bottom + licon).grow(nm(rules.LICON_15))
+    npc = bounding(heads).grow(nm(rules.LICON_15))
     drawing.rect("npc", npc)
     gate_li_top = head_bottom + licon // 2 + LI_PAD[1] // 2
     extent = Box(x, bottom - nm(rules.POLY_8), cursor, max(head_top, npc.y1, gate_li_top))
