@@ -59,7 +59,7 @@ Findings of the plan review
      - note
      - At Vcm 3.0 V the pair leaves saturation once its drains fall below about 2 V.
      - Open point and crossing run.
-     - Partly. The static bench runs at Vcm 3.0 V on the extracted core. The cm_sweep bench and the crossing runs are not built (crivo:review:9).
+     - Partly. The decision and static benches run at Vcm 3.0 V on the extracted core at all nine corners, and the offset staircase bounds the systematic offset there (doc/comparator.md). The cm_sweep bench and the remaining crossing runs are not built (crivo:review:9).
    * - 10
      - note
      - The clock buffer and delay line are about half of the energy per comparison.
@@ -87,7 +87,7 @@ A second reading of the plan and the specification raised four cases, without si
    * - 1
      - After a large input the preamp drains reset unequally through the NMOS switches and creep, so the next 1 mV input of the other sign is decided wrongly. Held at tt and 27 C on the schematic, with both following decisions wrong.
      - Meq, a small pfet between the preamp drains that is on while clk1 is low.
-     - Row overload_recovery (decision.recovered at least 1) and fault no_equaliser, which removes Meq.
+     - Row overload_recovery (decision.recovered at least 1, at Vcm 1.4, 1.65, 2.2 and 3.0 V) and fault no_equaliser, which removes Meq. The row first ran at Vcm 1.65 V only. Run at every Vcm on the extracted core, it also failed at ff, -40 C and Vcm 1.4 V with Meq in place, because the tail starts high after a large input and the pair turns on late. The longer delay line and the shorter pair in doc/comparator.md fixed that.
    * - 2
      - A DAC unit is a fixed current while the pair's gm follows Vcm, so a code found at 1.65 V corrects a different offset at 1.4 V and 3.0 V. cm_sweep at code zero would miss it.
      - cm_sweep also runs the trim search at 1.65 V and judges the shift at that code. If it fails, the unit current tracks the pair's gm.

@@ -27,13 +27,21 @@ On a fresh machine with the tools above, two commands do all the set-up. Each in
 
 CI runs `.ci/run`, which checks that the tools are on PATH, calls `make test` and prints signoff/pending.
 
+Two characterisation targets run outside CI, each on the extracted core.
+
+| Target | Result |
+|---|---|
+| `make comparison-cost` | CPU seconds of one comparison, extracted and schematic, for the CI budget |
+| `make offset-staircase` | bounds of the systematic offset at each corner and at Vcm 1.4, 1.65, 2.2 and 3.0 V |
+
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| crivo/ | the package: netlist rendering, templates, layout generator |
+| crivo/ | the package: netlist rendering, templates, layout generator, offset staircase |
 | design/ | sizes of each cell, picked by hand until the sizer writes them |
 | benches/ | ngspice decks that signoff runs |
+| char/ | the comparison-cost script and deck |
 | signoff/ | comparator.toml, the locked comparator.limits.toml, pending |
 | tests/ | pytest, with tests/cases/ for own inputs and tests/faults/ for planted bugs |
 | doc/ | design review table, CI time and design notes |

@@ -1,6 +1,6 @@
 # Review cases on crivo_core
 
-We checked two failure cases from a second review of the plan on the schematic of crivo_core, with the sizes in design/crivo_core.toml. Both cases are real, and both fixes are already in the design and stay.
+We checked two failure cases from a second review of the plan on the schematic of crivo_core, with the sizes that design/crivo_core.toml held at commit 32e3475. The pair and the delay line have changed since, as doc/comparator.md describes. The rows losing_output and overload_recovery hold both cases on every design. Both cases are real, and both fixes are already in the design and stay.
 
 ## Normal operation
 

@@ -54,7 +54,23 @@ Offset is the differential input at which the decisions change, positive when IN
 
 - **Drain memory.** After a large input, one preamp drain is emptied and the other is not. The NMOS switches recharge both only towards VDD minus a threshold, where they stop conducting, so the difference would survive the reset. Meq removes it. The decision bench checks a 1 mV input of each sign right after 1.5 V of the other sign.
 - **Losing output.** With a small input both latch nodes dip together before they split. The output inverters have a strong pull-down and a weak pull-up, which puts their switching point below that dip, so the losing output stays low. The decision bench reports the losing output's peak at four Vcm values.
+- **Systematic offset over Vcm.** The drawn core has no mismatch, yet its extracted parasitics are not perfectly alike on the two sides, and any such difference shows up as offset when the preamp gain at clk2 is low. That happens at both ends of the Vcm range. At Vcm 3.0 V a pair of 1 um x 2 um fingers emptied its drains before clk2, and at Vcm 1.4 V after a large input the tail starts high and the pair turns on late. The pair of 2 um x 1 um fingers, of the same gate area, and the 4 um pull-down in the delay line keep the extracted offset within 0.5 mV at every corner and Vcm (figures below). Long gates take a row of poly contacts over their length, which cuts the pair's gate resistance from about 230 ohm to about 80 ohm a finger.
 - **Large inputs.** The static bench measures the supply current after 1 mV and after 0.5 V of each sign. A switch that fails to open leaves a path only when its side wins, and only a large input makes it win.
+
+## Figures
+
+All figures are on the extracted crivo_core at commit 34dafd0, with the sizes of design/crivo_core.toml. The rows come from `signoff run signoff/comparator.toml -j 7`, which ended SIGNOFF OPEN with drc, lvs, pex, lock and faults passed and only offset_sigma and trimmed_offset open. Each row is the worst over the nine corners and, where the row names them, over Vcm 1.4, 1.65, 2.2 and 3.0 V.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| delay | at most 4 ns | 0.484 ns | ss_125 |
+| energy, core alone | at most 3 pJ | 2.034 pJ | ff_125 |
+| static_current | at most 100 nA | 6.04 nA | ff_125, Vcm 1.4 V |
+| tile_area (stretch), core alone | at most 10000 um2 | 572 um2 | 31.74 um x 18.02 um |
+| losing_output (own) | at most 1.65 V | 0.158 V | ff_125, Vcm 3.0 V |
+| overload_recovery (own) | both right | both right everywhere | |
+
+The offset bounds come from `make offset-staircase`, which decides inputs of 3, 2, 1.5, 1, 0.75, 0.5 and 0.25 mV of alternating sign at each corner and Vcm. The offset lay between -0.25 and +0.25 mV in 32 of the 36 cases. In the other four it lay between -0.5 and -0.25 mV, at Vcm 3.0 V for ff_m40, ff_27 and tt_m40 and at Vcm 2.2 V for ff_m40. We checked the staircase's sense and scale once against a second simulation, a 0.75 mV source in series with INP on the schematic, which it placed between +0.5 and +1.0 mV (tests/test_staircase.py).
 
 ## Rules for the trim DAC
 
