@@ -69,7 +69,7 @@ Findings of the plan review
      - high
      - The hand-sized core drew 1.9 pJ, not the 0.55 to 0.62 pJ given to the reviewers, and the whole tile would pass 3 pJ.
      - Energy is the binding row, and the pair takes its area in length.
-     - Partly. The energy row runs at nine corners on the extracted core, whose pair is drawn with long fingers. The sizer's energy model and the energy with the DAC are not built (crivo:review:11, crivo:energy_with_dac).
+     - Partly. The energy row runs at nine corners on the extracted core. Its pair now takes its area in width, with 2 um x 1 um fingers, against this fix. Fingers of 1 um x 2 um left 1 to 1.5 mV of systematic offset at Vcm 3.0 V after extraction (doc/comparator.md). The core alone draws at most 2.03 pJ, at ff and 125 C. The sizer's energy model, which must weigh both, and the energy with the DAC are not built (crivo:review:11, crivo:energy_with_dac).
 
 Cases from a second review of the plan
 --------------------------------------
