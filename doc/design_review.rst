@@ -24,7 +24,7 @@ Findings of the plan review
      - high
      - The planned CI took about 190 CPU-minutes, past the limit on 2 cores.
      - Cheaper searches, a CPU-second budget, and the cost of one comparison on the extracted tile measured and recorded.
-     - doc/ci_time.md, with the CI time of each landing and the measured cost of one comparison on the extracted crivo_core. The budget is rechecked as benches are added.
+     - doc/ci_time.md, with the CI time of each landing and the measured cost of one comparison on the extracted crivo_core. That cost is 3.9 s, five times the plan's guess, so the planned offset, trim and cm_sweep benches do not fit as they stand (crivo:budget). The budget is rechecked as benches are added.
    * - 3
      - high
      - A truncating trim search leaves up to one LSB of residual, so an LSB 33 % high misses the 1.5 mV limit too often.
