@@ -14,7 +14,9 @@ We ran `.ci/run` on a fresh clone of main at commit 2e43f28, with an empty HOME 
 | faults (four, each rebuilt and rerun on its rows) | 435 s |
 | whole `.ci/run` | 633 s |
 
-The whole run used 53.7 CPU-minutes. On a 2-core machine that is about 27 minutes of simulation at best. We have not run it on 2 cores.
+We ran it again on a fresh clone at commit 80888b1, which differs from it only in documents and in the m4_gate_vdd fault's patch. It exited 0 with SIGNOFF OPEN after 812 s. pytest took 20 s, spec 230 s and faults 554 s, and the run used 70.4 CPU-minutes. The same work thus varied by about a third between two sessions on machines of the same kind, so we read these times as rough.
+
+The first run used 53.7 CPU-minutes. On a 2-core machine the two runs would take about 27 and 35 minutes of simulation at best. We have not run it on 2 cores.
 
 The faults take more than twice the time of the specification rows, because each fault reruns its row at every corner and Vcm on a rebuilt and re-extracted copy. The decision bench runs seven and a half clock periods at each of the nine corners, once at the default Vcm and once at each of the four Vcm values of our own rows.
 
