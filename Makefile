@@ -3,7 +3,7 @@ SIZES := design/crivo_core.toml
 NETLIST := build/netlist/crivo_core.spice
 GDS := build/gds/crivo_core.gds
 
-.PHONY: all deps netlist layout signoff unit test comparison-cost offset-staircase clean
+.PHONY: all deps netlist layout signoff unit test extracted comparison-cost offset-staircase clean
 
 all: deps netlist layout signoff
 
@@ -32,16 +32,17 @@ unit: deps
 test: unit signoff
 
 # CHARACTERISATION, OUTSIDE CI
-comparison-cost: netlist layout
+extracted: netlist layout
 	signoff extract signoff/comparator.toml crivo_core
+
+comparison-cost: extracted
 	char/comparison_cost.sh build/extracted/crivo_core.spice 10
 	char/comparison_cost.sh $(NETLIST) 10
 
 CORNERS := tt_27 tt_m40 tt_125 ss_m40 ss_27 ss_125 ff_m40 ff_27 ff_125
 JOBS ?= 4
 
-offset-staircase: netlist layout
-	signoff extract signoff/comparator.toml crivo_core
+offset-staircase: extracted
 	echo $(CORNERS) | tr ' ' '\n' | xargs -P $(JOBS) -I CORNER \
 		$(PYTHON) -m crivo.staircase build/extracted/crivo_core.spice --corner CORNER --vcm 1.4 --vcm 1.65 --vcm 2.2 --vcm 3.0
 

@@ -291,20 +291,6 @@ def ring_top(chains):
     return snap_up(top)
 
 
-def group_sides(group, netlist):
-    """Instances of each chain and the side of each finger's drain."""
-    expanded = [expand(chain, netlist) for chain in group.chains]
-    count = len(expanded)
-    sides = []
-    for index, instances in enumerate(expanded):
-        twin = count - 1 - index
-        if group.symmetric and twin < index:
-            sides.append(mirror_orientation(instances, expanded[twin], sides[twin]))
-        else:
-            sides.append(orient(instances))
-    return expanded, sides
-
-
 def place_group(group, netlist, spread=0):
     """A group in its own frame: ring's left edge at zero, diffusion tops at zero, heads up.
 
@@ -315,7 +301,7 @@ def place_group(group, netlist, spread=0):
     cursor = RING_WIDTH + RING_CLEARANCE
     count = len(group.chains)
     idle = {item.name for chain in group.chains if isinstance(chain, Pair) for item in netlist.devices[chain.left_dummy] + netlist.devices[chain.right_dummy]}
-    for index, (expanded, sides) in enumerate(zip(*group_sides(group, netlist))):
+    for index, (expanded, sides) in enumerate(zip(*chain_sides(group, netlist))):
         if group.symmetric and index == count // 2:
             cursor += spread if count % 2 else 2 * spread
         instances += expanded
@@ -367,7 +353,7 @@ def finish_group(drawing, group, instances, chains, right=None):
     return PlacedGroup(group, instances, chains, ring, drawing.cell)
 
 
-def stack_sides(group, netlist, below=None):
+def chain_sides(group, netlist, below=None):
     """Instances of each chain and each finger's drain side; fingers over a lower chain copy its sides."""
     expanded = [expand(chain, netlist) for chain in group.chains]
     count = len(expanded)
@@ -397,8 +383,8 @@ def place_stack(lower, upper, netlist, spread=0):
     """
     if len(lower.chains) != len(upper.chains):
         raise ValueError(f"{lower.name} and {upper.name} differ in chains")
-    below = stack_sides(lower, netlist)
-    above = stack_sides(upper, netlist, below)
+    below = chain_sides(lower, netlist)
+    above = chain_sides(upper, netlist, below)
     count = len(lower.chains)
 
     # Columns, chain by chain: a finger or None for each row

@@ -4,7 +4,7 @@ CI runs `.ci/run`, which calls `make test`. That installs the Python package, ru
 
 ## This landing
 
-We ran `.ci/run` on a fresh clone of main at commit 2e43f28, with an empty HOME and CI=true, on the 8-core machine of this session. It exited 0 with SIGNOFF OPEN, 45 tests passed and one listed miss.
+We ran `.ci/run` on a fresh clone of main at commit 2e43f28, with an empty HOME and CI=true, on an 8-core machine. It exited 0 with SIGNOFF OPEN, 45 tests passed and one listed miss.
 
 | Part | Wall time |
 |---|---|
@@ -14,7 +14,7 @@ We ran `.ci/run` on a fresh clone of main at commit 2e43f28, with an empty HOME 
 | faults (four, each rebuilt and rerun on its rows) | 435 s |
 | whole `.ci/run` | 633 s |
 
-We ran it again on a fresh clone at commit 80888b1, which differs from it only in documents and in the m4_gate_vdd fault's patch. It exited 0 with SIGNOFF OPEN after 812 s. pytest took 20 s, spec 230 s and faults 554 s, and the run used 70.4 CPU-minutes. The same work thus varied by about a third between two sessions on machines of the same kind, so we read these times as rough.
+We ran it again on a fresh clone at commit 80888b1, which differs from it only in documents and in the m4_gate_vdd fault's patch. It exited 0 with SIGNOFF OPEN after 812 s. pytest took 20 s, spec 230 s and faults 554 s, and the run used 70.4 CPU-minutes. The same work thus varied by about a third between two runs on 8-core machines of the same kind, so we read these times as rough.
 
 The first run used 53.7 CPU-minutes. On a 2-core machine the two runs would take about 27 and 35 minutes of simulation at best. We have not run it on 2 cores.
 
