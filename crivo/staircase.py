@@ -122,7 +122,7 @@ def measure(netlist, corner_name, vcm, steps=STEPS_MV, work=Path("build/char/sta
     work.mkdir(parents=True, exist_ok=True)
     path = work / f"staircase_{corner_name}_{vcm}.sp"
     path.write_text(deck(netlist, corner, vcm, inputs))
-    run = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=600)
+    run = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True)
     if run.returncode != 0 or re.search(r"error|aborted", run.stdout + run.stderr, re.I):
         (work / f"{path.stem}.out").write_text(run.stdout + run.stderr)
         raise StaircaseError(f"ngspice failed, see {work / path.stem}.out")

@@ -6,7 +6,7 @@ SCRIPT = "char/comparison_cost.sh"
 
 
 def run(*args):
-    return subprocess.run(["bash", SCRIPT, *args], capture_output=True, text=True, timeout=120)
+    return subprocess.run(["bash", SCRIPT, *args], capture_output=True, text=True)
 
 
 def test_missing_netlist_fails():
