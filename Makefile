@@ -3,7 +3,7 @@ SIZES := design/crivo_core.toml
 NETLIST := build/netlist/crivo_core.spice
 GDS := build/gds/crivo_core.gds
 
-.PHONY: all deps netlist layout signoff unit test extracted comparison-cost offset-staircase clean
+.PHONY: all deps netlist layout tables table-files pelgrom plots signoff unit test extracted comparison-cost offset-staircase clean FORCE
 
 all: deps netlist layout signoff
 
@@ -22,11 +22,44 @@ layout: $(GDS)
 $(GDS): $(NETLIST) $(wildcard crivo/layout/*.py)
 	$(PYTHON) -m crivo.layout crivo_core --netlist $(NETLIST) --output $@
 
+# DEVICE TABLES
+CORNERS := tt_27 tt_m40 tt_125 ss_m40 ss_27 ss_125 ff_m40 ff_27 ff_125
+DEVICES := nfet_g5v0d10v5 pfet_g5v0d10v5
+JOBS ?= $(shell nproc)
+
+TABLES := $(foreach device,$(DEVICES),$(foreach corner,$(CORNERS),build/tables/$(device)_$(corner).npz))
+
+tables: deps
+	$(MAKE) --no-print-directory -j$(JOBS) table-files
+
+table-files: $(TABLES)
+
+# The deck is rewritten only when its text changes, so a table is rebuilt only then
+define TABLE_RULES
+build/tables/$(1)_$(2).sp: FORCE
+	$$(PYTHON) -m crivo.tables deck $(1) --corner $(2) --output $$@
+
+build/tables/$(1)_$(2).npz: build/tables/$(1)_$(2).sp
+	$$(PYTHON) -m crivo.tables build $(1) --corner $(2) --output $$@
+endef
+$(foreach device,$(DEVICES),$(foreach corner,$(CORNERS),$(eval $(call TABLE_RULES,$(device),$(corner)))))
+
+FORCE:
+
+pelgrom: deps build/tables/pelgrom.json
+
+build/tables/pelgrom.json: crivo/pelgrom.py crivo/spice.py
+	$(PYTHON) -m crivo.pelgrom --output $@ --work build/pelgrom --jobs $(JOBS)
+
+plots: tables
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore -e ".[plot]"
+	$(PYTHON) doc/devices_plots.py --tables build/tables --output doc
+
 # CHECKS
 signoff: deps netlist layout
 	signoff run signoff/comparator.toml
 
-unit: deps
+unit: deps tables pelgrom
 	$(PYTHON) -m pytest -q tests
 
 test: unit signoff
@@ -38,9 +71,6 @@ extracted: netlist layout
 comparison-cost: extracted
 	char/comparison_cost.sh build/extracted/crivo_core.spice 10
 	char/comparison_cost.sh $(NETLIST) 10
-
-CORNERS := tt_27 tt_m40 tt_125 ss_m40 ss_27 ss_125 ff_m40 ff_27 ff_125
-JOBS ?= 4
 
 offset-staircase: extracted
 	echo $(CORNERS) | tr ' ' '\n' | xargs -P $(JOBS) -I CORNER \

@@ -52,6 +52,7 @@ def deck(netlist, corner, vcm, inputs):
         f".lib {models} {corner['process']}",
         f".include {Path(netlist).resolve()}",
         f".temp {corner['temp']}",
+        ".option klu",
         f"Vdd VDD 0 {vdd}",
         "Vss VSS 0 0",
         f"Vclk CLK 0 pulse(0 {vdd} {PERIOD / 2:.4e} {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",

@@ -8,7 +8,7 @@ This release builds the comparator core, crivo_core, from its template to a layo
 
 | Tool | Version | Used for |
 |---|---|---|
-| Python | 3.11 | the crivo package (numpy, scipy, gdstk, jinja2, pytest) |
+| Python | 3.11 | the crivo package (numpy, scipy, gdstk, jinja2, pytest, and matplotlib for `make plots`) |
 | ngspice | 45 | every simulation |
 | Magic | 8.3 | extraction, Magic's DRC rules |
 | netgen | 1.5 | LVS |
@@ -25,25 +25,37 @@ On a fresh machine with the tools above, two commands do all the set-up. Each in
     make         # netlist, layout and the sign-off run
     make test    # unit tests, then the same sign-off run
 
-CI runs `.ci/run`, which checks that the tools are on PATH, calls `make test` and prints signoff/pending.
-
-Two characterisation targets run outside CI, each on the extracted core.
+CI runs `.ci/run`, which checks that the tools are on PATH, calls `make test` and prints signoff/pending. `make test` builds the device tables and the Pelgrom fit before pytest, since the tests read them. Make runs the table decks in parallel on `JOBS` processes, one for each core by default.
 
 | Target | Result |
 |---|---|
+| `make tables` | gm/ID tables of nfet_g5v0d10v5 and pfet_g5v0d10v5 at the nine corners, in build/tables/ |
+| `make pelgrom` | Pelgrom coefficients of both devices from our own Monte Carlo, in build/tables/pelgrom.json |
+
+doc/devices.md describes both. A designer queries a table by hand:
+
+    python -m crivo.tables query nfet_g5v0d10v5 --corner tt_27 --length 1 --vgs 1.2 --vds 1.65 --vsb 0
+    python -m crivo.tables reverse nfet_g5v0d10v5 --corner tt_27 --length 1 --vds 1.65 --gm-id 12
+
+Four targets run outside CI.
+
+| Target | Result |
+|---|---|
+| `make plots` | the gm/ID plots of doc/devices.md, from the tables |
 | `make comparison-cost` | CPU seconds of one comparison, extracted and schematic, for the CI budget |
 | `make offset-staircase` | bounds of the systematic offset at each corner and at Vcm 1.4, 1.65, 2.2 and 3.0 V |
+| `python -m crivo.tables accuracy DEVICE` | table against direct sweeps at every cell centre of the bias grid and at lengths off the grid |
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| crivo/ | the package: netlist rendering, templates, layout generator, offset staircase |
+| crivo/ | the package: netlist rendering, templates, layout generator, offset staircase, device tables, Pelgrom fit |
 | design/ | sizes of each cell, picked by hand until the sizer writes them |
 | benches/ | ngspice decks that signoff runs |
 | char/ | the comparison-cost script and deck |
 | signoff/ | comparator.toml, the locked comparator.limits.toml, pending |
 | tests/ | pytest, with tests/cases/ for own inputs and tests/faults/ for planted bugs |
-| doc/ | design review table, CI time and design notes |
+| doc/ | design review table, CI time, design notes, device note with its plot generator |
 
-Build output goes to build/: the netlist to build/netlist/crivo_core.spice, the layout to build/gds/crivo_core.gds and the sign-off run to build/signoff/comparator/.
+Build output goes to build/: the tables and the Pelgrom fit to build/tables/, the netlist to build/netlist/crivo_core.spice, the layout to build/gds/crivo_core.gds and the sign-off run to build/signoff/comparator/.
