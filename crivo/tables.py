@@ -467,15 +467,21 @@ def check_gm_id(table, length, vds, vsb=0.0, tolerance=0.1):
 
 STUDY_LENGTHS = (0.5, 1.0, 8.0)
 STUDY_QUANTITIES = ("id", "gm", "gds", "cgg")
-MULTIPLES = (2, 4, 5, 8, 10)
+MULTIPLES = (2, 3, 4, 5, 8, 10)
 
-# Fine along one axis, the others at a few values
+# Fine along one axis, the others at a few values. VDS is judged in bands that
+# follow the table's segments.
 STUDY_SWEEPS = {
     "vgs": {"vgs": ((0.0, 3.3, 0.005),), "vds": ((0.1, 3.3, 0.2),), "vsb": ((0.0, 1.8, 0.6),)},
     "vds": {"vgs": ((0.0, 3.3, 0.05),), "vds": ((0.0, 3.3, 0.00625),), "vsb": ((0.0, 1.8, 1.8),)},
     "vsb": {"vgs": ((0.0, 3.3, 0.05),), "vds": ((0.1, 3.3, 0.2),), "vsb": ((0.0, 1.8, 0.025),)},
 }
 AXES = {"vsb": 1, "vds": 2, "vgs": 3}
+BANDS = {
+    "vgs": ((0.0, 3.3),),
+    "vds": ((0.0, 0.05), (0.05, 0.15), (0.15, 0.3), (0.3, 1.2), (1.2, 3.3)),
+    "vsb": ((0.0, 1.8),),
+}
 
 
 def inversion(table, vgs):
@@ -484,14 +490,15 @@ def inversion(table, vgs):
     return (table["id"] > 0) & (np.asarray(vgs) >= table["vth"] - 0.07)
 
 
-def midpoint_error(values, mask, along, multiple, logarithmic):
-    """Largest relative error of linear interpolation on a grid MULTIPLE times coarser along one axis."""
+def midpoint_error(values, mask, along, multiple, logarithmic, points, band):
+    """Largest relative error of interpolation on a grid MULTIPLE times coarser along one
+    axis, at points of that axis inside BAND."""
     values = np.moveaxis(values, along, -1)
     mask = np.moveaxis(mask, along, -1)
     count = values.shape[-1]
-    worst = 0.0
+    worst = None
     for index in range(count):
-        if index % multiple == 0:
+        if index % multiple == 0 or not band[0] < points[index] <= band[1]:
             continue
         lower = index - index % multiple
         upper = lower + multiple
@@ -502,8 +509,8 @@ def midpoint_error(values, mask, along, multiple, logarithmic):
         exact = values[..., index]
         judged = mask[..., index] & mask[..., lower] & mask[..., upper] & (exact != 0)
         if judged.any():
-            error = np.abs(estimate[judged] - exact[judged]) / np.abs(exact[judged])
-            worst = max(worst, float(error.max()))
+            error = float((np.abs(estimate[judged] - exact[judged]) / np.abs(exact[judged])).max())
+            worst = error if worst is None else max(worst, error)
     return worst
 
 
@@ -515,13 +522,19 @@ def study(device, corner_name, work):
         table = reduce(sweep(device, corner, Path(work) / name, STUDY_LENGTHS, grid["vgs"], grid["vds"], grid["vsb"]))
         mask = inversion(table, axis(grid["vgs"]))
         fine = grid[name][0][2]
-        for multiple in MULTIPLES:
-            errors = [
-                midpoint_error(table[quantity], mask, AXES[name], multiple, quantity in LOGARITHMIC)
-                for quantity in STUDY_QUANTITIES
-            ]
-            rows.append((name, fine * multiple, errors))
+        points = axis(grid[name])
+        for band in BANDS[name]:
+            for multiple in MULTIPLES:
+                errors = [
+                    midpoint_error(table[quantity], mask, AXES[name], multiple, logarithmic(quantity, name), points, band)
+                    for quantity in STUDY_QUANTITIES
+                ]
+                rows.append((name, band, fine * multiple, errors))
     return rows
+
+
+def logarithmic(quantity, along):
+    return quantity in LOGARITHMIC and not (along == "vds" and quantity in LINEAR_IN_DRAIN)
 
 
 # ACCURACY
@@ -638,10 +651,12 @@ def main(argv=None):
         elif args.command == "build":
             build(args.device, args.corner, args.output)
         elif args.command == "steps":
-            print(f"{'axis':6} {'step_v':>8} " + " ".join(f"{name + '_pct':>8}" for name in STUDY_QUANTITIES))
             work = args.work or TABLES / "steps" / args.device
-            for name, step, errors in study(args.device, args.corner, work):
-                print(f"{name:6} {step:8.4g} " + " ".join(f"{100 * error:8.3f}" for error in errors))
+            print(f"{'axis':6} {'band_v':11} {'step_v':>8} " + " ".join(f"{name + '_pct':>8}" for name in STUDY_QUANTITIES))
+            # A band with no judged point at a step prints a dash, not a zero
+            for name, band, step, errors in study(args.device, args.corner, work):
+                cells = [f"{'-':>8}" if error is None else f"{100 * error:8.3f}" for error in errors]
+                print(f"{name:6} {band[0]:5.3g}-{band[1]:<5.3g} {step:8.4g} " + " ".join(cells))
         elif args.command == "accuracy":
             table = load(args.device, args.corner, args.tables)
             work = args.work or TABLES / "accuracy" / f"{args.device}_{args.corner}"

@@ -27,7 +27,7 @@ def draw(device, directory, output, stamp):
     figure, (density, gain) = plt.subplots(1, 2, figsize=(9, 3.8), dpi=80)
     for length in table.lengths:
         values = table.interpolate(float(length), table.vgs, VDS)
-        shown = values["id"] > 1e-12
+        shown = values["id"] > 1e-11
         label = f"L = {length:g} um"
         density.semilogx(values["id"][shown] * 1e6, values["gm_id"][shown], label=label)
         gain.semilogx(values["gm_gds"][shown], values["gm_id"][shown], label=label)

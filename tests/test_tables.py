@@ -294,6 +294,39 @@ def test_slope_factor_just_inside_and_past_its_limits(factor, passes):
             tables.check_gm_id(table, 1.0, 1.65)
 
 
+# STEP STUDY AND ACCURACY
+
+
+@pytest.mark.parametrize("logarithmic", [False, True])
+def test_midpoint_error_of_a_square_by_hand(logarithmic):
+    # x^2 at 1, 2 and 3: 5 linear or 3 geometric, against 4
+    values = np.array([[1.0, 4.0, 9.0]])
+    error = tables.midpoint_error(values, np.ones_like(values, bool), 1, 2, logarithmic, np.array([1.0, 2.0, 3.0]), (0, 5))
+    assert error == pytest.approx(0.25)
+
+
+def test_midpoint_error_of_a_band_without_points_is_none():
+    values = np.array([[1.0, 4.0, 9.0]])
+    assert tables.midpoint_error(values, np.ones_like(values, bool), 1, 2, False, np.array([1.0, 2.0, 3.0]), (2.5, 5)) is None
+
+
+@pytest.mark.parametrize("estimate, where", [([1.1, 2.0, 3.6], 2), ([1.2, 2.0, 3.3], 0)])
+def test_accuracy_picks_the_greatest_error_in_either_order(estimate, where):
+    direct = {name: np.array([1.0, 2.0, 3.0]) for name in tables.ACCURACY_QUANTITIES}
+    guess = {name: np.array(estimate) for name in tables.ACCURACY_QUANTITIES}
+    mask = np.ones(3, bool)
+    error, index = tables.worst(direct, guess, mask, mask)["id"]
+    assert error == pytest.approx(0.2)
+    assert index == (where,)
+
+
+def test_accuracy_ignores_points_outside_the_mask():
+    direct = {name: np.array([1.0, 2.0]) for name in tables.ACCURACY_QUANTITIES}
+    guess = {name: np.array([1.5, 2.0]) for name in tables.ACCURACY_QUANTITIES}
+    found = tables.worst(direct, guess, np.array([False, True]), np.array([True, True]))["gm"]
+    assert found[0] == 0.0
+
+
 # SECOND SIMULATION
 
 
@@ -305,6 +338,19 @@ def test_ngspice_operating_points_match_the_table(device, tmp_path):
         looked_up = table.at(1.0, *bias)
         for name in ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "vth", "gm_id", "ft"):
             assert looked_up[name] == pytest.approx(point[name], rel=tolerance), (bias, name)
+
+
+# A designer may expect lengths between the table's to interpolate as well as
+# the bias does. They do not: the model's bins change between table lengths.
+@pytest.mark.xfail(strict=False, reason="listed miss: at 0.6 um the table's id is off by about 30 % in the accuracy run at bde7cab")
+@pytest.mark.parametrize("device", tables.DEVICES)
+def test_ngspice_length_between_table_lengths_within_two_percent(device, tmp_path):
+    table = tables.load(device, "tt_27")
+    direct = tables.operating_points(device, "tt_27", 0.6, [ON_GRID, OFF_GRID], tmp_path)
+    for bias, point in zip((ON_GRID, OFF_GRID), direct):
+        looked_up = table.at(0.6, *bias)
+        for name in ("id", "gm", "gds", "cgg"):
+            assert looked_up[name] == pytest.approx(point[name], rel=0.02), (bias, name)
 
 
 # COMMAND
