@@ -2,7 +2,7 @@
 
 CI runs `.ci/run`, which calls `make test`. That installs the Python package, runs pytest, builds the netlist and the layout, and runs `signoff run signoff/comparator.toml` whole: DRC, LVS, extraction, the lock check, every specification row at nine corners on the extracted core, and the four planted faults. This note records what that costs, and the cost of one comparison on the extracted core, which the plan's budget had to guess (finding 2 of the plan review).
 
-## This landing
+## Earlier runs, without KLU
 
 We ran `.ci/run` on a fresh clone of main at commit 2e43f28, with an empty HOME and CI=true, on an 8-core machine. It exited 0 with SIGNOFF OPEN, 45 tests passed and one listed miss.
 
@@ -20,6 +20,21 @@ The first run used 53.7 CPU-minutes. On a 2-core machine the two runs would take
 
 The faults take more than twice the time of the specification rows, because each fault reruns its row at every corner and Vcm on a rebuilt and re-extracted copy. The decision bench runs seven and a half clock periods at each of the nine corners, once at the default Vcm and once at each of the four Vcm values of our own rows.
 
+## On two cores
+
+A later machine may have only two cores, so we ran `.ci/run` once on a fresh clone of commit bde7cab under `taskset -c 0,1`, with an empty HOME and CI=true. Make then sees two cores and runs two table decks at a time. It exited 0 with SIGNOFF OPEN, 147 tests passed and one listed miss.
+
+| Part | Wall time on 2 cores |
+|---|---|
+| device tables and Pelgrom fit, with the package install | about 270 s |
+| pytest (147 tests and one listed miss) | 52 s |
+| DRC, LVS, extraction, lock | 7 s |
+| spec (decision and static benches, nine corners) | 277 s |
+| faults (four) | 590 s |
+| whole `.ci/run` | 1,206 s |
+
+The run used 34.3 CPU-minutes. That is less than half the 70.4 CPU-minutes of the run at 80888b1, although it now builds the tables and the fit, because KLU makes the extracted benches about three times cheaper. We read the tables' share from the gap between the other parts and the whole, so it is rough.
+
 ## Cost of one comparison
 
 `make comparison-cost` extracts crivo_core and times two ngspice runs on each netlist, one with no comparison and one with ten. Each comparison is an alterparam, a reset and a 30 ns transient at tt. The difference over ten gives the CPU time of one comparison without the model load. We ran it at the design of commit 34dafd0.
@@ -31,8 +46,46 @@ The faults take more than twice the time of the specification rows, because each
 
 The schematic figure agrees with the plan's 0.4 s. The extracted figure is about five times the plan's guess of 0.8 s. The extracted netlist has 1224 resistors and 319 capacitors around 33 transistors.
 
+## With KLU
+
+ngspice can solve its sparse matrices with KLU instead of its default solver, which pays off on the many resistors of the extracted netlist. We set `options = "klu"` in the [spice] table of signoff/comparator.toml, and signoff writes it into the `.option` line of every bench deck. Our own decks, char/comparison_cost.sp.in and the staircase deck that crivo/staircase.py writes, carry `.option klu` themselves.
+
+We ran `make comparison-cost` three times at commit bde7cab, which brought KLU into the decks, on one core. After each, we ran the same script with the deck of the commit before, 9107bc0, which has no KLU, on the same two netlists and the same core. Each cell gives the range over the three runs.
+
+| Netlist | Model load, KLU | One comparison, KLU | One comparison, without KLU |
+|---|---|---|---|
+| schematic | 3.46 to 3.96 s | 0.49 to 0.51 s | 0.49 to 0.57 s |
+| extracted, parasitics rc | 3.75 to 4.38 s | 1.64 to 1.78 s | 5.15 to 5.55 s |
+
+KLU makes a comparison on the extracted core about three times cheaper. It leaves the schematic comparison and the model load as they were. The extracted netlist still has 1224 resistors and 319 capacitors, but without KLU a comparison read about a third more than the 3.91 s at commit 34dafd0, so this machine is slower than the one used then. We therefore judge KLU only against runs on the same machine.
+
+KLU does not change the decisions. At the same design, we ran the staircase deck for the extracted core at tt_27 and Vcm 1.65 V once with and once without KLU, with three more measures for each input. They read both outputs 0.3 ns after the clock edge and the time at which OUTP crosses VDD/2. All 14 decisions agreed. Of the 63 printed values, 49 agreed to all seven digits, including every crossing time and every high output. The other 14 are the low outputs at the end of each decision, about 4.7 nV, which differed in the fifth or sixth digit, by at most 32 fV.
+
+We also ran `signoff run signoff/comparator.toml --only spec` at that design on two cores, once with KLU and once from a copy of the configuration without the options line. Both ended SIGNOFF PARTIAL with spec OPEN. Six of the eight items passed in both. The two that failed, offset_sigma and trimmed_offset, are pending, because their benches do not exist yet.
+
+| Spec run, 2 cores | Wall time | CPU time |
+|---|---|---|
+| without KLU | 783 s | 1,542 s |
+| with KLU | 292 s | 572 s |
+
+The two runs printed the same delay, energy, losing output and overload recovery at every corner and Vcm, to the last digit. Only the static current, a leakage of 0.04 to 6 nA read at one instant, differed, in the fifth digit and by at most 10 fA. The worst value of every row was the same. The spec part of the two whole runs above took 178 s and 230 s without KLU, on 8 cores of other machines. With KLU, 2 cores now take only a little longer than 8 cores did without it.
+
+## Device tables and Pelgrom fit
+
+`make test` builds the gm/ID tables and the Pelgrom fit before pytest, because the tests read them (doc/devices.md). The issue that brought them allows the two together 10 CPU-minutes. We timed them at commit bde7cab in a fresh clone, on two cores, with `make -j2 table-files` and then `make build/tables/pelgrom.json JOBS=2`.
+
+| Part | CPU time | Wall time on 2 cores |
+|---|---|---|
+| 18 tables, one ngspice process each | 495 s | 251 s |
+| Pelgrom fit, 10 Monte Carlo decks | 68 s | 35 s |
+| together | 563 s, 9.4 minutes | 286 s |
+
+The two stay within the 10 CPU-minutes, with little to spare. Each table deck spends about 24 s in ngspice. In a probe on four of the 21 VSB steps of one deck, `.option klu` cut the sweep time by about 30 %. Make rebuilds a table only when its deck changes, so a second `make tables` on the same tree runs no ngspice at all.
+
 ## What it means for the budget
 
-The plan's budget of about 7,500 CPU-seconds assumed 0.8 s a comparison on the extracted tile. At the measured 3.9 s, the offset bench (40 runs of 12 comparisons) costs about 1,870 s instead of 700 s, the trim bench (40 of 17) about 2,660 s instead of 850 s, and cm_sweep (40 of 28) about 4,370 s instead of 1,200 s. Those three benches alone would then take about 150 CPU-minutes, some 75 minutes on 2 cores, before the faults that rerun them. The tile adds the DAC and bias, so its comparison will cost more still.
+The plan's budget of about 7,500 CPU-seconds assumed 0.8 s a comparison on the extracted tile. Without KLU we measured 3.9 s at commit 34dafd0, at which the offset bench (40 runs of 12 comparisons), the trim bench (40 of 17) and cm_sweep (40 of 28) alone would have taken about 150 CPU-minutes, some 75 minutes on 2 cores.
 
-The budget therefore does not hold as planned. Before the offset bench is added, the cost of a comparison has to come down, or the benches that search over many comparisons have to use fewer. We will record the figure again with each bench that lands.
+With KLU we take 1.8 s, the highest of our three runs. The offset bench then costs about 860 s instead of the plan's 700 s, the trim bench about 1,220 s instead of 850 s, and cm_sweep about 2,020 s instead of 1,200 s. Those three benches would take about 68 CPU-minutes, some 34 minutes on 2 cores. The model load of about 4 s in each of the 120 runs adds 8 CPU-minutes more.
+
+The budget is much closer, but it still does not hold as planned. The three benches take more than half of the 7,500 s before the faults rerun them, and the tile adds the DAC and bias, so its comparison will cost more still. Before the offset bench is added, the benches that search over many comparisons have to use fewer, or a comparison has to become cheaper still. We will record the figure again with each bench that lands.

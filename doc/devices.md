@@ -50,7 +50,7 @@ At commit bde7cab these print id = 8.87 uA/um, gm/ID = 4.51 /V and fT = 2.46 GHz
 
 We picked the steps from interpolation error, not the other way round. `python -m crivo.tables steps DEVICE` runs fine direct sweeps along one axis at a time at tt_27 (5 mV in VGS, 6.25 mV in VDS, 25 mV in VSB, at L of 0.5, 1 and 8 um). It then reports the largest error of interpolation on a grid two to ten times coarser, judged only in strong and moderate inversion. We take that region from 70 mV below the model's threshold up, which is where the EKV model puts an inversion coefficient of 0.1 for the slope factors below.
 
-The largest errors at the chosen steps, from the run at bde7cab, in percent:
+The largest errors at the chosen steps, from the run at 8625bcf, in percent:
 
 | Axis and band | Step | nfet id | nfet gm | nfet gds | pfet id | pfet gm | pfet gds |
 |---|---|---|---|---|---|---|---|
