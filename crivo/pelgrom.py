@@ -200,8 +200,7 @@ def check_plan(geometries, held_out_geometry, pairs):
 
 
 def deck(device, corner, width, length, pairs, seed, raw):
-    spice.check_device(device)
-    sign = 1 if device.startswith("nfet") else -1
+    sign = spice.polarity(device)
     start, stop, step = SWEEP
 
     # Source and bulk at ground, drain and gate negative for the pfet, so
@@ -242,7 +241,7 @@ def curves(path, device, count):
         raise PelgromError(f"{path}: no vector {missing[0]}")
 
     # ngspice counts current into the positive node of the source
-    sign = 1 if device.startswith("nfet") else -1
+    sign = spice.polarity(device)
     gate = sign * vectors["v(g)"]
     currents = np.array([sign * vectors[name] for name in names[1:]])
     return gate, currents

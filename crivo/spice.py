@@ -33,6 +33,11 @@ def check_device(device):
     return device
 
 
+def polarity(device):
+    """+1 for the nfet, -1 for the pfet, whose voltages and currents a deck turns over."""
+    return 1 if check_device(device).startswith("nfet") else -1
+
+
 def corners(limits=LIMITS):
     try:
         text = Path(limits).read_text()

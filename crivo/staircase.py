@@ -1,12 +1,12 @@
 import argparse
-import os
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
-LIMITS = Path("signoff/comparator.limits.toml")
+from crivo import spice
+from crivo.spice import SpiceError
+
 PERIOD = 20e-9
 EDGE = 100e-12
 
@@ -17,13 +17,6 @@ STEPS_MV = (3.0, 2.0, 1.5, 1.0, 0.75, 0.5, 0.25)
 
 class StaircaseError(Exception):
     pass
-
-
-def load_corner(name, limits=LIMITS):
-    corners = {corner["name"]: corner for corner in tomllib.loads(Path(limits).read_text())["corner"]}
-    if name not in corners:
-        raise StaircaseError(f"no corner {name} in {limits}")
-    return corners[name]
 
 
 def sequence(steps):
@@ -46,10 +39,9 @@ def deck(netlist, corner, vcm, inputs):
         plus += [f"{change:.4e} {level_plus}", f"{change + EDGE:.4e} {vcm + half}"]
         minus += [f"{change:.4e} {level_minus}", f"{change + EDGE:.4e} {vcm - half}"]
         level_plus, level_minus = vcm + half, vcm - half
-    models = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
     lines = [
         "* offset staircase",
-        f".lib {models} {corner['process']}",
+        f".lib {spice.models()} {corner['process']}",
         f".include {Path(netlist).resolve()}",
         f".temp {corner['temp']}",
         ".option klu",
@@ -118,7 +110,10 @@ def bracket(decided):
 def measure(netlist, corner_name, vcm, steps=STEPS_MV, work=Path("build/char/staircase")):
     if not Path(netlist).is_file():
         raise StaircaseError(f"no netlist file {netlist}")
-    corner = load_corner(corner_name)
+    try:
+        corner = spice.load_corner(corner_name)
+    except SpiceError as error:
+        raise StaircaseError(str(error)) from None
     inputs = sequence(steps)
     work.mkdir(parents=True, exist_ok=True)
     path = work / f"staircase_{corner_name}_{vcm}.sp"
@@ -148,7 +143,7 @@ def main(argv=None):
         for vcm in args.vcm or [1.65]:
             low, high = measure(args.netlist, args.corner, vcm)
             print(f"{args.corner} vcm {vcm}: {describe(low, high, max(STEPS_MV))}")
-    except StaircaseError as error:
+    except (StaircaseError, SpiceError) as error:
         print(f"staircase: {error}", file=sys.stderr)
         return 1
     return 0

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from crivo.spice import DEVICES, SpiceError, check_device, load_corner, models, read_raw, run
+from crivo.spice import DEVICES, SpiceError, check_device, load_corner, models, polarity, read_raw, run
 
 TABLES = Path("build/tables")
 FORMAT = 1
@@ -37,6 +37,7 @@ LOGARITHMIC = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd")
 LINEAR_IN_DRAIN = ("id", "gm", "gmb")
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
+PEAK_FLOOR = 1e-9
 
 
 class TableError(Exception):
@@ -75,19 +76,12 @@ def probe(device, length, name):
     return f"@m.x{length_name(length)}.msky130_fd_pr__{device}[{name}]"
 
 
-def polarity(device):
-    return 1 if device.startswith("nfet") else -1
-
-
 # DECK
 
 
-def deck(device, corner, lengths=LENGTHS, vgs=VGS, vds=VDS, vsb=VSB):
-    """DC sweeps of every length at one corner, one raw file per VSB and segment pair."""
-    check_device(device)
-    sign = polarity(device)
-    lines = [
-        f"* gm/ID table of {device} at {corner['name']}, format {FORMAT}",
+def preamble(title, corner):
+    return [
+        f"* {title}",
         f".lib {models()} {corner['process']}",
         f".temp {corner['temp']}",
         ".option klu",
@@ -95,6 +89,12 @@ def deck(device, corner, lengths=LENGTHS, vgs=VGS, vds=VDS, vsb=VSB):
         "Vd d 0 0",
         "Vb b 0 0",
     ]
+
+
+def deck(device, corner, lengths=LENGTHS, vgs=VGS, vds=VDS, vsb=VSB):
+    """DC sweeps of every length at one corner, one raw file per VSB and segment pair."""
+    sign = polarity(device)
+    lines = preamble(f"gm/ID table of {device} at {corner['name']}, format {FORMAT}", corner)
     lines += [instance(device, length) for length in lengths]
     lines += [".control", "set num_threads=1", "set filetype=binary"]
     vectors = ["v(g)", "v(d)"] + [probe(device, length, name) for length in lengths for name in RAW]
@@ -230,21 +230,10 @@ def write_deck(device, corner_name, output):
 
 def operating_points(device, corner_name, length, biases, work):
     """Table quantities from ngspice operating points at (vgs, vds, vsb) biases, one finger."""
-    check_device(device)
-    corner = load_corner(corner_name)
     sign = polarity(device)
-    lines = [
-        f"* operating points of {device} at {corner_name}",
-        f".lib {models()} {corner['process']}",
-        f".temp {corner['temp']}",
-        ".option klu",
-        "Vg g 0 0",
-        "Vd d 0 0",
-        "Vb b 0 0",
-        instance(device, length),
-        ".control",
-        "set num_threads=1",
-    ]
+    corner = load_corner(corner_name)
+    lines = preamble(f"operating points of {device} at {corner_name}", corner)
+    lines += [instance(device, length), ".control", "set num_threads=1"]
     for index, (gate, drain, bulk) in enumerate(biases):
         lines += [
             f"alter Vg dc = {sign * gate:g}",
@@ -309,9 +298,6 @@ class Table:
             raise TableError(f"{path}: table holds NaN or infinite values")
         self.path = path
 
-    def grid(self, name):
-        return self.data[self.quantities.index(name)]
-
     def interpolate(self, length, vgs, vds, vsb=0.0):
         """Every quantity at one length and at arrays of bias, multilinear in the voltages and log L."""
         length_index, length_fraction = bracket(length, self.lengths, "length", "um")
@@ -364,7 +350,7 @@ class Table:
     def reverse(self, gm_id, length, vds, vsb=0.0):
         """VGS and current density that give a wanted gm/ID, on the falling side of the curve."""
         ratio, current = self.curve(length, vds, vsb)
-        peak = int(np.argmax(ratio))
+        peak = moderate_peak(ratio, current, length)
         falling = ratio[peak:]
         if not falling[-1] <= gm_id <= falling[0]:
             raise TableError(
@@ -436,14 +422,19 @@ def weak_inversion(table, length, vds, vsb=0.0, window=(1e-11, 1e-9)):
     return float(np.median(ratio[inside])), 1.0 / (factor * thermal_voltage(table.temp)), factor
 
 
-def rising_gm_id(table, length, vds, vsb=0.0, floor=1e-9):
-    """VGS points above the moderate-inversion peak where gm/ID rises instead of falling.
-    Leakage near VGS = 0 can raise gm/ID further down, so the peak is sought above FLOOR A/um."""
-    ratio, current = table.curve(length, vds, vsb)
+def moderate_peak(ratio, current, length, floor=PEAK_FLOOR):
+    """Index of the gm/ID peak above FLOOR A/um. Leakage near VGS = 0 can raise
+    gm/ID further down, and that rise is no part of the device's curve."""
     above = np.flatnonzero(current >= floor)
     if len(above) < 2:
         raise TableError(f"fewer than two grid points above {floor:g} A/um at length {length:g} um")
-    peak = int(above[np.argmax(ratio[above])])
+    return int(above[np.argmax(ratio[above])])
+
+
+def rising_gm_id(table, length, vds, vsb=0.0):
+    """VGS points above the moderate-inversion peak where gm/ID rises instead of falling."""
+    ratio, current = table.curve(length, vds, vsb)
+    peak = moderate_peak(ratio, current, length)
     return [float(table.vgs[index]) for index in range(peak + 1, len(ratio)) if ratio[index] > ratio[index - 1] * 1.001]
 
 

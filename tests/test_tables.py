@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from crivo import tables
-from crivo.spice import SpiceError, read_raw
+from crivo.spice import SpiceError, polarity, read_raw
 from crivo.tables import Table, TableError
 
 CORNERS = ("tt_27", "tt_m40", "tt_125", "ss_m40", "ss_27", "ss_125", "ff_m40", "ff_27", "ff_125")
@@ -121,6 +121,11 @@ def test_table_with_short_data_fails(tmp_path):
         Table(path)
 
 
+@pytest.mark.parametrize("device, sign", [("nfet_g5v0d10v5", 1), ("pfet_g5v0d10v5", -1)])
+def test_polarity_of_each_device(device, sign):
+    assert polarity(device) == sign
+
+
 def test_device_nokit_fails():
     with pytest.raises(SpiceError, match="unknown device nokit"):
         tables.load("nokit", "tt_27")
@@ -228,6 +233,15 @@ def test_reverse_lookup_takes_the_falling_side_in_both_orders():
     lower = table.reverse(8.0, 1.0, 1.65)["vgs"]
     assert lower > higher
     assert table.reverse(8.0, 1.0, 1.65)["id"] > table.reverse(12.0, 1.0, 1.65)["id"]
+
+
+def test_reverse_lookup_ignores_the_leakage_rise_below_threshold():
+    # At 8 um the nfet's gm/ID climbs again to about 30 /V far below 1e-9 A/um
+    table = tables.load("nfet_g5v0d10v5", "tt_27")
+    ratio, current = table.curve(8.0, 1.65)
+    assert ratio[current < tables.PEAK_FLOOR].max() > 25
+    with pytest.raises(TableError, match="gm/ID 25 /V is outside"):
+        table.reverse(25.0, 8.0, 1.65)
 
 
 # BUILT TABLES

@@ -40,7 +40,7 @@ One operating point prints as `name = value` lines, with currents in uA/um, cond
 
     python -m crivo.tables query nfet_g5v0d10v5 --corner tt_27 --length 1 --vgs 1.2 --vds 1.65 --vsb 0
 
-The sizer asks the reverse question. It gets the VGS and the current density that give a wanted gm/ID at a length and VDS, taken on the falling side of the gm/ID curve.
+The sizer asks the reverse question. It gets the VGS and the current density that give a wanted gm/ID at a length and VDS, on the side of the curve where gm/ID falls from its peak. The peak is sought above 1e-9 A/um, since leakage raises gm/ID again far below threshold.
 
     python -m crivo.tables reverse nfet_g5v0d10v5 --corner tt_27 --length 1 --vds 1.65 --gm-id 12
 
