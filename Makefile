@@ -1,15 +1,26 @@
 PYTHON ?= python3
-SIZES := design/crivo_core.toml
+SIZES := build/sizer/crivo_core.toml
+PREDICTIONS := build/sizer/crivo_core.json
 NETLIST := build/netlist/crivo_core.spice
 GDS := build/gds/crivo_core.gds
 
-.PHONY: all deps netlist layout tables table-files pelgrom plots signoff unit test extracted comparison-cost offset-staircase clean FORCE
+.PHONY: all deps size netlist layout acceptance tables table-files pelgrom plots signoff unit test extracted comparison-cost offset-staircase clean FORCE
 
-all: deps netlist layout signoff
+all: deps tables pelgrom size netlist layout signoff
 
 # PYTHON PACKAGES
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore -e ".[test]"
+
+# SIZING
+# The sizer reads the tables and the Pelgrom fit but does not depend on them,
+# so that a planted fault's make -B size does not remake them.
+# design/crivo_core.toml is the committed copy of its output, held equal by
+# signoff's rebuilt check.
+size: $(SIZES)
+
+$(SIZES) $(PREDICTIONS) &: design/crivo_sizer.toml crivo/sizer.py signoff/comparator.limits.toml
+	$(PYTHON) -m crivo.sizer --output $(SIZES) --predictions $(PREDICTIONS)
 
 # BUILD
 netlist: $(NETLIST)
@@ -56,13 +67,21 @@ plots: tables
 	$(PYTHON) doc/devices_plots.py --tables build/tables --output doc
 
 # CHECKS
-signoff: deps netlist layout
+signoff: deps size netlist layout
 	signoff run signoff/comparator.toml
 
 unit: deps tables pelgrom
 	$(PYTHON) -m pytest -q tests
 
-test: unit signoff
+# The extracted figures come from the signoff run, the schematic ones from a
+# run of the same benches on the schematic
+acceptance: size netlist
+	signoff sim signoff/comparator.toml decision offset --schematic --out build/signoff/acceptance
+	$(PYTHON) -m crivo.acceptance --predictions $(PREDICTIONS) \
+		--values build/signoff/comparator/spec/values.csv \
+		--values build/signoff/acceptance/spec/values.csv
+
+test: unit signoff acceptance
 
 # CHARACTERISATION, OUTSIDE CI
 extracted: netlist layout

@@ -34,17 +34,17 @@ Findings of the plan review
      - high
      - The sizer's delay counted the clk1 to clk2 interval into a figure measured from clk2.
      - Delay predicted and measured from clk2, t12 reported on its own.
-     - The decision bench measures delay_ns from clk2 and prints t12_ns apart. The sizer's prediction and its acceptance check are not built (crivo:review:4).
+     - The decision bench measures delay_ns from clk2 and prints t12_ns apart. The sizer predicts the delay from clk2 as the latch node's fall to the output inverter's switching point plus the output's rise into 20 fF, and t12 apart (doc/sizer.md). ``make acceptance`` holds the prediction within 35 % of both netlists at all nine corners.
    * - 5
      - medium
      - An offset outside its search window printed nothing and voided the run, so a planted fault crashed instead of failing.
      - Wide offset window, window edge printed, trim_pass from two decisions.
-     - Not built. Needs the offset and trim benches (crivo:review:5). The decision bench follows the same rule and prints a window edge for a wrong or missing decision.
+     - Partly. benches/offset.sp bisects over +-102.4 mV and prints the window's edge for an offset outside it (tests/test_offset_bench.py, with a 150 mV source in series with INP). The trim bench is not built (crivo:review:5). The decision bench follows the same rule and prints a window edge for a wrong or missing decision.
    * - 6
      - medium
      - The sixteenfold pair cut made fingers below the model bins, so the sigma row was void.
      - The sizer and the generator produce legal devices for the cut.
-     - The netlist renderer refuses a width under 0.42 um or a length under 0.5 um (tests/test_netlist.py), and the layout primitives refuse a dimension under its rule. The sizer and the fault are not built (crivo:review:6).
+     - Partly. The sizer cuts a pair of 16 um2 a side to four fingers of 0.5 um x 0.5 um, inside the bins (tests/test_sizer.py), and the fault pair_area_sixteenth plants that cut. Our layout generator refuses pair fingers 0.5 um long, so the fault's build fails and it catches nothing yet (crivo:review:6, crivo:fault:pair_area_sixteenth).
    * - 7
      - medium
      - A fully-on nfet_g5v0d10v5 has negative thermal noise in the kit, so .noise reads low or NaN.
@@ -64,12 +64,12 @@ Findings of the plan review
      - note
      - The clock buffer and delay line are about half of the energy per comparison.
      - In the sizer's energy model.
-     - Partly. crivo_core holds its clock buffer and delay line, so the energy row measures them. The sizer's energy model is not built (crivo:review:10).
+     - The sizer's energy model charges every clock net, the delay line included, at VDD squared, and prints the clock share apart (doc/sizer.md). ``make acceptance`` compares the model with the energy row on both netlists.
    * - 11
      - high
      - The hand-sized core drew 1.9 pJ, not the 0.55 to 0.62 pJ given to the reviewers, and the whole tile would pass 3 pJ.
      - Energy is the binding row, and the pair takes its area in length.
-     - Partly. The energy row runs at nine corners on the extracted core. Its pair now takes its area in width, with 2 um x 1 um fingers, against this fix. Fingers of 1 um x 2 um left 1 to 1.5 mV of systematic offset at Vcm 3.0 V after extraction (doc/comparator.md). The core alone draws at most 2.03 pJ, at ff and 125 C. The sizer's energy model, which must weigh both, and the energy with the DAC are not built (crivo:review:11, crivo:energy_with_dac).
+     - Partly. The sizer searches widths and lengths of the pair and takes the least energy that meets every row. Its energy model charges the pair's gate to source capacitance on the tail, so area costs energy in either direction, and the drains' capacitance grows with width alone. It chose fingers of 2 um x 2 um, the narrowest width that we allow (doc/sizer.md). The binding row is offset_sigma, not energy. The energy with the trim DAC is not measured (crivo:review:11, crivo:energy_with_dac).
 
 Cases from a second review of the plan
 --------------------------------------

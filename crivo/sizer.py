@@ -1,0 +1,561 @@
+import argparse
+import itertools
+import json
+import math
+import sys
+import tempfile
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from crivo import tables
+from crivo.layout import core
+from crivo.netlist import MIN_LENGTH, MIN_WIDTH, SizeError, check_size, render
+
+DESIGN = Path("design/crivo_sizer.toml")
+LIMITS = Path("signoff/comparator.limits.toml")
+PELGROM = Path("build/tables/pelgrom.json")
+NFET = "nfet_g5v0d10v5"
+PFET = "pfet_g5v0d10v5"
+MISMATCH_CORNER = "tt_27"
+STATIC_CORNER = "ff_125"
+
+# Input of the delay and energy rows
+INPUT_V = 1e-3
+
+# Common-mode discharge of one evaluation, in steps of the clk1 to clk2 time
+STEPS = 40
+
+# Pair tail while the pair discharges its drains, Mt1 in triode
+TAIL_V = 0.15
+
+GROUP_ORDER = ("clock_in", "clock_drive", "delay_first", "delay_second", "tail", "pair", "pair_dummy",
+               "switch", "equaliser", "latch", "reset", "latch_tail", "output")
+
+
+class SizerError(Exception):
+    pass
+
+
+# INPUTS
+
+
+def read_toml(path, what):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise SizerError(f"cannot read {what} {path}: {error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizerError(f"{path}: {error}") from None
+
+
+def specification(path=LIMITS):
+    limits = read_toml(path, "specification")
+    try:
+        corners = {corner["name"]: corner for corner in limits["corner"]}
+        rows = {row["name"]: row for row in limits["spec"]}
+    except (KeyError, TypeError) as error:
+        raise SizerError(f"{path}: no corners or rows ({error})") from None
+    for name in ("delay", "energy", "static_current", "offset_sigma"):
+        if name not in rows or "max" not in rows[name]:
+            raise SizerError(f"{path}: row {name} with a max is missing")
+    if MISMATCH_CORNER not in corners or STATIC_CORNER not in corners:
+        raise SizerError(f"{path}: corners {MISMATCH_CORNER} and {STATIC_CORNER} are needed")
+    return {"corners": corners, "rows": rows}
+
+
+def design_choices(path=DESIGN):
+    design = read_toml(path, "design file")
+    for section in ("target", "margin", "reserve", "search", "wiring_ff", "junction", "calibration", "fixed"):
+        if section not in design:
+            raise SizerError(f"{path}: section [{section}] is missing")
+    for group, kinds in design["fixed"].items():
+        for kind, size in kinds.items():
+            try:
+                check_size(group, kind, size)
+            except SizeError as error:
+                raise SizerError(f"{path}: {error}") from None
+    missing = set(GROUP_ORDER) - set(design["fixed"]) - {"pair", "pair_dummy"}
+    if missing:
+        raise SizerError(f"{path}: no fixed size for {', '.join(sorted(missing))}")
+    for share in design["margin"].values():
+        if not 0 < share <= 1:
+            raise SizerError(f"{path}: margin {share} is not a share between 0 and 1")
+    return design
+
+
+def mismatch(path=PELGROM):
+    try:
+        fit = json.loads(Path(path).read_text())
+        return {device: {"avt": fit[device]["avt_mv_um"], "abeta": fit[device]["abeta_pct_um"]} for device in (NFET, PFET)}
+    except OSError as error:
+        raise SizerError(f"cannot read the Pelgrom fit {path}: {error}; run make pelgrom") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise SizerError(f"{path} is not a Pelgrom fit: {error}") from None
+
+
+# SHAPES
+
+
+def pair_shapes(area, search):
+    """Drawable pairs of a gate area a side, fewest fingers first."""
+    shapes = []
+    for fingers in sorted(search["fingers"]):
+        for length in search["lengths"]:
+            width = area / fingers / length
+            if width >= MIN_WIDTH and length >= MIN_LENGTH:
+                shapes.append({"width": round(width, 3), "length": length, "fingers": fingers})
+    return shapes
+
+
+def candidates(search):
+    for width, length, fingers in itertools.product(search["widths"], search["lengths"], search["fingers"]):
+        yield {"width": width, "length": length, "fingers": fingers}
+
+
+def sizes_with_pair(design, pair):
+    sizes = {group: dict(kinds) for group, kinds in design["fixed"].items()}
+    sizes["pair"] = {"nfet": dict(pair)}
+    sizes["pair_dummy"] = {"nfet": {"width": pair["width"], "length": pair["length"], "fingers": 1}}
+    for group, kinds in sizes.items():
+        for kind, size in kinds.items():
+            check_size(group, kind, size)
+    return sizes
+
+
+def total_width(size):
+    return size["width"] * size["fingers"]
+
+
+def gate_area(size):
+    return size["width"] * size["length"] * size["fingers"]
+
+
+# DEVICE QUANTITIES
+
+
+class Corner:
+    """Tables and conditions of one corner of the specification."""
+
+    def __init__(self, name, corner, directory):
+        self.name = name
+        self.vdd = float(corner["vdd"])
+        params = corner.get("params", {})
+        try:
+            self.fclk = float(params["fclk"])
+            self.cload = float(params["cload"])
+            self.vcm = float(params["vcm"])
+        except KeyError as error:
+            raise SizerError(f"corner {name} has no parameter {error}") from None
+        try:
+            self.table = {NFET: tables.load(NFET, name, directory), PFET: tables.load(PFET, name, directory)}
+        except tables.TableError as error:
+            raise SizerError(str(error)) from None
+
+        self.points = {}
+
+    def device(self, kind, size, vgs, vds, vsb=0.0):
+        """Table quantities of a whole device, magnitudes for both types."""
+        table = self.table[NFET if kind == "nfet" else PFET]
+        bias = (kind, size["length"], clamp(vgs, self.vdd), clamp(vds, self.vdd), min(max(float(vsb), 0.0), float(table.vsb[-1])))
+        if bias not in self.points:
+            self.points[bias] = table.at(*bias[1:])
+        point = self.points[bias]
+        scale = total_width(size)
+        return {name: value * scale if name in ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd") else value
+                for name, value in point.items()}
+
+
+def clamp(value, vdd):
+    return min(max(float(value), 0.0), vdd)
+
+
+def gate_cap(corner, kind, size):
+    """Gate capacitance averaged over a full swing of the gate."""
+    values = [corner.device(kind, size, vgs, corner.vdd / 2)["cgg"] for vgs in (0.0, corner.vdd / 2, corner.vdd)]
+    return sum(values) / len(values)
+
+
+def drain_cap(corner, kind, size, junction):
+    intrinsic = corner.device(kind, size, corner.vdd / 2, corner.vdd / 2)["cdd"]
+    return intrinsic + junction_cap(size, junction)
+
+
+def junction_cap(size, junction):
+    strip = junction["strip_um"]
+    area = strip * size["width"] * size["fingers"]
+    perimeter = (size["width"] + 2 * strip) * size["fingers"]
+    per_finger = area * junction["area_ff_per_um2"] + perimeter * junction["perimeter_ff_per_um"]
+    return per_finger * junction["bias_factor"] * 1e-15
+
+
+def inverter_gate(corner, sizes, group):
+    return gate_cap(corner, "nfet", sizes[group]["nfet"]) + gate_cap(corner, "pfet", sizes[group]["pfet"])
+
+
+def inverter_drain(corner, sizes, group, junction):
+    return drain_cap(corner, "nfet", sizes[group]["nfet"], junction) + drain_cap(corner, "pfet", sizes[group]["pfet"], junction)
+
+
+# NODES
+
+
+def node_caps(corner, sizes, design):
+    """Capacitance of each switching net in F, one side for pre and latch."""
+    junction = design["junction"]
+    wire = {net: value * 1e-15 for net, value in design["wiring_ff"].items()}
+    s = sizes
+    caps = {
+        "clk_bar": inverter_gate(corner, s, "clock_drive") + inverter_drain(corner, s, "clock_in", junction) + wire["clk_bar"],
+        "clk1": (inverter_gate(corner, s, "delay_first") + gate_cap(corner, "nfet", s["tail"]["nfet"])
+                 + 2 * gate_cap(corner, "pfet", s["reset"]["pfet"]) + gate_cap(corner, "pfet", s["equaliser"]["pfet"])
+                 + inverter_drain(corner, s, "clock_drive", junction) + wire["clk1"]),
+        "clk2_bar": inverter_gate(corner, s, "delay_second") + inverter_drain(corner, s, "delay_first", junction) + wire["clk2_bar"],
+        "clk2": gate_cap(corner, "nfet", s["latch_tail"]["nfet"]) + inverter_drain(corner, s, "delay_second", junction) + wire["clk2"],
+        "pre": (drain_cap(corner, "nfet", s["pair"]["nfet"], junction) + drain_cap(corner, "nfet", s["switch"]["nfet"], junction)
+                + drain_cap(corner, "pfet", s["equaliser"]["pfet"], junction) + wire["pre"]),
+        "latch": (drain_cap(corner, "nfet", s["switch"]["nfet"], junction) + drain_cap(corner, "pfet", s["latch"]["pfet"], junction)
+                  + drain_cap(corner, "nfet", s["latch"]["nfet"], junction) + drain_cap(corner, "pfet", s["reset"]["pfet"], junction)
+                  + gate_cap(corner, "nfet", s["switch"]["nfet"]) + gate_cap(corner, "pfet", s["latch"]["pfet"])
+                  + gate_cap(corner, "nfet", s["latch"]["nfet"]) + inverter_gate(corner, s, "output") + wire["latch"]),
+        "tail": (2 * drain_cap(corner, "nfet", s["pair"]["nfet"], junction) + 2 * drain_cap(corner, "nfet", s["pair_dummy"]["nfet"], junction)
+                 + drain_cap(corner, "nfet", s["tail"]["nfet"], junction) + wire["tail"]),
+        "latch_tail": 2 * drain_cap(corner, "nfet", s["latch"]["nfet"], junction) + drain_cap(corner, "nfet", s["latch_tail"]["nfet"], junction) + wire["latch_tail"],
+        "output": corner.cload + inverter_drain(corner, s, "output", junction) + wire["output"],
+    }
+    # The pair's gates hold the tail through their gate to source capacitance
+    caps["tail"] += 2 * corner.device("nfet", s["pair"]["nfet"], corner.vcm, 1.0)["cgs"]
+    return caps
+
+
+# EVALUATION PHASE
+
+
+def precharge(corner, sizes):
+    """Preamp drain level at the end of reset, one switch threshold below VDD."""
+    switch = sizes["switch"]["nfet"]
+    level = corner.vdd
+    for _ in range(20):
+        threshold = corner.device("nfet", switch, corner.vdd - level, 0.05, level)["vth"]
+        level = corner.vdd - threshold
+    return level
+
+
+def discharge(corner, sizes, caps, t12):
+    """Preamp drain and latch node levels when clk2 rises.
+
+    The pair empties each drain and, through its switch, the latch node above
+    it, which stays one switch gate-source voltage higher.
+    """
+    pair = sizes["pair"]["nfet"]
+    switch = sizes["switch"]["nfet"]
+    start = precharge(corner, sizes)
+    pre = start
+    step = t12 / STEPS
+    for _ in range(STEPS):
+        current = corner.device("nfet", pair, corner.vcm - TAIL_V, pre - TAIL_V, TAIL_V)["id"]
+        pre = max(pre - current * step / (caps["pre"] + caps["latch"]), 0.0)
+    current = corner.device("nfet", pair, corner.vcm - TAIL_V, pre - TAIL_V, TAIL_V)["id"]
+    latch = min(pre + switch_voltage(corner, switch, current, pre), corner.vdd)
+    return {"pre": pre, "latch": latch, "precharge": start}
+
+
+def switch_voltage(corner, switch, current, source):
+    """Gate-source voltage of a switch that carries a current with its gate at its drain's level."""
+    low, high = 0.0, corner.vdd - source
+    for _ in range(30):
+        middle = (low + high) / 2
+        if corner.device("nfet", switch, middle, middle, source)["id"] > current:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def switching_point(corner, sizes):
+    """Input level at which the output inverter's two devices carry equal current."""
+    low, high = 0.0, corner.vdd
+    for _ in range(30):
+        middle = (low + high) / 2
+        pull_down = corner.device("nfet", sizes["output"]["nfet"], middle, corner.vdd / 2)["id"]
+        pull_up = corner.device("pfet", sizes["output"]["pfet"], corner.vdd - middle, corner.vdd / 2)["id"]
+        if pull_down > pull_up:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+# PREDICTIONS
+
+
+def predict_t12(corner, sizes, caps):
+    """clk1 to clk2, the two stages of the delay line each to VDD/2."""
+    half = corner.vdd / 2
+    fall = average_current(corner, "nfet", sizes["delay_first"]["nfet"])
+    rise = average_current(corner, "pfet", sizes["delay_second"]["pfet"])
+    return caps["clk2_bar"] * half / fall + caps["clk2"] * half / rise
+
+
+def average_current(corner, kind, size):
+    """Drain current with the gate fully on while the drain swings from VDD to VDD/2."""
+    return sum(corner.device(kind, size, corner.vdd, vds)["id"] for vds in (corner.vdd, 0.75 * corner.vdd, corner.vdd / 2)) / 3
+
+
+def predict_delay(corner, sizes, caps, levels, calibration):
+    """clk2 to the winner's output crossing VDD/2.
+
+    The falling latch node first drops from its level at clk2 to the output
+    inverter's switching point through M7 and Mt2, then the output pfet
+    charges the load.
+    """
+    point = switching_point(corner, sizes)
+    fall = max(levels["latch"] - point, 0.0)
+    latch = corner.device("nfet", sizes["latch"]["nfet"], levels["latch"], levels["latch"] / 2)["id"]
+    tail = corner.device("nfet", sizes["latch_tail"]["nfet"], corner.vdd, levels["latch"] / 2)["id"]
+    sink = 1 / (1 / latch + 1 / tail)
+    latch_time = calibration["latch_discharge"] * caps["latch"] * fall / sink
+    output_time = caps["output"] * corner.vdd / 2 / average_current(corner, "pfet", sizes["output"]["pfet"])
+    return {"latch": latch_time, "output": output_time, "total": latch_time + output_time, "switching_point": point}
+
+
+def predict_energy(corner, sizes, caps, levels):
+    """Supply energy of one period in J, by block."""
+    vdd = corner.vdd
+    clock = vdd * vdd * (caps["clk_bar"] + caps["clk1"] + caps["clk2_bar"] + caps["clk2"])
+
+    # Both drains empty every evaluation, and the tail is lifted again in reset
+    tail_level = max(corner.vcm - corner.device("nfet", sizes["pair"]["nfet"], 1.0, 0.05, 0.75)["vth"], 0.0)
+    preamp = vdd * (2 * caps["pre"] * levels["precharge"] + caps["tail"] * tail_level)
+
+    # The losing node falls to ground, the other returns from its level at clk2
+    latch_tail_level = levels["precharge"]
+    latch = vdd * (caps["latch"] * (2 * vdd - levels["latch"]) + caps["latch_tail"] * latch_tail_level)
+
+    output = vdd * vdd * caps["output"]
+    return {"clock": clock, "preamp": preamp, "latch": latch, "output": output, "total": clock + preamp + latch + output}
+
+
+def predict_sigma(corner, sizes, fit, calibration):
+    """Offset sigma at the mismatch corner in V, by term."""
+    pair = sizes["pair"]["nfet"]
+    area = gate_area(pair)
+    point = corner.device("nfet", pair, corner.vcm - TAIL_V, 1.0, TAIL_V)
+    overdrive = corner.vcm - TAIL_V - point["vth"]
+    threshold = fit[NFET]["avt"] * 1e-3 / math.sqrt(area)
+    beta = fit[NFET]["abeta"] / 100 / math.sqrt(area) * max(overdrive, 0.0) / 2
+
+    gain = calibration["switch_gain"] * (area / calibration["switch_gain_area_um2"]) ** calibration["switch_gain_exponent"]
+    switch = fit[NFET]["avt"] * 1e-3 / math.sqrt(gate_area(sizes["switch"]["nfet"])) / gain
+    latch_gain = calibration["latch_ratio"] * gain
+    latch_n = fit[NFET]["avt"] * 1e-3 / math.sqrt(gate_area(sizes["latch"]["nfet"])) / latch_gain
+    latch_p = fit[PFET]["avt"] * 1e-3 / math.sqrt(gate_area(sizes["latch"]["pfet"])) / latch_gain
+    terms = {"pair_threshold": threshold, "pair_beta": beta, "switch": switch, "latch_nfet": latch_n, "latch_pfet": latch_p}
+    total = math.sqrt(sum(value * value for value in terms.values()))
+    return {"terms": terms, "total": total, "switch_gain": gain, "overdrive": overdrive}
+
+
+def leakage(corner, sizes):
+    """Supply current after a decision, from the devices that stay off across VDD."""
+    vdd = corner.vdd
+    off = [
+        ("nfet", sizes["switch"]["nfet"]),
+        ("nfet", sizes["latch"]["nfet"]),
+        ("pfet", sizes["latch"]["pfet"]),
+        ("nfet", sizes["output"]["nfet"]),
+        ("pfet", sizes["output"]["pfet"]),
+    ]
+    return sum(corner.device(kind, size, 0.0, vdd)["id"] for kind, size in off)
+
+
+def predict(sizes, corners, design, fit):
+    results = {"delay": {}, "t12": {}, "energy": {}, "delay_parts": {}, "energy_parts": {}, "levels": {}}
+    for name, corner in corners.items():
+        caps = node_caps(corner, sizes, design)
+        t12 = predict_t12(corner, sizes, caps)
+        levels = discharge(corner, sizes, caps, t12)
+        delay = predict_delay(corner, sizes, caps, levels, design["calibration"])
+        energy = predict_energy(corner, sizes, caps, levels)
+        results["t12"][name] = t12
+        results["delay"][name] = delay["total"]
+        results["delay_parts"][name] = delay
+        results["energy"][name] = energy["total"]
+        results["energy_parts"][name] = energy
+        results["levels"][name] = levels
+    results["sigma"] = predict_sigma(corners[MISMATCH_CORNER], sizes, fit, design["calibration"])
+    results["static_current"] = leakage(corners[STATIC_CORNER], sizes)
+    return results
+
+
+# CHOICE
+
+
+def judge(results, spec, design):
+    """Predicted worst of each row against its limit with our margin, as a share of the allowed figure."""
+    rows = spec["rows"]
+    margin = design["margin"]
+    reserve = design["reserve"]["iref_pj"] + design["reserve"]["trim_dac_pj"]
+    worst_delay = worst(results["delay"])
+    worst_energy = worst(results["energy"])
+    return {
+        "offset_sigma": results["sigma"]["total"] * 1e3 / design["target"]["offset_sigma_mv"],
+        "delay": worst_delay[1] * 1e9 / (rows["delay"]["max"] * margin["delay"]),
+        "energy": (worst_energy[1] * 1e12 + reserve) / (rows["energy"]["max"] * margin["energy"]),
+        "static_current": results["static_current"] * 1e9 / (rows["static_current"]["max"] * margin["static_current"]),
+    }
+
+
+def worst(values):
+    """Corner and value of the greatest figure."""
+    if not values:
+        raise SizerError("no corners to pick the worst from")
+    name = max(values, key=lambda key: (values[key], key))
+    return name, values[name]
+
+
+def choose(spec, design, fit, corners):
+    """Least energy among the pairs that meet every row, and the row that binds."""
+    tried = []
+    for pair in candidates(design["search"]["pair"]):
+        sizes = sizes_with_pair(design, pair)
+        results = predict(sizes, corners, design, fit)
+        shares = judge(results, spec, design)
+        tried.append((pair, sizes, results, shares))
+    meeting = [entry for entry in tried if max(entry[3].values()) <= 1.0]
+    if not meeting:
+        closest = min(tried, key=lambda entry: max(entry[3].values()))
+        raise SizerError(f"no pair meets every row; closest {closest[0]} with shares {closest[3]}")
+    meeting.sort(key=lambda entry: (worst(entry[2]["energy"])[1], gate_area(entry[0]), entry[0]["fingers"]))
+    undrawn = []
+    for entry in meeting:
+        problem = drawing_problem(entry[1])
+        if problem is None:
+            break
+        undrawn.append((entry[0], problem))
+    else:
+        raise SizerError(f"none of the {len(meeting)} pairs that meet every row can be drawn; the first refusal was {undrawn[0][1]}")
+    pair, sizes, results, shares = entry
+
+    # The binding row is the one that stops a smaller pair
+    smaller = [entry for entry in tried if gate_area(entry[0]) < gate_area(pair) and worst(entry[2]["energy"])[1] < worst(results["energy"])[1]]
+    binding = "energy"
+    if smaller:
+        blocked = {}
+        for entry in smaller:
+            for row, share in entry[3].items():
+                if share > 1.0:
+                    blocked[row] = blocked.get(row, 0) + 1
+        binding = max(blocked, key=lambda row: (blocked[row], row)) if blocked else "energy"
+    return {"pair": pair, "sizes": sizes, "results": results, "shares": shares, "binding": binding, "tried": len(tried),
+            "meeting": len(meeting), "undrawn": undrawn}
+
+
+def drawing_problem(sizes):
+    """Why our layout generator refuses these sizes, or None when it draws them."""
+    with tempfile.TemporaryDirectory() as work:
+        netlist = Path(work) / "crivo_core.spice"
+        netlist.write_text(render("crivo_core.spice.j2", sizes, "sizer candidate"))
+        try:
+            core.build_core(netlist)
+        except ValueError as error:
+            return str(error)
+    return None
+
+
+# OUTPUT
+
+
+def design_text(sizes, source):
+    lines = [
+        f"# Generated by crivo.sizer from {source}; edit that file and run make size, not this one.",
+        "# Width is per finger, in um. A device of n fingers is n repeated instances.",
+    ]
+    for group in GROUP_ORDER:
+        lines += ["", f"[{group}]"]
+        for kind in ("nfet", "pfet"):
+            if kind in sizes[group]:
+                size = sizes[group][kind]
+                lines.append(f"{kind} = {{width = {size['width']:g}, length = {size['length']:g}, fingers = {size['fingers']}}}")
+    return "\n".join(lines) + "\n"
+
+
+def report(choice, design):
+    results = choice["results"]
+    sigma = results["sigma"]
+    lines = [f"pair {choice['pair']['fingers']} x {choice['pair']['width']:g} um x {choice['pair']['length']:g} um a side, "
+             f"{gate_area(choice['pair']):g} um2; {choice['meeting']} of {choice['tried']} pairs meet every row; binding row {choice['binding']}"]
+    for pair, problem in choice["undrawn"]:
+        lines.append(f"  passed over {pair['fingers']} x {pair['width']:g} um x {pair['length']:g} um, not drawable: {problem}")
+    lines.append(f"offset sigma at {MISMATCH_CORNER}: {sigma['total'] * 1e3:.2f} mV (target {design['target']['offset_sigma_mv']:g})")
+    for term, value in sigma["terms"].items():
+        lines.append(f"  {term:16s} {value * 1e3:6.2f} mV")
+    lines.append(f"  switch referral gain {sigma['switch_gain']:.2f}")
+    lines.append("corner    t12_ns  delay_ns  latch_ns  output_ns  energy_pj  clock  preamp  latch  output")
+    for name in results["delay"]:
+        parts = results["energy_parts"][name]
+        delay = results["delay_parts"][name]
+        lines.append(f"{name:8s} {results['t12'][name] * 1e9:7.3f} {results['delay'][name] * 1e9:9.3f} {delay['latch'] * 1e9:9.3f} "
+                     f"{delay['output'] * 1e9:10.3f} {results['energy'][name] * 1e12:10.3f} {parts['clock'] * 1e12:6.3f} "
+                     f"{parts['preamp'] * 1e12:7.3f} {parts['latch'] * 1e12:6.3f} {parts['output'] * 1e12:7.3f}")
+    lines.append(f"supply current 5 ns after clk2 at {STATIC_CORNER}: {results['static_current'] * 1e9:.2f} nA")
+    lines.append("share of each allowed figure: " + ", ".join(f"{row} {share:.2f}" for row, share in choice["shares"].items()))
+    return "\n".join(lines)
+
+
+def predictions(choice, design_path):
+    results = choice["results"]
+    return {
+        "generated_by": "crivo.sizer",
+        "design": str(design_path),
+        "binding": choice["binding"],
+        "passed_over": [{"pair": pair, "refusal": problem} for pair, problem in choice["undrawn"]],
+        "shares": choice["shares"],
+        "sizes": choice["sizes"],
+        "predictions": {
+            "offset_sigma": {MISMATCH_CORNER: results["sigma"]["total"] * 1e3},
+            "delay": {name: value * 1e9 for name, value in results["delay"].items()},
+            "energy": {name: value * 1e12 for name, value in results["energy"].items()},
+            "t12": {name: value * 1e9 for name, value in results["t12"].items()},
+            "static_current": {STATIC_CORNER: results["static_current"] * 1e9},
+        },
+        "offset_terms_mv": {term: value * 1e3 for term, value in results["sigma"]["terms"].items()},
+        "energy_parts_pj": {name: {part: value * 1e12 for part, value in parts.items()} for name, parts in results["energy_parts"].items()},
+        "delay_parts_ns": {name: {part: value * 1e9 for part, value in parts.items() if part != "switching_point"} for name, parts in results["delay_parts"].items()},
+    }
+
+
+def load_corners(spec, directory):
+    return {name: Corner(name, corner, directory) for name, corner in spec["corners"].items()}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Size crivo_core from the specification, the gm/ID tables and the Pelgrom fit")
+    parser.add_argument("--design", default=str(DESIGN))
+    parser.add_argument("--limits", default=str(LIMITS))
+    parser.add_argument("--tables", default=str(tables.TABLES))
+    parser.add_argument("--pelgrom", default=str(PELGROM))
+    parser.add_argument("--output", required=True, help="sizes of crivo_core, TOML")
+    parser.add_argument("--predictions", required=True, help="predictions, JSON")
+    args = parser.parse_args(argv)
+
+    try:
+        spec = specification(args.limits)
+        design = design_choices(args.design)
+        fit = mismatch(args.pelgrom)
+        corners = load_corners(spec, args.tables)
+        choice = choose(spec, design, fit, corners)
+    except (SizerError, SizeError, tables.TableError) as error:
+        print(f"sizer: {error}", file=sys.stderr)
+        return 1
+
+    print(report(choice, design))
+    for path, text in ((args.output, design_text(choice["sizes"], args.design)),
+                       (args.predictions, json.dumps(predictions(choice, args.design), indent=1) + "\n")):
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        Path(path).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,165 @@
+import math
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from crivo import spice
+from crivo.netlist import load_sizes, render
+from crivo.spice import SpiceError
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "offset.sp"
+
+WINDOW_MV = 102.4
+INTERVAL_MV = 0.2
+SHIFT_MV = 3.0
+BEYOND_MV = 150.0
+TOLERANCE_MV = 0.25
+
+INP_SOURCE = "Vinp INP 0 {vcm+vin/2}"
+
+# As the sign-off tool writes it for every bench run
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+# DECKS
+
+
+def header(netlist):
+    return [
+        "* crivo_core offset bench, one mismatch sample",
+        ".option seed=1 klu",
+        f".lib {spice.models()} tt_mm",
+        ".temp 27",
+        ".param vdd=3.3 fclk=50000000.0 cload=2e-14 vcm=1.65",
+        f".include {netlist}",
+    ]
+
+
+def body(bench_text):
+    return bench_text.splitlines()[1:]
+
+
+def shifted(lines, shift_mv):
+    """Bench lines with a source of SHIFT_MV in series with INP, adding to what the comparator sees."""
+    assert INP_SOURCE in lines, f"no line {INP_SOURCE!r} in the bench, the series source has nowhere to go"
+    index = lines.index(INP_SOURCE)
+    source = ["Vinp INP_source 0 {vcm+vin/2}", f"Vshift INP INP_source {shift_mv:g}m"]
+    return lines[:index] + source + lines[index + 1:]
+
+
+# NGSPICE
+
+
+def run_bench(deck, work, name):
+    """Run a deck the way crivo.spice.run does, with the sign-off .spiceinit.
+
+    spice.run passes no environment of its own, so it cannot point
+    SPICE_USERINIT_DIR at a folder per run, and the runs go through
+    subprocess here instead.
+    """
+    work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text(SPICEINIT)
+    path = work / f"{name}.sp"
+    path.write_text(deck)
+    log = work / f"{name}.out"
+    environment = {**os.environ, "SPICE_USERINIT_DIR": str(work)}
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=work, env=environment, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    if result.returncode != 0 or spice.FAILURE.search(output):
+        raise SpiceError(f"ngspice failed on {path}, see {log}")
+    return output
+
+
+def printed_offset(output):
+    """The offset in mV that the bench prints as vos_mv."""
+    match = re.search(r"^vos_mv\s*=(.*)$", output, re.M)
+    if not match:
+        reason = re.search(r"^offset: .*$", output, re.M)
+        told = f", it says {reason.group(0)!r}" if reason else ""
+        raise AssertionError(f"the offset bench printed no vos_mv line{told}")
+    try:
+        value = float(match.group(1))
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise AssertionError(f"vos_mv reads {match.group(1).strip()!r}")
+    return value
+
+
+@pytest.fixture(scope="module")
+def offsets(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("offset_bench")
+    netlist = folder / "crivo_core.spice"
+    netlist.write_text(render("crivo_core.spice.j2", load_sizes(ROOT / "design" / "crivo_core.toml"), "design/crivo_core.toml"))
+
+    lines = body(BENCH.read_text())
+    decks = {
+        "plain": lines,
+        "shift": shifted(lines, SHIFT_MV),
+        "beyond": shifted(lines, BEYOND_MV),
+    }
+
+    # One ngspice thread each, three at once
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        futures = {
+            name: pool.submit(run_bench, "\n".join(header(netlist) + bench) + "\n", folder / name, "offset")
+            for name, bench in decks.items()
+        }
+        return {name: printed_offset(future.result()) for name, future in futures.items()}
+
+
+# SENSE AND SCALE
+
+
+def test_offset_of_the_sample_within_the_window(offsets):
+    # Room for the shifted case to stay inside the window too
+    assert abs(offsets["plain"]) < WINDOW_MV - SHIFT_MV - INTERVAL_MV, offsets
+
+
+def test_source_in_series_with_inp_moves_the_offset_down(offsets):
+    moved = offsets["shift"] - offsets["plain"]
+    assert moved == pytest.approx(-SHIFT_MV, abs=TOLERANCE_MV), offsets
+
+
+def test_offset_beyond_the_window_prints_its_edge(offsets):
+    assert offsets["beyond"] == pytest.approx(-WINDOW_MV, abs=1e-9), offsets
+
+
+# READING THE BENCH
+
+
+def test_printed_offset_read():
+    output = "outp_end            =  2.954777e-09\nvos_mv = -9.3\nNote: Simulation executed from .control section\n"
+    assert printed_offset(output) == -9.3
+
+
+@pytest.mark.parametrize("value", ["-9.3.1", "nan", "= -9.3"])
+def test_garbled_offset_fails(value):
+    with pytest.raises(AssertionError, match="vos_mv reads"):
+        printed_offset(f"vos_mv = {value}\n")
+
+
+def test_missing_offset_fails():
+    with pytest.raises(AssertionError, match="no vos_mv line"):
+        printed_offset("outp_end            =  2.954777e-09\n")
+
+
+def test_missing_offset_tells_the_bench_reason():
+    with pytest.raises(AssertionError, match="2 comparisons without a decision"):
+        printed_offset("offset: 2 comparisons without a decision\n")
+
+
+def test_changed_inp_source_fails():
+    with pytest.raises(AssertionError, match="no line"):
+        shifted(["Vinp INP 0 {vcm+vin}"], SHIFT_MV)

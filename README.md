@@ -2,7 +2,7 @@
 
 Crivo sizes, draws and trims a 3.3 V output-gated dynamic comparator for a 3.3 V SAR ADC on SKY130, with its 5-bit trim DAC and bias. The comparator follows "Low Power High Speed Dynamic Comparator" (section III). Every device is a thick-oxide 5 V transistor. Netlists are rendered from Jinja2 templates, layouts are drawn by our own gdstk generator, and everything is built from source by Make.
 
-This release builds the comparator core, crivo_core, from its template to a layout that is clean in DRC and LVS, and judges it after extraction. The trim DAC, bias, reference, tile and hand-over views are listed in signoff/pending.
+This release sizes the comparator core, crivo_core, with our sizer from the specification, the device tables and the Pelgrom fit, renders it from its template, draws a layout that is clean in DRC and LVS, and judges it after extraction. The trim DAC, bias, reference, tile and hand-over views are listed in signoff/pending.
 
 ## Tools
 
@@ -22,17 +22,19 @@ This release builds the comparator core, crivo_core, from its template to a layo
 
 On a fresh machine with the tools above, two commands do all the set-up. Each installs the Python packages first.
 
-    make         # netlist, layout and the sign-off run
-    make test    # unit tests, then the same sign-off run
+    make         # tables, Pelgrom fit, sizes, netlist, layout and the sign-off run
+    make test    # unit tests, the same sign-off run, then the acceptance check
 
-CI runs `.ci/run`, which checks that the tools are on PATH, calls `make test` and prints signoff/pending. `make test` builds the device tables and the Pelgrom fit before pytest, since the tests read them. Make runs the table decks in parallel on `JOBS` processes, one for each core by default.
+CI runs `.ci/run`, which checks that the tools are on PATH, calls `make test` and prints signoff/pending. `make test` builds the device tables and the Pelgrom fit before pytest, since the tests and the sizer read them. Make runs the table decks in parallel on `JOBS` processes, one for each core by default.
 
 | Target | Result |
 |---|---|
 | `make tables` | gm/ID tables of nfet_g5v0d10v5 and pfet_g5v0d10v5 at the nine corners, in build/tables/ |
 | `make pelgrom` | Pelgrom coefficients of both devices from our own Monte Carlo, in build/tables/pelgrom.json |
+| `make size` | sizes of crivo_core in build/sizer/crivo_core.toml and the sizer's predictions in build/sizer/crivo_core.json |
+| `make acceptance` | the benches of the delay, energy and offset rows on the schematic, then the sizer's predictions against both netlists |
 
-doc/devices.md describes both. A designer queries a table by hand:
+doc/devices.md describes the tables and the fit, doc/sizer.md the sizer and its acceptance check. design/crivo_core.toml is the committed copy of the sizer's output, and signoff's rebuilt check holds the two equal. After a change to design/crivo_sizer.toml, run `make size` and copy the new file over. A designer queries a table by hand:
 
     python -m crivo.tables query nfet_g5v0d10v5 --corner tt_27 --length 1 --vgs 1.2 --vds 1.65 --vsb 0
     python -m crivo.tables reverse nfet_g5v0d10v5 --corner tt_27 --length 1 --vds 1.65 --gm-id 12
@@ -50,8 +52,8 @@ Four targets run outside CI.
 
 | Path | Contents |
 |---|---|
-| crivo/ | the package: netlist rendering, templates, layout generator, offset staircase, device tables, Pelgrom fit |
-| design/ | sizes of each cell, picked by hand until the sizer writes them |
+| crivo/ | the package: sizer, acceptance check, netlist rendering, templates, layout generator, offset staircase, device tables, Pelgrom fit |
+| design/ | our design choices for the sizer, and the sizes that it wrote |
 | benches/ | ngspice decks that signoff runs |
 | char/ | the comparison-cost script and deck |
 | signoff/ | comparator.toml, the locked comparator.limits.toml, pending |
