@@ -67,7 +67,7 @@ def specification(path=LIMITS):
 
 def design_choices(path=DESIGN):
     design = read_toml(path, "design file")
-    for section in ("target", "margin", "reserve", "search", "wiring_ff", "junction", "calibration", "fixed"):
+    for section in ("target", "margin", "reserve", "search", "wiring_ff", "calibration", "fixed"):
         if section not in design:
             raise SizerError(f"{path}: section [{section}] is missing")
     for group, kinds in design["fixed"].items():
@@ -177,25 +177,17 @@ def gate_cap(corner, kind, size):
     return sum(values) / len(values)
 
 
-def drain_cap(corner, kind, size, junction):
-    intrinsic = corner.device(kind, size, corner.vdd / 2, corner.vdd / 2)["cdd"]
-    return intrinsic + junction_cap(size, junction)
-
-
-def junction_cap(size, junction):
-    strip = junction["strip_um"]
-    area = strip * size["width"] * size["fingers"]
-    perimeter = (size["width"] + 2 * strip) * size["fingers"]
-    per_finger = area * junction["area_ff_per_um2"] + perimeter * junction["perimeter_ff_per_um"]
-    return per_finger * junction["bias_factor"] * 1e-15
+def drain_cap(corner, kind, size):
+    """The table's cdd, whose finger carries a drain strip like the generator's."""
+    return corner.device(kind, size, corner.vdd / 2, corner.vdd / 2)["cdd"]
 
 
 def inverter_gate(corner, sizes, group):
     return gate_cap(corner, "nfet", sizes[group]["nfet"]) + gate_cap(corner, "pfet", sizes[group]["pfet"])
 
 
-def inverter_drain(corner, sizes, group, junction):
-    return drain_cap(corner, "nfet", sizes[group]["nfet"], junction) + drain_cap(corner, "pfet", sizes[group]["pfet"], junction)
+def inverter_drain(corner, sizes, group):
+    return drain_cap(corner, "nfet", sizes[group]["nfet"]) + drain_cap(corner, "pfet", sizes[group]["pfet"])
 
 
 # NODES
@@ -203,26 +195,25 @@ def inverter_drain(corner, sizes, group, junction):
 
 def node_caps(corner, sizes, design):
     """Capacitance of each switching net in F, one side for pre and latch."""
-    junction = design["junction"]
     wire = {net: value * 1e-15 for net, value in design["wiring_ff"].items()}
     s = sizes
     caps = {
-        "clk_bar": inverter_gate(corner, s, "clock_drive") + inverter_drain(corner, s, "clock_in", junction) + wire["clk_bar"],
+        "clk_bar": inverter_gate(corner, s, "clock_drive") + inverter_drain(corner, s, "clock_in") + wire["clk_bar"],
         "clk1": (inverter_gate(corner, s, "delay_first") + gate_cap(corner, "nfet", s["tail"]["nfet"])
                  + 2 * gate_cap(corner, "pfet", s["reset"]["pfet"]) + gate_cap(corner, "pfet", s["equaliser"]["pfet"])
-                 + inverter_drain(corner, s, "clock_drive", junction) + wire["clk1"]),
-        "clk2_bar": inverter_gate(corner, s, "delay_second") + inverter_drain(corner, s, "delay_first", junction) + wire["clk2_bar"],
-        "clk2": gate_cap(corner, "nfet", s["latch_tail"]["nfet"]) + inverter_drain(corner, s, "delay_second", junction) + wire["clk2"],
-        "pre": (drain_cap(corner, "nfet", s["pair"]["nfet"], junction) + drain_cap(corner, "nfet", s["switch"]["nfet"], junction)
-                + drain_cap(corner, "pfet", s["equaliser"]["pfet"], junction) + wire["pre"]),
-        "latch": (drain_cap(corner, "nfet", s["switch"]["nfet"], junction) + drain_cap(corner, "pfet", s["latch"]["pfet"], junction)
-                  + drain_cap(corner, "nfet", s["latch"]["nfet"], junction) + drain_cap(corner, "pfet", s["reset"]["pfet"], junction)
+                 + inverter_drain(corner, s, "clock_drive") + wire["clk1"]),
+        "clk2_bar": inverter_gate(corner, s, "delay_second") + inverter_drain(corner, s, "delay_first") + wire["clk2_bar"],
+        "clk2": gate_cap(corner, "nfet", s["latch_tail"]["nfet"]) + inverter_drain(corner, s, "delay_second") + wire["clk2"],
+        "pre": (drain_cap(corner, "nfet", s["pair"]["nfet"]) + drain_cap(corner, "nfet", s["switch"]["nfet"])
+                + drain_cap(corner, "pfet", s["equaliser"]["pfet"]) + wire["pre"]),
+        "latch": (drain_cap(corner, "nfet", s["switch"]["nfet"]) + drain_cap(corner, "pfet", s["latch"]["pfet"])
+                  + drain_cap(corner, "nfet", s["latch"]["nfet"]) + drain_cap(corner, "pfet", s["reset"]["pfet"])
                   + gate_cap(corner, "nfet", s["switch"]["nfet"]) + gate_cap(corner, "pfet", s["latch"]["pfet"])
                   + gate_cap(corner, "nfet", s["latch"]["nfet"]) + inverter_gate(corner, s, "output") + wire["latch"]),
-        "tail": (2 * drain_cap(corner, "nfet", s["pair"]["nfet"], junction) + 2 * drain_cap(corner, "nfet", s["pair_dummy"]["nfet"], junction)
-                 + drain_cap(corner, "nfet", s["tail"]["nfet"], junction) + wire["tail"]),
-        "latch_tail": 2 * drain_cap(corner, "nfet", s["latch"]["nfet"], junction) + drain_cap(corner, "nfet", s["latch_tail"]["nfet"], junction) + wire["latch_tail"],
-        "output": corner.cload + inverter_drain(corner, s, "output", junction) + wire["output"],
+        "tail": (2 * drain_cap(corner, "nfet", s["pair"]["nfet"]) + 2 * drain_cap(corner, "nfet", s["pair_dummy"]["nfet"])
+                 + drain_cap(corner, "nfet", s["tail"]["nfet"]) + wire["tail"]),
+        "latch_tail": 2 * drain_cap(corner, "nfet", s["latch"]["nfet"]) + drain_cap(corner, "nfet", s["latch_tail"]["nfet"]) + wire["latch_tail"],
+        "output": corner.cload + inverter_drain(corner, s, "output") + wire["output"],
     }
     # The pair's gates hold the tail through their gate to source capacitance
     caps["tail"] += 2 * corner.device("nfet", s["pair"]["nfet"], corner.vcm, 1.0)["cgs"]
@@ -316,7 +307,12 @@ def predict_delay(corner, sizes, caps, levels, calibration):
     tail = corner.device("nfet", sizes["latch_tail"]["nfet"], corner.vdd, levels["latch"] / 2)["id"]
     sink = 1 / (1 / latch + 1 / tail)
     latch_time = calibration["latch_discharge"] * caps["latch"] * fall / sink
-    output_time = caps["output"] * corner.vdd / 2 / average_current(corner, "pfet", sizes["output"]["pfet"])
+
+    # The output pfet reaches full drive only once its gate has fallen on to
+    # ground, pulled by M7 whose gate has by then risen to VDD
+    pulled = corner.device("nfet", sizes["latch"]["nfet"], corner.vdd, point / 2)["id"]
+    ramp = caps["latch"] * min(point, levels["latch"]) / (1 / (1 / pulled + 1 / tail))
+    output_time = caps["output"] * corner.vdd / 2 / average_current(corner, "pfet", sizes["output"]["pfet"]) + calibration["ramp_share"] * ramp
     return {"latch": latch_time, "output": output_time, "total": latch_time + output_time, "switching_point": point}
 
 
