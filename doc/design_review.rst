@@ -44,7 +44,7 @@ Findings of the plan review
      - medium
      - The sixteenfold pair cut made fingers below the model bins, so the sigma row was void.
      - The sizer and the generator produce legal devices for the cut.
-     - Partly. The sizer cuts a pair of 16 um2 a side to four fingers of 0.5 um x 0.5 um, inside the bins (tests/test_sizer.py), and the fault pair_area_sixteenth plants that cut. Our layout generator refuses pair fingers 0.5 um long, so the fault's build fails and it catches nothing yet (crivo:review:6, crivo:fault:pair_area_sixteenth).
+     - Partly. The sizer cuts a pair of 16 um2 a side to four fingers of 0.5 um x 0.5 um, inside the bins (tests/test_sizer.py), and the fault pair_area_sixteenth plants that cut. Our layout generator draws that cut, clean in DRC and LVS (tests/test_sizer.py), so the fault's build no longer stops at the layout (crivo:review:6, crivo:fault:pair_area_sixteenth).
    * - 7
      - medium
      - A fully-on nfet_g5v0d10v5 has negative thermal noise in the kit, so .noise reads low or NaN.

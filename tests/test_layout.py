@@ -66,6 +66,17 @@ def test_via_stack_reaches_met3():
     assert {primitives.LAYERS[cut] for cut in ("licon", "mcon", "via", "via2", "met3")} <= layers
 
 
+# STUBS
+
+
+def test_doubled_strip_keeps_the_stub_pitch():
+    fingers = [Finger("M0", "s", "g", "d", 500, 500), Finger("M1", "d", "g", "s", 500, 500)]
+    chain = primitives.mos(Drawing("pair"), "nfet", fingers, 0, 0, doubled={1})
+    xs = sorted(item.x for item in chain.strips + chain.gates)
+    assert len(xs) == 6
+    assert min(after - before for before, after in zip(xs, xs[1:])) >= primitives.STUB_PITCH
+
+
 # GRID
 
 

@@ -83,8 +83,6 @@ def test_cut_pair_is_legal():
         assert math.isclose(sizer.gate_area(shape), 1.0, rel_tol=1e-3)
 
 
-# A known miss, listed in signoff/pending as crivo:fault:pair_area_sixteenth
-@pytest.mark.xfail(strict=True, reason="the generator refuses pair fingers 0.5 um long: gate and drain stubs closer than the stub pitch")
 def test_cut_pair_is_drawn(tmp_path):
     design = sizer.design_choices(DESIGN)
     shape = sizer.pair_shapes(16.0 / 16, design["search"]["pair"])[0]

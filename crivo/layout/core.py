@@ -722,6 +722,7 @@ class Stub:
     channel: int
     rising: bool
     tie: bool
+    wall: bool = False
     vias: tuple = ()
     end: int = None
 
@@ -846,6 +847,18 @@ def plan_channel(index, stubs, groups, spec):
 
     for stub in fixed:
         stub.vias, stub.end = reach_rows(stub, rows_of, twins)
+
+    # A wall that would cross a stub of another net is left out. A corner of
+    # the latch's ring can stand over a tail stub of the pair, whose place
+    # moves with the pair's finger length. The ring stays tied on its side
+    # that runs through.
+    loose = {id(stub) for stub in fixed if stub.wall and clashes([stub], fixed)}
+    for stub in fixed:
+        if id(stub) in loose:
+            stub.vias, stub.end = (), None
+    stubs = [stub for stub in stubs if id(stub) not in loose]
+    fixed = [stub for stub in fixed if id(stub) not in loose]
+
     for net in listed:
         members = [stub for stub in fixed if stub.terminal.net == net]
         for number in rows_of[net]:
@@ -949,16 +962,22 @@ def plan_routes(groups):
     # Ties of the centre groups run through every track of their net, so the
     # shields beside the twins are tied and wall the centre off at its ends.
     # The latch's lower ties stop at the first track, above the pair's drain
-    # stubs, and wall its columns off from the groups beside it.
+    # stubs, and wall its columns off from the groups beside it. A ring that
+    # runs through on neither side has no walls, as those are its only ties.
     centres = {id(item) for placed in groups if placed.group.name == ROWS[placed.row].centre for item in placed.ring.ties}
     for stub in stubs:
         side = "up" if stub.rising else "down"
-        stub.tie = id(stub.terminal) in centres and side in ROWS[stub.terminal.row].through
+        through = ROWS[stub.terminal.row].through
+        centre = id(stub.terminal) in centres
+        stub.tie = centre and side in through
+        stub.wall = centre and side not in through and bool(through)
     count = len(ROWS)
     if len(CHANNELS) != count + 1:
         raise ValueError(f"{count} rows need {count + 1} channels")
     plans = [plan_channel(index, [stub for stub in stubs if stub.channel == index], groups, CHANNELS[index]) for index in range(count + 1)]
-    return stubs, plans
+
+    # Walls left out by their channel have no end
+    return [stub for stub in stubs if stub.end is not None], plans
 
 
 def row_width(row):

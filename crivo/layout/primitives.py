@@ -269,11 +269,20 @@ class Chain:
     centres: list
 
 
-def strip_width(lengths, outer):
-    """Width of a source or drain strip between gates of the given lengths."""
+def strip_width(lengths, outer, doubled=False):
+    """Width of a source or drain strip between gates of the given lengths.
+
+    Each column of contacts keeps a stub pitch from the gate stubs beside it.
+    A doubled strip's two columns stand half a stub pitch either side of its
+    centre, so between short gates it grows wider than its contacts need.
+    """
     width = nm(max(rules.LICON_1 + 2 * rules.LICON_11, rules.POLY_2))
+    reach = STUB_PITCH
+    if doubled:
+        width = max(width, STUB_PITCH + nm(rules.LICON_1 + 2 * rules.LICON_11))
+        reach += STUB_PITCH // 2
     for length in lengths:
-        width = max(width, 2 * STUB_PITCH - length)
+        width = max(width, 2 * reach - length)
     if outer:
         width = max(width, nm(rules.POLY_7), nm(rules.LICON_1 + 2 * rules.LICON_5A))
     return snap_up(width, 2 * GRID)
@@ -317,11 +326,10 @@ def mos(drawing, kind, fingers, x, top, wells=True, widths=None, doubled=()):
         nonlocal cursor
         index = len(centres)
         lengths = [length for length in (left_length, right_length) if length is not None]
-        strip = strip_width(lengths, outer=len(lengths) < 2)
+        strip = strip_width(lengths, outer=len(lengths) < 2, doubled=index in doubled)
         columns = [0]
         if index in doubled:
             columns = [-STUB_PITCH // 2, STUB_PITCH - STUB_PITCH // 2]
-            strip = max(strip, snap_up(STUB_PITCH + licon + 2 * nm(rules.LICON_11), 2 * GRID))
         if widths is not None:
             wanted = widths[index]
             if wanted < strip:
