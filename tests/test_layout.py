@@ -134,8 +134,6 @@ def test_generator_follows_sizes(tmp_path, layout):
     assert len(changed.groups["pair"].instances) == 18
 
 
-# A known miss, listed in signoff/pending as crivo:layout:two_finger_pair
-@pytest.mark.xfail(strict=True, reason="the channel router can't join VSS and tail below a pair of two short fingers a side")
 def test_two_finger_pair_routes(tmp_path):
     changed = build(tmp_path, pair={"width": 1.5, "length": 1.0, "fingers": 2}, pair_dummy={"width": 1.5, "length": 1.0})
     assert len(changed.groups["pair"].instances) == 6
