@@ -4,7 +4,7 @@ PREDICTIONS := build/sizer/crivo_core.json
 NETLIST := build/netlist/crivo_core.spice
 GDS := build/gds/crivo_core.gds
 
-.PHONY: all deps size netlist layout acceptance tables table-files pelgrom plots signoff unit test extracted comparison-cost offset-staircase clean FORCE
+.PHONY: all deps size netlist layout acceptance referral-gains tables table-files pelgrom plots signoff unit test extracted comparison-cost offset-staircase clean FORCE
 
 all: deps tables pelgrom size netlist layout signoff
 
@@ -94,6 +94,11 @@ comparison-cost: extracted
 offset-staircase: extracted
 	echo $(CORNERS) | tr ' ' '\n' | xargs -P $(JOBS) -I CORNER \
 		$(PYTHON) -m crivo.staircase build/extracted/crivo_core.spice --corner CORNER --vcm 1.4 --vcm 1.65 --vcm 2.2 --vcm 3.0
+
+# Referral gains of the sizer's [calibration], from the offset bench on the
+# schematic of five pair and switch sizes
+referral-gains: deps
+	$(PYTHON) char/referral_gains.py --work build/referral --jobs $(JOBS)
 
 clean:
 	rm -rf build spec

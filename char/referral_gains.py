@@ -38,8 +38,8 @@ VARIANTS = {
     "v4": (2.0, 2.0, 4, {"switch": {"nfet": {"length": 1.0}}}),
 }
 
-# Term, group and device type of the devices, and the two devices whose
-# threshold difference the offset is regressed on
+# Each term's group and device type, and the two devices whose threshold
+# difference it takes
 DIFFERENCES = (
     ("pair", "pair", "nfet", "M1", "M2"),
     ("switch", "switch", "nfet", "M3", "M4"),
@@ -134,9 +134,10 @@ def vth_deck(bench):
 
 
 def run_vth(folder, init):
-    # Without signoff's .spiceinit the Monte Carlo draw is not the bench's
     (folder / DECK).write_text(vth_deck((folder / "run.sp").read_text()))
     log = folder / "vth.out"
+
+    # Without signoff's .spiceinit the Monte Carlo draw is not the bench's
     result = subprocess.run(["ngspice", "-b", DECK], cwd=folder, capture_output=True, text=True,
                             env={**os.environ, "SPICE_USERINIT_DIR": str(init.resolve())})
     log.write_text(result.stdout + result.stderr)
@@ -151,8 +152,10 @@ def run_vth(folder, init):
 def read_offset(log):
     """vos_mv of one sample from its run.log, in mV."""
     lines = re.findall(r"^vos_mv = (.*)$", log, flags=re.M)
-    if len(lines) != 1:
-        raise ReferralError(f"{len(lines)} lines of vos_mv = number, one is expected")
+    if not lines:
+        raise ReferralError("no line vos_mv = number")
+    if len(lines) > 1:
+        raise ReferralError(f"{len(lines)} lines of vos_mv, one is expected")
     try:
         value = float(lines[0])
     except ValueError:
@@ -249,6 +252,8 @@ def regress(offsets, differences):
     if rank < unknowns:
         raise ReferralError(f"rank {rank} of {unknowns}, some differences do not vary on their own")
 
+    # The residual rms is taken over n - 1, like the sample sigma of the
+    # offset that it is set against
     residual = offsets - matrix @ coefficients
     spreads = differences.std(axis=0, ddof=1)
     slopes = dict(zip(TERMS, coefficients[:-1].tolist()))

@@ -19,7 +19,7 @@ Findings of the plan review
      - high
      - A DAC summing node on whichever drain TRIM[4] selects loads one preamp drain by a few fF even at code zero, which is 10 to 100 mV of systematic offset.
      - Two mirrored half-DACs, one fixed on each drain, with foot switches below the cascodes, so that the code changes only current.
-     - Not built. The trim DAC, the offset and trim benches and the trim transfer test come later (crivo:review:1).
+     - Not built. The trim DAC, the trim bench and the trim transfer test come later (crivo:review:1). The offset bench runs on crivo_core, which has no DAC yet.
    * - 2
      - high
      - The planned CI took about 190 CPU-minutes, past the limit on 2 cores.
@@ -29,7 +29,7 @@ Findings of the plan review
      - high
      - A truncating trim search leaves up to one LSB of residual, so an LSB 33 % high misses the 1.5 mV limit too often.
      - LSB near 1.0 mV from a simulated transfer curve, fifteen LSBs covering systematic offset plus three sigma, sigma held at or below 5 mV.
-     - Not built. Needs the trim DAC, trim bench and sizer (crivo:review:3).
+     - Not built. Needs the trim DAC and the trim bench (crivo:review:3). The sizer predicts 3.83 mV of sigma, and the extracted core measured 4.73 mV on the row's 40 samples, under the 5 mV that the fix asks (doc/sizer.md).
    * - 4
      - high
      - The sizer's delay counted the clk1 to clk2 interval into a figure measured from clk2.
@@ -44,7 +44,7 @@ Findings of the plan review
      - medium
      - The sixteenfold pair cut made fingers below the model bins, so the sigma row was void.
      - The sizer and the generator produce legal devices for the cut.
-     - Partly. The sizer cuts a pair of 16 um2 a side to four fingers of 0.5 um x 0.5 um, inside the bins (tests/test_sizer.py), and the fault pair_area_sixteenth plants that cut. Our layout generator draws that cut, clean in DRC and LVS (tests/test_sizer.py), so the fault's build no longer stops at the layout (crivo:review:6, crivo:fault:pair_area_sixteenth).
+     - The sizer cuts a pair of 16 um2 a side to four fingers of 0.5 um x 0.5 um, inside the bins, and our layout generator draws it (tests/test_sizer.py). The fault pair_area_sixteenth plants that cut and fails spec:offset_sigma with 14.07 mV of sigma on the extracted core (doc/sizer.md).
    * - 7
      - medium
      - A fully-on nfet_g5v0d10v5 has negative thermal noise in the kit, so .noise reads low or NaN.

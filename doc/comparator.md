@@ -19,7 +19,7 @@ crivo_core is the comparator of the Crivo tile without its trim DAC and bias. It
 | Mt2 | latch tail | latch_tail | clk2 | VSS |
 | Mop, Mon | output inverters | OUTP, OUTN | latch_minus, latch_plus | supplies |
 
-The netlist is rendered from crivo/templates/crivo_core.spice.j2 with the sizes of design/crivo_core.toml. Those sizes are picked by hand and checked by simulation until the sizer writes the file. A device of several fingers is that many repeated instances.
+The netlist is rendered from crivo/templates/crivo_core.spice.j2 with the sizes that the sizer writes (doc/sizer.md). design/crivo_core.toml is the committed copy of them. The sizer chooses the input pair, four fingers of 2 um x 2 um a side, and takes every other size from design/crivo_sizer.toml, where they stand as they were picked by hand. A device of several fingers is that many repeated instances.
 
 ## Operation
 
@@ -54,23 +54,26 @@ Offset is the differential input at which the decisions change, positive when IN
 
 - **Drain memory.** After a large input, one preamp drain is emptied and the other is not. The NMOS switches recharge both only towards VDD minus a threshold, where they stop conducting, so the difference would survive the reset. Meq removes it. The decision bench checks a 1 mV input of each sign right after 1.5 V of the other sign, at four Vcm values.
 - **Losing output.** With a small input both latch nodes dip together before they split. The output inverters have a strong pull-down and a weak pull-up, which puts their switching point below that dip, so the losing output stays low. The decision bench reports the losing output's peak at four Vcm values.
-- **Systematic offset over Vcm.** The drawn core has no mismatch, yet its extracted parasitics are not perfectly alike on the two sides, and any such difference shows up as offset when the preamp gain at clk2 is low. That happens at both ends of the Vcm range. At Vcm 3.0 V a pair of 1 um x 2 um fingers emptied its drains before clk2, and at Vcm 1.4 V after a large input the tail starts high and the pair turns on late. The pair of 2 um x 1 um fingers, of the same gate area, and the 4 um pull-down in the delay line keep the extracted offset within 0.5 mV at every corner and Vcm (figures below). Long gates take a row of poly contacts over their length. On the 1 um x 2 um fingers that cut the extracted gate resistance from about 230 ohm to about 80 ohm a finger, and the 2 um x 1 um fingers have about 125 ohm. The figures for the 1 um x 2 um fingers came from an earlier form of the offset staircase, kept outside the project, on the extracted core at tt and 125 C and at ff and -40 C.
+- **Systematic offset over Vcm.** The drawn core has no mismatch, yet its extracted parasitics are not perfectly alike on the two sides, and any such difference shows up as offset when the preamp gain at clk2 is low. That happens at both ends of the Vcm range. At Vcm 3.0 V a pair of 1 um x 2 um fingers emptied its drains before clk2, and at Vcm 1.4 V after a large input the tail starts high and the pair turns on late. Wide fingers and the 4 um pull-down in the delay line keep the extracted offset within 0.5 mV at every corner and Vcm (figures below). The hand-sized pair had four fingers of 2 um x 1 um a side, and the sizer's pair has fingers of 2 um x 2 um. Long gates take a row of poly contacts over their length. On the 1 um x 2 um fingers that cut the extracted gate resistance from about 230 ohm to about 80 ohm a finger, and the 2 um x 1 um fingers have about 125 ohm. The figures for the 1 um x 2 um fingers came from an earlier form of the offset staircase, kept outside the project, on the extracted core at tt and 125 C and at ff and -40 C.
 - **Large inputs.** The static bench measures the supply current after 1 mV and after 0.5 V of each sign. A switch that fails to open leaves a path only when its side wins, and only a large input makes it win.
 
 ## Figures
 
-All figures are on the extracted crivo_core at commit 34dafd0, with the sizes of design/crivo_core.toml. The rows come from `signoff run signoff/comparator.toml -j 7`, which ended SIGNOFF OPEN with drc, lvs, pex, lock and faults passed and only offset_sigma and trimmed_offset open. Each row is the worst over the nine corners and, where the row names them, over Vcm 1.4, 1.65, 2.2 and 3.0 V.
+All figures are on the extracted crivo_core with the sizer's pair of four 2 um x 2 um fingers a side, from `signoff run signoff/comparator.toml` on the tree of commit COMMIT. It ended SIGNOFF OPEN with drc, lvs, pex, lock, rebuilt and all five faults passed, and only trimmed_offset open. Each row is the worst over the nine corners and, where the row names them, over Vcm 1.4, 1.65, 2.2 and 3.0 V.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| delay | at most 4 ns | 0.484 ns | ss_125 |
-| energy, core alone | at most 3 pJ | 2.034 pJ | ff_125 |
-| static_current | at most 100 nA | 6.04 nA | ff_125, Vcm 1.4 V |
-| tile_area (stretch), core alone | at most 10000 um2 | 572 um2 | 31.74 um x 18.02 um |
-| losing_output (own) | at most 1.65 V | 0.158 V | ff_125, Vcm 3.0 V |
+| delay | at most 4 ns | 0.776 ns | ss_125 |
+| offset_sigma | at most 6 mV | 4.73 mV | tt_27, 40 samples |
+| energy, core alone | at most 3 pJ | 2.192 pJ | ff_125 |
+| static_current | at most 100 nA | 6.25 nA | ss_125, Vcm 1.4 V |
+| tile_area (stretch), core alone | at most 10000 um2 | 716 um2 | 39.74 um x 18.02 um |
+| losing_output (own) | at most 1.65 V | 0.181 V | ff_125, Vcm 3.0 V |
 | overload_recovery (own) | both right | both right everywhere | |
 
-The offset bounds come from `make offset-staircase`, which decides inputs of 3, 2, 1.5, 1, 0.75, 0.5 and 0.25 mV of alternating sign at each corner and Vcm. The offset lay between -0.25 and +0.25 mV in 32 of the 36 cases. In the other four it lay between -0.5 and -0.25 mV, at Vcm 3.0 V for ff_m40, ff_27 and tt_m40 and at Vcm 2.2 V for ff_m40. We checked the staircase's sense and scale once against a second simulation, a 0.75 mV source in series with INP on the schematic, which it placed between +0.5 and +1.0 mV (tests/test_staircase.py).
+The 40 offsets lay between -8.1 and +12.1 mV. The offset bench (benches/offset.sp) bisects the input ten times over +-102.4 mV on the comparator's own decisions and prints the middle of the last 0.2 mV interval, or the window's edge for an offset outside the window. Each comparison is read at the end of the second evaluation phase after the operating point, so that the drains start from a reset phase as in use. We checked its sense and scale once against a second simulation, a 3 mV source in series with INP on one mismatch sample of the schematic, which moved the printed offset from -7.1 to -10.1 mV (tests/test_offset_bench.py).
+
+The offset bounds come from `make offset-staircase` on the same tree, which decides inputs of 3, 2, 1.5, 1, 0.75, 0.5 and 0.25 mV of alternating sign at each corner and Vcm. The offset lay between -0.25 and +0.25 mV in 33 of the 36 cases. In the other three it lay between +0.25 and +0.5 mV, all at Vcm 3.0 V, for tt_125, ss_125 and ff_125. We checked the staircase's sense and scale once against a second simulation, a 0.75 mV source in series with INP on the schematic, which it placed between +0.5 and +1.0 mV (tests/test_staircase.py).
 
 ## Rules for the trim DAC
 
