@@ -59,7 +59,7 @@ Offset is the differential input at which the decisions change, positive when IN
 
 ## Figures
 
-All figures are on the extracted crivo_core with the sizer's pair of four 2 um x 2 um fingers a side, from `signoff run signoff/comparator.toml` on the tree of commit COMMIT. It ended SIGNOFF OPEN with drc, lvs, pex, lock, rebuilt and all five faults passed, and only trimmed_offset open. Each row is the worst over the nine corners and, where the row names them, over Vcm 1.4, 1.65, 2.2 and 3.0 V.
+All figures are on the extracted crivo_core with the sizer's pair of four 2 um x 2 um fingers a side, from `signoff run signoff/comparator.toml` on the tree of commit 7231873. It ended SIGNOFF OPEN with drc, lvs, pex, lock, rebuilt and all five faults passed, and only trimmed_offset open. Each row is the worst over the nine corners and, where the row names them, over Vcm 1.4, 1.65, 2.2 and 3.0 V.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|

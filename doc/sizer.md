@@ -45,7 +45,7 @@ The switches and the cross-coupled pull-ups already regenerate while clk1 is hig
 | 4 x 2 um x 2 um | latch pfets 1 um long | 6.32 | 90.8 | 17.2 | 0.32 | 3.90 | 3.77 |
 | 4 x 2 um x 2 um | switches 1 um long | 4.80 | 21.7 | 12.6 | 0.45 | 4.13 | 3.46 |
 
-`make referral-gains` (char/referral_gains.py) makes this table, and build/referral/referral_gains.json holds each sample's offset and threshold differences. The figures above come from its run on the tree of commit COMMIT. The latch nfets' share is below 1.2 mV in every row, so their gain is poorly defined.
+`make referral-gains` (char/referral_gains.py) makes this table, and build/referral/referral_gains.json holds each sample's offset and threshold differences. The figures above come from its run on the tree of commit 7231873. The latch nfets' share is below 1.2 mV in every row, so their gain is poorly defined.
 
 The switch gain rises with the pair's gate area. The sizer takes it as 5.27, the gain of the 8 um2 pair, times the area over 8 um2 to the power 0.40, which a least-squares fit of the logarithms of the first three gains gives. It takes the latch gain as four times the switch gain, a round figure near the pfets' ratio of 3.5 to 3.7 on the first two pairs. The last two rows were not used in the fit. Their sigma came out 3 % and 19 % above the prediction, because a longer switch lowers its referral gain, which the model does not follow. The sizer does not size the switches, so this does not bear on its choice.
 
@@ -77,7 +77,7 @@ The supply current after a decision is the sum of the off currents of the device
 
 `make acceptance` runs the decision and offset benches on the schematic (`signoff sim --schematic`) and compares the sizer's predictions with them and with the extracted figures of the last `signoff run`. A prediction passes within 35 % of the simulated value. Where a bench prints a figure for each input sign, the greater is taken, as the row does. A figure that misses is a failure unless signoff/pending lists it as crivo:acceptance:FIGURE, and a listed figure that no longer misses is a failure too.
 
-The figures below come from `signoff run signoff/comparator.toml` and `make acceptance` on the tree of commit COMMIT, at the corners' own Vcm of 1.65 V. Each ratio is predicted over simulated.
+The figures below come from `signoff run signoff/comparator.toml` and `make acceptance` on the tree of commit 7231873, at the corners' own Vcm of 1.65 V. Each ratio is predicted over simulated.
 
 | Figure at tt_27 | Predicted | Schematic | Extracted |
 |---|---|---|---|
