@@ -7,8 +7,6 @@ import tempfile
 import tomllib
 from pathlib import Path
 
-import numpy as np
-
 from crivo import tables
 from crivo.layout import core
 from crivo.netlist import MIN_LENGTH, MIN_WIDTH, SizeError, check_size, render
@@ -20,9 +18,6 @@ NFET = "nfet_g5v0d10v5"
 PFET = "pfet_g5v0d10v5"
 MISMATCH_CORNER = "tt_27"
 STATIC_CORNER = "ff_125"
-
-# Input of the delay and energy rows
-INPUT_V = 1e-3
 
 # Common-mode discharge of one evaluation, in steps of the clk1 to clk2 time
 STEPS = 40
@@ -99,7 +94,7 @@ def mismatch(path=PELGROM):
 
 
 def pair_shapes(area, search):
-    """Drawable pairs of a gate area a side, fewest fingers first."""
+    """Pairs of a gate area a side inside the model bins, fewest fingers first."""
     shapes = []
     for fingers in sorted(search["fingers"]):
         for length in search["lengths"]:

@@ -39,13 +39,14 @@ doc/devices.md describes the tables and the fit, doc/sizer.md the sizer and its 
     python -m crivo.tables query nfet_g5v0d10v5 --corner tt_27 --length 1 --vgs 1.2 --vds 1.65 --vsb 0
     python -m crivo.tables reverse nfet_g5v0d10v5 --corner tt_27 --length 1 --vds 1.65 --gm-id 12
 
-Four targets run outside CI.
+Five targets run outside CI.
 
 | Target | Result |
 |---|---|
 | `make plots` | the gm/ID plots of doc/devices.md, from the tables |
 | `make comparison-cost` | CPU seconds of one comparison, extracted and schematic, for the CI budget |
 | `make offset-staircase` | bounds of the systematic offset at each corner and at Vcm 1.4, 1.65, 2.2 and 3.0 V |
+| `make referral-gains` | the regression behind the sizer's referral gains, on five sizes of the schematic (doc/sizer.md) |
 | `python -m crivo.tables accuracy DEVICE` | table against direct sweeps at every cell centre of the bias grid and at lengths off the grid |
 
 ## Layout of the repository
@@ -55,7 +56,7 @@ Four targets run outside CI.
 | crivo/ | the package: sizer, acceptance check, netlist rendering, templates, layout generator, offset staircase, device tables, Pelgrom fit |
 | design/ | our design choices for the sizer, and the sizes that it wrote |
 | benches/ | ngspice decks that signoff runs |
-| char/ | the comparison-cost script and deck |
+| char/ | the comparison-cost script and deck, and the referral-gain regression |
 | signoff/ | comparator.toml, the locked comparator.limits.toml, pending |
 | tests/ | pytest, with tests/cases/ for own inputs and tests/faults/ for planted bugs |
 | doc/ | design review table, CI time, design notes, device note with its plot generator |
