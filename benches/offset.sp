@@ -43,7 +43,7 @@ let undecided = 0
 * the end of the second evaluation phase. The first one only settles the
 * drains, which the operating point leaves near 2.6 V instead of the 2.2 V
 * that a reset phase reaches. Read after the first, offsets came out up to
-* 0.6 mV apart on the schematic at tt_27.
+* 0.6 mV apart on the hand-sized schematic at tt_27.
 let step = 0
 while step < steps_value
   let middle = (low + high)/2

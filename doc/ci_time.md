@@ -82,6 +82,37 @@ The two runs printed the same delay, energy, losing output and overload recovery
 
 The two stay within the 10 CPU-minutes, with little to spare. Each table deck spends about 24 s in ngspice. In a probe on four of the 21 VSB steps of one deck, `.option klu` cut the sweep time by about 30 %. Make rebuilds a table only when its deck changes, so a second `make tables` on the same tree runs no ngspice at all.
 
+## Sizer, offset bench and acceptance
+
+This release adds four kinds of work to CI.
+
+- `make size` runs the sizer once, about 40 s of CPU on this machine, most of it in table lookups. Every fault's build runs it again, because `make -B` remakes the sizer's output.
+- The offset bench runs 40 samples of 10 comparisons on the extracted core. Each comparison runs two clock periods, and one sample took 20.8 s of CPU (model load included) on one core at the design of commit 28711ad, so the row costs about 830 CPU-s.
+- The fault pair_area_sixteenth reruns the offset row on its cut pair, at about the same cost again.
+- `make acceptance` runs the decision and offset benches on the schematic, 85 runs in all. They took 339 CPU-s and 48 s of wall time on 8 cores.
+
+We ran `.ci/run` on a fresh clone of commit 27bc208 with an empty HOME and CI=true, on 8 cores. It exited 0 with SIGNOFF OPEN and the acceptance check passed with its listed energy miss. pytest passed 226 tests with two listed misses.
+
+| Part | Wall time on 8 cores |
+|---|---|
+| pytest | 94 s |
+| spec (decision, static and offset benches) | 218 s |
+| faults (five, each rebuilt and rerun on its row) | 818 s |
+| package install, tables, Pelgrom fit, sizer, layout, DRC, LVS, extraction and acceptance | about 196 s |
+| whole `.ci/run` | 1,326 s |
+
+The run used 4,697 CPU-s, 78.3 CPU-minutes, against 35.8 CPU-minutes at commit 6a2f578 before this release.
+
+We ran `.ci/run` once more on a fresh clone of commit d01d5bd, which differs from 27bc208 only in a docstring, an unused constant, the fault patch's line numbers and the README, under `taskset -c 0,1` with an empty HOME and CI=true. It exited 0 with SIGNOFF OPEN and the same results.
+
+| Part | Wall time on 2 cores |
+|---|---|
+| spec | 848 s |
+| faults | 1,245 s |
+| whole `.ci/run` | 2,683 s, 44.7 minutes |
+
+It used 4,620 CPU-s, 77.0 CPU-minutes. Two cores stay within the plan's 60 minutes, with 15 to spare. Eight cores took 22 minutes, near the 20 that the plan hopes for.
+
 ## What it means for the budget
 
 The plan's budget of about 7,500 CPU-seconds assumed 0.8 s a comparison on the extracted tile. Without KLU we measured 3.9 s at commit 34dafd0, at which the offset bench (40 runs of 12 comparisons), the trim bench (40 of 17) and cm_sweep (40 of 28) alone would have taken about 150 CPU-minutes, some 75 minutes on 2 cores.
@@ -89,3 +120,5 @@ The plan's budget of about 7,500 CPU-seconds assumed 0.8 s a comparison on the e
 With KLU we take 1.8 s, the highest of our three runs. The offset bench then costs about 860 s instead of the plan's 700 s, the trim bench about 1,220 s instead of 850 s, and cm_sweep about 2,020 s instead of 1,200 s. Those three benches would take about 68 CPU-minutes, some 34 minutes on 2 cores. The model load of about 4 s in each of the 120 runs adds 8 CPU-minutes more.
 
 The budget is much closer, but it still does not hold as planned. The three benches take more than half of the 7,500 s before the faults rerun them, and the tile adds the DAC and bias, so its comparison will cost more still. Before the offset bench is added, the benches that search over many comparisons have to use fewer, or a comparison has to become cheaper still. We will record the figure again with each bench that lands.
+
+The offset bench has now landed with ten comparisons a sample instead of twelve, but each comparison runs two clock periods. A sample costs 20.8 s of CPU, a little less than twelve of the 30 ns comparisons timed above with their model load. Its row and its fault together take about 28 CPU-minutes, and in wall time the faults now take longer than every other part of CI together. The trim bench and cm_sweep are still to come.

@@ -11,7 +11,7 @@ The sizer, `python -m crivo.sizer` (`make size`), picks the input pair of crivo_
 | build/tables/pelgrom.json | A_VT and A_beta of both devices |
 | design/crivo_sizer.toml | our own choices: target sigma, margins, energy reserve, search ranges, wiring estimates, calibration and the fixed sizes of the other devices |
 
-The design file holds no limit of the specification. It holds a target sigma of 4.0 mV, so that a draw of 40 samples stays clear of the 6 mV row. It also holds a share of each limit that the worst predicted corner may use (delay 0.5, energy 0.9, static current 0.5), and an energy reserve of 0.48 pJ for the tile's parts that crivo_core lacks (the IREF share of 0.33 pJ and an estimate of 0.15 pJ for the trim DAC).
+The design file holds no limit of the specification. It holds a target sigma of 4.0 mV, so that a draw of 40 samples stays clear of the 6 mV row, and so that three sigma plus the systematic offset of at most 0.5 mV (doc/comparator.md), 12.5 mV, fits in the 15 LSB of about 1.0 mV that the trim DAC will have. It also holds a share of each limit that the worst predicted corner may use (delay 0.5, energy 0.9, static current 0.5), and an energy reserve of 0.48 pJ for the tile's parts that crivo_core lacks (the IREF share of 0.33 pJ and an estimate of 0.15 pJ for the trim DAC).
 
 ## Search and choice
 
@@ -35,7 +35,7 @@ Offset sigma at tt_27 is the root sum of squares of five terms.
 | latch nfets M7, M8 | A_VT over the root of their area, divided by 4 times that gain |
 | latch pfets M5, M6 | A_VT of the pfet over the root of their area, divided by 4 times that gain |
 
-The switches and the cross-coupled pull-ups already regenerate while clk1 is high. At clk2 the latch nodes of the hand-sized core stood 150 mV apart for 1 mV at the input, so the preamp's integration gain at clk2 does not describe how their mismatch reaches the input. We measured that instead. For each of several pairs we ran the 40 samples of the offset bench on the schematic at tt_27 and read each sample's threshold differences of the pair, the switches and both latch pairs from an operating point with the same seed. A least-squares fit of the offset to those differences gives each group's referral gain directly. The pair's own coefficient came out between 1.01 and 1.04 every time, and the fit left 0.24 to 0.45 mV of residual.
+The switches and the cross-coupled pull-ups already regenerate while clk1 is high. In a transient run of the hand-sized core on the schematic at tt_27, a deck of ours outside the benches, the latch nodes stood 150 mV apart at clk2 for 1 mV at the input. The preamp's integration gain at clk2 therefore does not describe how their mismatch reaches the input. We measured that instead. For each of several pairs we ran the 40 samples of the offset bench on the schematic at tt_27 and read each sample's threshold differences of the pair, the switches and both latch pairs from an operating point with the same seed. A least-squares fit of the offset to those differences gives each group's referral gain directly. The pair's own coefficient came out between 1.01 and 1.04 every time, and the fit left 0.24 to 0.45 mV of residual.
 
 | Pair a side | Other change | Switch gain | Latch pfet gain | Latch nfet gain | Residual (mV) | Sigma, 40 samples (mV) | Sigma predicted (mV) |
 |---|---|---|---|---|---|---|---|
@@ -95,12 +95,12 @@ The figures below come from `signoff run signoff/comparator.toml` and `make acce
 | ff_27 | 0.417 | 0.431 (0.97) | 0.585 (0.71) | 1.28 | 1.32 (0.97) | 2.00 (0.64) |
 | ff_125 | 0.487 | 0.511 (0.95) | 0.687 (0.71) | 1.33 | 1.44 (0.93) | 2.19 (0.61) |
 
-Sigma and delay pass on both netlists at every corner. The delay model reads 0.95 to 0.98 of the schematic and 0.70 to 0.72 of the extracted core, so it passes on the extracted side with little room. Energy passes on the schematic and misses on the extracted core at four corners, listed as crivo:acceptance:energy. The model reads 0.61 to 0.68 of the extracted energy. The close match on the schematic hides two errors that cancel. With the wiring estimates set to zero, the model reads 0.83 to 0.90 pJ, about 0.68 of the schematic's energy, and the wiring adds 0.40 to 0.43 pJ. The schematic has no wiring, so about 0.4 pJ that it draws is current the model does not count. The extraction adds 0.63 to 0.75 pJ to the schematic's energy, more than the model's wiring. We have not measured where the missing charge goes. The model counts no current through the cross-coupled pull-ups while the pair empties the drains, and none through an inverter while its input ramps. The delay shows the same pattern on a smaller scale, 0.76 of the schematic without the wiring and 0.96 with it. The wiring estimates come from the extraction of this same layout, so the extracted side of the comparison is not independent of them.
+Sigma and delay pass on both netlists at every corner. The delay model reads 0.95 to 0.98 of the schematic and 0.70 to 0.72 of the extracted core, so it passes on the extracted side with little room. Energy passes on the schematic and misses on the extracted core at four corners, listed as crivo:acceptance:energy. The model reads 0.61 to 0.68 of the extracted energy. The close match on the schematic hides two errors that cancel. With the wiring estimates set to zero, the model reads 0.83 to 0.90 pJ, 0.63 to 0.72 of the schematic's energy, and the wiring adds 0.40 to 0.43 pJ. The schematic has no wiring, so about 0.4 pJ that it draws is current the model does not count. The extraction adds 0.63 to 0.75 pJ to the schematic's energy, more than the model's wiring. We have not measured where the missing charge goes. The model counts no current through the cross-coupled pull-ups while the pair empties the drains, and none through an inverter while its input ramps. The delay shows the same pattern on a smaller scale. At tt_27 it reads 0.76 of the schematic without the wiring and 0.96 with it. The wiring estimates come from the extraction of this same layout, so the extracted side of the comparison is not independent of them.
 
 Two consequences matter for the design.
 
-- The sizer believes that the worst corner uses 0.66 of the allowed energy. With the extracted 2.19 pJ at ff_125 and the reserve, the tile would reach 2.67 pJ of the 3 pJ row. A larger pair would therefore not fit, and energy binds in fact together with sigma.
-- The extracted sigma on the row's 40 seeds is 4.73 mV against 3.83 mV predicted and 3.97 mV on the schematic. A 40-sample sigma has about 11 % of sampling error, so part of the gap is the draw. The row passes, with less room than the target meant.
+- The sizer believes that the worst corner uses 0.67 of the allowed energy. With the extracted 2.19 pJ at ff_125 and the reserve, the tile would reach 2.67 pJ of the 3 pJ row. A larger pair would therefore not fit, and energy binds in fact together with sigma.
+- The extracted sigma on the row's 40 seeds is 4.73 mV against 3.83 mV predicted and 3.97 mV on the schematic. A 40-sample sigma has about 11 % of sampling error, so part of the gap is the draw. The row passes, with less room than the target meant. Taken at face value, three times 4.73 mV plus 0.5 mV of systematic offset is 14.7 mV, just inside the trim DAC's 15 LSB.
 
 ## Other figures against the runs
 
@@ -120,7 +120,7 @@ The same runs give t12 and the supply current after a decision, which no accepta
 
 The t12 model reads 0.70 to 0.92 of the schematic and 0.35 to 0.48 of the extracted core. It counts each stage from the moment its input crosses VDD/2. A likely cause, which we have not checked by simulation, is that Mdl1's strong pfet holds clk2_bar up until clk1 is well past VDD/2, and that the wiring of clk2_bar weighs more on the weak pull-down than the model allows. The discharge model takes the predicted t12, so it leaves the latch nodes higher at clk2 than the runs show.
 
-The sizer predicts 1.69 nA of supply current 5 ns after clk2 at ff_125. The static bench measured 6.1 to 6.2 nA there on the extracted core at Vcm 1.4 V, so the off currents that the model counts are about a quarter of what flows. The row's limit is 100 nA.
+The sizer predicts 1.69 nA of supply current 5 ns after clk2 at ff_125. The static bench measured 6.06 to 6.13 nA there on the extracted core at Vcm 1.4 V, so the off currents that the model counts are about a quarter of what flows. The row's limit is 100 nA.
 
 ## The sixteenfold cut
 
