@@ -1,7 +1,6 @@
 import argparse
 import json
 import math
-import os
 import re
 import subprocess
 import sys
@@ -22,7 +21,7 @@ CELL = "crivo_core"
 BENCH = "offset"
 CORNER = "tt_27"
 SAMPLES = 40
-DECK = "vth.sp"
+DECK = "vth"
 
 # Search window of benches/offset.sp. An offset outside it is printed as the
 # edge, and such a clipped value would bias the fit.
@@ -134,16 +133,8 @@ def vth_deck(bench):
 
 
 def run_vth(folder, init):
-    (folder / DECK).write_text(vth_deck((folder / "run.sp").read_text()))
-    log = folder / "vth.out"
-
     # Without signoff's .spiceinit the Monte Carlo draw is not the bench's
-    result = subprocess.run(["ngspice", "-b", DECK], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "SPICE_USERINIT_DIR": str(init.resolve())})
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or spice.FAILURE.search(result.stdout + result.stderr):
-        raise SpiceError(f"ngspice failed on {folder / DECK}, see {log}")
-    return result.stdout
+    return spice.run(vth_deck((folder / "run.sp").read_text()), folder, DECK, init=init)
 
 
 # PARSING

@@ -7,15 +7,14 @@ import tempfile
 import tomllib
 from pathlib import Path
 
-from crivo import tables
+from crivo import spice, tables
 from crivo.layout import core
 from crivo.netlist import MIN_LENGTH, MIN_WIDTH, SizeError, check_size, render
 
 DESIGN = Path("design/crivo_sizer.toml")
 LIMITS = Path("signoff/comparator.limits.toml")
 PELGROM = Path("build/tables/pelgrom.json")
-NFET = "nfet_g5v0d10v5"
-PFET = "pfet_g5v0d10v5"
+NFET, PFET = spice.DEVICES
 MISMATCH_CORNER = "tt_27"
 STATIC_CORNER = "ff_125"
 
@@ -57,6 +56,10 @@ def specification(path=LIMITS):
             raise SizerError(f"{path}: row {name} with a max is missing")
     if MISMATCH_CORNER not in corners or STATIC_CORNER not in corners:
         raise SizerError(f"{path}: corners {MISMATCH_CORNER} and {STATIC_CORNER} are needed")
+    for name, corner in corners.items():
+        missing = [key for key in ("fclk", "cload", "vcm") if key not in corner.get("params", {})]
+        if "vdd" not in corner or missing:
+            raise SizerError(f"{path}: corner {name} lacks {', '.join(missing or ['vdd'])}")
     return {"corners": corners, "rows": rows}
 
 
@@ -136,13 +139,8 @@ class Corner:
     def __init__(self, name, corner, directory):
         self.name = name
         self.vdd = float(corner["vdd"])
-        params = corner.get("params", {})
-        try:
-            self.fclk = float(params["fclk"])
-            self.cload = float(params["cload"])
-            self.vcm = float(params["vcm"])
-        except KeyError as error:
-            raise SizerError(f"corner {name} has no parameter {error}") from None
+        self.cload = float(corner["params"]["cload"])
+        self.vcm = float(corner["params"]["vcm"])
         try:
             self.table = {NFET: tables.load(NFET, name, directory), PFET: tables.load(PFET, name, directory)}
         except tables.TableError as error:
@@ -153,6 +151,9 @@ class Corner:
     def device(self, kind, size, vgs, vds, vsb=0.0):
         """Table quantities of a whole device, magnitudes for both types."""
         table = self.table[NFET if kind == "nfet" else PFET]
+
+        # A body bias past the table's last VSB, as at a precharged drain of
+        # 2.2 V, is read at that last step
         bias = (kind, size["length"], clamp(vgs, self.vdd), clamp(vds, self.vdd), min(max(float(vsb), 0.0), float(table.vsb[-1])))
         if bias not in self.points:
             self.points[bias] = table.at(*bias[1:])
@@ -249,24 +250,23 @@ def discharge(corner, sizes, caps, t12):
 
 def switch_voltage(corner, switch, current, source):
     """Gate-source voltage of a switch that carries a current with its gate at its drain's level."""
-    low, high = 0.0, corner.vdd - source
-    for _ in range(30):
-        middle = (low + high) / 2
-        if corner.device("nfet", switch, middle, middle, source)["id"] > current:
-            high = middle
-        else:
-            low = middle
-    return (low + high) / 2
+    return crossing(lambda vgs: corner.device("nfet", switch, vgs, vgs, source)["id"] - current, 0.0, corner.vdd - source)
 
 
 def switching_point(corner, sizes):
     """Input level at which the output inverter's two devices carry equal current."""
-    low, high = 0.0, corner.vdd
-    for _ in range(30):
+    def excess(level):
+        pull_down = corner.device("nfet", sizes["output"]["nfet"], level, corner.vdd / 2)["id"]
+        pull_up = corner.device("pfet", sizes["output"]["pfet"], corner.vdd - level, corner.vdd / 2)["id"]
+        return pull_down - pull_up
+    return crossing(excess, 0.0, corner.vdd)
+
+
+def crossing(rising, low, high, steps=30):
+    """Where a function that rises across the interval turns positive, by bisection."""
+    for _ in range(steps):
         middle = (low + high) / 2
-        pull_down = corner.device("nfet", sizes["output"]["nfet"], middle, corner.vdd / 2)["id"]
-        pull_up = corner.device("pfet", sizes["output"]["pfet"], corner.vdd - middle, corner.vdd / 2)["id"]
-        if pull_down > pull_up:
+        if rising(middle) > 0:
             high = middle
         else:
             low = middle
@@ -300,15 +300,19 @@ def predict_delay(corner, sizes, caps, levels, calibration):
     fall = max(levels["latch"] - point, 0.0)
     latch = corner.device("nfet", sizes["latch"]["nfet"], levels["latch"], levels["latch"] / 2)["id"]
     tail = corner.device("nfet", sizes["latch_tail"]["nfet"], corner.vdd, levels["latch"] / 2)["id"]
-    sink = 1 / (1 / latch + 1 / tail)
-    latch_time = calibration["latch_discharge"] * caps["latch"] * fall / sink
+    latch_time = caps["latch"] * fall / in_series(latch, tail)
 
     # The output pfet reaches full drive only once its gate has fallen on to
     # ground, pulled by M7 whose gate has by then risen to VDD
     pulled = corner.device("nfet", sizes["latch"]["nfet"], corner.vdd, point / 2)["id"]
-    ramp = caps["latch"] * min(point, levels["latch"]) / (1 / (1 / pulled + 1 / tail))
+    ramp = caps["latch"] * min(point, levels["latch"]) / in_series(pulled, tail)
     output_time = caps["output"] * corner.vdd / 2 / average_current(corner, "pfet", sizes["output"]["pfet"]) + calibration["ramp_share"] * ramp
     return {"latch": latch_time, "output": output_time, "total": latch_time + output_time, "switching_point": point}
+
+
+def in_series(first, second):
+    """Current of two devices in series, each taken at the drive it would have alone."""
+    return 1 / (1 / first + 1 / second)
 
 
 def predict_energy(corner, sizes, caps, levels):
@@ -386,15 +390,21 @@ def judge(results, spec, design):
     """Predicted worst of each row against its limit with our margin, as a share of the allowed figure."""
     rows = spec["rows"]
     margin = design["margin"]
-    reserve = design["reserve"]["iref_pj"] + design["reserve"]["trim_dac_pj"]
     worst_delay = worst(results["delay"])
     worst_energy = worst(results["energy"])
+    reserve = reserve_pj(spec["corners"][worst_energy[0]], design["reserve"])
     return {
         "offset_sigma": results["sigma"]["total"] * 1e3 / design["target"]["offset_sigma_mv"],
         "delay": worst_delay[1] * 1e9 / (rows["delay"]["max"] * margin["delay"]),
         "energy": (worst_energy[1] * 1e12 + reserve) / (rows["energy"]["max"] * margin["energy"]),
         "static_current": results["static_current"] * 1e9 / (rows["static_current"]["max"] * margin["static_current"]),
     }
+
+
+def reserve_pj(corner, reserve):
+    """Energy of one period that the tile draws outside crivo_core: the IREF branch and the trim DAC."""
+    iref = reserve["iref_ua"] * 1e-6 * float(corner["vdd"]) / float(corner["params"]["fclk"])
+    return iref * 1e12 + reserve["trim_dac_pj"]
 
 
 def worst(values):

@@ -53,14 +53,19 @@ def load_corner(name, limits=LIMITS):
     return known[name]
 
 
-def run(deck, work, name):
-    """Write a deck to WORK/NAME.sp, run ngspice in batch on one thread, return its output."""
+def run(deck, work, name, init=None):
+    """Write a deck to WORK/NAME.sp, run ngspice in batch on one thread, return its output.
+
+    INIT is a folder whose .spiceinit ngspice reads, as signoff sets one for
+    its bench runs. Its Monte Carlo draw differs without that file.
+    """
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     path = work / f"{name}.sp"
     path.write_text(deck)
     log = work / f"{name}.out"
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True)
+    environment = None if init is None else {**os.environ, "SPICE_USERINIT_DIR": str(Path(init).resolve())}
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=work, env=environment, capture_output=True, text=True)
     output = result.stdout + result.stderr
     log.write_text(output)
     if result.returncode != 0 or FAILURE.search(output):

@@ -1,7 +1,5 @@
 import math
-import os
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -9,7 +7,6 @@ import pytest
 
 from crivo import spice
 from crivo.netlist import load_sizes, render
-from crivo.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "offset.sp"
@@ -61,24 +58,10 @@ def shifted(lines, shift_mv):
 
 
 def run_bench(deck, work, name):
-    """Run a deck the way crivo.spice.run does, with the sign-off .spiceinit.
-
-    spice.run passes no environment of its own, so it cannot point
-    SPICE_USERINIT_DIR at a folder per run, and the runs go through
-    subprocess here instead.
-    """
+    """Run a deck with the sign-off .spiceinit in its own folder."""
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text(SPICEINIT)
-    path = work / f"{name}.sp"
-    path.write_text(deck)
-    log = work / f"{name}.out"
-    environment = {**os.environ, "SPICE_USERINIT_DIR": str(work)}
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=work, env=environment, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    log.write_text(output)
-    if result.returncode != 0 or spice.FAILURE.search(output):
-        raise SpiceError(f"ngspice failed on {path}, see {log}")
-    return output
+    return spice.run(deck, work, name, init=work)
 
 
 def printed_offset(output):

@@ -169,25 +169,24 @@ def test_missing_design_file_fails(tmp_path):
         sizer.design_choices(tmp_path / "missing.toml")
 
 
-def test_garbled_design_file_fails(tmp_path):
-    path = tmp_path / "garbled.toml"
-    path.write_text("[target\noffset_sigma_mv = 4.0\n")
-    with pytest.raises(SizerError, match="garbled.toml"):
-        sizer.design_choices(path)
+NARROW_EQUALISER = ("nfet = {width = 1.0, length = 0.5, fingers = 1}\n\n[fixed.equaliser]",
+                    "nfet = {width = 0.3, length = 0.5, fingers = 1}\n\n[fixed.equaliser]")
 
 
-def test_design_without_a_section_fails(tmp_path):
-    path = tmp_path / "short.toml"
-    path.write_text(DESIGN.read_text().replace("[reserve]", "[unused]"))
-    with pytest.raises(SizerError, match=r"\[reserve\] is missing"):
-        sizer.design_choices(path)
-
-
-def test_fixed_size_under_the_bins_fails(tmp_path):
-    path = tmp_path / "narrow.toml"
-    path.write_text(DESIGN.read_text().replace("nfet = {width = 1.0, length = 0.5, fingers = 1}\n\n[fixed.equaliser]",
-                                               "nfet = {width = 0.3, length = 0.5, fingers = 1}\n\n[fixed.equaliser]"))
-    with pytest.raises(SizerError, match="width 0.3 um is under"):
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda text: "[target\noffset_sigma_mv = 4.0\n", "crivo_sizer.toml"),
+        (lambda text: text.replace("[reserve]", "[unused]"), r"\[reserve\] is missing"),
+        (lambda text: text.replace(*NARROW_EQUALISER), "width 0.3 um is under"),
+        (lambda text: text.replace("energy = 0.9", "energy = 1.5"), "margin 1.5 is not a share"),
+    ],
+    ids=["garbled", "section_missing", "under_the_bins", "margin_past_one"],
+)
+def test_bad_design_file_fails(tmp_path, change, message):
+    path = tmp_path / "crivo_sizer.toml"
+    path.write_text(change(DESIGN.read_text()))
+    with pytest.raises(SizerError, match=message):
         sizer.design_choices(path)
 
 
@@ -203,10 +202,19 @@ def test_garbled_pelgrom_fit_fails(tmp_path):
         sizer.mismatch(path)
 
 
-def test_specification_without_a_row_fails(tmp_path):
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda text: text.replace('name = "energy"', 'name = "power"'), "row energy"),
+        (lambda text: text.replace("params = {fclk = 50e6, cload = 20e-15, vcm = 1.65}", "params = {cload = 20e-15, vcm = 1.65}", 1),
+         "corner tt_27 lacks fclk"),
+    ],
+    ids=["row_missing", "clock_missing"],
+)
+def test_bad_specification_fails(tmp_path, change, message):
     path = tmp_path / "limits.toml"
-    path.write_text(LIMITS.read_text().replace('name = "energy"', 'name = "power"'))
-    with pytest.raises(SizerError, match="row energy"):
+    path.write_text(change(LIMITS.read_text()))
+    with pytest.raises(SizerError, match=message):
         sizer.specification(path)
 
 
