@@ -11,7 +11,7 @@ The sizer, `python -m crivo.sizer` (`make size`), picks the input pair of crivo_
 | build/tables/pelgrom.json | A_VT and A_beta of both devices |
 | design/crivo_sizer.toml | our own choices: target sigma, margins, energy reserve, search ranges, wiring estimates, calibration and the fixed sizes of the other devices |
 
-The design file holds no limit of the specification. It holds a target sigma of 4.0 mV, so that a draw of 40 samples stays clear of the 6 mV row, and so that three sigma plus the systematic offset of at most 0.5 mV (doc/comparator.md), 12.5 mV, fits in the 15 LSB of about 1.0 mV that the trim DAC will have. It also holds a share of each limit that the worst predicted corner may use (delay 0.5, energy 0.9, static current 0.5), and an energy reserve of 0.48 pJ for the tile's parts that crivo_core lacks (the IREF share of 0.33 pJ and an estimate of 0.15 pJ for the trim DAC).
+The design file holds no limit of the specification. It holds a target sigma of 4.0 mV, so that a draw of 40 samples stays clear of the 6 mV row, and so that three sigma plus the systematic offset of at most 0.5 mV (doc/comparator.md), 12.5 mV, fits in the 15 LSB of about 1.0 mV that the trim DAC will have. It also holds a share of each limit that the worst predicted corner may use (delay 0.5, energy 0.9, static current 0.5), and an energy reserve for the tile's parts that crivo_core lacks. That reserve is the IREF branch, 5 uA from VDD over a clock period of the corner (0.33 pJ at 3.3 V and 50 MHz), and an estimate of 0.15 pJ for the trim DAC.
 
 ## Search and choice
 
@@ -47,7 +47,7 @@ The switches and the cross-coupled pull-ups already regenerate while clk1 is hig
 
 `make referral-gains` (char/referral_gains.py) makes this table, and build/referral/referral_gains.json holds each sample's offset and threshold differences. The figures above come from its run on the tree of commit 7231873. The latch nfets' share is below 1.2 mV in every row, so their gain is poorly defined.
 
-The switch gain rises with the pair's gate area. The sizer takes it as 5.27, the gain of the 8 um2 pair, times the area over 8 um2 to the power 0.40, which a least-squares fit of the logarithms of the first three gains gives. It takes the latch gain as four times the switch gain, a round figure near the pfets' ratio of 3.5 to 3.7 on the first two pairs. The last two rows were not used in the fit. Their sigma came out 3 % and 19 % above the prediction, because a longer switch lowers its referral gain, which the model does not follow. The sizer does not size the switches, so this does not bear on its choice.
+The switch gain rises with the pair's gate area. The sizer takes it as 5.27, the gain of the 8 um2 pair, times the area over 8 um2 to the power 0.40. We took the exponent from a least-squares fit of the logarithms of the first three gains, worked by hand, which gave 0.397 with a free intercept of 5.23. It takes the latch gain as four times the switch gain, a round figure near the pfets' ratio of 3.5 to 3.7 on the first two pairs. The last two rows were not used in the fit. Their sigma came out 3 % and 19 % above the prediction, because a longer switch lowers its referral gain, which the model does not follow. The sizer does not size the switches, so this does not bear on its choice.
 
 ### Delay and t12
 
