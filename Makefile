@@ -1,10 +1,12 @@
 PYTHON ?= python3
 SIZES := build/sizer/crivo_core.toml
+TRIM_SIZES := build/sizer/crivo_trim.toml
 PREDICTIONS := build/sizer/crivo_core.json
 NETLIST := build/netlist/crivo_core.spice
+TILE_NETLIST := build/netlist/crivo_tile.spice
 GDS := build/gds/crivo_core.gds
 
-.PHONY: all deps size netlist layout acceptance referral-gains tables table-files pelgrom plots signoff unit test extracted comparison-cost offset-staircase clean FORCE
+.PHONY: all deps size netlist layout acceptance referral-gains tables table-files pelgrom plots signoff unit test extracted comparison-cost offset-staircase trim-transfer clean FORCE
 
 all: deps tables pelgrom size netlist layout signoff
 
@@ -15,18 +17,23 @@ deps:
 # SIZING
 # The sizer reads the tables and the Pelgrom fit but does not depend on them,
 # so that a planted fault's make -B size does not remake them.
-# design/crivo_core.toml is the committed copy of its output, held equal by
-# signoff's rebuilt check.
+# design/crivo_core.toml and design/crivo_trim.toml are the committed copies
+# of its output, held equal by signoff's rebuilt check.
 size: $(SIZES)
 
-$(SIZES) $(PREDICTIONS) &: design/crivo_sizer.toml crivo/sizer.py signoff/comparator.limits.toml
-	$(PYTHON) -m crivo.sizer --output $(SIZES) --predictions $(PREDICTIONS)
+$(SIZES) $(TRIM_SIZES) $(PREDICTIONS) &: design/crivo_sizer.toml crivo/sizer.py signoff/comparator.limits.toml
+	$(PYTHON) -m crivo.sizer --output $(SIZES) --trim-output $(TRIM_SIZES) --predictions $(PREDICTIONS)
 
 # BUILD
-netlist: $(NETLIST)
+# The tile's netlist holds the core's devices directly, with the trim DAC and
+# the bias cell as subcircuits
+netlist: $(NETLIST) $(TILE_NETLIST)
 
 $(NETLIST): $(SIZES) crivo/netlist.py crivo/templates/crivo_core.spice.j2
 	$(PYTHON) -m crivo.netlist crivo_core --sizes $(SIZES) --output $@
+
+$(TILE_NETLIST): $(SIZES) $(TRIM_SIZES) crivo/netlist.py $(wildcard crivo/templates/*.j2)
+	$(PYTHON) -m crivo.netlist crivo_tile --sizes $(SIZES) --sizes $(TRIM_SIZES) --output $@
 
 layout: $(GDS)
 
@@ -99,6 +106,13 @@ offset-staircase: extracted
 # schematic of five pair and switch sizes
 referral-gains: deps
 	$(PYTHON) char/referral_gains.py --work build/referral --jobs $(JOBS)
+
+# Trim transfer curve of the tile without mismatch, at every corner, and our
+# check of it. The coverage check takes the offset sigma of the last signoff run.
+trim-transfer: size netlist
+	signoff sim signoff/comparator.toml trim_transfer --schematic --out build/signoff/trim_transfer
+	$(PYTHON) -m crivo.transfer build/signoff/trim_transfer/spec/trim_transfer \
+		--design design/crivo_sizer.toml --report build/signoff/comparator/report.json
 
 clean:
 	rm -rf build spec

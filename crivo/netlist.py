@@ -53,6 +53,16 @@ def load_sizes(path):
     return sizes
 
 
+def merge_sizes(paths):
+    merged = {}
+    for path in paths:
+        for group, kinds in load_sizes(path).items():
+            if group in merged:
+                raise SizeError(f"{path}: group {group} is in an earlier sizes file too")
+            merged[group] = kinds
+    return merged
+
+
 def render(template_name, sizes, design_name):
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES),
@@ -66,12 +76,12 @@ def render(template_name, sizes, design_name):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Render a cell's netlist from its template and sizes")
     parser.add_argument("cell")
-    parser.add_argument("--sizes", required=True)
+    parser.add_argument("--sizes", required=True, action="append", help="a sizes file; the tile takes two")
     parser.add_argument("--output", required=True)
     args = parser.parse_args(argv)
 
-    sizes = load_sizes(args.sizes)
-    text = render(f"{args.cell}.spice.j2", sizes, Path(args.sizes).as_posix())
+    sizes = merge_sizes(args.sizes)
+    text = render(f"{args.cell}.spice.j2", sizes, " and ".join(Path(path).as_posix() for path in args.sizes))
 
     output = Path(args.output)
     output.parent.mkdir(parents=True, exist_ok=True)

@@ -26,6 +26,14 @@ TAIL_V = 0.15
 
 GROUP_ORDER = ("clock_in", "clock_drive", "delay_first", "delay_second", "tail", "pair", "pair_dummy",
                "switch", "equaliser", "latch", "reset", "latch_tail", "output")
+TRIM_GROUP_ORDER = ("dac_sink", "dac_foot", "dac_cascode", "dac_select", "bias_drop", "bias_sink", "bias_decoupling")
+TRIM_FIXED = ("dac_sink", "dac_foot", "dac_cascode", "dac_select", "bias_decoupling")
+
+# Magnitude bits of a half-DAC, in units
+FULL_SCALE = 15
+
+# A unit holds its current down to the drain level where it has lost this share
+HEADROOM_LOSS = 0.05
 
 
 class SizerError(Exception):
@@ -65,7 +73,7 @@ def specification(path=LIMITS):
 
 def design_choices(path=DESIGN):
     design = read_toml(path, "design file")
-    for section in ("target", "margin", "reserve", "search", "wiring_ff", "calibration", "fixed"):
+    for section in ("target", "margin", "reserve", "search", "wiring_ff", "calibration", "fixed", "trim"):
         if section not in design:
             raise SizerError(f"{path}: section [{section}] is missing")
     for group, kinds in design["fixed"].items():
@@ -74,7 +82,7 @@ def design_choices(path=DESIGN):
                 check_size(group, kind, size)
             except SizeError as error:
                 raise SizerError(f"{path}: {error}") from None
-    missing = set(GROUP_ORDER) - set(design["fixed"]) - {"pair", "pair_dummy"}
+    missing = (set(GROUP_ORDER) | set(TRIM_FIXED)) - set(design["fixed"]) - {"pair", "pair_dummy"}
     if missing:
         raise SizerError(f"{path}: no fixed size for {', '.join(sorted(missing))}")
     for share in design["margin"].values():
@@ -113,7 +121,7 @@ def candidates(search):
 
 
 def sizes_with_pair(design, pair):
-    sizes = {group: dict(kinds) for group, kinds in design["fixed"].items()}
+    sizes = {group: dict(kinds) for group, kinds in design["fixed"].items() if group in GROUP_ORDER}
     sizes["pair"] = {"nfet": dict(pair)}
     sizes["pair_dummy"] = {"nfet": {"width": pair["width"], "length": pair["length"], "fingers": 1}}
     for group, kinds in sizes.items():
@@ -141,6 +149,7 @@ class Corner:
         self.vdd = float(corner["vdd"])
         self.cload = float(corner["params"]["cload"])
         self.vcm = float(corner["params"]["vcm"])
+        self.fclk = float(corner["params"]["fclk"])
         try:
             self.table = {NFET: tables.load(NFET, name, directory), PFET: tables.load(PFET, name, directory)}
         except tables.TableError as error:
@@ -383,16 +392,110 @@ def predict(sizes, corners, design, fit):
     return results
 
 
+# TRIM DAC AND BIAS
+# A unit is a sink, a foot switch of two series nfets and a cascode. The bias
+# cell's replica is the same stack at IREF, with the sink repeated, diode
+# connected through its cascode, and a long nfet held on by VDD drops its
+# cascode gate, the IREF node, below VBN by about one overdrive. The feet
+# carry a fraction of a microampere with their gates at VDD, and their drop
+# of well under a millivolt is left out.
+
+
+def scaled(size, factor):
+    return {"width": size["width"] * factor, "length": size["length"], "fingers": 1}
+
+
+def trim_bias(corner, sizes, iref):
+    """VBN, the cascode gate and the replica sink's drain level at IREF."""
+    units = sizes["bias_sink"]["nfet"]["fingers"]
+    sink = sizes["bias_sink"]["nfet"]
+    cascode = scaled(sizes["dac_cascode"]["nfet"], units)
+    sink_drain = 0.5
+    for _ in range(5):
+        vbn = crossing(lambda vgs: corner.device("nfet", sink, vgs, sink_drain)["id"] - iref, 0.0, corner.vdd)
+        drop = crossing(lambda vds: corner.device("nfet", sizes["bias_drop"]["nfet"], corner.vdd - vbn, vds, vbn)["id"] - iref, 0.0, corner.vdd - vbn)
+        vcas = vbn + drop
+        sink_drain = crossing(lambda level: iref - corner.device("nfet", cascode, vcas - level, vbn - level, level)["id"], 0.0, vbn)
+    return {"vbn": vbn, "vcas": vcas, "sink_drain": sink_drain}
+
+
+def unit_current(corner, sizes, bias, drain):
+    """Current of one unit with its cascode drain at DRAIN."""
+    sink = sizes["dac_sink"]["nfet"]
+    cascode = sizes["dac_cascode"]["nfet"]
+
+    def through_cascode(source):
+        return corner.device("nfet", cascode, bias["vcas"] - source, drain - source, source)["id"]
+
+    source = crossing(lambda level: corner.device("nfet", sink, bias["vbn"], level)["id"] - through_cascode(level), 0.0, min(drain, bias["vcas"]), steps=20)
+    return through_cascode(source)
+
+
+def headroom(corner, sizes, bias, top):
+    """Lowest drain level at which a unit keeps all but HEADROOM_LOSS of its current at TOP."""
+    full = unit_current(corner, sizes, bias, top)
+    floor = crossing(lambda drain: unit_current(corner, sizes, bias, drain) - (1 - HEADROOM_LOSS) * full, 0.0, top, steps=12)
+    return floor, full
+
+
+def trim_sizes(design, drop_length, units):
+    sizes = {group: dict(design["fixed"][group]) for group in TRIM_FIXED}
+    sizes["bias_drop"] = {"nfet": {"width": MIN_WIDTH, "length": drop_length, "fingers": 1}}
+    sizes["bias_sink"] = {"nfet": dict(sizes["dac_sink"]["nfet"], fingers=units)}
+    for group, kinds in sizes.items():
+        for kind, size in kinds.items():
+            check_size(group, kind, size)
+    return sizes
+
+
+def predict_trim(corner, sizes, iref, top):
+    bias = trim_bias(corner, sizes, iref)
+    floor, full = headroom(corner, sizes, bias, top)
+    return {**bias, "unit_current": full, "headroom": floor}
+
+
+def size_trim(design, corners):
+    """Reference fingers for the LSB, and the drop length that gives the lowest headroom."""
+    trim = design["trim"]
+    iref = design["reserve"]["iref_ua"] * 1e-6
+    per_ua = design["calibration"]["dac_mv_per_ua"]
+    units = max(1, round(iref * 1e6 * per_ua / trim["lsb_mv"]))
+    best = None
+    for length in trim["drop_lengths"]:
+        sizes = trim_sizes(design, length, units)
+        points = {name: predict_trim(corner, sizes, iref, trim["precharge_v"]) for name, corner in corners.items()}
+        worst_floor = max(point["headroom"] for point in points.values())
+        if best is None or worst_floor < best[2] - 1e-3:
+            best = (sizes, points, worst_floor)
+    sizes, points, worst_floor = best
+    if worst_floor > trim["drain_floor_v"]:
+        raise SizerError(f"no drop length holds the units down to {trim['drain_floor_v']} V; the best reaches {worst_floor:.2f} V")
+
+    # At full scale the units draw from VDD through the reset phase. What they
+    # take in evaluation the pair would have taken from the emptied drains.
+    dac_energy = {name: FULL_SCALE * points[name]["unit_current"] * corner.vdd * 0.5 / corner.fclk for name, corner in corners.items()}
+    return {"sizes": sizes, "points": points, "units": units, "dac_energy": dac_energy}
+
+
+def predict_lsb(trim, corners, pair, calibration):
+    """LSB in mV at each corner, the calibrated LSB at the mismatch corner scaled by the pair's gm."""
+    def gm(corner):
+        return corner.device("nfet", pair, corner.vcm - TAIL_V, 1.0, TAIL_V)["gm"]
+    reference = gm(corners[MISMATCH_CORNER])
+    return {name: calibration["dac_mv_per_ua"] * trim["points"][name]["unit_current"] * 1e6 * reference / gm(corner)
+            for name, corner in corners.items()}
+
+
 # CHOICE
 
 
-def judge(results, spec, design):
+def judge(results, spec, design, dac_energy):
     """Predicted worst of each row against its limit with our margin, as a share of the allowed figure."""
     rows = spec["rows"]
     margin = design["margin"]
     worst_delay = worst(results["delay"])
     worst_energy = worst(results["energy"])
-    reserve = reserve_pj(spec["corners"][worst_energy[0]], design["reserve"])
+    reserve = reserve_pj(spec["corners"][worst_energy[0]], design["reserve"]) + dac_energy[worst_energy[0]] * 1e12
     return {
         "offset_sigma": results["sigma"]["total"] * 1e3 / design["target"]["offset_sigma_mv"],
         "delay": worst_delay[1] * 1e9 / (rows["delay"]["max"] * margin["delay"]),
@@ -402,9 +505,8 @@ def judge(results, spec, design):
 
 
 def reserve_pj(corner, reserve):
-    """Energy of one period that the tile draws outside crivo_core: the IREF branch and the trim DAC."""
-    iref = reserve["iref_ua"] * 1e-6 * float(corner["vdd"]) / float(corner["params"]["fclk"])
-    return iref * 1e12 + reserve["trim_dac_pj"]
+    """Energy of one period that the IREF branch draws, which the energy row counts with the tile."""
+    return reserve["iref_ua"] * 1e-6 * float(corner["vdd"]) / float(corner["params"]["fclk"]) * 1e12
 
 
 def worst(values):
@@ -415,13 +517,13 @@ def worst(values):
     return name, values[name]
 
 
-def choose(spec, design, fit, corners):
+def choose(spec, design, fit, corners, dac_energy):
     """Least energy among the pairs that meet every row, and the row that binds."""
     tried = []
     for pair in candidates(design["search"]["pair"]):
         sizes = sizes_with_pair(design, pair)
         results = predict(sizes, corners, design, fit)
-        shares = judge(results, spec, design)
+        shares = judge(results, spec, design, dac_energy)
         tried.append((pair, sizes, results, shares))
     meeting = [entry for entry in tried if max(entry[3].values()) <= 1.0]
     if not meeting:
@@ -467,12 +569,12 @@ def drawing_problem(sizes):
 # OUTPUT
 
 
-def design_text(sizes, source):
+def design_text(sizes, source, order=GROUP_ORDER):
     lines = [
         f"# Generated by crivo.sizer from {source}; edit that file and run make size, not this one.",
         "# Width is per finger, in um. A device of n fingers is n repeated instances.",
     ]
-    for group in GROUP_ORDER:
+    for group in order:
         lines += ["", f"[{group}]"]
         for kind in ("nfet", "pfet"):
             if kind in sizes[group]:
@@ -501,6 +603,13 @@ def report(choice, design):
                      f"{parts['preamp'] * 1e12:7.3f} {parts['latch'] * 1e12:6.3f} {parts['output'] * 1e12:7.3f}")
     lines.append(f"supply current 5 ns after clk2 at {STATIC_CORNER}: {results['static_current'] * 1e9:.2f} nA")
     lines.append("share of each allowed figure: " + ", ".join(f"{row} {share:.2f}" for row, share in choice["shares"].items()))
+    trim = choice["trim"]
+    lines.append(f"trim DAC: reference of {trim['units']} sinks, drop length {trim['sizes']['bias_drop']['nfet']['length']:g} um, "
+                 f"full scale {FULL_SCALE} units a half covers {trim['coverage_mv']:.2f} mV against {trim['needed_mv']:.2f} mV")
+    lines.append("corner    unit_ua  lsb_mv  vbn_v  vcas_v  sink_v  headroom_v  dac_pj")
+    for name, point in trim["points"].items():
+        lines.append(f"{name:8s} {point['unit_current'] * 1e6:8.4f} {trim['lsb'][name]:7.3f} {point['vbn']:6.3f} {point['vcas']:7.3f} "
+                     f"{point['sink_drain']:7.3f} {point['headroom']:11.3f} {trim['dac_energy'][name] * 1e12:7.3f}")
     return "\n".join(lines)
 
 
@@ -523,6 +632,17 @@ def predictions(choice, design_path):
         "offset_terms_mv": {term: value * 1e3 for term, value in results["sigma"]["terms"].items()},
         "energy_parts_pj": {name: {part: value * 1e12 for part, value in parts.items()} for name, parts in results["energy_parts"].items()},
         "delay_parts_ns": {name: {part: value * 1e9 for part, value in parts.items() if part != "switching_point"} for name, parts in results["delay_parts"].items()},
+        "trim": {
+            "sizes": choice["trim"]["sizes"],
+            "reference_units": choice["trim"]["units"],
+            "unit_current_ua": {name: point["unit_current"] * 1e6 for name, point in choice["trim"]["points"].items()},
+            "lsb_mv": choice["trim"]["lsb"],
+            "headroom_v": {name: point["headroom"] for name, point in choice["trim"]["points"].items()},
+            "bias_v": {name: {key: point[key] for key in ("vbn", "vcas", "sink_drain")} for name, point in choice["trim"]["points"].items()},
+            "dac_energy_pj": {name: value * 1e12 for name, value in choice["trim"]["dac_energy"].items()},
+            "coverage_mv": choice["trim"]["coverage_mv"],
+            "needed_mv": choice["trim"]["needed_mv"],
+        },
     }
 
 
@@ -537,6 +657,7 @@ def main(argv=None):
     parser.add_argument("--tables", default=str(tables.TABLES))
     parser.add_argument("--pelgrom", default=str(PELGROM))
     parser.add_argument("--output", required=True, help="sizes of crivo_core, TOML")
+    parser.add_argument("--trim-output", required=True, help="sizes of the trim DAC and bias, TOML")
     parser.add_argument("--predictions", required=True, help="predictions, JSON")
     args = parser.parse_args(argv)
 
@@ -545,13 +666,21 @@ def main(argv=None):
         design = design_choices(args.design)
         fit = mismatch(args.pelgrom)
         corners = load_corners(spec, args.tables)
-        choice = choose(spec, design, fit, corners)
+        trim = size_trim(design, corners)
+        choice = choose(spec, design, fit, corners, trim["dac_energy"])
+        trim["lsb"] = predict_lsb(trim, corners, choice["pair"], design["calibration"])
+        trim["coverage_mv"] = FULL_SCALE * trim["lsb"][MISMATCH_CORNER]
+        trim["needed_mv"] = design["trim"]["systematic_mv"] + 3 * choice["results"]["sigma"]["total"] * 1e3
+        if trim["coverage_mv"] < trim["needed_mv"]:
+            raise SizerError(f"{FULL_SCALE} LSB cover {trim['coverage_mv']:.2f} mV, under the systematic offset plus three sigma, {trim['needed_mv']:.2f} mV")
+        choice["trim"] = trim
     except (SizerError, SizeError, tables.TableError) as error:
         print(f"sizer: {error}", file=sys.stderr)
         return 1
 
     print(report(choice, design))
     for path, text in ((args.output, design_text(choice["sizes"], args.design)),
+                       (args.trim_output, design_text(trim["sizes"], args.design, TRIM_GROUP_ORDER)),
                        (args.predictions, json.dumps(predictions(choice, args.design), indent=1) + "\n")):
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         Path(path).write_text(text)

@@ -10,8 +10,9 @@ X{{ name }}{% if size.fingers > 1 %}_{{ finger }}{% endif %} {{ drain }} {{ gate
 {%- endmacro -%}
 * crivo_core, rendered by crivo.netlist from crivo/templates/crivo_core.spice.j2
 * and {{ design_name }}; edit those, not this file
-.subckt crivo_core VDD VSS INP INN CLK OUTP OUTN
-
+{#- The tile places these devices directly, so that the trim DAC reaches the
+preamp drains and clk1, which are not ports of crivo_core -#}
+{%- macro devices() %}
 * CLOCK BUFFER AND DELAY
 {{ inverter("Mck1", "CLK", "clk_bar", s.clock_in) }}
 {{ inverter("Mck2", "clk_bar", "clk1", s.clock_drive) }}
@@ -42,4 +43,7 @@ X{{ name }}{% if size.fingers > 1 %}_{{ finger }}{% endif %} {{ drain }} {{ gate
 * OUTPUT INVERTERS, OUTP HIGH WHEN INP > INN
 {{ inverter("Mop", "latch_minus", "OUTP", s.output) }}
 {{ inverter("Mon", "latch_plus", "OUTN", s.output) }}
+{%- endmacro %}
+.subckt crivo_core VDD VSS INP INN CLK OUTP OUTN
+{{ devices() }}
 .ends crivo_core
