@@ -110,7 +110,7 @@ referral-gains: deps
 # Trim transfer curve of the tile without mismatch, at every corner, and our
 # check of it. The coverage check takes the offset sigma of the last signoff run.
 trim-transfer: size netlist
-	signoff sim signoff/comparator.toml trim_transfer --schematic --out build/signoff/trim_transfer
+	signoff sim signoff/comparator.toml trim_transfer --schematic -j $(JOBS) --out build/signoff/trim_transfer
 	$(PYTHON) -m crivo.transfer build/signoff/trim_transfer/spec/trim_transfer \
 		--design design/crivo_sizer.toml --report build/signoff/comparator/report.json
 

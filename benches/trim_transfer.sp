@@ -6,9 +6,9 @@ crivo_tile trim transfer bench
 .param iref = 5u
 
 * SEARCH WINDOW
-* Nine halvings of +-25.6 mV leave an interval of 0.1 mV
+* Ten halvings of +-25.6 mV leave an interval of 0.05 mV
 .param window = 25.6m
-.param steps = 9
+.param steps = 10
 
 * TRIM CODE, ONE LEVEL PER BIT
 .param t4 = 0
@@ -52,6 +52,7 @@ Cloadn OUTN 0 {cload}
 let midpoint = vdd_value/2
 let stop = 2*period_value
 let undecided = 0
+let missed = 0
 let code = -15
 let magnitude = 0
 let sign_bit = 0
@@ -94,6 +95,7 @@ while code < 16
   let high = window_value
   let positive = 0
   let negative = 0
+  let missed = 0
   let step = 0
   while step < steps_value
     let middle = (low + high)/2
@@ -110,7 +112,7 @@ while code < 16
         let low = middle
         let negative = negative + 1
       else
-        let undecided = undecided + 1
+        let missed = missed + 1
       end
     end
     let step = step + 1
@@ -123,16 +125,21 @@ while code < 16
   if negative eq steps_value
     let vos_mv = window_value*1e3
   end
+  * A code with a comparison that gave no decision prints no offset, which
+  * the transfer check counts as a missing code
   let label = abs(code)
-  if code lt 0
-    echo "vos_mv_m$&label = $&vos_mv"
+  if missed gt 0
+    let undecided = undecided + missed
   else
-    echo "vos_mv_p$&label = $&vos_mv"
+    if code lt 0
+      echo "vos_mv_m$&label = $&vos_mv"
+    else
+      echo "vos_mv_p$&label = $&vos_mv"
+    end
   end
   let code = code + 1
 end
 
-* A comparison without a decision prints no result, which fails the run
 if undecided gt 0
   echo "trim_transfer: $&undecided comparisons without a decision"
 end

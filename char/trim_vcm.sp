@@ -5,19 +5,17 @@ crivo_tile trimmed offset over Vcm
 .param period = {1/fclk}
 .param iref = 5u
 
-* TRIM SEARCH AT 1.65 V, OFFSET AT 1.4, 1.65 AND 3.0 V
-* search = 0 skips the search and keeps code zero
+* TRIM SEARCH
+* search = 0 skips it and keeps code zero
 .param search = 1
 .param vcm_trim = 1.65
-.param vcm_low = 1.4
-.param vcm_mid = 1.65
-.param vcm_high = 3.0
 
 * OFFSET WINDOW
-* Eight halvings of +-12.8 mV leave an interval of 0.1 mV. An offset outside
-* the window is printed as the window's edge.
-.param window = 12.8m
-.param steps = 8
+* Eleven halvings of +-102.4 mV leave an interval of 0.1 mV. An offset outside
+* the window is printed as the window's edge. A trimmed sample reached -19 mV
+* at Vcm 3.0 V, past the +-12.8 mV of the trim bench.
+.param window = 102.4m
+.param steps = 11
 
 * TRIM CODE, ONE LEVEL PER BIT
 .param t4 = 0
@@ -53,9 +51,6 @@ Cloadn OUTN 0 {cload}
 .csparam period_value = {period}
 .csparam search_value = {search}
 .csparam trim_level = {vcm_trim}
-.csparam low_level = {vcm_low}
-.csparam mid_level = {vcm_mid}
-.csparam high_level = {vcm_high}
 .csparam window_value = {window}
 .csparam steps_value = {steps}
 
@@ -71,10 +66,9 @@ let sign_bit = 0
 let bit = 3
 let bits = vector(4)*0
 let trim_code = 0
-let levels = vector(3)*0
-let levels[0] = low_level
-let levels[1] = mid_level
-let levels[2] = high_level
+
+* Vcm of vos_1p4_mv, vos_1p65_mv and vos_3p0_mv
+compose levels values 1.4 1.65 3.0
 let level = 0
 let point = 0
 let offsets = vector(3)*0

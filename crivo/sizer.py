@@ -26,9 +26,6 @@ TAIL_V = 0.15
 
 GROUP_ORDER = ("clock_in", "clock_drive", "delay_first", "delay_second", "tail", "pair", "pair_dummy",
                "switch", "equaliser", "latch", "reset", "latch_tail", "output")
-TRIM_GROUP_ORDER = ("dac_sink", "dac_foot", "dac_cascode", "dac_select", "bias_drop", "bias_sink", "bias_decoupling")
-TRIM_FIXED = ("dac_sink", "dac_foot", "dac_cascode", "dac_select", "bias_decoupling")
-
 # Magnitude bits of a half-DAC, in units
 FULL_SCALE = 15
 
@@ -88,6 +85,12 @@ def design_choices(path=DESIGN):
     for share in design["margin"].values():
         if not 0 < share <= 1:
             raise SizerError(f"{path}: margin {share} is not a share between 0 and 1")
+    for key in ("lsb_mv", "systematic_mv", "precharge_v", "drain_floor_v"):
+        value = design["trim"].get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise SizerError(f"{path}: [trim] {key} {value!r} is not a positive number")
+    if not design["trim"].get("cascode_widths"):
+        raise SizerError(f"{path}: [trim] cascode_widths is missing or empty")
     return design
 
 
@@ -393,41 +396,46 @@ def predict(sizes, corners, design, fit):
 
 
 # TRIM DAC AND BIAS
-# A unit is a sink, a foot switch of two series nfets and a cascode. The bias
-# cell's replica is the same stack at IREF, with the sink repeated, diode
-# connected through its cascode, and a long nfet held on by VDD drops its
-# cascode gate, the IREF node, below VBN by about one overdrive. The feet
-# carry a fraction of a microampere with their gates at VDD, and their drop
-# of well under a millivolt is left out.
+# A unit is a sink, a foot switch above it on the magnitude bit, and a
+# cascode, with the half select below the sink. Sink and cascode share one
+# gate, the IREF node, as a self-cascode. The bias cell's replica is the sink
+# repeated and its cascode at IREF, without switches, whose drop of well
+# under a millivolt at a fraction of a microampere is left out.
+
+TRIM_GROUP_ORDER = ("dac_sink", "dac_foot", "dac_cascode", "dac_select", "bias_sink", "bias_decoupling")
+TRIM_FIXED = ("dac_sink", "dac_foot", "dac_cascode", "dac_select", "bias_decoupling")
 
 
 def scaled(size, factor):
     return {"width": size["width"] * factor, "length": size["length"], "fingers": 1}
 
 
+def sink_level(corner, sink, cascode, gate):
+    """Drain level of a self-cascode's sink where both devices carry the same current."""
+    return crossing(lambda level: corner.device("nfet", sink, gate, level)["id"]
+                    - corner.device("nfet", cascode, gate - level, gate - level, level)["id"], 0.0, gate, steps=20)
+
+
 def trim_bias(corner, sizes, iref):
-    """VBN, the cascode gate and the replica sink's drain level at IREF."""
+    """Gate level of the units, and the replica sink's drain level, at IREF."""
     units = sizes["bias_sink"]["nfet"]["fingers"]
     sink = sizes["bias_sink"]["nfet"]
     cascode = scaled(sizes["dac_cascode"]["nfet"], units)
-    sink_drain = 0.5
-    for _ in range(5):
-        vbn = crossing(lambda vgs: corner.device("nfet", sink, vgs, sink_drain)["id"] - iref, 0.0, corner.vdd)
-        drop = crossing(lambda vds: corner.device("nfet", sizes["bias_drop"]["nfet"], corner.vdd - vbn, vds, vbn)["id"] - iref, 0.0, corner.vdd - vbn)
-        vcas = vbn + drop
-        sink_drain = crossing(lambda level: iref - corner.device("nfet", cascode, vcas - level, vbn - level, level)["id"], 0.0, vbn)
-    return {"vbn": vbn, "vcas": vcas, "sink_drain": sink_drain}
+    gate = crossing(lambda level: corner.device("nfet", sink, level, sink_level(corner, sink, cascode, level))["id"] - iref,
+                    0.0, corner.vdd, steps=20)
+    return {"bias": gate, "sink_drain": sink_level(corner, sink, cascode, gate)}
 
 
 def unit_current(corner, sizes, bias, drain):
     """Current of one unit with its cascode drain at DRAIN."""
     sink = sizes["dac_sink"]["nfet"]
     cascode = sizes["dac_cascode"]["nfet"]
+    gate = bias["bias"]
 
     def through_cascode(source):
-        return corner.device("nfet", cascode, bias["vcas"] - source, drain - source, source)["id"]
+        return corner.device("nfet", cascode, gate - source, drain - source, source)["id"]
 
-    source = crossing(lambda level: corner.device("nfet", sink, bias["vbn"], level)["id"] - through_cascode(level), 0.0, min(drain, bias["vcas"]), steps=20)
+    source = crossing(lambda level: corner.device("nfet", sink, gate, level)["id"] - through_cascode(level), 0.0, min(drain, gate), steps=20)
     return through_cascode(source)
 
 
@@ -438,9 +446,9 @@ def headroom(corner, sizes, bias, top):
     return floor, full
 
 
-def trim_sizes(design, drop_length, units):
+def trim_sizes(design, cascode_width, units):
     sizes = {group: dict(design["fixed"][group]) for group in TRIM_FIXED}
-    sizes["bias_drop"] = {"nfet": {"width": MIN_WIDTH, "length": drop_length, "fingers": 1}}
+    sizes["dac_cascode"] = {"nfet": dict(sizes["dac_cascode"]["nfet"], width=cascode_width)}
     sizes["bias_sink"] = {"nfet": dict(sizes["dac_sink"]["nfet"], fingers=units)}
     for group, kinds in sizes.items():
         for kind, size in kinds.items():
@@ -455,21 +463,22 @@ def predict_trim(corner, sizes, iref, top):
 
 
 def size_trim(design, corners):
-    """Reference fingers for the LSB, and the drop length that gives the lowest headroom."""
+    """Reference fingers for the LSB, and the cascode width that gives the lowest headroom."""
     trim = design["trim"]
     iref = design["reserve"]["iref_ua"] * 1e-6
     per_ua = design["calibration"]["dac_mv_per_ua"]
     units = max(1, round(iref * 1e6 * per_ua / trim["lsb_mv"]))
     best = None
-    for length in trim["drop_lengths"]:
-        sizes = trim_sizes(design, length, units)
+    for width in trim["cascode_widths"]:
+        sizes = trim_sizes(design, width, units)
         points = {name: predict_trim(corner, sizes, iref, trim["precharge_v"]) for name, corner in corners.items()}
         worst_floor = max(point["headroom"] for point in points.values())
         if best is None or worst_floor < best[2] - 1e-3:
             best = (sizes, points, worst_floor)
     sizes, points, worst_floor = best
     if worst_floor > trim["drain_floor_v"]:
-        raise SizerError(f"no drop length holds the units down to {trim['drain_floor_v']} V; the best reaches {worst_floor:.2f} V")
+        raise SizerError(f"no cascode width holds the units down to {trim['drain_floor_v']} V; the best, "
+                         f"{sizes['dac_cascode']['nfet']['width']:g} um, reaches {worst_floor:.2f} V")
 
     # At full scale the units draw from VDD through the reset phase. What they
     # take in evaluation the pair would have taken from the emptied drains.
@@ -494,12 +503,13 @@ def judge(results, spec, design, dac_energy):
     rows = spec["rows"]
     margin = design["margin"]
     worst_delay = worst(results["delay"])
-    worst_energy = worst(results["energy"])
-    reserve = reserve_pj(spec["corners"][worst_energy[0]], design["reserve"]) + dac_energy[worst_energy[0]] * 1e12
+    tile_energy = {name: value * 1e12 + reserve_pj(spec["corners"][name], design["reserve"]) + dac_energy[name] * 1e12
+                   for name, value in results["energy"].items()}
+    worst_energy = worst(tile_energy)
     return {
         "offset_sigma": results["sigma"]["total"] * 1e3 / design["target"]["offset_sigma_mv"],
         "delay": worst_delay[1] * 1e9 / (rows["delay"]["max"] * margin["delay"]),
-        "energy": (worst_energy[1] * 1e12 + reserve) / (rows["energy"]["max"] * margin["energy"]),
+        "energy": worst_energy[1] / (rows["energy"]["max"] * margin["energy"]),
         "static_current": results["static_current"] * 1e9 / (rows["static_current"]["max"] * margin["static_current"]),
     }
 
@@ -604,11 +614,11 @@ def report(choice, design):
     lines.append(f"supply current 5 ns after clk2 at {STATIC_CORNER}: {results['static_current'] * 1e9:.2f} nA")
     lines.append("share of each allowed figure: " + ", ".join(f"{row} {share:.2f}" for row, share in choice["shares"].items()))
     trim = choice["trim"]
-    lines.append(f"trim DAC: reference of {trim['units']} sinks, drop length {trim['sizes']['bias_drop']['nfet']['length']:g} um, "
+    lines.append(f"trim DAC: reference of {trim['units']} sinks, cascode width {trim['sizes']['dac_cascode']['nfet']['width']:g} um, "
                  f"full scale {FULL_SCALE} units a half covers {trim['coverage_mv']:.2f} mV against {trim['needed_mv']:.2f} mV")
-    lines.append("corner    unit_ua  lsb_mv  vbn_v  vcas_v  sink_v  headroom_v  dac_pj")
+    lines.append("corner    unit_ua  lsb_mv  bias_v  sink_v  headroom_v  dac_pj")
     for name, point in trim["points"].items():
-        lines.append(f"{name:8s} {point['unit_current'] * 1e6:8.4f} {trim['lsb'][name]:7.3f} {point['vbn']:6.3f} {point['vcas']:7.3f} "
+        lines.append(f"{name:8s} {point['unit_current'] * 1e6:8.4f} {trim['lsb'][name]:7.3f} {point['bias']:7.3f} "
                      f"{point['sink_drain']:7.3f} {point['headroom']:11.3f} {trim['dac_energy'][name] * 1e12:7.3f}")
     return "\n".join(lines)
 
@@ -638,7 +648,7 @@ def predictions(choice, design_path):
             "unit_current_ua": {name: point["unit_current"] * 1e6 for name, point in choice["trim"]["points"].items()},
             "lsb_mv": choice["trim"]["lsb"],
             "headroom_v": {name: point["headroom"] for name, point in choice["trim"]["points"].items()},
-            "bias_v": {name: {key: point[key] for key in ("vbn", "vcas", "sink_drain")} for name, point in choice["trim"]["points"].items()},
+            "bias_v": {name: {key: point[key] for key in ("bias", "sink_drain")} for name, point in choice["trim"]["points"].items()},
             "dac_energy_pj": {name: value * 1e12 for name, value in choice["trim"]["dac_energy"].items()},
             "coverage_mv": choice["trim"]["coverage_mv"],
             "needed_mv": choice["trim"]["needed_mv"],

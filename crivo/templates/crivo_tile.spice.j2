@@ -7,6 +7,6 @@
 {{ core.devices() }}
 
 * TRIM DAC AND BIAS
-Xdac VDD VSS pre_minus pre_plus TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 vbn IREF crivo_dac
-Xbias VDD VSS IREF vbn crivo_bias
+Xdac VDD VSS pre_minus pre_plus TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREF crivo_dac
+Xbias VSS IREF crivo_bias
 .ends crivo_tile
