@@ -6,7 +6,7 @@ NETLIST := build/netlist/crivo_core.spice
 TILE_NETLIST := build/netlist/crivo_tile.spice
 GDS := build/gds/crivo_core.gds
 
-.PHONY: all deps size netlist layout acceptance referral-gains tables table-files pelgrom plots signoff unit test extracted comparison-cost offset-staircase trim-transfer clean FORCE
+.PHONY: all deps size netlist layout acceptance referral-gains tables table-files pelgrom plots signoff unit test extracted comparison-cost offset-staircase trim-transfer trim-vcm clean FORCE
 
 all: deps tables pelgrom size netlist layout signoff
 
@@ -113,6 +113,12 @@ trim-transfer: size netlist
 	signoff sim signoff/comparator.toml trim_transfer --schematic -j $(JOBS) --out build/signoff/trim_transfer
 	$(PYTHON) -m crivo.transfer build/signoff/trim_transfer/spec/trim_transfer \
 		--design design/crivo_sizer.toml --report build/signoff/comparator/report.json
+
+# Offset at Vcm 1.4, 1.65 and 3.0 V of eight schematic samples, at the trim
+# code found at 1.65 V and at code zero
+trim-vcm: size netlist
+	$(PYTHON) char/trim_vcm.py
+	$(PYTHON) char/trim_vcm.py --code-zero
 
 clean:
 	rm -rf build spec

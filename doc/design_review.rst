@@ -19,7 +19,7 @@ Findings of the plan review
      - high
      - A DAC summing node on whichever drain TRIM[4] selects loads one preamp drain by a few fF even at code zero, which is 10 to 100 mV of systematic offset.
      - Two mirrored half-DACs, one fixed on each drain, with foot switches below the cascodes, so that the code changes only current.
-     - Not built. The trim DAC, the trim bench and the trim transfer test come later (crivo:review:1). The offset bench runs on crivo_core, which has no DAC yet.
+     - Partly. crivo_dac has a half on each drain at every code, with the magnitude switch under the cascode (doc/trim.md). ``make trim-transfer`` checks the transfer curve on the tile's schematic at nine corners, rising at every step and with each half's sign as in the port table, and the trimmed_offset row passes on the schematic. The schematic carries no junction capacitance, so the capacitance balance of the drains is only tested once the tile is laid out and extracted (crivo:review:1).
    * - 2
      - high
      - The planned CI took about 190 CPU-minutes, past the limit on 2 cores.
@@ -29,7 +29,7 @@ Findings of the plan review
      - high
      - A truncating trim search leaves up to one LSB of residual, so an LSB 33 % high misses the 1.5 mV limit too often.
      - LSB near 1.0 mV from a simulated transfer curve, fifteen LSBs covering systematic offset plus three sigma, sigma held at or below 5 mV.
-     - Not built. Needs the trim DAC and the trim bench (crivo:review:3). The sizer predicts 3.83 mV of sigma, and the extracted core measured 4.73 mV on the row's 40 samples, under the 5 mV that the fix asks (doc/sizer.md).
+     - Partly. The sizer takes the LSB from the transfer curve at tt_27 and aims at 1.05 mV. The transfer check holds it within 20 % of that and checks that each half's reach covers the systematic offset plus three times the extracted sigma of 4.73 mV. The trimmed_offset row passes on the schematic (doc/trim.md). On the extracted tile it waits for the layout (crivo:review:3).
    * - 4
      - high
      - The sizer's delay counted the clk1 to clk2 interval into a figure measured from clk2.
@@ -39,7 +39,7 @@ Findings of the plan review
      - medium
      - An offset outside its search window printed nothing and voided the run, so a planted fault crashed instead of failing.
      - Wide offset window, window edge printed, trim_pass from two decisions.
-     - Partly. benches/offset.sp bisects over +-102.4 mV and prints the window's edge for an offset outside it (tests/test_offset_bench.py, with a 150 mV source in series with INP). The trim bench is not built (crivo:review:5). The decision bench follows the same rule and prints a window edge for a wrong or missing decision.
+     - benches/offset.sp bisects over +-102.4 mV and prints the window's edge for an offset outside it (tests/test_offset_bench.py, with a 150 mV source in series with INP). benches/trim.sp takes trim_pass from two decisions at plus and minus the limit, which decide at any residual, and prints its residual's window edge. The fault trim_sign_inverted fails spec:trimmed_offset in the signoff run (doc/trim.md). The decision bench prints a window edge for a wrong or missing decision.
    * - 6
      - medium
      - The sixteenfold pair cut made fingers below the model bins, so the sigma row was void.
@@ -54,7 +54,7 @@ Findings of the plan review
      - medium
      - A stacked-diode cascode leaves the DAC sink out of saturation below about 1.3 V on the preamp drain.
      - Wide-swing cascode bias from the mirror cell.
-     - Not built. Needs the bias mirror and the trim transfer bench (crivo:review:8).
+     - crivo_bias is a self-cascode fed by IREF alone, which holds the unit sink's drain about 0.26 V up. The row dac_headroom of our configuration sweeps a unit's drain on the schematic at nine corners and holds the level where it keeps 95 % of its current at most 0.8 V (doc/trim.md). On the extracted tile it waits for the layout.
    * - 9
      - note
      - At Vcm 3.0 V the pair leaves saturation once its drains fall below about 2 V.
@@ -74,7 +74,7 @@ Findings of the plan review
 Cases from a second review of the plan
 --------------------------------------
 
-A second reading of the plan and the specification raised four cases, without simulation. We ran the shortest simulation that shows each case where its part exists. The figures and runs are in benches/cases.md. Cases 1 and 3 held on the schematic, and each is now a row of our own configuration with a planted fault that must fail it. Cases 2 and 4 concern the trim DAC, which is not built, so their rules stand in doc/comparator.md and the cases stand in signoff/pending.
+A second reading of the plan and the specification raised four cases, without simulation. We ran the shortest simulation that shows each case where its part exists. The figures and runs are in benches/cases.md. Cases 1 and 3 held on the schematic, and each is now a row of our own configuration with a planted fault that must fail it. Cases 2 and 4 concern the trim DAC. Their rules stand in doc/comparator.md, and the parts that are not built yet stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +91,7 @@ A second reading of the plan and the specification raised four cases, without si
    * - 2
      - A DAC unit is a fixed current while the pair's gm follows Vcm, so a code found at 1.65 V corrects a different offset at 1.4 V and 3.0 V. cm_sweep at code zero would miss it.
      - cm_sweep also runs the trim search at 1.65 V and judges the shift at that code. If it fails, the unit current tracks the pair's gm.
-     - Not built. Waits for the trim DAC and cm_sweep (crivo:second_review:2).
+     - Partly. On eight schematic samples we ran the trim search at 1.65 V and measured the offset at that code at 1.4 and 3.0 V (``make trim-vcm``, doc/trim.md). The shift passes 3 mV, but nearly all of it is the core's own offset changing at 3.0 V, which code zero shows as well. The DAC's own share stays under 3 mV, so a unit that tracks the pair's gm would not help. The cm_sweep bench waits for the next issue (crivo:second_review:2).
    * - 3
      - With 1 mV at the input both latch nodes dip together, and inverters switching near VDD/2 drive both outputs high for a while. Held on the schematic with plain inverters, where the losing output reached 1.85 V at ff, 125 C and Vcm 3.0 V. A delay taken at the winner's first crossing would time the dip.
      - Output inverters skewed to a low switching point, delay measured to the winner's last VDD/2 crossing.
@@ -99,4 +99,4 @@ A second reading of the plan and the specification raised four cases, without si
    * - 4
      - The plan does not say which sign of offset TRIM[4] = 1 corrects, so the DAC and the ADC's calibration logic can read it oppositely.
      - The port table states it. TRIM[4] = 1 sinks from M1's drain and moves the offset negative, TRIM[4] = 0 sinks from M2's and moves it positive. The Verilog-A model is checked at a nonzero code of each sign.
-     - Not built. Waits for the trim DAC, the trim bench and the Verilog-A model (crivo:second_review:4).
+     - Partly. The port tables of doc/comparator.md and doc/trim.md state it. The transfer check holds the sign of each half at every nonzero code of each sign at nine corners, and the fault trim_sign_inverted, which swaps the halves, fails spec:trimmed_offset. The Verilog-A model's check waits for the model (crivo:second_review:4).

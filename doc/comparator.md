@@ -40,7 +40,7 @@ The netlist is rendered from crivo/templates/crivo_core.spice.j2 with the sizes 
 
 clk1 and clk2 carry labels on met2 in the top cell, so that benches can read them on the extracted netlist. The delay row is measured from clk2.
 
-The tile will add these ports with the trim DAC and bias.
+The tile adds these ports with the trim DAC and bias, as doc/trim.md describes.
 
 | Port | Direction | Description |
 |---|---|---|
