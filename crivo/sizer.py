@@ -463,26 +463,35 @@ def predict_trim(corner, sizes, iref, top):
 
 
 def size_trim(design, corners):
-    """Reference fingers for the LSB, and the cascode width that gives the lowest headroom."""
+    """Reference fingers for the LSB, and the narrowest cascode that holds the units down to the drain floor."""
     trim = design["trim"]
     iref = design["reserve"]["iref_ua"] * 1e-6
     per_ua = design["calibration"]["dac_mv_per_ua"]
     units = max(1, round(iref * 1e6 * per_ua / trim["lsb_mv"]))
-    best = None
-    for width in trim["cascode_widths"]:
+
+    # The cascodes of a half sit on its drain at every code, and energy binds,
+    # so the narrowest width that holds the floor wins
+    tried = []
+    for width in sorted(trim["cascode_widths"]):
         sizes = trim_sizes(design, width, units)
         points = {name: predict_trim(corner, sizes, iref, trim["precharge_v"]) for name, corner in corners.items()}
         worst_floor = max(point["headroom"] for point in points.values())
-        if best is None or worst_floor < best[2] - 1e-3:
-            best = (sizes, points, worst_floor)
-    sizes, points, worst_floor = best
-    if worst_floor > trim["drain_floor_v"]:
+        tried.append((sizes, points, worst_floor))
+        if worst_floor <= trim["drain_floor_v"]:
+            break
+    else:
+        sizes, points, worst_floor = min(tried, key=lambda entry: entry[2])
         raise SizerError(f"no cascode width holds the units down to {trim['drain_floor_v']} V; the best, "
                          f"{sizes['dac_cascode']['nfet']['width']:g} um, reaches {worst_floor:.2f} V")
 
     # At full scale the units draw from VDD through the reset phase. What they
     # take in evaluation the pair would have taken from the emptied drains.
-    dac_energy = {name: FULL_SCALE * points[name]["unit_current"] * corner.vdd * 0.5 / corner.fclk for name, corner in corners.items()}
+    # Each drain also carries fifteen units of cascode at every code, charged
+    # to the precharge level in every period.
+    cascodes = scaled(sizes["dac_cascode"]["nfet"], FULL_SCALE)
+    dac_energy = {name: FULL_SCALE * points[name]["unit_current"] * corner.vdd * 0.5 / corner.fclk
+                  + 2 * drain_cap(corner, "nfet", cascodes) * trim["precharge_v"] * corner.vdd
+                  for name, corner in corners.items()}
     return {"sizes": sizes, "points": points, "units": units, "dac_energy": dac_energy}
 
 

@@ -69,7 +69,7 @@ Findings of the plan review
      - high
      - The hand-sized core drew 1.9 pJ, not the 0.55 to 0.62 pJ given to the reviewers, and the whole tile would pass 3 pJ.
      - Energy is the binding row, and the pair takes its area in length.
-     - Partly. The sizer searches widths and lengths of the pair and takes the least energy that meets every row. Its energy model charges the pair's gate to source capacitance on the tail, so area costs energy in either direction, and the drains' capacitance grows with width alone. It chose fingers of 2 um x 2 um, the narrowest width that we allow (doc/sizer.md). The binding row is offset_sigma, not energy. The energy with the trim DAC is not measured (crivo:review:11, crivo:energy_with_dac).
+     - Partly. The sizer searches widths and lengths of the pair and takes the least energy that meets every row. Its energy model charges the pair's gate to source capacitance on the tail, so area costs energy in either direction, and the drains' capacitance grows with width alone. It chose fingers of 2 um x 2 um, the narrowest width that we allow (doc/sizer.md). The binding row is offset_sigma, not energy. The row tile_energy of our configuration measures the tile's schematic with the DAC and the IREF share, and the sizer adds its prediction of the DAC's energy to its reserve (doc/trim.md). The extracted tile waits for the layout (crivo:review:11, crivo:energy_with_dac).
 
 Cases from a second review of the plan
 --------------------------------------

@@ -191,16 +191,16 @@ def test_trim_sizes_match_the_committed_copy(committed):
 
 
 def test_reference_rounds_to_the_nearest_unit(committed):
-    # 5 uA x 7.59 mV/uA / 1.05 mV is 36.1 units
-    assert committed[1]["trim"]["reference_units"] == 36
+    # 5 uA x 7.05 mV/uA / 1.08 mV is 32.6 units
+    assert committed[1]["trim"]["reference_units"] == 33
 
 
-# 5 uA x 15.18 mV/uA / 1.05 mV is 72.3 units, and 5 uA x 7.59 mV/uA / 2.1 mV is 18.1
+# 5 uA x 14.10 mV/uA / 1.08 mV is 65.3 units, and 5 uA x 7.05 mV/uA / 2.16 mV is 16.3
 @pytest.mark.parametrize(
     "change, units, scale",
     [
-        (("dac_mv_per_ua = 7.59", "dac_mv_per_ua = 15.18"), 72, 2.0),
-        (("lsb_mv = 1.05", "lsb_mv = 2.1"), 18, 0.5),
+        (("dac_mv_per_ua = 7.05", "dac_mv_per_ua = 14.10"), 65, 2.0),
+        (("lsb_mv = 1.08", "lsb_mv = 2.16"), 16, 0.5),
     ],
     ids=["calibration_doubled", "lsb_doubled"],
 )
@@ -233,9 +233,9 @@ def test_drain_floor_at_the_worst_headroom(tmp_path, committed, corners):
     design = sizer.design_choices(design_copy(tmp_path, changes=[("drain_floor_v = 0.8", f"drain_floor_v = {worst!r}")]))
     assert sizer.size_trim(design, corners)["sizes"]["dac_cascode"]["nfet"]["width"] == width
 
+    # Just under it the chosen width misses, and a wider cascode holds the floor
     design = sizer.design_choices(design_copy(tmp_path, changes=[("drain_floor_v = 0.8", f"drain_floor_v = {worst - 1e-3!r}")]))
-    with pytest.raises(SizerError, match="no cascode width holds the units"):
-        sizer.size_trim(design, corners)
+    assert sizer.size_trim(design, corners)["sizes"]["dac_cascode"]["nfet"]["width"] > width
 
 
 def test_cascode_width_in_either_order(tmp_path, committed, corners):
@@ -259,7 +259,7 @@ def lsb_copy(tmp_path, predictions, units):
     lsb = reach / units
     assert round(reach / lsb) == units
     search = pair_search(predictions["sizes"]["pair"]["nfet"])
-    return design_copy(tmp_path, search=search, changes=[("lsb_mv = 1.05", f"lsb_mv = {lsb!r}")])
+    return design_copy(tmp_path, search=search, changes=[("lsb_mv = 1.08", f"lsb_mv = {lsb!r}")])
 
 
 def test_lsb_short_of_the_offset_range_fails(tmp_path, committed, capsys):
@@ -277,12 +277,16 @@ def test_lsb_just_covering_the_offset_range_passes(tmp_path, committed):
     assert trim["needed_mv"] <= trim["coverage_mv"] < trim["needed_mv"] * (units + 1) / units
 
 
-def test_dac_energy_by_hand(committed):
+def test_dac_energy_by_hand(committed, corners):
     trim = committed[1]["trim"]
 
-    # Fifteen units from 3.3 V over half of the 20 ns period
-    energy = 15 * trim["unit_current_ua"]["tt_27"] * 1e-6 * 3.3 * 10e-9
-    assert math.isclose(trim["dac_energy_pj"]["tt_27"], energy * 1e12, rel_tol=1e-9)
+    # Fifteen units from 3.3 V over half of the 20 ns period, and fifteen
+    # units of cascode on each drain charged to 2.2 V from 3.3 V
+    current = 15 * trim["unit_current_ua"]["tt_27"] * 1e-6 * 3.3 * 10e-9
+    cascode = trim["sizes"]["dac_cascode"]["nfet"]
+    cascodes = {"width": 15 * cascode["width"], "length": cascode["length"], "fingers": 1}
+    charge = 2 * sizer.drain_cap(corners["tt_27"], "nfet", cascodes) * 2.2 * 3.3
+    assert math.isclose(trim["dac_energy_pj"]["tt_27"], (current + charge) * 1e12, rel_tol=1e-9)
 
 
 def test_energy_share_counts_iref_and_dac(committed):
@@ -335,7 +339,7 @@ NARROW_EQUALISER = ("nfet = {width = 1.0, length = 0.5, fingers = 1}\n\n[fixed.e
     [
         (lambda text: "[target\noffset_sigma_mv = 4.0\n", "crivo_sizer.toml"),
         (lambda text: text.replace("[reserve]", "[unused]"), r"\[reserve\] is missing"),
-        (lambda text: text.replace("lsb_mv = 1.05", "lsb_mv = 0"), r"\[trim\] lsb_mv 0 is not a positive number"),
+        (lambda text: text.replace("lsb_mv = 1.08", "lsb_mv = 0"), r"\[trim\] lsb_mv 0 is not a positive number"),
         (lambda text: text.replace("drain_floor_v = 0.8\n", ""), r"\[trim\] drain_floor_v None is not a positive number"),
         (lambda text: text.replace("cascode_widths = [0.42, 0.84, 1.26, 1.68]", "cascode_widths = []"), "cascode_widths is missing or empty"),
         (lambda text: text.replace(*NARROW_EQUALISER), "width 0.3 um is under"),

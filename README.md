@@ -2,7 +2,7 @@
 
 Crivo sizes, draws and trims a 3.3 V output-gated dynamic comparator for a 3.3 V SAR ADC on SKY130, with its 5-bit trim DAC and bias. The comparator follows "Low Power High Speed Dynamic Comparator" (section III). Every device is a thick-oxide 5 V transistor. Netlists are rendered from Jinja2 templates, layouts are drawn by our own gdstk generator, and everything is built from source by Make.
 
-This release sizes the comparator core, crivo_core, with our sizer from the specification, the device tables and the Pelgrom fit, renders it from its template, draws a layout that is clean in DRC and LVS, and judges it after extraction. The trim DAC, bias, reference, tile and hand-over views are listed in signoff/pending.
+This release sizes the comparator core, crivo_core, with our sizer from the specification, the device tables and the Pelgrom fit, renders it from its template, draws a layout that is clean in DRC and LVS, and judges it after extraction. The trim DAC, its bias and the tile, crivo_tile, are sized and judged as schematics, with the trim search in ngspice. Their layout, the reference and the hand-over views are listed in signoff/pending.
 
 ## Tools
 
@@ -31,10 +31,10 @@ CI runs `.ci/run`, which checks that the tools are on PATH, calls `make test` an
 |---|---|
 | `make tables` | gm/ID tables of nfet_g5v0d10v5 and pfet_g5v0d10v5 at the nine corners, in build/tables/ |
 | `make pelgrom` | Pelgrom coefficients of both devices from our own Monte Carlo, in build/tables/pelgrom.json |
-| `make size` | sizes of crivo_core in build/sizer/crivo_core.toml and the sizer's predictions in build/sizer/crivo_core.json |
+| `make size` | sizes of crivo_core and of the trim DAC and bias in build/sizer/crivo_core.toml and build/sizer/crivo_trim.toml, and the sizer's predictions in build/sizer/crivo_core.json |
 | `make acceptance` | the benches of the delay, energy and offset rows on the schematic, then the sizer's predictions against both netlists |
 
-doc/devices.md describes the tables and the fit, doc/sizer.md the sizer and its acceptance check. design/crivo_core.toml is the committed copy of the sizer's output, and signoff's rebuilt check holds the two equal. After a change to design/crivo_sizer.toml, run `make size` and copy the new file over. A designer queries a table by hand:
+doc/devices.md describes the tables and the fit, doc/sizer.md the sizer and its acceptance check, and doc/trim.md the trim DAC, its bias and the tile. design/crivo_core.toml and design/crivo_trim.toml are the committed copies of the sizer's output, and signoff's rebuilt check holds them equal to it. After a change to design/crivo_sizer.toml, run `make size` and copy the new files over. A designer queries a table by hand:
 
     python -m crivo.tables query nfet_g5v0d10v5 --corner tt_27 --length 1 --vgs 1.2 --vds 1.65 --vsb 0
     python -m crivo.tables reverse nfet_g5v0d10v5 --corner tt_27 --length 1 --vds 1.65 --gm-id 12
@@ -47,6 +47,8 @@ Five targets run outside CI.
 | `make comparison-cost` | CPU seconds of one comparison, extracted and schematic, for the CI budget |
 | `make offset-staircase` | bounds of the systematic offset at each corner and at Vcm 1.4, 1.65, 2.2 and 3.0 V |
 | `make referral-gains` | the regression behind the sizer's referral gains, on five sizes of the schematic (doc/sizer.md) |
+| `make trim-transfer` | the tile's trim transfer curve at nine corners, and our check of it (doc/trim.md) |
+| `make trim-vcm` | the offset at Vcm 1.4, 1.65 and 3.0 V of eight schematic samples at their trim code (doc/trim.md) |
 | `python -m crivo.tables accuracy DEVICE` | table against direct sweeps at every cell centre of the bias grid and at lengths off the grid |
 
 ## Layout of the repository

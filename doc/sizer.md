@@ -1,6 +1,6 @@
 # Sizer of crivo_core
 
-The sizer, `python -m crivo.sizer` (`make size`), picks the input pair of crivo_core from the specification, the gm/ID tables and the Pelgrom fit of doc/devices.md. It writes the sizes to build/sizer/crivo_core.toml and its predictions to build/sizer/crivo_core.json, and prints them as a table. The netlist is rendered from that file, the layout generator draws it, and `signoff run` judges it. design/crivo_core.toml is the committed copy of the sizer's output, and signoff's rebuilt check holds the two equal.
+The sizer, `python -m crivo.sizer` (`make size`), picks the input pair of crivo_core from the specification, the gm/ID tables and the Pelgrom fit of doc/devices.md. It writes the sizes to build/sizer/crivo_core.toml and its predictions to build/sizer/crivo_core.json, and prints them as a table. The netlist is rendered from that file, the layout generator draws it, and `signoff run` judges it. design/crivo_core.toml is the committed copy of the sizer's output, and signoff's rebuilt check holds the two equal. The sizer also sizes the trim DAC and its bias (below).
 
 ## Inputs
 
@@ -11,7 +11,7 @@ The sizer, `python -m crivo.sizer` (`make size`), picks the input pair of crivo_
 | build/tables/pelgrom.json | A_VT and A_beta of both devices |
 | design/crivo_sizer.toml | our own choices: target sigma, margins, energy reserve, search ranges, wiring estimates, calibration and the fixed sizes of the other devices |
 
-The design file holds no limit of the specification. It holds a target sigma of 4.0 mV, so that a draw of 40 samples stays clear of the 6 mV row, and so that three sigma plus the systematic offset of at most 0.5 mV (doc/comparator.md), 12.5 mV, fits in the 15 LSB of about 1.0 mV that the trim DAC will have. It also holds a share of each limit that the worst predicted corner may use (delay 0.5, energy 0.9, static current 0.5), and an energy reserve for the tile's parts that crivo_core lacks. That reserve is the IREF branch, 5 uA from VDD over a clock period of the corner (0.33 pJ at 3.3 V and 50 MHz), and an estimate of 0.15 pJ for the trim DAC.
+The design file holds no limit of the specification. It holds a target sigma of 4.0 mV, so that a draw of 40 samples stays clear of the 6 mV row, and so that three sigma plus the systematic offset of at most 0.5 mV (doc/comparator.md), 12.5 mV, fits in the 15 LSB of about 1.0 mV that the trim DAC will have. It also holds a share of each limit that the worst predicted corner may use (delay 0.5, energy 0.9, static current 0.5), and an energy reserve for the IREF branch, 5 uA from VDD over a clock period of the corner (0.33 pJ at 3.3 V and 50 MHz). To that the sizer adds its own prediction of the trim DAC's energy at each corner, and it judges the energy row on the sum at the corner where the sum is worst.
 
 ## Search and choice
 
@@ -20,6 +20,10 @@ The sizer sizes the input pair and takes every other device from the design file
 Widths under 2 um are left out on purpose. Fingers 1 um wide and 2 um long emptied the drains before clk2 at Vcm 3.0 V and kept 1 to 1.5 mV of systematic offset after extraction (doc/comparator.md).
 
 The sizer chose four fingers of 2 um x 2 um a side, 16 um2 of gate, with offset_sigma binding. 48 of the 66 pairs meet every row. The pair of the hand-sized core, four fingers of 2 um x 1 um, predicts 5.25 mV of sigma and misses the target.
+
+## Trim DAC and bias
+
+The sizer also sizes the trim DAC's unit and its bias cell, and writes them to build/sizer/crivo_trim.toml, whose committed copy is design/crivo_trim.toml. doc/trim.md gives the design, the model and the predictions against the runs. In short, the number of replica sinks sets the unit current and with it the LSB through a calibration from the transfer curve, and the cascode is the narrowest that holds a unit's current down to 0.8 V on the drain at every corner. A design whose 15 LSB at tt_27 do not cover the systematic offset plus three predicted sigma is refused.
 
 ## Models
 
@@ -124,7 +128,7 @@ The sizer predicts 1.69 nA of supply current 5 ns after clk2 at ff_125. The stat
 
 ## The sixteenfold cut
 
-The planted fault pair_area_sixteenth patches the sizer to hand on a pair of a sixteenth of the area it chose, drawn as four fingers of 0.5 um x 0.5 um, the only legal shape of 1 um2 with four fingers a side (finding 6 of the plan review). tests/test_sizer.py holds the cut inside the model bins and draws it. The generator draws it since pair strips between 0.5 um gates were widened to keep the stub pitch.
+The planted fault pair_area_sixteenth patches the sizer to hand on a pair of a sixteenth of the area it chose, drawn as four fingers of 0.5 um x 0.5 um, the only legal shape of 1 um2 with four fingers a side (finding 6 of the plan review). Its predictions stay those of the chosen pair. A sizer that predicted the cut would refuse it, since 15 LSB no longer cover three sigma, and the fault's build would fail instead of its row. tests/test_sizer.py holds the cut inside the model bins and draws it. The generator draws it since pair strips between 0.5 um gates were widened to keep the stub pitch.
 
 In the signoff run named above, the fault's build drew the cut, and the offset_sigma row then read 14.07 mV of sigma on the extracted core, so the fault was caught. Its offsets lay inside the search window of +-102.4 mV.
 
