@@ -19,7 +19,7 @@ Findings of the plan review
      - high
      - A DAC summing node on whichever drain TRIM[4] selects loads one preamp drain by a few fF even at code zero, which is 10 to 100 mV of systematic offset.
      - Two mirrored half-DACs, one fixed on each drain, with foot switches below the cascodes, so that the code changes only current.
-     - Partly. crivo_dac has a half on each drain at every code, with the magnitude switch under the cascode (doc/trim.md). ``make trim-transfer`` checks the transfer curve on the tile's schematic at nine corners, rising at every step and with each half's sign as in the port table, and the trimmed_offset row passes on the schematic. The schematic carries no junction capacitance, so the capacitance balance of the drains is only tested once the tile is laid out and extracted (crivo:review:1).
+     - Partly. crivo_dac has a half on each drain at every code, with the magnitude switch under the cascode (doc/trim.md). ``make trim-transfer``, outside CI, checks the transfer curve on the tile's schematic at nine corners, rising at every step and with each half's sign as in the port table, and the trimmed_offset row passes on the schematic. The schematic carries no junction capacitance, so the capacitance balance of the drains is only tested once the tile is laid out and extracted (crivo:review:1).
    * - 2
      - high
      - The planned CI took about 190 CPU-minutes, past the limit on 2 cores.
@@ -29,7 +29,7 @@ Findings of the plan review
      - high
      - A truncating trim search leaves up to one LSB of residual, so an LSB 33 % high misses the 1.5 mV limit too often.
      - LSB near 1.0 mV from a simulated transfer curve, fifteen LSBs covering systematic offset plus three sigma, sigma held at or below 5 mV.
-     - Partly. The sizer takes the LSB from the transfer curve at tt_27 and aims at 1.05 mV. The transfer check holds it within 20 % of that and checks that each half's reach covers the systematic offset plus three times the extracted sigma of 4.73 mV. The trimmed_offset row passes on the schematic (doc/trim.md). On the extracted tile it waits for the layout (crivo:review:3).
+     - Partly. The sizer takes the LSB from the transfer curve at tt_27 and aims at 1.08 mV, and 1.092 mV was measured. The transfer check (``make trim-transfer``, outside CI) holds it within 20 % of the aim and checks that each half's reach covers the systematic offset plus three times the extracted sigma of 4.73 mV. The trimmed_offset row passes on the schematic with 40 of 40 samples (doc/trim.md). On the extracted tile it waits for the layout (comparator:spec:trimmed_offset).
    * - 4
      - high
      - The sizer's delay counted the clk1 to clk2 interval into a figure measured from clk2.

@@ -15,7 +15,7 @@ crivo_dac is two mirrored half-DACs. One hangs on pre_minus (M1's drain) and one
 
 Mh, Mb and Mc of a branch are single devices whose width is the unit's times the branch's weight. Mhs, a small inverter on TRIM4, gives the select of the plus half.
 
-crivo_bias holds a replica of the units. It is 36 unit sinks in parallel under one cascode of the same current density, with both gates on the IREF node. This is a self-cascode. The wide cascode holds the sink's drain about 0.26 V up, so a unit keeps its current while the preamp drain falls far below the precharge level (finding 8). A 10 um x 10 um gate capacitor holds the IREF node still. The cell has no VDD pin, so IREF is its only current. The unit current is IREF over 36, about 0.14 uA.
+crivo_bias holds a replica of the units. It is 33 unit sinks in parallel under one cascode of the same current density, with both gates on the IREF node. This is a self-cascode. The cascode, wider than the sink, holds the sink's drain about 0.24 V up, so a unit keeps its current while the preamp drain falls far below the precharge level (finding 8). A 10 um x 10 um gate capacitor holds the IREF node still. The cell has no VDD pin, so IREF is its only current. The unit current is IREF over 33, about 0.15 uA.
 
 crivo_tile places the devices of crivo_core directly and the DAC and bias cell as subcircuits. The DAC reaches pre_minus, pre_plus and IREF, which are not ports of crivo_core. The core's devices come from the same template as crivo_core, so a planted core fault lands in both.
 
@@ -43,7 +43,7 @@ TRIM[4:0] is spelled TRIM4, TRIM3, TRIM2, TRIM1 and TRIM0 in SPICE and in the la
 
 The sizer (doc/sizer.md) sizes the trim cells from design/crivo_sizer.toml and writes build/sizer/crivo_trim.toml, whose committed copy is design/crivo_trim.toml.
 
-- It takes the LSB's input-referred value per microampere of unit current from the transfer curve at tt_27, 7.59 mV/uA (calibration dac_mv_per_ua), and picks the number of replica sinks that gives an LSB of 1.05 mV. That is 36.
+- It takes the LSB's input-referred value per microampere of unit current from the transfer curve at tt_27, 7.05 mV/uA (calibration dac_mv_per_ua), and picks the number of replica sinks that gives an LSB of 1.08 mV. That is 33.
 - It predicts the replica's gate level and sink drain level, and the unit current against drain voltage, from the gm/ID tables. The headroom is the lowest drain level where a unit keeps 95 % of its current at 2.2 V.
 - It tries cascode widths of 0.42 to 1.68 um per unit, narrowest first, and keeps the first whose headroom stays under 0.8 V at every corner. The cascodes of a half sit on its drain at every code, so a narrow one saves energy.
 - It scales the LSB from tt_27 to the other corners by the pair's gm.
@@ -67,90 +67,90 @@ We reached the design above in five steps, on the tile's schematic in this issue
 
 ## Over Vcm
 
-We ran `make trim-vcm` on the tree of commit ddddee5, which runs char/trim_vcm.sp on eight mismatch samples of the tile's schematic at tt_27. Each sample runs the trim search at Vcm 1.65 V and then, at that code, bisects its offset at Vcm 1.4, 1.65 and 3.0 V. A second pass keeps code zero. Offsets are in mV, and the shift is the largest minus the smallest of the three.
+We ran `make trim-vcm` on the tree of commit 2e83b0b, which runs char/trim_vcm.sp on eight mismatch samples of the tile's schematic at tt_27. Each sample runs the trim search at Vcm 1.65 V and then, at that code, bisects its offset at Vcm 1.4, 1.65 and 3.0 V. A second pass keeps code zero. Offsets are in mV, and the shift is the largest minus the smallest of the three.
 
 | Sample | Code | 1.4 V | 1.65 V | 3.0 V | Shift | Shift at code zero |
 |---|---|---|---|---|---|---|
-| 1 | 7 | 1.15 | -0.35 | -14.15 | 15.30 | 15.60 |
-| 2 | 19 | -1.05 | 0.45 | -0.05 | 1.50 | 0.60 |
-| 3 | 0 | -0.05 | -0.95 | 1.35 | 2.30 | 2.30 |
-| 4 | 18 | 0.95 | 0.65 | -3.65 | 4.60 | 5.10 |
-| 5 | 17 | 1.75 | 0.95 | 6.85 | 5.90 | 6.10 |
-| 6 | 4 | 1.15 | -0.75 | -0.75 | 1.90 | 1.30 |
-| 7 | 22 | -2.05 | 0.85 | 6.85 | 8.90 | 8.00 |
-| 8 | 17 | -0.85 | 0.15 | 4.35 | 5.20 | 5.10 |
+| 1 | 6 | 1.55 | -0.45 | -17.15 | 18.70 | 18.30 |
+| 2 | 19 | -0.75 | 0.55 | -0.45 | 1.30 | 0.40 |
+| 3 | 1 | 0.65 | -0.55 | 2.65 | 3.20 | 2.90 |
+| 4 | 18 | 1.45 | 0.85 | -3.95 | 5.40 | 5.40 |
+| 5 | 17 | 0.65 | 0.75 | 7.35 | 6.70 | 6.80 |
+| 6 | 5 | 2.15 | -0.15 | 0.45 | 2.30 | 1.70 |
+| 7 | 22 | -2.35 | 0.55 | 7.15 | 9.50 | 9.30 |
+| 8 | 17 | -1.15 | 0.45 | 4.85 | 6.00 | 6.00 |
 
-The shift passes 3 mV in five of eight samples, trimmed or not. Most of it is the core's own offset, which at Vcm 3.0 V is far larger than at 1.65 V, as finding 9 of the plan review feared. The same eight samples of crivo_core alone read an offset sigma of 5.2 mV at 1.65 V and 14.2 mV at 3.0 V in an earlier run of the offset bench at 8536206.
+The shift passes 3 mV in six of eight samples, and in five of them at code zero too. Most of it is the core's own offset, which at Vcm 3.0 V is far larger than at 1.65 V, as finding 9 of the plan review feared. In an earlier run of the offset bench on crivo_core's schematic, which this issue did not change, the same eight samples read an offset sigma of 5.2 mV at 1.65 V and 14.2 mV at 3.0 V.
 
-The difference between the trimmed and the untrimmed offset of a sample is what its code corrects. Per unit it is 1.05 to 1.13 mV at 1.65 V, 1.40 to 1.55 mV at 1.4 V and 1.30 to 1.40 mV at 3.0 V. A unit is therefore worth about a third more at the ends of the range. The codes in this draw reach only 7 units, so the DAC adds at most 0.9 mV to a shift here. At full scale it would add about 6 mV between 1.4 V and 1.65 V.
+The difference between a sample's trimmed and untrimmed offset is what its code corrects. Per unit it is 1.00 to 1.20 mV at 1.65 V, 1.30 to 1.50 mV at 1.4 V and 1.20 to 1.50 mV at 3.0 V. A unit is therefore worth a quarter to a third more at the ends of the range than in the middle. The codes of this draw reach only 6 units, so the DAC adds at most 0.9 mV to a shift here. At full scale it would add about 4.5 mV between 1.4 V and 1.65 V.
 
-We did not make the unit current track the pair's gm in this issue. It would take the DAC's part of about 6 mV at full scale away, but not the core's part of up to 15 mV, so the stretch row vcm_offset_shift would still miss. Both stand in signoff/pending under the second review's case 2 and finding 9.
+We did not make the unit current track the pair's gm in this issue. It would take away the DAC's part, about 4.5 mV at full scale, but not the core's part of up to 18 mV, so the stretch row vcm_offset_shift would still miss. Both stand in signoff/pending under the second review's case 2 and finding 9.
 
 ## Results
 
-All figures are from the tile's schematic. The signed rows stay on the extracted crivo_core until the tile is laid out.
+All figures are from the tile's schematic, on the tree of commit 2e83b0b. The signed rows stay on the extracted crivo_core until the tile is laid out. `signoff run` on that tree ended SIGNOFF OPEN, with drc, lvs, pex, rebuilt and all six faults passed, and spec open only on the rows listed in signoff/pending.
 
 ### Trim transfer curve
 
-`make trim-transfer` on the tree of commit c717af3 stepped through all 31 codes at each corner without mismatch, and crivo/transfer.py judged the curves. Every curve rose at every step, and each half moved the offset the way the port table says at every nonzero code. The check passed.
+`make trim-transfer` stepped through all 31 codes at each corner without mismatch, and crivo/transfer.py judged the curves. Every curve rose at every step, and each half moved the offset the way the port table says at every nonzero code. The check passed.
 
 | Corner | LSB, measured | LSB, sizer | Least step | Greatest step | Reach, TRIM4 = 1 | Reach, TRIM4 = 0 |
 |---|---|---|---|---|---|---|
-| tt_27 | 1.074 | 1.067 | 1.00 | 1.15 | 16.00 | 16.05 |
-| tt_m40 | 0.936 | 0.824 | 0.90 | 1.00 | 13.95 | 14.00 |
-| tt_125 | 1.329 | 1.439 | 1.20 | 1.40 | 19.90 | 20.05 |
-| ss_m40 | 0.969 | 0.876 | 0.90 | 1.05 | 14.30 | 14.35 |
-| ss_27 | 1.130 | 1.129 | 1.05 | 1.20 | 16.70 | 16.75 |
-| ss_125 | 1.410 | 1.514 | 1.25 | 1.60 | 21.00 | 21.15 |
-| ff_m40 | 0.889 | 0.778 | 0.85 | 0.90 | 13.30 | 13.35 |
-| ff_27 | 1.043 | 1.012 | 1.00 | 1.10 | 15.65 | 15.70 |
-| ff_125 | 1.293 | 1.371 | 1.15 | 1.35 | 19.35 | 19.40 |
+| tt_27 | 1.092 | 1.088 | 1.05 | 1.15 | 16.30 | 16.35 |
+| tt_m40 | 0.907 | 0.840 | 0.85 | 1.00 | 13.55 | 13.60 |
+| tt_125 | 1.404 | 1.468 | 1.35 | 1.45 | 21.00 | 21.05 |
+| ss_m40 | 0.956 | 0.895 | 0.90 | 1.05 | 14.15 | 14.20 |
+| ss_27 | 1.175 | 1.153 | 1.05 | 1.30 | 17.35 | 17.40 |
+| ss_125 | 1.508 | 1.548 | 1.45 | 1.65 | 22.65 | 22.70 |
+| ff_m40 | 0.857 | 0.792 | 0.85 | 0.90 | 12.85 | 12.90 |
+| ff_27 | 1.040 | 1.030 | 1.00 | 1.10 | 15.65 | 15.70 |
+| ff_125 | 1.340 | 1.397 | 1.25 | 1.40 | 20.10 | 20.15 |
 
-Figures are in mV. The LSB is the least-squares slope over the 31 codes. The reach is each half's distance from code zero to full scale. At tt_27 the check asks for 1.05 mV within 20 %, every step within half an LSB of the LSB, and a reach of at least the systematic offset plus three times the extracted sigma, 0.5 + 3 x 4.73 = 14.69 mV. The sizer's LSB, the calibrated tt_27 figure scaled by the pair's gm, lies within 13 % of the measured one at every corner.
+Figures are in mV. The LSB is the least-squares slope over the 31 codes. The reach is each half's distance from code zero to full scale. At tt_27 the check asks for an LSB within 20 % of 1.08 mV, every step within half an LSB of the LSB, and a reach of at least the systematic offset plus three times the extracted sigma, 0.5 + 3 x 4.73 = 14.69 mV. The sizer's LSB, the calibrated tt_27 figure scaled by the pair's gm, lies within 8 % of the measured one at every corner.
 
-The LSB grows by half from -40 C to 125 C, because the unit current is fixed while the pair's gm falls with temperature. A code found at one temperature therefore corrects a different offset at another. The ADC calibrates at its operating temperature, so we leave it so.
+The LSB grows by more than half from -40 C to 125 C, because the unit current is fixed while the pair's gm falls with temperature. A code found at one temperature therefore corrects a different offset at another. The ADC calibrates at its operating temperature, so we leave it so, but the trim range at -40 C, 12.85 to 14.20 mV, is short of the 14.69 mV that three extracted sigma ask at tt_27. The trimmed_offset row is held at tt_27 only.
 
-The LSB grows faster than the unit current. Calibrated on units of 0.115 uA the LSB was 0.815 mV, and units of 0.149 uA gave 1.148 mV, both at tt_27 on earlier forms of this tile in this issue's work. The design file's 7.59 mV/uA therefore holds only near the chosen unit.
+The LSB also grows faster than the unit current. Units of 0.140 uA gave 0.982 mV and units of 0.154 uA gave 1.088 mV at tt_27, in transfer runs of this issue's work on the tile with 36 and 33 replica sinks. The design file's 7.05 mV/uA comes from the second and holds only near the chosen unit.
 
 ### Units and bias
 
-The dac_headroom row sweeps the drain of one unit of the plus half at every corner, with the minus half at full scale on the same bias cell.
+The dac_headroom row sweeps the drain of one unit of the plus half at every corner, with the minus half at full scale on the same bias cell. The figures come from `signoff sim` of that bench on the same tree.
 
 | Corner | Unit current, measured | Sizer | Headroom, measured | Sizer | IREF level, measured | Sizer | Full scale over 15 units |
 |---|---|---|---|---|---|---|---|
-| tt_27 | 0.1401 | 0.1406 | 0.258 | 0.253 | 1.032 | 1.021 | 0.998 |
-| tt_m40 | 0.1402 | 0.1407 | 0.237 | 0.233 | 1.084 | 1.071 | 0.998 |
-| tt_125 | 0.1405 | 0.1406 | 0.299 | 0.294 | 0.953 | 0.945 | 0.994 |
-| ss_m40 | 0.1397 | 0.1414 | 0.278 | 0.348 | 1.134 | 1.095 | 1.001 |
-| ss_27 | 0.1397 | 0.1412 | 0.278 | 0.301 | 1.083 | 1.045 | 1.000 |
-| ss_125 | 0.1399 | 0.1411 | 0.312 | 0.311 | 1.005 | 0.970 | 0.998 |
-| ff_m40 | 0.1403 | 0.1401 | 0.217 | 0.210 | 1.037 | 1.048 | 0.996 |
-| ff_27 | 0.1402 | 0.1401 | 0.245 | 0.241 | 0.984 | 0.997 | 0.996 |
-| ff_125 | 0.1413 | 0.1402 | 0.290 | 0.286 | 0.903 | 0.921 | 0.988 |
+| tt_27 | 0.1541 | 0.1543 | 0.305 | 0.325 | 1.047 | 1.035 | 0.997 |
+| tt_m40 | 0.1541 | 0.1543 | 0.309 | 0.337 | 1.096 | 1.082 | 0.997 |
+| tt_125 | 0.1547 | 0.1544 | 0.334 | 0.341 | 0.971 | 0.963 | 0.993 |
+| ss_m40 | 0.1531 | 0.1555 | 0.444 | 0.574 | 1.147 | 1.107 | 1.003 |
+| ss_27 | 0.1532 | 0.1553 | 0.391 | 0.499 | 1.100 | 1.060 | 1.002 |
+| ss_125 | 0.1536 | 0.1553 | 0.373 | 0.436 | 1.026 | 0.990 | 0.999 |
+| ff_m40 | 0.1546 | 0.1534 | 0.241 | 0.236 | 1.048 | 1.058 | 0.995 |
+| ff_27 | 0.1545 | 0.1535 | 0.267 | 0.267 | 0.998 | 1.010 | 0.995 |
+| ff_125 | 0.1558 | 0.1538 | 0.313 | 0.311 | 0.920 | 0.938 | 0.986 |
 
-Currents are in uA and levels in V. These come from `signoff sim` of dac_headroom on the tree of commit ddddee5. The unit current stays within 1.2 % over the corners. A unit keeps 95 % of its current down to 0.31 V or less, well under the 0.8 V that the preamp drain reaches in an evaluation.
+Currents are in uA and levels in V. The unit current stays within 1.8 % over the corners, and the sizer's within 1.6 % of it. A unit keeps 95 % of its current down to 0.44 V or less, under the 0.8 V that the preamp drain reaches in an evaluation. The sizer reads the headroom up to 0.13 V high at the slow corners, on the safe side.
 
 ### Trimmed offset
 
-The trimmed_offset row ran the trim bench on 40 samples of the tile's schematic at tt_27 in `signoff run` on the tree of commit c717af3. All 40 passed, so no sample is listed as a miss. The codes reached a magnitude of 7 units, and the residual offsets lay between -0.9 and +1.1 mV. The row is judged on the extracted tile only once the tile is laid out.
+The trimmed_offset row ran the trim bench on 40 samples of the tile's schematic at tt_27 in the signoff run. All 40 passed, so no sample is listed as a miss. The codes reached a magnitude of 6 units, and the residual offsets lay between -1.1 and +1.1 mV. The row is judged on the extracted tile only once the tile is laid out.
 
-As a second simulation of the search, we compared the codes found by `make trim-vcm` with each sample's offset at code zero. In all eight samples the magnitude is the offset over the local LSB rounded down, and TRIM4 is 1 exactly for the positive offsets.
+As a second simulation of the search, we compared the codes that `make trim-vcm` found with each sample's offset at code zero. In all eight samples the magnitude is the offset over that sample's own unit value at 1.65 V, rounded down, and TRIM4 is 1 exactly for the positive offsets.
 
-The fault trim_sign_inverted swaps the two halves in the DAC's template. In the same signoff run every one of the 40 samples failed, and spec:trimmed_offset/schematic caught it with a share of 0.
+The fault trim_sign_inverted swaps the two halves in the DAC's template. In the signoff run all 40 samples failed, and spec:trimmed_offset/schematic caught it with a share of 0.
 
 ### Energy and static current
 
-The rows tile_energy and tile_static_current of our configuration hold the tile's schematic to the energy and static limits, with TRIM at zero and at full scale of each sign. Energy includes the IREF share, IREF times VDD over a period, which is 0.33 pJ. These are from the signoff run on the tree of commit c717af3 and the later `signoff sim` at ddddee5, which agreed.
+The rows tile_energy and tile_static_current of our configuration hold the tile's schematic to the energy and static limits, with TRIM at zero and at full scale of each sign. Energy includes the IREF share, IREF times VDD over a period, which is 0.33 pJ.
 
 | Row | Limit | Worst on the tile's schematic | Where |
 |---|---|---|---|
-| tile_energy | at most 3 pJ | 2.051 pJ | ff_125, TRIM4 = 1, full scale |
-| tile_static_current | at most 100 nA | 25.1 nA | ff_125, TRIM4 = 1, full scale, Vcm 1.4 V |
+| tile_energy | at most 3 pJ | 1.958 pJ | ff_125, TRIM4 = 1, full scale |
+| tile_static_current | at most 100 nA | 16.4 nA | ff_125, TRIM4 = 0, full scale, Vcm 1.4 V |
 
-At full scale the DAC adds 0.05 to 0.08 pJ over code zero, against 0.07 pJ predicted by the sizer. The tile at code zero draws 0.36 to 0.43 pJ more than crivo_core's schematic, which is the IREF share plus the DAC's cascodes on the drains.
+At full scale the DAC adds 0.07 to 0.10 pJ over code zero, against 0.08 pJ that the sizer predicts for the units' current through the reset phase. At code zero the tile draws 0.43 to 0.45 pJ more than crivo_core's schematic did in the acceptance run of the sizer's issue, on the same core. That is the IREF share and 0.10 to 0.12 pJ more, against 0.10 to 0.12 pJ that the sizer predicts for the cascodes on the drains. The extracted core drew 2.19 pJ at ff_125, so we expect the extracted tile near 2.7 pJ, before the wiring of the DAC.
 
-The static bench reads the supply current 5 ns after clk2. At cold corners with Vcm 3.0 V the tile reads down to -0.21 nA there. A run with the DAC on its own supply showed this current in the core's own VDD, while its nodes settle after the decision. The bench lists idd_na as printed, so a negative reading counts as it stands.
+The static bench reads the supply current 5 ns after clk2. At cold corners with Vcm 3.0 V the tile read down to -0.03 nA there in this run, and down to -0.21 nA on an earlier form of the tile. A run of that form with the DAC on its own supply showed the current in the core's own VDD, while its nodes settle after the decision. The bench lists idd_na as printed, so a negative reading counts as it stands.
 
 ## Costs
 
-The trim bench on the tile's schematic takes 14 comparisons a sample at a 50 ps print step. Its 40 samples took 49 s on 8 cores, about 6.3 CPU-minutes, in a `signoff sim` on the first form of the tile. On the offset bench's 10 ps step a comparison costs about 2.5 times as much. With 50 ps the transfer curve at tt_27 moved by at most 0.1 mV against a run at 10 ps, on an earlier form of the tile in this issue's work.
+The trim bench on the tile's schematic takes 14 comparisons a sample at a 50 ps print step. On the offset bench's 10 ps step a comparison costs about 2.5 times as much. With 50 ps the transfer curve at tt_27 moved by at most 0.1 mV against a run at 10 ps, on an earlier form of the tile in this issue's work. doc/ci_time.md gives the cost of the new rows in CI.
