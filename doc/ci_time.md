@@ -122,3 +122,24 @@ With KLU we take 1.8 s, the highest of our three runs. The offset bench then cos
 The budget is much closer, but it still does not hold as planned. The three benches take more than half of the 7,500 s before the faults rerun them, and the tile adds the DAC and bias, so its comparison will cost more still. Before the offset bench is added, the benches that search over many comparisons have to use fewer, or a comparison has to become cheaper still. We will record the figure again with each bench that lands.
 
 The offset bench has now landed with ten comparisons a sample instead of twelve, but each comparison runs two clock periods. A sample costs 20.8 s of CPU, a little less than twelve of the 30 ns comparisons timed above with their model load. Its row and its fault together take about 28 CPU-minutes, and in wall time the faults now take longer than every other part of CI together. The trim bench and cm_sweep are still to come.
+
+## Trim DAC and tile
+
+This release adds these to CI, all on the tile's schematic.
+
+- The trimmed_offset row runs the trim bench on 40 samples, 14 comparisons each at a 50 ps print step. Its fault trim_sign_inverted runs it again, and the faults' clean copy runs it a third time.
+- The rows tile_energy and tile_static_current of our configuration run the tile's decision and static benches at nine corners, at three codes, and the static one at four Vcm values. That is 27 and 108 runs, each with its own model load.
+- The row dac_headroom runs one DC sweep at each of nine corners.
+- The sizer's trim section adds about 20 s to each sizer run, and tests/test_sizer.py runs the sizer three times more.
+
+We ran `.ci/run` on a fresh clone of commit 5ad405a with an empty HOME and CI=true, on 8 cores. It exited 0 with SIGNOFF OPEN. pytest passed 293 tests with the two listed misses, all six faults were caught, and the acceptance check passed with its listed energy miss.
+
+| Part | Wall time on 8 cores |
+|---|---|
+| pytest | 266 s |
+| spec (the core's rows on the extracted core, the tile's rows on its schematic) | 340 s |
+| faults (six, each rebuilt and rerun on its row, and their clean copy) | 856 s |
+| package install, tables, Pelgrom fit, sizer, layout, DRC, LVS, extraction and acceptance | about 210 s |
+| whole `.ci/run` | 1,672 s |
+
+The run used 6,414 CPU-s, 106.9 CPU-minutes, against 82.5 CPU-minutes for the last run before this release. Half of it is 53 minutes, and the last run on 2 cores took 16 % longer than half its CPU time, which would give about 62 minutes, past the plan's 60. We have not run it on 2 cores. pytest grew from 94 s to 266 s, most of it in the extra sizer runs of tests/test_sizer.py. We did not time the trim row on its own in this run. In a `signoff sim` on the first form of the tile, its 40 samples took 49 s on 8 cores and 6.3 CPU-minutes.
