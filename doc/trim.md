@@ -35,7 +35,7 @@ TRIM[4:0] is spelled TRIM4, TRIM3, TRIM2, TRIM1 and TRIM0 in SPICE and in the la
 ## Normal operation
 
 - The code is static. Mh and Mb are set by TRIM levels alone, not by the clock, so the selected units run through the reset phase as well. Their inner nodes are settled when clk1 rises, and the unit delivers its current from the first moment of evaluation.
-- During reset the selected units draw their current from VDD through the reset devices, the switches and the drain. At full scale that is 15 units for half a period, about 0.07 pJ.
+- During reset the selected units draw their current from VDD through the reset devices, the switches and the drain. At full scale that is 15 units for half a period, about 0.08 pJ.
 - During evaluation the units take their current from the drain, which the pair would have emptied anyway.
 - After a decision both drains are empty and the units starve. No path from VDD through the DAC is left, because the switch of the rising side is cut by its falling latch node.
 
@@ -57,10 +57,10 @@ The sizer (doc/sizer.md) sizes the trim cells from design/crivo_sizer.toml and w
 
 ## What was tried before this design
 
-We reached the design above in five steps, on the tile's schematic in this issue's work. Only the last form is in a commit, c717af3. The offsets of the first two came from the transfer bench's bisection at codes -15, -10, -5, 0, 5, 10 and 15 at tt_27.
+We reached the design above in five steps, on the tile's schematic in this issue's work. The first was a prototype outside any commit. Commits 4b7f60b and 8536206 hold the forms of steps 2 to 4, and c717af3 that of step 5, and some figures below came from prototypes between them. The offsets of the first two steps came from the transfer bench's bisection at codes -15, -10, -5, 0, 5, 10 and 15 at tt_27.
 
 - **Foot switches gated by clk1**, as the plan had it, through a three-input NAND and an inverter per branch, with units of 0.42 um x 4 um and a cascode bias from a long nfet held on by VDD. The cascode gate, the IREF node, had no decoupling and fell from 2.0 V to 1.0 V in each evaluation as thirty cascode drains swung with the preamp drains. With units of about 0.36 uA the LSB was 0.14 mV. With larger units the curve jumped, to more than 25 mV at code 1 for 2.9 uA units. A clock-gated unit starts each evaluation with its inner nodes pumped up by the drains, so its cascode stays off for nanoseconds, while the pair decides in well under one.
-- **Static foot switches** with a 25 um2 gate capacitor on each bias line. The curve became straight, and units of 0.12 uA gave an LSB of 1.04 mV. The price is the units' current through the reset phase, about 0.07 pJ at full scale.
+- **Static foot switches** with a 25 um2 gate capacitor on each bias line. The curve became straight, and units of 0.12 uA gave an LSB of 1.04 mV. The price is the units' current through the reset phase, under 0.1 pJ at full scale.
 - **The half select above the sinks.** The tile's supply current 5 ns after clk2 reached 220 nA at ss_125 with Vcm 1.4 V and full scale. After a decision the units' inner nodes empty slowly, and the select gates, driven from VDD by the TRIM4 inverter, followed them. With the select below the sinks, where no node moves, the worst reading of that prototype fell to 18 nA.
 - **A long nfet held on by VDD** set the cascode gate one overdrive above the sinks' gate. With the bias cell on a supply of its own, about 2 nA flowed back into that supply through the nfet's gate while the bias lines rippled, and the tile read negative supply currents of up to 2 nA. That is more than the gate's capacitance explains, and we did not find why. The self-cascode replaced the nfet and took VDD out of the bias cell.
 - **Cascodes of 1.68 um a unit**, the width that gave the lowest headroom. The tile at code zero then drew 0.52 to 0.56 pJ more than crivo_core's schematic, of which only 0.33 pJ is the IREF share. The rest is mostly the 25 um of cascode on each drain. The sizer now takes the narrowest cascode that holds the headroom, and counts the cascodes' capacitance in the DAC's energy.
