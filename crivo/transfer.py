@@ -7,6 +7,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from crivo import acceptance
+from crivo.acceptance import positive
+
 CODES = range(-15, 16)
 TYPICAL = "tt_27"
 
@@ -32,17 +35,10 @@ class Curve:
 
 
 def read(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise TransferError(f"no {what} file {path}")
     try:
-        return path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise TransferError(f"can't read {what} file {path}: {error}") from None
-
-
-def positive(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
+        return acceptance.read(path, what)
+    except acceptance.AcceptanceError as error:
+        raise TransferError(str(error)) from None
 
 
 # READING

@@ -11,7 +11,7 @@ X{{ name }}{% if size.fingers > 1 %}_{{ finger }}{% endif %} {{ drain }} {{ gate
 * crivo_core, rendered by crivo.netlist from crivo/templates/crivo_core.spice.j2
 * and {{ design_name }}; edit those, not this file
 {#- The tile places these devices directly, so that the trim DAC reaches the
-preamp drains and clk1, which are not ports of crivo_core -#}
+preamp drains, which are not ports of crivo_core -#}
 {%- macro devices() %}
 * CLOCK BUFFER AND DELAY
 {{ inverter("Mck1", "CLK", "clk_bar", s.clock_in) }}
