@@ -6,7 +6,7 @@ NETLIST := build/netlist/crivo_core.spice
 TILE_NETLIST := build/netlist/crivo_tile.spice
 GDS := build/gds/crivo_core.gds
 
-.PHONY: all deps size netlist layout acceptance referral-gains tables table-files pelgrom plots signoff unit test extracted comparison-cost offset-staircase trim-transfer trim-vcm clean FORCE
+.PHONY: all deps size netlist layout acceptance referral-gains tables table-files pelgrom plots signoff unit test extracted comparison-cost offset-staircase trim-transfer trim-residual trim-vcm clean FORCE
 
 all: deps tables pelgrom size netlist layout signoff
 
@@ -113,6 +113,10 @@ trim-transfer: size netlist
 	signoff sim signoff/comparator.toml trim_transfer --schematic -j $(JOBS) --out build/signoff/trim_transfer
 	$(PYTHON) -m crivo.transfer build/signoff/trim_transfer/spec/trim_transfer \
 		--design design/crivo_sizer.toml --report build/signoff/comparator/report.json
+
+# Residual offset of the 40 samples after the trim search, which no row reads
+trim-residual: size netlist
+	signoff sim signoff/comparator.toml trim --schematic --at steps=7 -j $(JOBS) --out build/signoff/trim_residual
 
 # Offset at Vcm 1.4, 1.65 and 3.0 V of eight schematic samples, at the trim
 # code found at 1.65 V and at code zero

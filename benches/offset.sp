@@ -1,8 +1,8 @@
 crivo_core offset bench
 
-.param vin = 0
 .param edge = 100p
 .param period = {1/fclk}
+.param print_step = 50p
 
 * SEARCH WINDOW
 * Ten halvings of +-102.4 mV leave an interval of 0.2 mV. An offset outside
@@ -15,9 +15,14 @@ Vvdd VDD 0 {vdd}
 Vvss VSS 0 0
 Vclk CLK 0 PULSE(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
 
-* INPUTS, INP - INN = vin
-Vinp INP 0 {vcm+vin/2}
-Vinn INN 0 {vcm-vin/2}
+* INPUTS, INP - INN = v(vin)
+* The search sets Vstep between comparisons. The RC gives the step an edge of
+* about 0.2 ns, as the converter's switching would.
+Vstep VIN_STEP 0 0
+Rstep VIN_STEP VIN 1k
+Cstep VIN 0 0.1p
+Binp INP 0 V = {vcm} + v(vin)/2
+Binn INN 0 V = {vcm} - v(vin)/2
 
 * DEVICE UNDER TEST
 Xdut VDD VSS INP INN CLK OUTP OUTN crivo_core
@@ -28,30 +33,39 @@ Cloadn OUTN 0 {cload}
 .csparam period_value = {period}
 .csparam window_value = {window}
 .csparam steps_value = {steps}
+.csparam print_step_value = {print_step}
 
 .control
 let midpoint = vdd_value/2
-let stop = 2*period_value
+let period = period_value
 let low = -window_value
 let high = window_value
+let middle = 0
 let positive = 0
 let negative = 0
 let undecided = 0
-
-* BISECTION ON THE COMPARATOR'S OWN DECISIONS
-* Each comparison starts from the operating point with CLK low and is read at
-* the end of the second evaluation phase. The first one only settles the
-* drains, which the operating point leaves near 2.6 V instead of the 2.2 V
-* that a reset phase reaches. Read after the first, offsets came out up to
-* 0.6 mV apart on the hand-sized schematic at tt_27.
 let step = 0
+let read_time = 0
+let change_time = 0
+
+* BISECTION IN ONE TRANSIENT
+* Period 0 settles the drains from the operating point, which leaves them near
+* 2.6 V instead of the 2.2 V that a reset phase reaches. Comparison k runs in
+* period k and is read at its end. The next input is set a quarter period
+* into the following reset phase, where the transient stops for it.
+let k = 1
+while k < steps_value
+  let change_time = (k + 1.25)*period
+  stop when time = $&change_time
+  let k = k + 1
+end
+let stop_time = (steps_value + 1)*period
+tran $&print_step_value $&stop_time
+
 while step < steps_value
-  let middle = (low + high)/2
-  alterparam vin = $&middle
-  reset
-  tran 10p $&stop
-  meas tran outp_end find v(outp) at=$&stop
-  meas tran outn_end find v(outn) at=$&stop
+  let read_time = (step + 2)*period
+  meas tran outp_end find v(outp) at=$&read_time
+  meas tran outn_end find v(outn) at=$&read_time
   if (outp_end gt midpoint) & (outn_end lt midpoint)
     let high = middle
     let positive = positive + 1
@@ -64,6 +78,11 @@ while step < steps_value
     end
   end
   let step = step + 1
+  if step < steps_value
+    let middle = (low + high)/2
+    alter vstep dc = $&middle
+    resume
+  end
 end
 
 * RESULT

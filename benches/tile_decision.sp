@@ -3,6 +3,7 @@ crivo_tile decision bench
 .param edge = 100p
 .param iref = 5u
 .param period = {1/fclk}
+.param print_step = 10p
 
 * SUPPLY AND CLOCK
 Vvdd VDD 0 {vdd}
@@ -41,13 +42,14 @@ Cloadn OUTN 0 {cload}
 
 .csparam vdd_value = {vdd}
 .csparam period_value = {period}
+.csparam print_step_value = {print_step}
 
 .control
 let period = period_value
 let half = period/2
 let midpoint = vdd_value/2
 let stop = 3*period
-tran 10p $&stop
+tran $&print_step_value $&stop
 
 * ONE MILLIVOLT COMPARISONS
 * Periods 1 and 2, each a reset phase and then an evaluation phase. Energy is

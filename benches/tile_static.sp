@@ -5,6 +5,7 @@ crivo_tile static bench
 .param edge = 100p
 .param iref = 5u
 .param period = {1/fclk}
+.param print_step = 10p
 
 * SUPPLY AND CLOCK
 Vvdd VDD 0 {vdd}
@@ -48,6 +49,7 @@ Cloadn OUTN 0 {cload}
 
 .csparam vdd_value = {vdd}
 .csparam period_value = {period}
+.csparam print_step_value = {print_step}
 
 .control
 let period = period_value
@@ -59,7 +61,7 @@ let stop = 5*period
 * about 0.35 uA from one step to the next, so one sample reads hundreds of nA.
 * Gear does not ring.
 option method=gear
-tran 10p $&stop
+tran $&print_step_value $&stop
 
 * CURRENT AFTER EACH DECISION
 * Periods 1 to 4, drawn current positive

@@ -4,12 +4,14 @@ crivo_tile trim bench
 .param edge = 100p
 .param period = {1/fclk}
 .param iref = 5u
+.param print_step = 50p
 
 * RESIDUAL WINDOW
 * Seven halvings of +-12.8 mV leave an interval of 0.2 mV. A residual outside
-* the window is printed as the window's edge.
+* the window is printed as the window's edge. No row reads the residual, so
+* the row's run takes no steps and make trim-residual takes seven.
 .param window = 12.8m
-.param steps = 7
+.param steps = 0
 
 * TRIM CODE, ONE LEVEL PER BIT
 .param t4 = 0
@@ -47,6 +49,7 @@ Cloadn OUTN 0 {cload}
 .csparam limit_value = {trim_limit_mv*1e-3}
 .csparam window_value = {window}
 .csparam steps_value = {steps}
+.csparam print_step_value = {print_step}
 
 .control
 * Every vector is made before the first analysis. One made later belongs to
@@ -72,17 +75,17 @@ let step = 0
 let vos_trim_mv = 0
 
 * Each comparison starts from the operating point and is read at the end of
-* the second evaluation phase, as in the offset bench. decision is +1 for
-* OUTP high, -1 for OUTN high and 0 for neither. The print step is 50 ps
-* rather than the offset bench's 10 ps, which lets ngspice take longer steps
-* and makes a comparison on the tile about 2.5 times cheaper.
+* the second evaluation phase. decision is +1 for OUTP high, -1 for OUTN high
+* and 0 for neither. The search does not run in one transient as the offset
+* bench does: there the DAC's units carry over from one code to the next, and
+* the search ends a code or two higher (doc/trim.md).
 
 * SIGN FROM THE DECISION AT CODE ZERO
 * OUTN high with the inputs shorted means a positive offset, which TRIM4
 * high moves negative
 alterparam vin = 0
 reset
-tran 50p $&stop
+tran $&print_step_value $&stop
 meas tran outp_end find v(outp) at=$&stop
 meas tran outn_end find v(outn) at=$&stop
 if (outp_end gt midpoint) & (outn_end lt midpoint)
@@ -104,7 +107,7 @@ alterparam t4 = $&sign_bit
 while bit ge 0
   alterparam t$&bit = 1
   reset
-  tran 50p $&stop
+  tran $&print_step_value $&stop
   meas tran outp_end find v(outp) at=$&stop
   meas tran outn_end find v(outn) at=$&stop
   let decision = 0
@@ -131,7 +134,7 @@ while proof ge -1
   let probe = proof*limit_value
   alterparam vin = $&probe
   reset
-  tran 50p $&stop
+  tran $&print_step_value $&stop
   meas tran outp_end find v(outp) at=$&stop
   meas tran outn_end find v(outn) at=$&stop
   let decision = 0
@@ -150,12 +153,12 @@ while proof ge -1
   let proof = proof - 2
 end
 
-* RESIDUAL OFFSET FOR THE RECORD
+* RESIDUAL OFFSET, FOR THE RECORD ONLY
 while step < steps_value
   let middle = (low + high)/2
   alterparam vin = $&middle
   reset
-  tran 50p $&stop
+  tran $&print_step_value $&stop
   meas tran outp_end find v(outp) at=$&stop
   meas tran outn_end find v(outn) at=$&stop
   if (outp_end gt midpoint) & (outn_end lt midpoint)
@@ -183,8 +186,10 @@ end
 * A comparison without a decision prints no result, which fails the row
 if undecided eq 0
   echo "trim_code = $&trim_code"
-  echo "vos_trim_mv = $&vos_trim_mv"
   echo "trim_pass = $&trim_pass"
+  if steps_value gt 0
+    echo "vos_trim_mv = $&vos_trim_mv"
+  end
 else
   echo "trim: $&undecided comparisons without a decision"
 end

@@ -17,7 +17,7 @@ SHIFT_MV = 3.0
 BEYOND_MV = 150.0
 TOLERANCE_MV = 0.25
 
-INP_SOURCE = "Vinp INP 0 {vcm+vin/2}"
+INP_SOURCE = "Binp INP 0 V = {vcm} + v(vin)/2"
 
 # As the sign-off tool writes it for every bench run
 SPICEINIT = """set num_threads=1
@@ -50,7 +50,7 @@ def shifted(lines, shift_mv):
     """Bench lines with a source of SHIFT_MV in series with INP, adding to what the comparator sees."""
     assert INP_SOURCE in lines, f"no line {INP_SOURCE!r} in the bench, the series source has nowhere to go"
     index = lines.index(INP_SOURCE)
-    source = ["Vinp INP_source 0 {vcm+vin/2}", f"Vshift INP INP_source {shift_mv:g}m"]
+    source = ["Binp INP_source 0 V = {vcm} + v(vin)/2", f"Vshift INP INP_source {shift_mv:g}m"]
     return lines[:index] + source + lines[index + 1:]
 
 
@@ -145,4 +145,4 @@ def test_missing_offset_tells_the_bench_reason():
 
 def test_changed_inp_source_fails():
     with pytest.raises(AssertionError, match="no line"):
-        shifted(["Vinp INP 0 {vcm+vin}"], SHIFT_MV)
+        shifted(["Binp INP 0 V = {vcm} + v(vin)"], SHIFT_MV)
