@@ -6,7 +6,7 @@ NETLIST := build/netlist/crivo_core.spice
 TILE_NETLIST := build/netlist/crivo_tile.spice
 GDS := build/gds/crivo_core.gds
 
-.PHONY: all deps size netlist layout acceptance referral-gains tables table-files pelgrom plots signoff unit test extracted comparison-cost offset-staircase trim-transfer trim-vcm clean FORCE
+.PHONY: all deps size netlist layout acceptance referral-gains tables table-files pelgrom plots signoff unit test extracted comparison-cost offset-staircase trim-transfer trim-vcm print-step clean FORCE
 
 all: deps tables pelgrom size netlist layout signoff
 
@@ -119,6 +119,23 @@ trim-transfer: size netlist
 trim-vcm: size netlist
 	$(PYTHON) char/trim_vcm.py
 	$(PYTHON) char/trim_vcm.py --code-zero
+
+# Longest print step of each bench whose figures match a 10 ps run (issue 14).
+# The core's benches run on the extracted core, offset on its 40 samples at
+# tt_27, and the tile's on its schematic. This takes hours of CPU, and every
+# bench must read .param print_step. make print-step-BENCH runs one.
+PRINT_STEPS := 1e-11,2e-11,5e-11,1e-10,2e-10
+CORE_STEP_BENCHES := decision static offset
+TILE_STEP_BENCHES := trim tile_decision tile_static
+
+.PHONY: $(addprefix print-step-,$(CORE_STEP_BENCHES) $(TILE_STEP_BENCHES))
+print-step: $(addprefix print-step-,$(CORE_STEP_BENCHES) $(TILE_STEP_BENCHES))
+
+$(addprefix print-step-,$(CORE_STEP_BENCHES)): print-step-%: size netlist layout
+	$(PYTHON) char/print_step.py $* --steps $(PRINT_STEPS) -j $(JOBS) --work build/char/print_step/$*
+
+$(addprefix print-step-,$(TILE_STEP_BENCHES)): print-step-%: size netlist
+	$(PYTHON) char/print_step.py $* --steps $(PRINT_STEPS) --schematic -j $(JOBS) --work build/char/print_step/$*
 
 clean:
 	rm -rf build spec

@@ -39,7 +39,7 @@ doc/devices.md describes the tables and the fit, doc/sizer.md the sizer and its 
     python -m crivo.tables query nfet_g5v0d10v5 --corner tt_27 --length 1 --vgs 1.2 --vds 1.65 --vsb 0
     python -m crivo.tables reverse nfet_g5v0d10v5 --corner tt_27 --length 1 --vds 1.65 --gm-id 12
 
-Five targets run outside CI.
+These targets run outside CI.
 
 | Target | Result |
 |---|---|
@@ -49,6 +49,7 @@ Five targets run outside CI.
 | `make referral-gains` | the regression behind the sizer's referral gains, on five sizes of the schematic (doc/sizer.md) |
 | `make trim-transfer` | the tile's trim transfer curve at nine corners, and our check of it (doc/trim.md) |
 | `make trim-vcm` | the offset at Vcm 1.4, 1.65 and 3.0 V of eight schematic samples at their trim code (doc/trim.md) |
+| `make print-step` | for each transient bench, the longest print step whose figures match a 10 ps run within char/print_step.py's tolerances; hours of CPU, and each bench must read `.param print_step` |
 | `python -m crivo.tables accuracy DEVICE` | table against direct sweeps at every cell centre of the bias grid and at lengths off the grid |
 
 ## Layout of the repository
@@ -58,7 +59,7 @@ Five targets run outside CI.
 | crivo/ | the package: sizer, acceptance check, netlist rendering, templates, layout generator, offset staircase, device tables, Pelgrom fit |
 | design/ | our design choices for the sizer, and the sizes that it wrote |
 | benches/ | ngspice decks that signoff runs |
-| char/ | the comparison-cost script and deck, and the referral-gain regression |
+| char/ | the comparison-cost script and deck, the referral-gain regression and the print-step study |
 | signoff/ | comparator.toml, the locked comparator.limits.toml, pending |
 | tests/ | pytest, with tests/cases/ for own inputs and tests/faults/ for planted bugs |
 | doc/ | design review table, CI time, design notes, device note with its plot generator |
