@@ -6,7 +6,7 @@ NETLIST := build/netlist/crivo_core.spice
 TILE_NETLIST := build/netlist/crivo_tile.spice
 GDS := build/gds/crivo_core.gds
 
-.PHONY: all deps size netlist layout acceptance referral-gains tables table-files pelgrom plots signoff unit test extracted comparison-cost offset-staircase trim-transfer trim-residual trim-vcm print-step clean FORCE
+.PHONY: all deps size netlist layout acceptance referral-gains tables table-files pelgrom plots signoff unit test extracted comparison-cost offset-staircase trim-transfer trim-residual trim-sequence trim-vcm print-step clean FORCE
 
 all: deps tables pelgrom size netlist layout signoff
 
@@ -118,6 +118,11 @@ trim-transfer: size netlist
 trim-residual: size netlist
 	signoff sim signoff/comparator.toml trim --schematic --at steps=7 -j $(JOBS) --out build/signoff/trim_residual
 
+# The trim search in one transient, with no settling period after a code
+# change and with one, on the row's 40 samples
+trim-sequence: size netlist
+	signoff sim signoff/comparator.toml trim_sequence --schematic --samples 40 --at settle_periods=0,1 -j $(JOBS) --out build/signoff/trim_sequence
+
 # Offset at Vcm 1.4, 1.65 and 3.0 V of eight schematic samples, at the trim
 # code found at 1.65 V and at code zero
 trim-vcm: size netlist
@@ -129,7 +134,7 @@ trim-vcm: size netlist
 # tt_27, and the tile's on its schematic. This takes hours of CPU, and every
 # bench must read .param print_step. make print-step-BENCH runs one.
 PRINT_STEPS := 1e-11,2e-11,5e-11,1e-10,2e-10
-CORE_STEP_BENCHES := decision static offset
+CORE_STEP_BENCHES := decision recovery static offset
 TILE_STEP_BENCHES := trim tile_decision tile_static
 
 .PHONY: $(addprefix print-step-,$(CORE_STEP_BENCHES) $(TILE_STEP_BENCHES))

@@ -18,10 +18,12 @@ JOBS = 2
 # bisection whose last decision flips moves outp_end by VDD and vos_mv by the
 # one interval that vos_mv allows.
 FIGURES = {
-    # Decisions and codes, exact
+    # Decisions, exact
     "recovered": 0,
-    "trim_code": 0,
     "trim_pass": 0,
+
+    # One code, read as a signed code
+    "trim_code": 1,
 
     # Absolute
     "delay_ns": 0.005,
@@ -46,6 +48,12 @@ FIGURES = {
     "bias_charge": "energy_pj",
     "supply_current": "idd_na",
 }
+
+# A trim code is sign and magnitude, TRIM4 and TRIM3 to TRIM0. Read as a
+# signed code, 0 and 16 are the same DAC state, no unit on either half. A
+# sample whose residual lies within a hair of a bit's boundary keeps or drops
+# that bit with any change of step, which moves its code by one.
+SIGNED_CODES = ("trim_code",)
 
 # Printed numbers carry binary rounding, so a difference of exactly one
 # tolerance, such as one bisection interval, can read a hair above it
@@ -262,6 +270,12 @@ def arrange(runs, steps):
     return groups, errors
 
 
+def signed_code(code):
+    if code != int(code) or not 0 <= code <= 31:
+        raise PrintStepError(f"trim code {code:g} is not a whole number from 0 to 31")
+    return -(code - 16) if code >= 16 else code
+
+
 def within(difference, tolerance):
     return difference <= tolerance * (1 + ROUNDING)
 
@@ -276,6 +290,8 @@ def compare(groups, steps):
             for name, values in run.figures.items():
                 difference = result.differences.setdefault(name, Difference())
                 for index, (value, wanted) in enumerate(zip(values, reference.figures[name]), 1):
+                    if name in SIGNED_CODES:
+                        value, wanted = signed_code(value), signed_code(wanted)
                     gap = abs(value - wanted)
                     difference.values += 1
                     difference.differing += gap != 0
@@ -384,11 +400,17 @@ def main(argv=None):
     except (PrintStepError, OSError) as error:
         errors = [str(error)]
 
+    if not errors:
+        try:
+            results = compare(groups, steps)
+        except PrintStepError as error:
+            errors = [str(error)]
+
     if errors:
         for error in errors:
             print(f"print_step: {error}", file=sys.stderr)
         return 1
-    print_report(args.bench, steps, groups, compare(groups, steps), missed)
+    print_report(args.bench, steps, groups, results, missed)
     return 0
 
 

@@ -89,16 +89,17 @@ def test_folder_names_group_by_all_but_the_step(tmp_path):
 # TOLERANCES
 
 ABSOLUTE = [(name, tolerance) for name, tolerance in print_step.FIGURES.items() if not isinstance(tolerance, str) and tolerance > 0]
+SCALAR = [(name, tolerance) for name, tolerance in ABSOLUTE if name not in print_step.SIGNED_CODES]
 EXACT = [name for name, tolerance in print_step.FIGURES.items() if tolerance == 0]
 
 
 def test_table_holds_the_issue_figures():
-    assert dict(ABSOLUTE) == {"delay_ns": 0.005, "t12_ns": 0.005, "energy_pj": 0.005, "loser_peak_v": 0.01,
-                              "idd_na": 0.5, "vos_mv": 0.2, "vos_trim_mv": 0.2}
-    assert EXACT == ["recovered", "trim_code", "trim_pass"]
+    assert dict(ABSOLUTE) == {"trim_code": 1, "delay_ns": 0.005, "t12_ns": 0.005, "energy_pj": 0.005,
+                              "loser_peak_v": 0.01, "idd_na": 0.5, "vos_mv": 0.2, "vos_trim_mv": 0.2}
+    assert EXACT == ["recovered", "trim_pass"]
 
 
-@pytest.mark.parametrize("name, tolerance", ABSOLUTE)
+@pytest.mark.parametrize("name, tolerance", SCALAR)
 @pytest.mark.parametrize("factor, holds", [(0.999, True), (1.0, True), (1.001, False)])
 def test_absolute_tolerance(tmp_path, capsys, name, tolerance, factor, holds):
     base = 0.4585
@@ -128,6 +129,25 @@ def test_exact(tmp_path, capsys, name, value, holds):
     assert code == 0, err
     assert (f"| {name} | exact |" in out) and ("| yes |" in out) == holds
     assert answer(out)[0].startswith("longest step: 5e-11 s" if holds else "longest step: none")
+
+
+@pytest.mark.parametrize("reference, other, holds", [
+    (19, 20, True), (20, 19, True), (3, 1, False), (1, 3, False),
+    (0, 16, True), (16, 0, True), (17, 1, False), (1, 17, False), (16, 17, True), (18, 16, False)])
+def test_signed_trim_code(tmp_path, capsys, reference, other, holds):
+    runs = {"tt_27_print_step_1e-11_sample_1": [f"trim_code = {reference}"],
+            "tt_27_print_step_5e-11_sample_1": [f"trim_code = {other}"]}
+    code, out, err = study(tmp_path, capsys, runs, bench="trim")
+    assert code == 0, err
+    assert answer(out)[0].startswith("longest step: 5e-11 s" if holds else "longest step: none")
+
+
+@pytest.mark.parametrize("value", ["32", "-1", "2.5"])
+def test_trim_code_out_of_range_fails(tmp_path, capsys, value):
+    runs = {"tt_27_print_step_1e-11_sample_1": ["trim_code = 2"], "tt_27_print_step_5e-11_sample_1": [f"trim_code = {value}"]}
+    code, out, err = study(tmp_path, capsys, runs, bench="trim")
+    assert code != 0
+    assert "not a whole number from 0 to 31" in err
 
 
 def test_measure_is_printed_not_judged(tmp_path, capsys):
