@@ -134,7 +134,7 @@ trim-vcm: size netlist
 # tt_27, and the tile's on its schematic. This takes hours of CPU, and every
 # bench must read .param print_step. make print-step-BENCH runs one.
 PRINT_STEPS := 1e-11,2e-11,5e-11,1e-10,2e-10
-CORE_STEP_BENCHES := decision recovery static offset
+CORE_STEP_BENCHES := decision losing recovery static offset
 TILE_STEP_BENCHES := trim tile_decision tile_static
 
 .PHONY: $(addprefix print-step-,$(CORE_STEP_BENCHES) $(TILE_STEP_BENCHES))

@@ -2,7 +2,7 @@ crivo_core decision bench
 
 .param edge = 100p
 .param period = {1/fclk}
-.param print_step = 10p
+.param print_step = 20p
 
 * SUPPLY AND CLOCK
 Vvdd VDD 0 {vdd}

@@ -2,7 +2,7 @@ crivo_core offset bench
 
 .param edge = 100p
 .param period = {1/fclk}
-.param print_step = 50p
+.param print_step = 100p
 
 * SEARCH WINDOW
 * Ten halvings of +-102.4 mV leave an interval of 0.2 mV. An offset outside

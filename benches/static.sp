@@ -4,7 +4,7 @@ crivo_core static bench
 .param large = 0.5
 .param edge = 100p
 .param period = {1/fclk}
-.param print_step = 10p
+.param print_step = 100p
 
 * SUPPLY AND CLOCK
 Vvdd VDD 0 {vdd}

@@ -3,7 +3,7 @@ crivo_tile decision bench
 .param edge = 100p
 .param iref = 5u
 .param period = {1/fclk}
-.param print_step = 10p
+.param print_step = 20p
 
 * SUPPLY AND CLOCK
 Vvdd VDD 0 {vdd}

@@ -4,7 +4,7 @@ crivo_tile trim bench
 .param edge = 100p
 .param period = {1/fclk}
 .param iref = 5u
-.param print_step = 50p
+.param print_step = 100p
 
 * RESIDUAL WINDOW
 * Seven halvings of +-12.8 mV leave an interval of 0.2 mV. A residual outside
