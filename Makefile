@@ -95,8 +95,8 @@ extracted: netlist layout
 	signoff extract signoff/comparator.toml crivo_core
 
 comparison-cost: extracted
-	char/comparison_cost.sh build/extracted/crivo_core.spice 10
-	char/comparison_cost.sh $(NETLIST) 10
+	PYTHON=$(PYTHON) char/comparison_cost.sh build/extracted/crivo_core.spice 10
+	PYTHON=$(PYTHON) char/comparison_cost.sh $(NETLIST) 10
 
 offset-staircase: extracted
 	echo $(CORNERS) | tr ' ' '\n' | xargs -P $(JOBS) -I CORNER \

@@ -15,8 +15,16 @@ esac
 work=build/char/comparison_cost
 mkdir -p "$work"
 
+# The tt section's own lines stand in for a .lib line, which costs ngspice
+# seconds of CPU on the kit's library and would count in the model load
+models="$work/models_tt.spice"
+if ! "${PYTHON:-python3}" -m crivo.spice tt > "$models"; then
+    echo "comparison_cost: no model lines of section tt" >&2
+    exit 1
+fi
+
 cpu() {
-    sed -e "s|@MODELS@|$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice|" \
+    sed -e "/^@MODELS@\$/r $models" -e "/^@MODELS@\$/d" \
         -e "s|@NETLIST@|$netlist|" -e "s|@COUNT@|$1|" char/comparison_cost.sp.in > "$work/deck_$1.sp"
     if ! /usr/bin/time -f "%U %S" -o "$work/time_$1.txt" ngspice -b "$work/deck_$1.sp" > "$work/run_$1.txt" 2>&1 \
         || grep -q -i -E "error|aborted" "$work/run_$1.txt"; then

@@ -210,7 +210,7 @@ def deck(device, corner, width, length, pairs, seed, raw):
     lines = [
         f"* pelgrom {device} w {width} l {length}",
         f".option seed={seed}",
-        f".lib {spice.models()} {corner['process']}_mm",
+        *spice.library_section(f"{corner['process']}_mm"),
         f".temp {corner['temp']}",
         f"Vd d 0 {sign * corner['vdd']}",
         "Vg g 0 0",

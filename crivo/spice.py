@@ -1,6 +1,8 @@
+import argparse
 import os
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -17,6 +19,9 @@ class SpiceError(Exception):
     pass
 
 
+# MODEL LIBRARY
+
+
 def models():
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -25,6 +30,111 @@ def models():
     if not path.is_file():
         raise SpiceError(f"no model library {path}")
     return path
+
+
+def library_section(section, library=None):
+    """Lines of one section of a model library, to stand in place of its .lib line.
+
+    Every .include comes out with an absolute path and every nested
+    .lib FILE SECTION is expanded in place. ngspice's own .lib costs seconds
+    of CPU a process on the kit's combined library (doc/ci_time.md). Comments
+    and blank lines are left out, and any line other than .param, its
+    continuations, .include and .lib fails.
+    """
+    path = models() if library is None else Path(library)
+    return expand(path, section, [])
+
+
+def expand(library, section, parents):
+    library = absolute(library)
+    if (library, section) in parents:
+        chain = " -> ".join(f"{name} of {file}" for file, name in [*parents, (library, section)])
+        raise SpiceError(f"section {section} of {library} includes itself: {chain}")
+    known = library_sections(library)
+    if section not in known:
+        raise SpiceError(f"no section {section} in {library}; known sections are {', '.join(known)}")
+
+    lines = []
+    loads = 0
+    in_param = False
+    for number, line in known[section]:
+        words = line.split()
+        where = f"line {number} of {library}, section {section}"
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword.startswith("+"):
+            if not in_param:
+                raise SpiceError(f"{where}: continuation of no .param line: {line.strip()!r}")
+            lines.append(line)
+            continue
+        in_param = keyword == ".param"
+        if in_param:
+            lines.append(line)
+        elif keyword in (".include", ".inc"):
+            if len(words) != 2:
+                raise SpiceError(f"{where}: .include takes one path: {line.strip()!r}")
+            lines.append(f".include {named_file(library, words[1], where)}")
+            loads += 1
+        elif keyword == ".lib":
+            if len(words) != 3:
+                raise SpiceError(f"{where}: .lib in a section takes a file and a section: {line.strip()!r}")
+            lines += expand(named_file(library, words[1], where), words[2], [*parents, (library, section)])
+            loads += 1
+        else:
+            raise SpiceError(f"{where}: cannot expand {line.strip()!r}")
+    if not loads:
+        raise SpiceError(f"section {section} of {library} includes no file")
+    return lines
+
+
+def absolute(path):
+    # Symbolic links stay, so that the paths stay under PDK_ROOT
+    return Path(os.path.normpath(Path(path).absolute()))
+
+
+def named_file(library, name, where):
+    """A file named in a library, relative to the library's folder as ngspice takes it."""
+    path = absolute(library.parent / name.strip("\"'"))
+    if not path.is_file():
+        raise SpiceError(f"{where}: no file {path}")
+    return path
+
+
+def library_sections(path):
+    """Numbered lines of each section of a library file, by name."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SpiceError(f"cannot read model library {path}: {error}") from None
+    found = {}
+    current = None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".lib" and len(words) == 2:
+            if current is not None:
+                raise SpiceError(f"line {number} of {path}: section {words[1]} starts inside section {current}")
+            if words[1] in found:
+                raise SpiceError(f"line {number} of {path}: section {words[1]} defined twice")
+            current = words[1]
+            found[current] = []
+        elif keyword == ".endl":
+            if current is None:
+                raise SpiceError(f"line {number} of {path}: .endl outside a section")
+            if len(words) > 1 and words[1] != current:
+                raise SpiceError(f"line {number} of {path}: .endl {words[1]} closes section {current}")
+            current = None
+        elif current is not None:
+            found[current].append((number, line))
+    if current is not None:
+        raise SpiceError(f"{path}: section {current} has no .endl")
+    if not found:
+        raise SpiceError(f"{path}: no .lib section")
+    return found
+
+
+# DEVICES AND CORNERS
 
 
 def check_device(device):
@@ -51,6 +161,9 @@ def load_corner(name, limits=LIMITS):
     if name not in known:
         raise SpiceError(f"no corner {name} in {limits}; known corners are {', '.join(known)}")
     return known[name]
+
+
+# NGSPICE
 
 
 def run(deck, work, name, init=None):
@@ -115,3 +228,24 @@ def read_raw(path):
     if not np.all(np.isfinite(values)):
         raise SpiceError(f"{path}: data holds NaN or infinite values")
     return {name: values[:, index].copy() for index, name in enumerate(names)}
+
+
+# COMMAND
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="crivo.spice", description="lines of a section of the kit's model library, in place of its .lib line")
+    parser.add_argument("section")
+    parser.add_argument("--library", help="library file, the kit's combined library by default")
+    args = parser.parse_args(argv)
+    try:
+        lines = library_section(args.section, args.library)
+    except SpiceError as error:
+        print(f"spice: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -41,7 +41,7 @@ def deck(netlist, corner, vcm, inputs):
         level_plus, level_minus = vcm + half, vcm - half
     lines = [
         "* offset staircase",
-        f".lib {spice.models()} {corner['process']}",
+        *spice.library_section(corner["process"]),
         f".include {Path(netlist).resolve()}",
         f".temp {corner['temp']}",
         ".option klu",

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from crivo.spice import DEVICES, SpiceError, check_device, load_corner, models, polarity, read_raw, run
+from crivo.spice import DEVICES, SpiceError, check_device, library_section, load_corner, polarity, read_raw, run
 
 TABLES = Path("build/tables")
 FORMAT = 1
@@ -82,7 +82,7 @@ def probe(device, length, name):
 def preamble(title, corner):
     return [
         f"* {title}",
-        f".lib {models()} {corner['process']}",
+        *library_section(corner["process"]),
         f".temp {corner['temp']}",
         ".option klu",
         "Vg g 0 0",

@@ -35,7 +35,7 @@ def header(netlist):
     return [
         "* crivo_core offset bench, one mismatch sample",
         ".option seed=1 klu",
-        f".lib {spice.models()} tt_mm",
+        *spice.library_section("tt_mm"),
         ".temp 27",
         ".param vdd=3.3 fclk=50000000.0 cload=2e-14 vcm=1.65",
         f".include {netlist}",

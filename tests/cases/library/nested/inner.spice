@@ -1,0 +1,4 @@
+.lib slow
+.param fake_extra=2
+.include slow.spice
+.endl slow

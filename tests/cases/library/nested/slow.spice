@@ -1,0 +1,1 @@
+.param fake_slow={fake_resistance*fake_extra}
