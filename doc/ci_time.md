@@ -143,3 +143,21 @@ We ran `.ci/run` on a fresh clone of commit 5ad405a with an empty HOME and CI=tr
 | whole `.ci/run` | 1,672 s |
 
 The run used 6,414 CPU-s, 106.9 CPU-minutes, against 82.5 CPU-minutes for the last run before this release. Half of it is 53 minutes, and the last run on 2 cores took 16 % longer than half its CPU time, which would give about 62 minutes, past the plan's 60. We have not run it on 2 cores. pytest grew from 94 s to 266 s, most of it in the extra sizer runs of tests/test_sizer.py. We did not time the trim row on its own in this run. In a `signoff sim` on the first form of the tile, its 40 samples took 49 s on 8 cores and 6.3 CPU-minutes.
+
+## Model library sections
+
+ngspice's `.lib` line costs seconds of CPU a process on the kit's combined library. An op of one nfet took 3.8 CPU-s with `.lib ... sky130.lib.spice tt` and 0.17 s with the tt section's own lines, its `.param` lines and its `.include` lines with absolute paths. Our own decks now carry those lines, which `library_section` in crivo/spice.py reads from the library: the tables, the Pelgrom fit, the staircase, the offset bench test and char/comparison_cost.sh. The bench decks that signoff writes already held the section's lines.
+
+We ran each of the following at commit 97c99a4, before the change, and at 8b65528, which made it, from exported copies of the two trees on the same machine. The machine was shared, with a load average of about 10 on 8 cores, and we ran at most two ngspice processes at a time, so the figures are rough.
+
+| Run | CPU time, `.lib` | CPU time, section lines |
+|---|---|---|
+| table of nfet_g5v0d10v5 at tt_27 | 28.0 s | 24.1 s |
+| table of pfet_g5v0d10v5 at tt_27 | 27.8 s | 26.0 s |
+| Pelgrom fit, 10 Monte Carlo decks, `--jobs 2` | 70.8 s | 32.7 s |
+| tests/test_tables.py, test_pelgrom.py, test_staircase.py, test_offset_bench.py, test_comparison_cost.py | 93.0 s | 38.3 s |
+| model load of `char/comparison_cost.sh` on the extracted core, two runs | 5.71 and 4.91 s | 0.72 and 0.40 s |
+
+The results did not change. The data arrays of both tables were bit-identical, and so were the float64 sweeps that they are reduced from. The Pelgrom fit wrote the same JSON file byte for byte, and its ten raw files held the same vectors, so the Monte Carlo drew the same samples. The test files passed in both trees with the two listed misses of test_tables.py, 145 tests before and 147 after, the two new ones in test_comparison_cost.py.
+
+A table deck saves only 2 to 4 s of its 27 s, since its sweeps dominate, so the 18 tables would save about a minute of CPU between them. The Pelgrom fit takes half its CPU time.
