@@ -129,22 +129,24 @@ trim-vcm: size netlist
 	$(PYTHON) char/trim_vcm.py
 	$(PYTHON) char/trim_vcm.py --code-zero
 
-# Longest print step of each bench whose figures match a 10 ps run (issue 14).
-# The core's benches run on the extracted core, offset on its 40 samples at
-# tt_27, and the tile's on its schematic. This takes hours of CPU, and every
-# bench must read .param print_step. make print-step-BENCH runs one.
+# Longest print step of each bench whose figures match a 10 ps run. The
+# core's benches run on the extracted core, offset on its 40 samples at tt_27,
+# and the tile's on its schematic. make print-step-BENCH runs one. The decision
+# deck stops at 100 ps, because at 200 ps a measure of it fails at tt_m40.
 PRINT_STEPS := 1e-11,2e-11,5e-11,1e-10,2e-10
+DECISION_STEPS := 1e-11,2e-11,5e-11,1e-10
 CORE_STEP_BENCHES := decision losing recovery static offset
 TILE_STEP_BENCHES := trim tile_decision tile_static
+steps_of = $(if $(filter decision losing,$(1)),$(DECISION_STEPS),$(PRINT_STEPS))
 
 .PHONY: $(addprefix print-step-,$(CORE_STEP_BENCHES) $(TILE_STEP_BENCHES))
 print-step: $(addprefix print-step-,$(CORE_STEP_BENCHES) $(TILE_STEP_BENCHES))
 
 $(addprefix print-step-,$(CORE_STEP_BENCHES)): print-step-%: size netlist layout
-	$(PYTHON) char/print_step.py $* --steps $(PRINT_STEPS) -j $(JOBS) --work build/char/print_step/$*
+	$(PYTHON) char/print_step.py $* --steps $(call steps_of,$*) -j $(JOBS) --work build/char/print_step/$*
 
 $(addprefix print-step-,$(TILE_STEP_BENCHES)): print-step-%: size netlist
-	$(PYTHON) char/print_step.py $* --steps $(PRINT_STEPS) --schematic -j $(JOBS) --work build/char/print_step/$*
+	$(PYTHON) char/print_step.py $* --steps $(call steps_of,$*) --schematic -j $(JOBS) --work build/char/print_step/$*
 
 clean:
 	rm -rf build spec
