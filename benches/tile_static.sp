@@ -5,7 +5,7 @@ crivo_tile static bench
 .param edge = 100p
 .param iref = 5u
 .param period = {1/fclk}
-.param print_step = 10p
+.param print_step = 100p
 
 * SUPPLY AND CLOCK
 Vvdd VDD 0 {vdd}

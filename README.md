@@ -49,7 +49,9 @@ These targets run outside CI.
 | `make referral-gains` | the regression behind the sizer's referral gains, on five sizes of the schematic (doc/sizer.md) |
 | `make trim-transfer` | the tile's trim transfer curve at nine corners, and our check of it (doc/trim.md) |
 | `make trim-vcm` | the offset at Vcm 1.4, 1.65 and 3.0 V of eight schematic samples at their trim code (doc/trim.md) |
-| `make print-step` | for each transient bench, the longest print step whose figures match a 10 ps run within char/print_step.py's tolerances; hours of CPU, and each bench must read `.param print_step` |
+| `make trim-residual` | the residual offset of the row's 40 samples after the trim search, which no row reads (doc/trim.md) |
+| `make trim-sequence` | the trim search in one transient, as the converter runs it, on the row's 40 samples (doc/trim.md) |
+| `make print-step` | for each transient bench, the longest print step whose figures match a 10 ps run within the tolerances of char/print_step.py (doc/ci_time.md) |
 | `python -m crivo.tables accuracy DEVICE` | table against direct sweeps at every cell centre of the bias grid and at lengths off the grid |
 
 ## Layout of the repository

@@ -71,7 +71,9 @@ All figures are on the extracted crivo_core with the sizer's pair of four 2 um x
 | losing_output (own) | at most 1.65 V | 0.181 V | ff_125, Vcm 3.0 V |
 | overload_recovery (own) | both right | both right everywhere | |
 
-The 40 offsets lay between -8.1 and +12.1 mV. The offset bench (benches/offset.sp) bisects the input ten times over +-102.4 mV on the comparator's own decisions and prints the middle of the last 0.2 mV interval, or the window's edge for an offset outside the window. Each comparison is read at the end of the second evaluation phase after the operating point, so that the drains start from a reset phase as in use. We checked its sense and scale once against a second simulation, a 3 mV source in series with INP on one mismatch sample of the schematic, which moved the printed offset from -7.1 to -10.1 mV (tests/test_offset_bench.py).
+The 40 offsets lay between -8.1 and +12.1 mV. The offset bench (benches/offset.sp) bisects the input ten times over +-102.4 mV on the comparator's own decisions and prints the middle of the last 0.2 mV interval, or the window's edge for an offset outside the window. The search runs as the converter runs it, in one transient. The first period only settles the drains from the operating point, and each comparison takes the period after it. The transient stops a quarter period into each reset phase, where the bench sets the next input, and goes on. We checked its sense and scale once against a second simulation, a 3 mV source in series with INP on one mismatch sample of the schematic, which moved the printed offset from -7.1 to -10.1 mV (tests/test_offset_bench.py).
+
+Until commit 97c99a4 each comparison of the offset bench started from the operating point and was read at the end of its second period. That costs twice the periods and an operating point a comparison. We ran the one-transient form on the row's 40 extracted samples at tt_27, at the old 10 ps print step, on the tree of commit 5f9bec3, and compared it with the offset row of the signoff run at 97c99a4. All 40 offsets came out the same to the printed 0.1 mV, so no decision of the search changed, and the sigma stayed 4.73 mV. A decision that carries memory from the comparison before would have shown here, and none did on the core. On the tile it does. A newly set DAC branch takes about a period to settle, and in steady clocking a unit is worth about a fifth less than after an operating point, so the trim search in one transient ends on other codes (doc/trim.md, the search as the converter runs it).
 
 The offset bounds come from `make offset-staircase` on the same tree, which decides inputs of 3, 2, 1.5, 1, 0.75, 0.5 and 0.25 mV of alternating sign at each corner and Vcm. The offset lay between -0.25 and +0.25 mV in 33 of the 36 cases. In the other three it lay between +0.25 and +0.5 mV, all at Vcm 3.0 V, for tt_125, ss_125 and ff_125. We checked the staircase's sense and scale once against a second simulation, a 0.75 mV source in series with INP on the schematic, which it placed between +0.5 and +1.0 mV (tests/test_staircase.py).
 

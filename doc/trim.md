@@ -151,6 +151,22 @@ At full scale the DAC adds 0.07 to 0.10 pJ over code zero, against 0.08 pJ that 
 
 The static bench reads the supply current 5 ns after clk2. At cold corners with Vcm 3.0 V the tile read down to -0.03 nA there in this run, and down to -0.21 nA on an earlier form of the tile. A run of that form with the DAC on its own supply showed the current in the core's own VDD, while its nodes settle after the decision. The bench lists idd_na as printed, so a negative reading counts as it stands.
 
+### The search as the converter runs it
+
+The trim bench restarts every comparison from the operating point and reads it at the end of its second period. The converter instead runs the search in one stretch of clocking, a comparison a period, with the code changed during reset. benches/trim_sequence.sp runs the search that way, in one transient stopped a quarter period into each reset phase to set the next code or input, and then bisects the residual at the final code. `make trim-sequence` ran it on the row's 40 samples at tt_27 on the tile's schematic at a 10 ps print step, on the tree of commit cd831eb, and we compared the codes with those of the trim bench in the signoff run at 97c99a4.
+
+| Settling periods after a code change | Magnitude as the trim bench's | One unit higher | Two or more higher | Samples that pass the proof |
+|---|---|---|---|---|
+| none | 0 | 4 | 36 | 16 of 40 |
+| one | 12 | 26 | 2 | 40 of 40 |
+
+No sign changed where either code had a magnitude. Two effects are at work.
+
+- A newly set branch takes about a period to settle. The node between a branch's magnitude switch and its cascode rises while the switch is off, and shares its charge with the sinks' drains when the switch closes. On sample 2, the foot of the 8-unit branch stood at 0.35 V when clk1 rose a quarter period after the change, and at 0.29 to 0.30 V in the periods after. Without a settling period the search keeps bits that it should drop, and 24 samples fail the proof. One settling period and two gave the same codes on the first eight samples.
+- In steady clocking a unit is worth less than after an operating point. In a probe deck kept outside the project, which bisected the offset of samples 1 and 2 at fixed codes 2 and 6 of the plus half, four units moved the offset by 0.90 mV each in one transient and by 1.10 to 1.15 mV each from the operating point. The core's own offset is the same either way, since the offset bench gives the same 40 offsets in both forms (doc/comparator.md). With one settling period the search therefore lands a unit higher on most samples, and the residuals in one transient lie between -0.9 and +0.9 mV.
+
+The trimmed_offset row keeps the trim bench's form, so that its decisions stay those of the earlier releases. The transfer curve, the LSB of the sizer's calibration and the reach in the table above all come from the operating-point form. If a unit is worth about 0.9 mV in the converter, 15 units reach about 13.5 mV at tt_27, short of the 14.69 mV that three extracted sigma and the systematic offset ask. This stands in signoff/pending as crivo:trim:steady_lsb, with the settling period that the converter's calibration must allow after each code change. We measured the steady value on two samples and two codes only.
+
 ## Costs
 
-The trim bench on the tile's schematic takes 14 comparisons a sample at a 50 ps print step. On the offset bench's 10 ps step a comparison costs about 2.5 times as much. With 50 ps the transfer curve at tt_27 moved by at most 0.1 mV against a run at 10 ps, on an earlier form of the tile in this issue's work. doc/ci_time.md gives the cost of the new rows in CI.
+The row's trim bench takes seven comparisons a sample, the sign, four magnitude bits and the two decisions of the proof, at a 100 ps print step. The residual bisection, seven more comparisons that no row reads, runs in `make trim-residual`. The print step comes from the study in doc/ci_time.md, where 100 ps moved the codes of 10 of the 40 samples by one against 10 ps, and 50 ps those of 6, with every proof unchanged. doc/ci_time.md gives the cost of the rows in CI.
