@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
-# CPU seconds of one comparison (alterparam, reset and a 30 ns transient) on a
-# netlist: two runs, with none and with COUNT comparisons, so that the model
-# load and the operating point drop out of the difference.
+# CPU seconds of one comparison on a netlist, one clock period of a transient
+# as the offset bench runs it: three runs, with none, COUNT and twice COUNT
+# comparisons, so that the model load, the operating point and the settling
+# period drop out of the difference.
 set -euo pipefail
 if [ $# -lt 1 ] || [ ! -f "$1" ]; then
     echo "comparison_cost: no netlist file ${1:-given}" >&2
@@ -35,6 +36,7 @@ cpu() {
 }
 
 load=$(cpu 0)
-total=$(cpu "$count")
-awk -v load="$load" -v total="$total" -v count="$count" 'BEGIN {
-    printf "model_load_s = %.2f\ncomparison_s = %.3f\n", load, (total - load) / count }'
+single=$(cpu "$count")
+double=$(cpu $((2 * count)))
+awk -v load="$load" -v single="$single" -v double="$double" -v count="$count" 'BEGIN {
+    printf "model_load_s = %.2f\ncomparison_s = %.3f\n", load, (double - single) / count }'
