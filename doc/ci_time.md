@@ -161,3 +161,31 @@ We ran each of the following at commit 97c99a4, before the change, and at 8b6552
 The results did not change. The data arrays of both tables were bit-identical, and so were the float64 sweeps that they are reduced from. The Pelgrom fit wrote the same JSON file byte for byte, and its ten raw files held the same vectors, so the Monte Carlo drew the same samples. The test files passed in both trees with the two listed misses of test_tables.py, 145 tests before and 147 after, the two new ones in test_comparison_cost.py.
 
 A table deck saves only 2 to 4 s of its 27 s, since its sweeps dominate, so the 18 tables would save about a minute of CPU between them. The Pelgrom fit takes half its CPU time.
+
+## The same work for less CPU
+
+At commit 97c99a4 a fresh clone took 12,024 CPU-s on an 8-core machine of the slower kind, and the plan's 60 minutes on 2 cores no longer held. This section records how the same rows, faults, acceptance check and unit test cases now run for less. Every lever was measured for its effect on the figures before it was taken.
+
+### Benches
+
+- **Offset in one transient.** The offset bench runs its ten bisection steps as the converter would, one comparison a period after a settling period, and sets each new input a quarter period into the reset phase with ngspice's stop, alter and resume. Each comparison used to start from the operating point and run two periods. On the row's 40 extracted samples at 10 ps, both forms gave the same 40 offsets (doc/comparator.md).
+- **Trim without its residual.** The trim row reads only trim_pass, so the residual bisection, seven of its fourteen comparisons, moved to `make trim-residual`. The search itself keeps its form, a restart from the operating point for every comparison. In one transient it ended on other codes, because a newly set DAC branch needs a period to settle and a unit is worth less in steady clocking (doc/trim.md). benches/trim_sequence.sp keeps that form for `make trim-sequence`.
+- **Benches of the own rows.** losing_output and overload_recovery used to read the decision bench, which ran seven and a half periods at nine corners and five Vcm settings. The decision deck now runs the three periods that delay, energy and losing_output read. losing_output reads it under the bench name losing, so that the acceptance check's run of the decision bench holds only the nine corners of the binding rows. overload_recovery reads benches/recovery.sp, five periods with the two large inputs and the two comparisons after them.
+- **Print step.** Every transient bench reads `.param print_step`. The steps come from the study below.
+
+### Print step
+
+`make print-step` runs each bench at 10, 20, 50, 100 and 200 ps and compares every printed figure, value by value, with the 10 ps run of the same corner, Vcm, code and sample (char/print_step.py). The tolerances are 5 ps for delay_ns and t12_ns, 5 fJ for energy_pj, 10 mV for loser_peak_v, 0.5 nA for idd_na, one bisection interval of 0.2 mV for vos_mv, one code for trim_code, read as a signed code so that 0 and 16 are the same DAC state, and none for recovered and trim_pass. A bench takes the longest step that holds at it and at every shorter step. The core's benches ran on the extracted core and the tile's on its schematic, on the benches as committed from 5f9bec3 to 753bef2, which differ only in the default step that the study overrides.
+
+| Bench | Runs at each step | Step taken | Largest difference there | Next step, and what fails there |
+|---|---|---|---|---|
+| decision | 9 | 20 ps | delay 0.7 ps, energy 0.7 fJ | 50 ps, delay up to 11 ps and energy up to 6.3 fJ |
+| losing | 36 | 20 ps | delay 1.5 ps, loser peak 1.0 mV | 50 ps, delay up to 12 ps |
+| recovery | 36 | 100 ps | none | 200 ps, 5 of 36 recoveries wrong |
+| static | 36 | 100 ps | 0.39 nA | 200 ps, up to 1.7 nA |
+| offset | 40 | 100 ps | 0.2 mV on 15 of 40 samples | 200 ps, 0.4 mV on one sample |
+| trim | 40 | 100 ps | one code on 9 of 40 samples, no proof changed | 200 ps, 9 proofs changed |
+| tile_decision | 27 | 20 ps | energy 1.1 fJ | 50 ps, energy up to 13.6 fJ |
+| tile_static | 108 | 100 ps | 0.32 nA | 200 ps, up to 0.84 nA |
+
+At 50 ps no offset moved. The sigma read 4.730 mV at 10 to 50 ps, 4.737 mV at 100 ps and 4.803 mV at 200 ps. At 50 ps, the step of the earlier releases, 5 trim codes already moved by one against 10 ps. The decision deck's study stops at 100 ps, since at 200 ps a measure of its delay fails at tt_m40. The tile's steps are to be checked again on the extracted tile.

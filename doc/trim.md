@@ -169,4 +169,4 @@ The trimmed_offset row keeps the trim bench's form, so that its decisions stay t
 
 ## Costs
 
-The row's trim bench takes seven comparisons a sample, the sign, four magnitude bits and the two decisions of the proof, at a 100 ps print step. The residual bisection, seven more comparisons that no row reads, runs in `make trim-residual`. The print step comes from the study in doc/ci_time.md, where 100 ps moved the codes of 10 of the 40 samples by one against 10 ps, and 50 ps those of 6, with every proof unchanged. doc/ci_time.md gives the cost of the rows in CI.
+The row's trim bench takes seven comparisons a sample, the sign, four magnitude bits and the two decisions of the proof, at a 100 ps print step. The residual bisection, seven more comparisons that no row reads, runs in `make trim-residual`. The print step comes from the study in doc/ci_time.md, where 100 ps moved the codes of 9 of the 40 samples by one against 10 ps, and 50 ps, the step of earlier releases, those of 5. Every proof came out the same. doc/ci_time.md gives the cost of the rows in CI.
