@@ -1,4 +1,5 @@
 import argparse
+import bisect
 import hashlib
 import math
 import os
@@ -281,7 +282,8 @@ class Table:
             raise TableError(f"no table {path}; run make tables")
         try:
             store = np.load(path, allow_pickle=False)
-            self.data = store["data"].astype(np.float64)
+            # Kept as stored, in float32, and widened to float64 at every read
+            self.data = store["data"]
             self.quantities = [str(name) for name in store["quantities"]]
             self.lengths = store["lengths"]
             self.vgs, self.vds, self.vsb = store["vgs"], store["vds"], store["vsb"]
@@ -297,6 +299,8 @@ class Table:
         if not np.all(np.isfinite(self.data)):
             raise TableError(f"{path}: table holds NaN or infinite values")
         self.path = path
+        self.logarithmic = np.array([name in LOGARITHMIC for name in self.quantities])
+        self.linear_in_drain = np.array([name in LINEAR_IN_DRAIN for name in self.quantities])
 
     def interpolate(self, length, vgs, vds, vsb=0.0):
         """Every quantity at one length and at arrays of bias, multilinear in the voltages and log L."""
@@ -325,7 +329,7 @@ class Table:
             weights.append(weight)
             neighbours.append(self.data[(slice(None), *index)])
         weights = np.array(weights)
-        neighbours = np.array(neighbours)
+        neighbours = np.array(neighbours, dtype=np.float64)
 
         drain_fraction = corners[2][1]
         plane = [[corner for corner in range(16) if (corner >> 2) & 1 == step] for step in (0, 1)]
@@ -340,7 +344,31 @@ class Table:
         return derive(values)
 
     def at(self, length, vgs, vds, vsb=0.0):
-        return {name: float(value) for name, value in self.interpolate(length, vgs, vds, vsb).items()}
+        """Every quantity at one bias point, the same bits as interpolate() gives for it."""
+        length_index, _ = point_bracket(length, self.lengths, "length", "um")
+        lower, upper = float(self.lengths[length_index]), float(self.lengths[length_index + 1])
+        length_fraction = math.log(length / lower) / math.log(upper / lower)
+        bulk_index, bulk_fraction = point_bracket(vsb, self.vsb, "vsb")
+        drain_index, drain_fraction = point_bracket(vds, self.vds, "vds")
+        gate_index, gate_fraction = point_bracket(vgs, self.vgs, "vgs")
+
+        # The cell's corners in interpolate()'s order within a VDS plane, gate
+        # outermost and length innermost. The sums run over the same eight and
+        # two terms in the same order as there: any other order changes the
+        # last bits, and with them the sizer's output files.
+        cell = self.data[:, length_index:length_index + 2, bulk_index:bulk_index + 2,
+                         drain_index:drain_index + 2, gate_index:gate_index + 2]
+        cell = cell.transpose(0, 3, 4, 2, 1).astype(np.float64).reshape(len(self.quantities), 2, 8)
+        length_weights, bulk_weights, gate_weights = (
+            (1.0 - fraction, fraction) for fraction in (length_fraction, bulk_fraction, gate_fraction))
+        weights = np.array([length_weights[length_step] * bulk_weights[bulk_step] * gate_weights[gate_step]
+                            for gate_step in (0, 1) for bulk_step in (0, 1) for length_step in (0, 1)])
+        planes = blend_rows(cell, weights, self.logarithmic[:, None])
+
+        across = blend_rows(planes, np.array([1.0 - drain_fraction, drain_fraction]), self.logarithmic)
+        straight = (1.0 - drain_fraction) * planes[:, 0] + drain_fraction * planes[:, 1]
+        values = np.where(self.linear_in_drain, straight, across)
+        return derive_point(dict(zip(self.quantities, values.tolist())))
 
     def curve(self, length, vds, vsb=0.0):
         """gm/ID and current density along the VGS axis at one length, VDS and VSB."""
@@ -368,6 +396,25 @@ class Table:
         return {"vgs": float(vgs), "id": point["id"]}
 
 
+def point_bracket(value, points, name, unit="V"):
+    """bracket() of one value, without its array steps."""
+    first, last = float(points[0]), float(points[-1])
+    if value < first - 1e-9 or value > last + 1e-9:
+        raise TableError(f"{name} {float(value):g} {unit} is outside the table, {first:g} to {last:g} {unit}")
+    upper = min(max(bisect.bisect_left(points, value), 1), len(points) - 1)
+    lower_point, upper_point = float(points[upper - 1]), float(points[upper])
+    fraction = (value - lower_point) / (upper_point - lower_point)
+    return upper - 1, min(max(fraction, 0.0), 1.0)
+
+
+def blend_rows(values, weights, logarithmic):
+    """blend() along the last axis for every row at once, of the logarithm where LOGARITHMIC marks the row."""
+    linear = np.sum(weights * values, axis=-1)
+    positive = np.all(values > 0, axis=-1)
+    logs = np.log(np.where(values > 0, values, 1.0))
+    return np.where(logarithmic & positive, np.exp(np.sum(weights * logs, axis=-1)), linear)
+
+
 def blend(values, weights, logarithmic):
     """Weighted sum over the first axis, of the logarithm where asked and every value is positive."""
     weights = np.asarray(weights).reshape(weights.shape + (1,) * (values.ndim - np.ndim(weights)))
@@ -384,6 +431,17 @@ def derive(values):
     def ratio(top, bottom):
         bottom = np.asarray(bottom)
         return np.where(bottom > 0, top / np.where(bottom > 0, bottom, 1.0), 0.0)
+
+    values["gm_id"] = ratio(values["gm"], values["id"])
+    values["gm_gds"] = ratio(values["gm"], values["gds"])
+    values["ft"] = ratio(values["gm"], 2 * math.pi * values["cgg"])
+    return values
+
+
+def derive_point(values):
+    """derive() of one point's floats."""
+    def ratio(top, bottom):
+        return top / bottom if bottom > 0 else 0.0
 
     values["gm_id"] = ratio(values["gm"], values["id"])
     values["gm_gds"] = ratio(values["gm"], values["gds"])
