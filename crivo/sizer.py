@@ -154,11 +154,9 @@ class Corner:
         self.vcm = float(corner["params"]["vcm"])
         self.fclk = float(corner["params"]["fclk"])
         try:
-            self.table = {NFET: tables.load(NFET, name, directory), PFET: tables.load(PFET, name, directory)}
+            self.table, self.points = corner_tables(name, directory)
         except tables.TableError as error:
             raise SizerError(str(error)) from None
-
-        self.points = {}
 
     def device(self, kind, size, vgs, vds, vsb=0.0):
         """Table quantities of a whole device, magnitudes for both types."""
@@ -173,6 +171,29 @@ class Corner:
         scale = total_width(size)
         return {name: value * scale if name in ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd") else value
                 for name, value in point.items()}
+
+
+# Tables stay loaded for the whole process, with the points looked up in
+# them, so that a test session that sizes many designs reads each table once.
+# A table whose file has changed is read again.
+LOADED = {}
+
+
+def corner_tables(name, directory):
+    """Both tables of a corner, and the points looked up in them so far."""
+    stamp = tuple(file_stamp(tables.table_path(device, name, directory)) for device in (NFET, PFET))
+    where = (name, str(Path(directory).resolve()))
+    if where not in LOADED or LOADED[where][0] != stamp:
+        LOADED[where] = (stamp, {device: tables.load(device, name, directory) for device in (NFET, PFET)}, {})
+    return LOADED[where][1:]
+
+
+def file_stamp(path):
+    try:
+        status = path.stat()
+    except OSError:
+        return None
+    return status.st_mtime_ns, status.st_size
 
 
 def clamp(value, vdd):
