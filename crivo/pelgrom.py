@@ -5,7 +5,6 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
-from scipy import stats
 
 from crivo import spice
 from crivo.netlist import MIN_LENGTH, MIN_WIDTH
@@ -100,6 +99,10 @@ def pair_differences(thresholds, betas):
 
 def chi_square_factors(count, confidence=CONFIDENCE):
     """Bounds of the interval of a sample sigma of COUNT values, as multiples of it."""
+    # scipy.stats takes a second to import, which every pytest worker would
+    # pay at collection, so it comes in only where it is used
+    from scipy import stats
+
     freedom = count - 1
     tail = (1 - confidence) / 2
     return float(np.sqrt(freedom / stats.chi2.ppf(1 - tail, freedom))), float(np.sqrt(freedom / stats.chi2.ppf(tail, freedom)))
@@ -133,6 +136,8 @@ def pelgrom_fit(groups, confidence=CONFIDENCE):
         raise PelgromError(f"areas {areas} are not all positive")
     if len(set(areas)) != len(areas):
         raise PelgromError(f"areas {areas} repeat")
+
+    from scipy import stats
 
     z = stats.norm.ppf((1 + confidence) / 2)
     rows = []
