@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # CPU seconds of one comparison (alterparam, reset and a 30 ns transient) on a
 # netlist: two runs, with none and with COUNT comparisons, so that the model
-# load and the operating point drop out of the difference.
+# load and the operating point drop out of the difference. A third argument
+# names the work folder.
 set -euo pipefail
 if [ $# -lt 1 ] || [ ! -f "$1" ]; then
     echo "comparison_cost: no netlist file ${1:-given}" >&2
@@ -12,7 +13,7 @@ count=${2:-10}
 case "$count" in
     ''|*[!0-9]*|0) echo "comparison_cost: count $count is not a whole number of at least 1" >&2; exit 1 ;;
 esac
-work=build/char/comparison_cost
+work=${3:-build/char/comparison_cost}
 mkdir -p "$work"
 
 cpu() {

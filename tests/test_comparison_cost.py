@@ -22,8 +22,8 @@ def test_bad_count_fails(count):
     assert "whole number" in result.stderr
 
 
-def test_netlist_without_the_cell_fails():
-    result = run("tests/cases/not_crivo_core.spice", "1")
+def test_netlist_without_the_cell_fails(tmp_path):
+    result = run("tests/cases/not_crivo_core.spice", "1", str(tmp_path))
     assert result.returncode != 0
     assert "ngspice failed" in result.stderr
     assert "comparison_s" not in result.stdout
