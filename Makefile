@@ -77,8 +77,10 @@ plots: tables
 signoff: deps size netlist layout
 	signoff run signoff/comparator.toml
 
+# One pytest worker a core. The tests that share a module fixture stay on
+# one worker (tests/conftest.py).
 unit: deps tables pelgrom
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadgroup tests
 
 # The extracted figures come from the signoff run, the schematic ones from a
 # run of the same benches on the schematic

@@ -20,8 +20,8 @@ def build(tmp_path, **changes):
 
 
 @pytest.fixture(scope="module")
-def layout(tmp_path_factory):
-    return build(tmp_path_factory.mktemp("core"))
+def layout(core_netlist):
+    return core.build_core(core_netlist)
 
 
 def draw_fet(width, length):

@@ -3,7 +3,6 @@ from pathlib import Path
 import pytest
 
 from crivo import staircase
-from crivo.netlist import load_sizes, render
 from crivo.staircase import StaircaseError, bracket, decisions
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -96,18 +95,16 @@ def test_steps_must_be_positive(steps):
 # ON THE SCHEMATIC
 
 
-def test_schematic_offset_within_half_a_millivolt(tmp_path):
-    netlist = tmp_path / "crivo_core.spice"
-    netlist.write_text(render("crivo_core.spice.j2", load_sizes(ROOT / "design/crivo_core.toml"), "design/crivo_core.toml"))
-    low, high = staircase.measure(netlist, "tt_27", 1.65, steps=(1.0, 0.5), work=tmp_path)
+def test_schematic_offset_within_half_a_millivolt(tmp_path, core_netlist):
+    low, high = staircase.measure(core_netlist, "tt_27", 1.65, steps=(1.0, 0.5), work=tmp_path)
     assert low is not None and high is not None
     assert -0.5 <= low < high <= 0.5
 
 
-def test_known_offset_is_bracketed(tmp_path):
+def test_known_offset_is_bracketed(tmp_path, core_netlist):
     # A 0.75 mV source in series with INP gives a known offset of +0.75 mV,
     # which catches a swapped sense or a factor of two
-    core = render("crivo_core.spice.j2", load_sizes(ROOT / "design/crivo_core.toml"), "design/crivo_core.toml")
+    core = core_netlist.read_text()
     shifted = core.replace(".subckt crivo_core ", ".subckt crivo_core_inner ").replace(".ends crivo_core", ".ends crivo_core_inner")
     shifted += "\n.subckt crivo_core VDD VSS INP INN CLK OUTP OUTN\nVshift INP inner 0.75m\nXinner VDD VSS inner INN CLK OUTP OUTN crivo_core_inner\n.ends crivo_core\n"
     netlist = tmp_path / "shifted.spice"
