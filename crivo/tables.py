@@ -229,12 +229,13 @@ def write_deck(device, corner_name, output):
 # DIRECT OPERATING POINT
 
 
-def operating_points(device, corner_name, length, biases, work):
-    """Table quantities from ngspice operating points at (vgs, vds, vsb) biases, one finger."""
+def operating_points(device, corner_name, lengths, biases, work):
+    """Table quantities from ngspice operating points at (vgs, vds, vsb) biases, one finger
+    of each length side by side in one run, as lists by length."""
     sign = polarity(device)
     corner = load_corner(corner_name)
     lines = preamble(f"operating points of {device} at {corner_name}", corner)
-    lines += [instance(device, length), ".control", "set num_threads=1"]
+    lines += [instance(device, length) for length in lengths] + [".control", "set num_threads=1"]
     for index, (gate, drain, bulk) in enumerate(biases):
         lines += [
             f"alter Vg dc = {sign * gate:g}",
@@ -242,21 +243,24 @@ def operating_points(device, corner_name, length, biases, work):
             f"alter Vb dc = {-sign * bulk:g}",
             "op",
         ]
-        lines += [f"echo point_{index}_{name} = $&{probe(device, length, name)}" for name in RAW]
+        lines += [f"echo point_{index}_{length_name(length)}_{name} = $&{probe(device, length, name)}"
+                  for length in lengths for name in RAW]
     lines += [".endc", ".end", ""]
     output = run("\n".join(lines), work, f"op_{device}_{corner_name}")
-    points = []
+    points = {length: [] for length in lengths}
     for index in range(len(biases)):
-        raw = {}
-        for name in RAW:
-            match = re.search(rf"^point_{index}_{name} = (\S+)", output, re.M)
-            if not match:
-                raise TableError(f"no {name} at operating point {index} in the ngspice output")
-            try:
-                raw[name] = float(match.group(1))
-            except ValueError:
-                raise TableError(f"{name} at operating point {index} reads {match.group(1)!r}") from None
-        points.append(derive(reduce(raw)))
+        for length in lengths:
+            raw = {}
+            for name in RAW:
+                where = f"{name} of the {length:g} um finger at operating point {index}"
+                match = re.search(rf"^point_{index}_{length_name(length)}_{name} = (\S+)", output, re.M)
+                if not match:
+                    raise TableError(f"no {where} in the ngspice output")
+                try:
+                    raw[name] = float(match.group(1))
+                except ValueError:
+                    raise TableError(f"{where} reads {match.group(1)!r}") from None
+            points[length].append(derive(reduce(raw)))
     return points
 
 

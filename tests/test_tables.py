@@ -344,10 +344,24 @@ def test_accuracy_ignores_points_outside_the_mask():
 # SECOND SIMULATION
 
 
+# One ngspice run a device gives the points of both tests below, at 1 um and 0.6 um
+@pytest.fixture(scope="module")
+def ngspice_points(tmp_path_factory):
+    runs = {}
+
+    def points(device):
+        if device not in runs:
+            work = tmp_path_factory.mktemp(f"op_{device}")
+            runs[device] = tables.operating_points(device, "tt_27", (1.0, 0.6), [ON_GRID, OFF_GRID], work)
+        return runs[device]
+
+    return points
+
+
 @pytest.mark.parametrize("device", tables.DEVICES)
-def test_ngspice_operating_points_match_the_table(device, tmp_path):
+def test_ngspice_operating_points_match_the_table(device, ngspice_points):
     table = tables.load(device, "tt_27")
-    direct = tables.operating_points(device, "tt_27", 1.0, [ON_GRID, OFF_GRID], tmp_path)
+    direct = ngspice_points(device)[1.0]
     for bias, point, tolerance in ((ON_GRID, direct[0], 1e-5), (OFF_GRID, direct[1], 0.02)):
         looked_up = table.at(1.0, *bias)
         for name in ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "vth", "gm_id", "ft"):
@@ -358,9 +372,9 @@ def test_ngspice_operating_points_match_the_table(device, tmp_path):
 # the bias does. They do not: the model's bins change between table lengths.
 @pytest.mark.xfail(strict=False, reason="listed miss: at 0.6 um the table's id is off by about 30 % in the accuracy run at bde7cab")
 @pytest.mark.parametrize("device", tables.DEVICES)
-def test_ngspice_length_between_table_lengths_within_two_percent(device, tmp_path):
+def test_ngspice_length_between_table_lengths_within_two_percent(device, ngspice_points):
     table = tables.load(device, "tt_27")
-    direct = tables.operating_points(device, "tt_27", 0.6, [ON_GRID, OFF_GRID], tmp_path)
+    direct = ngspice_points(device)[0.6]
     for bias, point in zip((ON_GRID, OFF_GRID), direct):
         looked_up = table.at(0.6, *bias)
         for name in ("id", "gm", "gds", "cgg"):
