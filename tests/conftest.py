@@ -25,10 +25,11 @@ def pytest_collection_modifyitems(config, items):
     # pytest-xdist builds a module fixture once on every worker that runs one
     # of its tests. Under --dist loadgroup a module with a module fixture runs
     # whole on one worker, which also keeps the sizer's tables loaded for the
-    # sizer tests that do not use one.
+    # sizer tests that do not use one. So does test_pelgrom, whose fits import
+    # scipy.stats, a second on every worker that runs one.
     if not config.pluginmanager.hasplugin("xdist"):
         return
-    grouped = set()
+    grouped = {"test_pelgrom"}
     for item in items:
         definitions = getattr(item, "_fixtureinfo", None)
         if definitions and any(definition.scope == "module" for chain in definitions.name2fixturedefs.values() for definition in chain):
