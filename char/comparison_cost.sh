@@ -2,7 +2,7 @@
 # CPU seconds of one comparison on a netlist, one clock period of a transient
 # as the offset bench runs it: three runs, with none, COUNT and twice COUNT
 # comparisons, so that the model load, the operating point and the settling
-# period drop out of the difference.
+# period drop out of the difference. A third argument names the work folder.
 set -euo pipefail
 if [ $# -lt 1 ] || [ ! -f "$1" ]; then
     echo "comparison_cost: no netlist file ${1:-given}" >&2
@@ -13,7 +13,7 @@ count=${2:-10}
 case "$count" in
     ''|*[!0-9]*|0) echo "comparison_cost: count $count is not a whole number of at least 1" >&2; exit 1 ;;
 esac
-work=build/char/comparison_cost
+work=${3:-build/char/comparison_cost}
 mkdir -p "$work"
 
 # The tt section's own lines stand in for a .lib line, which costs ngspice
