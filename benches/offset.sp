@@ -17,7 +17,7 @@ Vclk CLK 0 PULSE(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
 
 * INPUTS, INP - INN = v(vin)
 * The search sets Vstep between comparisons. The RC gives the step an edge of
-* about 0.2 ns, as the converter's switching would.
+* about 0.2 ns.
 Vstep VIN_STEP 0 0
 Rstep VIN_STEP VIN 1k
 Cstep VIN 0 0.1p

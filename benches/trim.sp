@@ -77,8 +77,8 @@ let vos_trim_mv = 0
 * Each comparison starts from the operating point and is read at the end of
 * the second evaluation phase. decision is +1 for OUTP high, -1 for OUTN high
 * and 0 for neither. The search does not run in one transient as the offset
-* bench does: there the DAC's units carry over from one code to the next, and
-* the search ends a code or two higher (doc/trim.md).
+* bench does. There a new code needs a period to settle and a unit is worth
+* less, so the search ends on other codes (doc/trim.md).
 
 * SIGN FROM THE DECISION AT CODE ZERO
 * OUTN high with the inputs shorted means a positive offset, which TRIM4

@@ -8,7 +8,7 @@ This release sizes the comparator core, crivo_core, with our sizer from the spec
 
 | Tool | Version | Used for |
 |---|---|---|
-| Python | 3.11 | the crivo package (numpy, scipy, gdstk, jinja2, pytest, and matplotlib for `make plots`) |
+| Python | 3.11 | the crivo package (numpy, scipy, gdstk, jinja2, pytest with pytest-xdist, and matplotlib for `make plots`) |
 | ngspice | 45 | every simulation |
 | Magic | 8.3 | extraction, Magic's DRC rules |
 | netgen | 1.5 | LVS |
@@ -25,7 +25,7 @@ On a fresh machine with the tools above, two commands do all the set-up. Each in
     make         # tables, Pelgrom fit, sizes, netlist, layout and the sign-off run
     make test    # unit tests, the same sign-off run, then the acceptance check
 
-CI runs `.ci/run`, which checks that the tools are on PATH, calls `make test` and prints signoff/pending. `make test` builds the device tables and the Pelgrom fit before pytest, since the tests and the sizer read them. Make runs the table decks in parallel on `JOBS` processes, one for each core by default.
+CI runs `.ci/run`, which checks that the tools are on PATH, calls `make test` and prints signoff/pending. `make test` builds the device tables and the Pelgrom fit before pytest, since the tests and the sizer read them. Make runs the table decks, and pytest its tests, in parallel on `JOBS` processes, one for each core by default.
 
 | Target | Result |
 |---|---|
