@@ -144,24 +144,6 @@ We ran `.ci/run` on a fresh clone of commit 5ad405a with an empty HOME and CI=tr
 
 The run used 6,414 CPU-s, 106.9 CPU-minutes, against 82.5 CPU-minutes for the last run before this release. Half of it is 53 minutes, and the last run on 2 cores took 16 % longer than half its CPU time, which would give about 62 minutes, past the plan's 60. We have not run it on 2 cores. pytest grew from 94 s to 266 s, most of it in the extra sizer runs of tests/test_sizer.py. We did not time the trim row on its own in this run. In a `signoff sim` on the first form of the tile, its 40 samples took 49 s on 8 cores and 6.3 CPU-minutes.
 
-## Model library sections
-
-ngspice's `.lib` line costs seconds of CPU a process on the kit's combined library. An op of one nfet took 3.8 CPU-s with `.lib ... sky130.lib.spice tt` and 0.17 s with the tt section's own lines, its `.param` lines and its `.include` lines with absolute paths. Our own decks now carry those lines, which `library_section` in crivo/spice.py reads from the library: the tables, the Pelgrom fit, the staircase, the offset bench test and char/comparison_cost.sh. The bench decks that signoff writes already held the section's lines.
-
-We ran each of the following at commit 97c99a4, before the change, and at 8b65528, which made it, from exported copies of the two trees on the same machine. The machine was shared, with a load average of about 10 on 8 cores, and we ran at most two ngspice processes at a time, so the figures are rough.
-
-| Run | CPU time, `.lib` | CPU time, section lines |
-|---|---|---|
-| table of nfet_g5v0d10v5 at tt_27 | 28.0 s | 24.1 s |
-| table of pfet_g5v0d10v5 at tt_27 | 27.8 s | 26.0 s |
-| Pelgrom fit, 10 Monte Carlo decks, `--jobs 2` | 70.8 s | 32.7 s |
-| tests/test_tables.py, test_pelgrom.py, test_staircase.py, test_offset_bench.py, test_comparison_cost.py | 93.0 s | 38.3 s |
-| model load of `char/comparison_cost.sh` on the extracted core, two runs | 5.71 and 4.91 s | 0.72 and 0.40 s |
-
-The results did not change. The data arrays of both tables were bit-identical, and so were the float64 sweeps that they are reduced from. The Pelgrom fit wrote the same JSON file byte for byte, and its ten raw files held the same vectors, so the Monte Carlo drew the same samples. The test files passed in both trees with the two listed misses of test_tables.py, 145 tests before and 147 after, the two new ones in test_comparison_cost.py.
-
-A table deck saves only 2 to 4 s of its 27 s, since its sweeps dominate, so the 18 tables would save about a minute of CPU between them. The Pelgrom fit takes half its CPU time.
-
 ## The same work for less CPU
 
 At commit 97c99a4 a fresh clone took 12,024 CPU-s on an 8-core machine of the slower kind, and the plan's 60 minutes on 2 cores no longer held. This section records how the same rows, faults, acceptance check and unit test cases now run for less. Every lever was measured for its effect on the figures before it was taken.
@@ -172,6 +154,28 @@ At commit 97c99a4 a fresh clone took 12,024 CPU-s on an 8-core machine of the sl
 - **Trim without its residual.** The trim row reads only trim_pass, so the residual bisection, seven of its fourteen comparisons, moved to `make trim-residual`. The search itself keeps its form, a restart from the operating point for every comparison. In one transient it ended on other codes, because a newly set DAC branch needs a period to settle and a unit is worth less in steady clocking (doc/trim.md). benches/trim_sequence.sp keeps that form for `make trim-sequence`.
 - **Benches of the own rows.** losing_output and overload_recovery used to read the decision bench, which ran seven and a half periods at nine corners and five Vcm settings. The decision deck now runs the three periods that delay, energy and losing_output read. losing_output reads it under the bench name losing, so that the acceptance check's run of the decision bench holds only the nine corners of the binding rows. overload_recovery reads benches/recovery.sp, five periods with the two large inputs and the two comparisons after them.
 - **Print step.** Every transient bench reads `.param print_step`. The steps come from the study below.
+
+### Runs side by side
+
+We ran `.ci/run` on fresh clones of commit 1d7e0ba, which holds every change of this section, and of 97c99a4, one after the other on the same 8-core machine between 08:35 and 09:18, with an empty HOME and CI=true. Both exited 0 with SIGNOFF OPEN, lock, rebuilt, drc, lvs and pex passed, all six faults were caught, and the acceptance check passed with its listed energy miss. pytest passed 293 tests at 97c99a4 and 414 at 1d7e0ba, the new ones those of the print-step study, the fault builds and the model library, each with the two listed misses. We timed the whole run with /usr/bin/time and each recipe line of make through a timing wrapper given to make as its SHELL, kept outside the project. A part's CPU time holds its children's.
+
+| Part | CPU, 97c99a4 | Wall, 97c99a4 | CPU, 1d7e0ba | Wall, 1d7e0ba |
+|---|---|---|---|---|
+| package install | 5 s | 6 s | 8 s | 8 s |
+| device tables, 18 decks | 524 s | 85 s | 554 s | 87 s |
+| Pelgrom fit | 85 s | 16 s | 52 s | 10 s |
+| pytest | 315 s | 290 s | 53 s | 18 s |
+| sizer, netlists and layout | 62 s | 60 s | 10 s | 9 s |
+| `signoff run`, whole | 5,579 s | 1,272 s | 1,320 s | 256 s |
+| of it spec | | 371 s | | 101 s |
+| of it faults, with their builds | | 900 s | | 154 s |
+| of the faults' builds, the sizer | 425 s | | 22 s | |
+| acceptance | 363 s | 48 s | 37 s | 6 s |
+| whole `.ci/run` | 6,933 s | 1,777 s | 2,034 s | 395 s |
+
+The run at 1d7e0ba used 0.29 of the CPU time of 97c99a4, 33.9 against 115.6 CPU-minutes, and 0.22 of its wall time. signoff's split of its own time into spec and faults is wall time only. The worst value of every row came out within the study's tolerances of the run at 97c99a4. The delay read 0.775 against 0.776 ns, the core's energy 2.191 against 2.192 pJ, the offset sigma 4.737 against 4.730 mV and the static current 6.03 against 6.25 nA. All 40 trimmed samples passed in both, and the faults read as before, pair_area_sixteenth 13.95 against 14.07 mV.
+
+The tables, 554 CPU-s, are now over a quarter of the run. We left their decks as they are, since a cheaper deck would need another grid and so other tables. The faults of 97c99a4 took 900 s of wall time for about a third of the run's CPU, because signoff gives each of the six faults one core of the eight, so the offset and trim rows of their faults ran their 40 samples one at a time.
 
 ### Print step
 
@@ -189,3 +193,85 @@ At commit 97c99a4 a fresh clone took 12,024 CPU-s on an 8-core machine of the sl
 | tile_static | 108 | 100 ps | 0.32 nA | 200 ps, up to 0.84 nA |
 
 At 50 ps no offset moved. The sigma read 4.730 mV at 10 to 50 ps, 4.737 mV at 100 ps and 4.803 mV at 200 ps. At 50 ps, the step of the earlier releases, 5 trim codes already moved by one against 10 ps. The decision deck's study stops at 100 ps, since at 200 ps a measure of its delay fails at tt_m40. The tile's steps are to be checked again on the extracted tile.
+
+### Model library sections
+
+ngspice's `.lib` line costs seconds of CPU a process on the kit's combined library. An op of one nfet took 3.8 CPU-s with `.lib ... sky130.lib.spice tt` and 0.17 s with the tt section's own lines, its `.param` lines and its `.include` lines with absolute paths. Our own decks now carry those lines, which `library_section` in crivo/spice.py reads from the library: the tables, the Pelgrom fit, the staircase, the offset bench test and char/comparison_cost.sh. The bench decks that signoff writes already held the section's lines.
+
+We ran each of the following at commit 97c99a4, before the change, and at 8b65528, which made it, from exported copies of the two trees on the same machine. The machine was shared, with a load average of about 10 on 8 cores, and we ran at most two ngspice processes at a time, so the figures are rough.
+
+| Run | CPU time, `.lib` | CPU time, section lines |
+|---|---|---|
+| table of nfet_g5v0d10v5 at tt_27 | 28.0 s | 24.1 s |
+| table of pfet_g5v0d10v5 at tt_27 | 27.8 s | 26.0 s |
+| Pelgrom fit, 10 Monte Carlo decks, `--jobs 2` | 70.8 s | 32.7 s |
+| tests/test_tables.py, test_pelgrom.py, test_staircase.py, test_offset_bench.py, test_comparison_cost.py | 93.0 s | 38.3 s |
+| model load of `char/comparison_cost.sh` on the extracted core, two runs | 5.71 and 4.91 s | 0.72 and 0.40 s |
+
+The results did not change. The data arrays of both tables were bit-identical, and so were the float64 sweeps that they are reduced from. The Pelgrom fit wrote the same JSON file byte for byte, and its ten raw files held the same vectors, so the Monte Carlo drew the same samples. The test files passed in both trees with the two listed misses of test_tables.py, 145 tests before and 147 after, the two new ones in test_comparison_cost.py.
+
+A table deck saves only 2 to 4 s of its 27 s, since its sweeps dominate, so the 18 tables would save about a minute of CPU between them. The Pelgrom fit takes half its CPU time.
+
+### Unit tests
+
+pytest now runs on one pytest-xdist worker a core (`-n $(JOBS) --dist loadgroup`). A module with a module fixture runs whole on one worker, so its fixture is built once, and so does test_pelgrom. The cases, assertions and tolerances are those of 97c99a4, and the two listed misses stay.
+
+Most of the old cost was the sizer, which six fixtures and tests of test_sizer.py ran for 25 to 78 s each, most of it in single-point table lookups. A lookup now reads its cell of the table once and blends all ten quantities together, in the same terms and order as before, and the sizer keeps its tables and looked-up points for the process. A sizer run takes 8 CPU-s instead of 65 and 1.8 GB instead of 3.5 GB, because the tables stay in float32 as stored. Its three output files are byte-equal to those of the sizer at 97c99a4, and so are 54,000 single-point lookups over the 18 tables. The two operating-point tests of the tables share one ngspice run a device, and scipy.stats is imported only where it is used.
+
+We timed `python3 -m pytest -q tests --durations=10` on a shared machine, at a load average of 7 to 8 for the two single-process runs and 2 to 4 for the parallel ones.
+
+| Run | CPU time | Wall time |
+|---|---|---|
+| 97c99a4, one process | 297 s | 276 s |
+| 5c631d1, one process | 93 s | 71 s |
+| 2bf2c30, 8 workers | 105 s | 19 s |
+| 2bf2c30, 2 workers under `taskset -c 0,1` | 99 s | 55 s |
+
+The ten slowest tests before, at 97c99a4, on one process under a load of 11 to 16:
+
+| Time | Part | Test |
+|---|---|---|
+| 78.1 s | set-up | test_sizer.py::test_design_files_say_they_are_generated |
+| 41.1 s | call | test_sizer.py::test_drain_floor_out_of_reach_fails |
+| 29.7 s | set-up | test_sizer.py::test_tighter_target_gives_a_larger_legal_drawable_pair |
+| 28.7 s | call | test_sizer.py::test_unreachable_target_fails |
+| 27.0 s | call | test_sizer.py::test_lsb_short_of_the_offset_range_fails |
+| 25.1 s | call | test_sizer.py::test_lsb_just_covering_the_offset_range_passes |
+| 14.7 s | call | test_pelgrom.py::test_ngspice_seed_repeats_exactly |
+| 12.6 s | set-up | test_offset_bench.py::test_offset_of_the_sample_within_the_window |
+| 6.9 s | call | test_staircase.py::test_schematic_offset_within_half_a_millivolt |
+| 6.7 s | call | test_tables.py::test_ngspice_length_between_table_lengths_within_two_percent[pfet] |
+
+The ten slowest after, at 5c631d1, on one process:
+
+| Time | Part | Test |
+|---|---|---|
+| 12.0 s | call | test_pelgrom.py::test_ngspice_seed_repeats_exactly |
+| 10.5 s | set-up | test_offset_bench.py::test_offset_of_the_sample_within_the_window |
+| 8.2 s | set-up | test_sizer.py::test_design_files_say_they_are_generated |
+| 6.1 s | call | test_staircase.py::test_schematic_offset_within_half_a_millivolt |
+| 5.7 s | call | test_staircase.py::test_known_offset_is_bracketed |
+| 4.3 s | call | test_comparison_cost.py::test_netlist_without_the_cell_fails |
+| 4.2 s | call | test_tables.py::test_operating_points[pfet] |
+| 3.7 s | call | test_staircase.py::test_netlist_without_the_cell_fails |
+| 3.6 s | call | test_tables.py::test_operating_points[nfet] |
+| 1.7 s | call | test_sizer.py::test_drain_floor_out_of_reach_fails |
+
+Those runs came before the model library's sections replaced `.lib` in our decks, which takes about 4.5 CPU-s off each of the ngspice runs that lead the second list.
+
+### Fault builds
+
+Each fault's build line used `make -B`, which remakes every prerequisite, so every fault ran the sizer. The lines now remake only what the patch touches (signoff/comparator.toml, FAULTS). We built each fault twice in copies of a built tree, once with today's line and once with the new one, with file times kept and with them lost, and compared every file under build/sizer, build/netlist and build/gds. The sizer's files and the netlists were byte-equal, and the GDS files equal shape for shape, since gdstk writes a time stamp and the generator's polygon order follows Python's string hash seed.
+
+| Fault | Remade | CPU time before | After |
+|---|---|---|---|
+| m4_gate_vdd | both netlists, GDS | 75.5 s | 1.1 s |
+| pair_drain_open | GDS | 58.3 s | 0.5 s |
+| no_equaliser | both netlists, GDS | 62.8 s | 1.0 s |
+| trim_sign_inverted | tile netlist | 59.2 s | 0.3 s |
+| plain_output_inverters | sizer, both netlists, GDS | 59.7 s | 57.7 s |
+| pair_area_sixteenth | sizer, both netlists, GDS | 65.1 s | 60.5 s |
+
+These builds ran with the sizer of 97c99a4.
+
+signoff runs the six builds at once, and at 97c99a4 every one of them ran a sizer of 3.5 GB. In our first run of 97c99a4 in this work, on a 24 GB machine that other runs shared, the kernel killed the sizer of pair_drain_open for want of memory. The fault then counted as a failed build and the run ended SIGNOFF FAIL. Two sizers of 1.8 GB now run in the faults.
