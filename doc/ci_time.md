@@ -148,6 +148,19 @@ The run used 6,414 CPU-s, 106.9 CPU-minutes, against 82.5 CPU-minutes for the la
 
 At commit 97c99a4 a fresh clone took 12,024 CPU-s on an 8-core machine of the slower kind, and the plan's 60 minutes on 2 cores no longer held. This section records how the same rows, faults, acceptance check and unit test cases now run for less. Every lever was measured for its effect on the figures before it was taken.
 
+### Cost of one comparison
+
+`make comparison-cost` now times comparisons as the offset bench runs them, one clock period each in one transient at its 100 ps print step, with an input of alternate sign set in each reset phase. It runs none, ten and twenty comparisons on a netlist, and the difference of the last two over ten is the cost of one. We ran char/comparison_cost.sh three times on each netlist of the design at 1d7e0ba, on one core of its own while the 2-core run below held two others.
+
+| Netlist | Model load and operating point | One comparison |
+|---|---|---|
+| schematic | 0.28 to 0.30 s | 0.031 to 0.043 s |
+| extracted, parasitics rc | 0.42 to 0.53 s | 0.185 to 0.233 s |
+
+As a second measurement we timed signoff's own deck of the first offset sample of the run at 1d7e0ba, which runs a settling period and ten comparisons. It took 2.3 to 2.8 CPU-s in three runs, against 2.5 to 3.1 s from the figures above. The same sample's deck of the run at 97c99a4 took 26.4 s. The trim bench's deck of its first sample took 3.5 and 3.9 s against 8.5 and 10.4 s at 97c99a4, or about 0.46 s for each of its seven comparisons, an operating point and two periods on the tile's schematic.
+
+The plan's budget counts about 4 s of model load a run and 1.7 s a comparison on a fast machine. In those units a bench run now loads in 0.3 to 0.5 s, a tenth of that, and an extracted comparison costs 0.2 s, an eighth. The 4 s belonged to ngspice's `.lib` line, which signoff's decks do not use and ours no longer do.
+
 ### Benches
 
 - **Offset in one transient.** The offset bench runs its ten bisection steps as the converter would, one comparison a period after a settling period, and sets each new input a quarter period into the reset phase with ngspice's stop, alter and resume. Each comparison used to start from the operating point and run two periods. On the row's 40 extracted samples at 10 ps, both forms gave the same 40 offsets (doc/comparator.md).
