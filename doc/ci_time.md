@@ -146,27 +146,7 @@ The run used 6,414 CPU-s, 106.9 CPU-minutes, against 82.5 CPU-minutes for the la
 
 ## The same work for less CPU
 
-At commit 97c99a4 a fresh clone took 12,024 CPU-s on an 8-core machine of the slower kind, and the plan's 60 minutes on 2 cores no longer held. This section records how the same rows, faults, acceptance check and unit test cases now run for less. Every lever was measured for its effect on the figures before it was taken.
-
-### Cost of one comparison
-
-`make comparison-cost` now times comparisons as the offset bench runs them, one clock period each in one transient at its 100 ps print step, with an input of alternate sign set in each reset phase. It runs none, ten and twenty comparisons on a netlist, and the difference of the last two over ten is the cost of one. We ran char/comparison_cost.sh three times on each netlist of the design at 1d7e0ba, on one core of its own while the 2-core run below held two others.
-
-| Netlist | Model load and operating point | One comparison |
-|---|---|---|
-| schematic | 0.28 to 0.30 s | 0.031 to 0.043 s |
-| extracted, parasitics rc | 0.42 to 0.53 s | 0.185 to 0.233 s |
-
-As a second measurement we timed signoff's own deck of the first offset sample of the run at 1d7e0ba, which runs a settling period and ten comparisons. It took 2.3 to 2.8 CPU-s in three runs, against 2.5 to 3.1 s from the figures above. The same sample's deck of the run at 97c99a4 took 26.4 s. The trim bench's deck of its first sample took 3.5 and 3.9 s against 8.5 and 10.4 s at 97c99a4, or about 0.46 s for each of its seven comparisons, an operating point and two periods on the tile's schematic.
-
-The plan's budget counts about 4 s of model load a run and 1.7 s a comparison on a fast machine. In those units a bench run now loads in 0.3 to 0.5 s, a tenth of that, and an extracted comparison costs 0.2 s, an eighth. The 4 s belonged to ngspice's `.lib` line, which signoff's decks do not use and ours no longer do.
-
-### Benches
-
-- **Offset in one transient.** The offset bench runs its ten bisection steps as the converter would, one comparison a period after a settling period, and sets each new input a quarter period into the reset phase with ngspice's stop, alter and resume. Each comparison used to start from the operating point and run two periods. On the row's 40 extracted samples at 10 ps, both forms gave the same 40 offsets (doc/comparator.md).
-- **Trim without its residual.** The trim row reads only trim_pass, so the residual bisection, seven of its fourteen comparisons, moved to `make trim-residual`. The search itself keeps its form, a restart from the operating point for every comparison. In one transient it ended on other codes, because a newly set DAC branch needs a period to settle and a unit is worth less in steady clocking (doc/trim.md). benches/trim_sequence.sp keeps that form for `make trim-sequence`.
-- **Benches of the own rows.** losing_output and overload_recovery used to read the decision bench, which ran seven and a half periods at nine corners and five Vcm settings. The decision deck now runs the three periods that delay, energy and losing_output read. losing_output reads it under the bench name losing, so that the acceptance check's run of the decision bench holds only the nine corners of the binding rows. overload_recovery reads benches/recovery.sp, five periods with the two large inputs and the two comparisons after them.
-- **Print step.** Every transient bench reads `.param print_step`. The steps come from the study below.
+The plan holds CI within 60 minutes on 2 cores, and the run at 97c99a4 was estimated past that. This section records how CI now does the same work for less CPU: the same rows at the same corners, Vcm values, samples and seeds, the same faults, each still caught, and the same acceptance check and unit test cases. We measured each lever's effect on the figures before we took it.
 
 ### Runs side by side
 
@@ -189,6 +169,26 @@ We ran `.ci/run` on fresh clones of commit 1d7e0ba, which holds every change of 
 The run at 1d7e0ba used 0.29 of the CPU time of 97c99a4, 33.9 against 115.6 CPU-minutes, and 0.22 of its wall time. signoff's split of its own time into spec and faults is wall time only. The worst value of every row came out within the study's tolerances of the run at 97c99a4. The delay read 0.775 against 0.776 ns, the core's energy 2.191 against 2.192 pJ, the offset sigma 4.737 against 4.730 mV and the static current 6.03 against 6.25 nA. All 40 trimmed samples passed in both, and the faults read as before, pair_area_sixteenth 13.95 against 14.07 mV.
 
 The tables, 554 CPU-s, are now over a quarter of the run. We left their decks as they are, since a cheaper deck would need another grid and so other tables. The faults of 97c99a4 took 900 s of wall time for about a third of the run's CPU, because signoff gives each of the six faults one core of the eight, so the offset and trim rows of their faults ran their 40 samples one at a time.
+
+### Cost of one comparison
+
+`make comparison-cost` now times comparisons as the offset bench runs them, one clock period each in one transient at its 100 ps print step, with an input of alternate sign set in each reset phase. It runs none, ten and twenty comparisons on a netlist, and the difference of the last two over ten is the cost of one. We ran char/comparison_cost.sh three times on each netlist of the design at 1d7e0ba, on one core of its own while the 2-core run below held two others.
+
+| Netlist | Model load and operating point | One comparison |
+|---|---|---|
+| schematic | 0.28 to 0.30 s | 0.031 to 0.043 s |
+| extracted, parasitics rc | 0.42 to 0.53 s | 0.185 to 0.233 s |
+
+As a second measurement we timed signoff's own deck of the first offset sample of the run at 1d7e0ba, which runs a settling period and ten comparisons. It took 2.3 to 2.8 CPU-s in three runs, against 2.5 to 3.1 s from the figures above. The same sample's deck of the run at 97c99a4 took 26.4 s. The trim bench's deck of its first sample took 3.5 and 3.9 s against 8.5 and 10.4 s at 97c99a4, or about 0.46 s for each of its seven comparisons, an operating point and two periods on the tile's schematic.
+
+The plan's budget counts about 4 s of model load a run and 1.7 s a comparison on a fast machine. In those units a bench run now loads in 0.3 to 0.5 s, a tenth of that, and an extracted comparison costs 0.2 s, an eighth. The 4 s belonged to ngspice's `.lib` line, which signoff's decks do not use and ours no longer do.
+
+### Benches
+
+- **Offset in one transient.** The offset bench runs its ten bisection steps as the converter would, one comparison a period after a settling period, and sets each new input a quarter period into the reset phase with ngspice's stop, alter and resume. Each comparison used to start from the operating point and run two periods. On the row's 40 extracted samples at 10 ps, both forms gave the same 40 offsets (doc/comparator.md).
+- **Trim without its residual.** The trim row reads only trim_pass, so the residual bisection, seven of its fourteen comparisons, moved to `make trim-residual`. The search itself keeps its form, a restart from the operating point for every comparison. In one transient it ended on other codes, because a newly set DAC branch needs a period to settle and a unit is worth less in steady clocking (doc/trim.md). benches/trim_sequence.sp keeps that form for `make trim-sequence`.
+- **Benches of the own rows.** losing_output and overload_recovery used to read the decision bench, which ran seven and a half periods at nine corners and five Vcm settings. The decision deck now runs the three periods that delay, energy and losing_output read. losing_output reads it under the bench name losing, so that the acceptance check's run of the decision bench holds only the nine corners of the binding rows. overload_recovery reads benches/recovery.sp, five periods with the two large inputs and the two comparisons after them.
+- **Print step.** Every transient bench reads `.param print_step`. The steps come from the study below.
 
 ### Print step
 
