@@ -146,7 +146,7 @@ The run used 6,414 CPU-s, 106.9 CPU-minutes, against 82.5 CPU-minutes for the la
 
 ## The same work for less CPU
 
-The plan holds CI within 60 minutes on 2 cores, and the run at 97c99a4 was estimated past that. This section records how CI now does the same work for less CPU: the same rows at the same corners, Vcm values, samples and seeds, the same faults, each still caught, and the same acceptance check and unit test cases. We measured each lever's effect on the figures before we took it.
+The plan holds CI within 60 minutes on 2 cores, and the run at 97c99a4 was estimated past that. This section records how CI now does the same work for less CPU. It runs the same rows at the same corners, Vcm values, samples and seeds, the same faults, each still caught, and the same acceptance check and unit test cases. We measured each lever's effect on the figures before we took it.
 
 ### Runs side by side
 
@@ -166,9 +166,9 @@ We ran `.ci/run` on fresh clones of commit 1d7e0ba, which holds every change of 
 | acceptance | 363 s | 48 s | 37 s | 6 s |
 | whole `.ci/run` | 6,933 s | 1,777 s | 2,034 s | 395 s |
 
-The run at 1d7e0ba used 0.29 of the CPU time of 97c99a4, 33.9 against 115.6 CPU-minutes, and 0.22 of its wall time. signoff's split of its own time into spec and faults is wall time only. The worst value of every row came out within the study's tolerances of the run at 97c99a4. The delay read 0.775 against 0.776 ns, the core's energy 2.191 against 2.192 pJ, the offset sigma 4.737 against 4.730 mV and the static current 6.03 against 6.25 nA. All 40 trimmed samples passed in both, and the faults read as before, pair_area_sixteenth 13.95 against 14.07 mV.
+The run at 1d7e0ba used 0.29 of the CPU time of 97c99a4, 33.9 against 115.6 CPU-minutes, and 0.22 of its wall time. signoff's split of its own time into spec and faults is wall time only. The worst value of every row came out within the study's tolerances of the run at 97c99a4. The delay read 0.775 against 0.776 ns, the core's energy 2.191 against 2.192 pJ, the offset sigma 4.737 against 4.730 mV and the static current 6.03 against 6.25 nA. All 40 trimmed samples passed in both. Every fault was caught by the same row at the same place, pair_area_sixteenth with 13.95 against 14.07 mV, plain_output_inverters with a losing output of 2.425 against 2.429 V, m4_gate_vdd with 201 uA in both, and no_equaliser and trim_sign_inverted with every value wrong in both.
 
-The tables, 554 CPU-s, are now over a quarter of the run. We left their decks as they are, since a cheaper deck would need another grid and so other tables. The faults of 97c99a4 took 900 s of wall time for about a third of the run's CPU, because signoff gives each of the six faults one core of the eight, so the offset and trim rows of their faults ran their 40 samples one at a time.
+The tables, 554 CPU-s, are now over a quarter of the run. We left their decks as they are, since a cheaper deck would need another grid and so other tables. The faults of 97c99a4 took 900 s of wall time, because signoff gives each of the six faults one core of the eight, so the offset and trim rows of their faults ran their 40 samples one at a time.
 
 ### Cost of one comparison
 
