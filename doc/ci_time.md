@@ -170,6 +170,25 @@ The run at 1d7e0ba used 0.29 of the CPU time of 97c99a4, 33.9 against 115.6 CPU-
 
 The tables, 554 CPU-s, are now over a quarter of the run. We left their decks as they are, since a cheaper deck would need another grid and so other tables. The faults of 97c99a4 took 900 s of wall time, because signoff gives each of the six faults one core of the eight, so the offset and trim rows of their faults ran their 40 samples one at a time.
 
+### On two cores
+
+We ran `.ci/run` once more on a fresh clone of commit 04868a3, which differs from 1d7e0ba only in doc/ci_time.md, under `taskset -c 0,1` on the same machine from 09:20 to 09:35, with an empty HOME and CI=true. Make, pytest and signoff then see two cores. It exited 0 with SIGNOFF OPEN and the same results as the 8-core run.
+
+| Part | CPU time | Wall time on 2 cores |
+|---|---|---|
+| package install | 6 s | 6 s |
+| device tables, 18 decks | 467 s | 241 s |
+| Pelgrom fit | 39 s | 22 s |
+| pytest | 40 s | 24 s |
+| sizer, netlists and layout | 12 s | 12 s |
+| `signoff run`, whole | 1,117 s | 607 s |
+| of it spec | | 350 s |
+| of it faults, with their builds | | 256 s |
+| acceptance | 36 s | 19 s |
+| whole `.ci/run` | 1,718 s | 931 s |
+
+That is 15.5 minutes, inside the plan's 60. We did not run 97c99a4 on 2 cores here. Half of its 6,933 CPU-s is 58 minutes. The 2-core run used 28.6 CPU-minutes against 33.9 on 8 cores, and we did not look into the difference. The reference, cm_sweep and noise benches and the extracted tile are still to come, and crivo:budget comes back on the pending list if a 2-core run passes 60 minutes again.
+
 ### Cost of one comparison
 
 `make comparison-cost` now times comparisons as the offset bench runs them, one clock period each in one transient at its 100 ps print step, with an input of alternate sign set in each reset phase. It runs none, ten and twenty comparisons on a netlist, and the difference of the last two over ten is the cost of one. We ran char/comparison_cost.sh three times on each netlist of the design at 1d7e0ba, on one core of its own while the 2-core run below held two others.

@@ -132,7 +132,7 @@ Currents are in uA and levels in V. The unit current stays within 1.8 % over the
 
 ### Trimmed offset
 
-The trimmed_offset row ran the trim bench on 40 samples of the tile's schematic at tt_27 in the signoff run. All 40 passed, so no sample is listed as a miss. The codes reached a magnitude of 6 units, and the residual offsets lay between -1.1 and +1.1 mV. The row is judged on the extracted tile only once the tile is laid out.
+The trimmed_offset row ran the trim bench on 40 samples of the tile's schematic at tt_27 in the signoff run. All 40 passed, so no sample is listed as a miss. The codes reached a magnitude of 6 units, and the residual offsets lay between -1.1 and +1.1 mV. The row's run no longer bisects the residual. `make trim-residual` does, and on the benches of commit 1d7e0ba, at the row's 100 ps print step, it gave residuals between -1.1 and +1.1 mV again, with all 40 samples passing. The row is judged on the extracted tile only once the tile is laid out.
 
 As a second simulation of the search, we compared the codes that `make trim-vcm` found with each sample's offset at code zero. In all eight samples the magnitude is the offset over that sample's own unit value at 1.65 V, rounded down, and TRIM4 is 1 exactly for the positive offsets.
 
