@@ -1,13 +1,11 @@
 import os
 import subprocess
-from pathlib import Path
 
 import pytest
 
 from crivo.spice import library_section
 
 SCRIPT = "char/comparison_cost.sh"
-DECK = Path("build/char/comparison_cost/deck_0.sp")
 
 
 def run(*args, environment=None):
@@ -34,21 +32,19 @@ def test_netlist_without_the_cell_fails(tmp_path):
     assert "comparison_s" not in result.stdout
 
 
-def test_deck_holds_the_tt_section_in_place_of_the_placeholder():
-    DECK.unlink(missing_ok=True)
-    result = run("tests/cases/not_crivo_core.spice", "1")
+def test_deck_holds_the_tt_section_in_place_of_the_placeholder(tmp_path):
+    result = run("tests/cases/not_crivo_core.spice", "1", str(tmp_path))
     assert "ngspice failed" in result.stderr
-    lines = DECK.read_text().splitlines()
+    lines = (tmp_path / "deck_0.sp").read_text().splitlines()
     section = library_section("tt")
     start = lines.index(section[0])
     assert lines[start:start + len(section)] == section
     assert not any(line.lower().startswith(".lib") or "@MODELS@" in line for line in lines)
 
 
-def test_missing_pdk_root_fails_before_ngspice():
-    DECK.unlink(missing_ok=True)
-    result = run("tests/cases/not_crivo_core.spice", "1", environment={"PDK_ROOT": ""})
+def test_missing_pdk_root_fails_before_ngspice(tmp_path):
+    result = run("tests/cases/not_crivo_core.spice", "1", str(tmp_path), environment={"PDK_ROOT": ""})
     assert result.returncode != 0
     assert "PDK_ROOT is not set" in result.stderr
     assert "no model lines of section tt" in result.stderr
-    assert not DECK.exists()
+    assert not (tmp_path / "deck_0.sp").exists()
