@@ -39,7 +39,7 @@ Findings of the plan review
      - medium
      - An offset outside its search window printed nothing and voided the run, so a planted fault crashed instead of failing.
      - Wide offset window, window edge printed, trim_pass from two decisions.
-     - benches/offset.sp bisects over +-102.4 mV and prints the window's edge for an offset outside it (tests/test_offset_bench.py, with a 150 mV source in series with INP). benches/trim.sp takes trim_pass from two decisions at plus and minus the limit, which decide at any residual, and prints its residual's window edge. The fault trim_sign_inverted fails spec:trimmed_offset in the signoff run (doc/trim.md). The decision bench prints a window edge for a wrong or missing decision.
+     - benches/offset.sp bisects over +-102.4 mV and prints the window's edge for an offset outside it (tests/test_offset_bench.py, with a 150 mV source in series with INP). benches/trim.sp takes trim_pass from two decisions at plus and minus the limit, which decide at any residual. Its residual, with the window's edge for one outside it, comes from ``make trim-residual``, since no row reads it. The fault trim_sign_inverted fails spec:trimmed_offset in the signoff run (doc/trim.md). The decision bench prints a window edge for a wrong or missing decision.
    * - 6
      - medium
      - The sixteenfold pair cut made fingers below the model bins, so the sigma row was void.

@@ -4,7 +4,7 @@ We checked two failure cases from a second review of the plan on the schematic o
 
 ## Normal operation
 
-The decision bench compares +1 mV and -1 mV at Vcm 1.65 V after one settling period. At tt and 27 C both decisions are right, the losing output stays below 0.13 V during evaluation, and the two preamp drains start each evaluation within 0.02 mV of each other. The bench then decides 1 mV of each sign right after a large input of the other sign and prints recovered = 1 when both decisions are right. It does so at all nine corners.
+The decision bench compares +1 mV and -1 mV at Vcm 1.65 V after one settling period. At tt and 27 C both decisions are right, the losing output stays below 0.13 V during evaluation, and the two preamp drains start each evaluation within 0.02 mV of each other. The bench then decides 1 mV of each sign right after a large input of the other sign and prints recovered = 1 when both decisions are right. It does so at all nine corners. The recovery cases now run in benches/recovery.sp, apart from the decision bench, with the same inputs before each of the two decisions.
 
 ## Case 1, memory in the preamp drains
 

@@ -52,8 +52,8 @@ Offset is the differential input at which the decisions change, positive when IN
 
 ## Special cases
 
-- **Drain memory.** After a large input, one preamp drain is emptied and the other is not. The NMOS switches recharge both only towards VDD minus a threshold, where they stop conducting, so the difference would survive the reset. Meq removes it. The decision bench checks a 1 mV input of each sign right after 1.5 V of the other sign, at four Vcm values.
-- **Losing output.** With a small input both latch nodes dip together before they split. The output inverters have a strong pull-down and a weak pull-up, which puts their switching point below that dip, so the losing output stays low. The decision bench reports the losing output's peak at four Vcm values.
+- **Drain memory.** After a large input, one preamp drain is emptied and the other is not. The NMOS switches recharge both only towards VDD minus a threshold, where they stop conducting, so the difference would survive the reset. Meq removes it. The recovery bench (benches/recovery.sp) checks a 1 mV input of each sign right after 1.5 V of the other sign, at four Vcm values.
+- **Losing output.** With a small input both latch nodes dip together before they split. The output inverters have a strong pull-down and a weak pull-up, which puts their switching point below that dip, so the losing output stays low. The decision bench, run as the bench losing, reports the losing output's peak at four Vcm values.
 - **Systematic offset over Vcm.** The drawn core has no mismatch, yet its extracted parasitics are not perfectly alike on the two sides, and any such difference shows up as offset when the preamp gain at clk2 is low. That happens at both ends of the Vcm range. At Vcm 3.0 V a pair of 1 um x 2 um fingers emptied its drains before clk2, and at Vcm 1.4 V after a large input the tail starts high and the pair turns on late. Wide fingers and the 4 um pull-down in the delay line keep the extracted offset within 0.5 mV at every corner and Vcm (figures below). The hand-sized pair had four fingers of 2 um x 1 um a side, and the sizer's pair has fingers of 2 um x 2 um. Long gates take a row of poly contacts over their length. On the 1 um x 2 um fingers that cut the extracted gate resistance from about 230 ohm to about 80 ohm a finger, and the 2 um x 1 um fingers have about 125 ohm. The figures for the 1 um x 2 um fingers came from an earlier form of the offset staircase, kept outside the project, on the extracted core at tt and 125 C and at ff and -40 C.
 - **Large inputs.** The static bench measures the supply current after 1 mV and after 0.5 V of each sign. A switch that fails to open leaves a path only when its side wins, and only a large input makes it win.
 
