@@ -6,7 +6,7 @@ NETLIST := build/netlist/crivo_core.spice
 TILE_NETLIST := build/netlist/crivo_tile.spice
 GDS := build/gds/crivo_core.gds
 
-.PHONY: all deps size netlist layout acceptance referral-gains tables table-files pelgrom plots signoff unit test extracted comparison-cost offset-staircase trim-transfer trim-residual trim-sequence trim-vcm print-step clean FORCE
+.PHONY: all deps size netlist layout acceptance referral-gains tables table-files pelgrom plots signoff unit test extracted comparison-cost offset-staircase trim-transfer trim-residual trim-sequence trim-vcm print-step crossings clean FORCE
 
 all: deps tables pelgrom size netlist layout signoff
 
@@ -149,6 +149,29 @@ $(addprefix print-step-,$(CORE_STEP_BENCHES)): print-step-%: size netlist layout
 
 $(addprefix print-step-,$(TILE_STEP_BENCHES)): print-step-%: size netlist
 	$(PYTHON) char/print_step.py $* --steps $(call steps_of,$*) --schematic -j $(JOBS) --work build/char/print_step/$*
+
+# Crossing runs at the corners of signoff/crossings.toml, at the ends of Vcm
+# and at IREF 25 % off (doc/crossings.md). The core's benches run on the
+# extracted core, the others on their schematics.
+comma := ,
+empty :=
+space := $(empty) $(empty)
+SKEWS := sf_m40,sf_27,sf_125,fs_m40,fs_27,fs_125,ss_m40_vcm_1p4,ff_125_vcm_3p0
+SPEC_CORNERS := $(subst $(space),$(comma),$(CORNERS))
+IREF_ENDS := iref=3.75e-6,6.25e-6
+CROSSINGS := signoff sim signoff/crossings.toml
+
+crossings: netlist layout
+	$(CROSSINGS) decision static --corner $(SKEWS) -j $(JOBS) --out build/crossings/core
+	$(CROSSINGS) losing recovery --corner $(SKEWS) -j $(JOBS) --out build/crossings/core_own
+	$(CROSSINGS) decision --corner $(SPEC_CORNERS) --at vcm=1.4,2.2,3.0 -j $(JOBS) --out build/crossings/core_vcm
+	$(CROSSINGS) tile_decision tile_static --schematic --corner $(SKEWS) --at trim=-15,0,15 -j $(JOBS) --out build/crossings/tile
+	$(CROSSINGS) tile_decision --schematic --corner $(SPEC_CORNERS) --at trim=-15,0,15 --at vcm=1.4,3.0 -j $(JOBS) --out build/crossings/tile_vcm
+	$(CROSSINGS) tile_decision tile_static --schematic --corner $(SPEC_CORNERS) --at trim=-15,0,15 --at $(IREF_ENDS) -j $(JOBS) --out build/crossings/tile_iref
+	$(CROSSINGS) dac_headroom --schematic --corner $(SKEWS) -j $(JOBS) --out build/crossings/dac
+	$(CROSSINGS) dac_headroom --schematic --corner $(SPEC_CORNERS) --at $(IREF_ENDS) -j $(JOBS) --out build/crossings/dac_iref
+	$(CROSSINGS) trim --schematic --corner tt_27 --samples 40 --at $(IREF_ENDS) -j $(JOBS) --out build/crossings/trim_iref
+	$(CROSSINGS) trim_transfer --schematic --corner tt_27,ss_m40,ff_m40 --at $(IREF_ENDS) -j $(JOBS) --out build/crossings/transfer_iref
 
 clean:
 	rm -rf build spec
