@@ -5,6 +5,9 @@ PREDICTIONS := build/sizer/crivo_core.json
 NETLIST := build/netlist/crivo_core.spice
 TILE_NETLIST := build/netlist/crivo_tile.spice
 GDS := build/gds/crivo_core.gds
+REF_SIZES := build/sizer/crivo_ref.toml
+REF_PREDICTIONS := build/sizer/crivo_ref.json
+REF_NETLIST := build/netlist/crivo_ref.spice
 
 .PHONY: all deps size netlist layout acceptance referral-gains tables table-files pelgrom plots signoff unit test extracted comparison-cost offset-staircase trim-transfer trim-residual trim-sequence trim-vcm print-step clean FORCE
 
@@ -19,21 +22,30 @@ deps:
 # so that a planted fault's make -B size does not remake them.
 # design/crivo_core.toml and design/crivo_trim.toml are the committed copies
 # of its output, held equal by signoff's rebuilt check.
-size: $(SIZES)
+size: $(SIZES) $(REF_SIZES)
 
 $(SIZES) $(TRIM_SIZES) $(PREDICTIONS) &: design/crivo_sizer.toml crivo/sizer.py signoff/comparator.limits.toml
 	$(PYTHON) -m crivo.sizer --output $(SIZES) --trim-output $(TRIM_SIZES) --predictions $(PREDICTIONS)
 
+# The reference has a rule of its own, so that a fault build's -o on the
+# core's sizes keeps the reference as it is. design/crivo_ref.toml is the
+# committed copy.
+$(REF_SIZES) $(REF_PREDICTIONS) &: design/crivo_sizer.toml crivo/reference.py crivo/sizer.py signoff/comparator.limits.toml
+	$(PYTHON) -m crivo.reference --output $(REF_SIZES) --predictions $(REF_PREDICTIONS)
+
 # BUILD
 # The tile's netlist holds the core's devices directly, with the trim DAC and
 # the bias cell as subcircuits
-netlist: $(NETLIST) $(TILE_NETLIST)
+netlist: $(NETLIST) $(TILE_NETLIST) $(REF_NETLIST)
 
-$(NETLIST): $(SIZES) crivo/netlist.py crivo/templates/crivo_core.spice.j2
+$(NETLIST): $(SIZES) crivo/netlist.py crivo/templates/crivo_core.spice.j2 crivo/templates/devices.spice.j2
 	$(PYTHON) -m crivo.netlist crivo_core --sizes $(SIZES) --output $@
 
 $(TILE_NETLIST): $(SIZES) $(TRIM_SIZES) crivo/netlist.py $(wildcard crivo/templates/*.j2)
 	$(PYTHON) -m crivo.netlist crivo_tile --sizes $(SIZES) --sizes $(TRIM_SIZES) --output $@
+
+$(REF_NETLIST): $(REF_SIZES) crivo/netlist.py crivo/templates/crivo_ref.spice.j2 crivo/templates/devices.spice.j2
+	$(PYTHON) -m crivo.netlist crivo_ref --sizes $(REF_SIZES) --output $@
 
 layout: $(GDS)
 

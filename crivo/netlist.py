@@ -11,6 +11,10 @@ TEMPLATES = Path(__file__).parent / "templates"
 MIN_WIDTH = 0.42
 MIN_LENGTH = 0.5
 
+# Widths that the kit draws res_xhigh_po in, and the shortest body we use
+RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+MIN_RESISTOR_LENGTH = 0.5
+
 
 class SizeError(ValueError):
     pass
@@ -38,6 +42,25 @@ def check_size(group, kind, size):
         raise SizeError(f"{where}: unknown keys {sorted(extra)}")
 
 
+def check_resistor(group, size):
+    where = f"{group}.resistor"
+    if not isinstance(size, dict):
+        raise SizeError(f"{where}: expected a table of width and length")
+    for key in ("width", "length"):
+        if key not in size:
+            raise SizeError(f"{where}: {key} is missing")
+        value = size[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SizeError(f"{where}: {key} {value!r} is not a number")
+    if size["width"] not in RESISTOR_WIDTHS:
+        raise SizeError(f"{where}: width {size['width']} um is not one of the kit's {RESISTOR_WIDTHS}")
+    if size["length"] < MIN_RESISTOR_LENGTH:
+        raise SizeError(f"{where}: length {size['length']} um is under {MIN_RESISTOR_LENGTH} um")
+    extra = set(size) - {"width", "length"}
+    if extra:
+        raise SizeError(f"{where}: unknown keys {sorted(extra)}")
+
+
 def load_sizes(path):
     try:
         sizes = tomllib.loads(Path(path).read_text())
@@ -47,9 +70,12 @@ def load_sizes(path):
         if not isinstance(kinds, dict):
             raise SizeError(f"{group}: expected a table")
         for kind, size in kinds.items():
-            if kind not in ("nfet", "pfet"):
+            if kind == "resistor":
+                check_resistor(group, size)
+            elif kind in ("nfet", "pfet"):
+                check_size(group, kind, size)
+            else:
                 raise SizeError(f"{group}: unknown device type {kind}")
-            check_size(group, kind, size)
     return sizes
 
 
