@@ -47,9 +47,9 @@ The resistor is characterised from the kit's model. It has a body of 2 kOhm a sq
 
 The zero-current state is a second solution of the loop, and the start-up branch must move the loop out of it.
 
-We chose a capacitively coupled start-up. Mc lifts the start-up node with the supply ramp, Mi then pulls gate_p down and the mirror conducts. Mn empties the node once gate_n rises. A diode stack from gate_p to gate_n, the usual alternative, must stay off with 1.6 V across it at 3.6 V and the fast hot corner, and conduct with 3 V across it at the slow cold corner, which thick-oxide thresholds of 0.55 to 1 V do not allow. An inverter on gate_n draws current at its input level. The capacitor holds the node against Mn's leakage for ramps far longer than 1 ms, but a supply that sits high while the loop stops is not restarted.
+We chose a capacitively coupled start-up. Mc lifts the start-up node with the supply ramp, Mi then pulls gate_p down and the mirror conducts. Mn empties the node once gate_n rises. A diode stack from gate_p to gate_n, the usual alternative, would by our estimate have to stay off with about 1.6 V across it at 3.6 V and the fast hot corner, and conduct with about 3 V across it at the slow cold corner. We judged that out of reach for thick-oxide thresholds and did not simulate it. An inverter on gate_n draws current at its input level. We ran ramps of 1 us and 1 ms only. A much slower ramp lets Mn's leakage empty the node, and a supply that sits high while the loop stops is not restarted.
 
-Left free, the loop without its start-up branch started in our runs too, because gate_p lags the ramp behind the source device's drain junctions and the mirror turns on. The bench therefore holds the loop in its zero-current state through the ramp, with bench switches from gate_p to VDD and from gate_n to VSS, and releases it 1 ns after the ramp. It then reads IREF 20 us after the ramp. The start-up row's figure is 1 when that IREF is within 2 % of the operating point found by the DC solution, and 0 otherwise. Trapezoidal integration left the loop ringing about its operating point by up to 20 % after 200 us, so the transient uses Gear.
+Left free, the loop without its start-up branch started in our runs too, because gate_p lags the ramp behind the source device's drain junctions and the mirror turns on. The bench therefore holds the loop in its zero-current state through the ramp, with bench switches from gate_p to VDD and from gate_n to VSS, and releases it 1 ns after the ramp. It then reads IREF 20 us after the ramp. The start-up row's figure is 1 when that IREF is within 2 % of the operating point found by the DC solution, and 0 otherwise. Trapezoidal integration left the loop ringing about its operating point by 12 to 19 % after 200 us at the corners we tried, so the transient uses Gear.
 
 ## Results
 
