@@ -170,6 +170,7 @@ empty :=
 space := $(empty) $(empty)
 SKEWS := sf_m40,sf_27,sf_125,fs_m40,fs_27,fs_125,ss_m40_vcm_1p4,ff_125_vcm_3p0
 SPEC_CORNERS := $(subst $(space),$(comma),$(CORNERS))
+RESISTOR_CORNERS := ss_m40_res_high,ss_m40_res_low,ff_125_res_high,ff_125_res_low
 IREF_ENDS := iref=3.75e-6,6.25e-6
 CROSSINGS := signoff sim signoff/crossings.toml
 
@@ -184,6 +185,8 @@ crossings: netlist layout
 	$(CROSSINGS) dac_headroom --schematic --corner $(SPEC_CORNERS) --at $(IREF_ENDS) -j $(JOBS) --out build/crossings/dac_iref
 	$(CROSSINGS) trim --schematic --corner tt_27 --samples 40 --at $(IREF_ENDS) -j $(JOBS) --out build/crossings/trim_iref
 	$(CROSSINGS) trim_transfer --schematic --corner tt_27,ss_m40,ff_m40 --at $(IREF_ENDS) -j $(JOBS) --out build/crossings/transfer_iref
+	$(CROSSINGS) reference --schematic --corner $(SKEWS),$(RESISTOR_CORNERS) -j $(JOBS) --out build/crossings/reference
+	$(CROSSINGS) reference_startup --schematic --corner $(SKEWS),$(RESISTOR_CORNERS) --at ramp=1e-6,1e-3 -j $(JOBS) --out build/crossings/reference_startup
 
 clean:
 	rm -rf build spec

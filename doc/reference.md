@@ -67,7 +67,7 @@ Run: `signoff sim signoff/comparator.toml reference reference_startup --schemati
 | ff_27 | 5.00 | 4.97 | 14.9 | 14.8 | 3.04 | 3.06 | 0.11 | 5.02 |
 | ff_125 | 6.65 | 6.63 | 19.8 | 19.8 | 2.66 | 2.69 | 0.12 | 8.64 |
 
-The sizer reads within 1 % of the bench at every corner, and tests/test_reference.py holds it within 5 %. The stretch row reference_current misses at the three 125 C corners, where IREF is 6.60 to 6.63 uA against 6.25 uA. Its spread of 1.71 over temperature is past the 1.67 that 5 uA within 25 % allows, whatever the centre, so the trim of the next release is needed.
+The sizer reads within 1 % of the bench at every corner, and tests/test_reference.py holds it within 5 %. The stretch row reference_current misses at the three 125 C corners, where IREF is 6.60 to 6.63 uA against 6.25 uA. Its spread of 1.71 over temperature is past the 1.67 that 5 uA within 25 % allows, whatever the centre, so the trim of the next release, made at one temperature, cannot meet the row alone. A resistor that rises with temperature in series with the loop's, or a loop with less spread, would be needed, and we did not try either.
 
 The start-up row on the same run:
 
