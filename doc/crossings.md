@@ -22,7 +22,7 @@ Each bench where a row sets Vcm (static, losing, recovery, tile_static) also run
 | crivo_core | decision, static, losing, recovery | extracted | 30e5da9 |
 | crivo_tile | tile_decision, tile_static, trim, trim_transfer | schematic | 30e5da9 |
 | crivo_dac and crivo_bias | dac_headroom | schematic | 30e5da9 |
-| crivo_ref | reference, reference_startup | schematic | 89f655a |
+| crivo_ref | reference, reference_startup | schematic | 45e8771 |
 
 The transfer check of the IREF runs took its offset sigma from the report of the CI run of commit 1141c3d, whose core is the same.
 
@@ -103,17 +103,17 @@ The reach is the lesser half's. The LSB falls faster than IREF, to 0.68 of its v
 | Corner | IREF (uA) | Change per volt (%/V) | Start-up, 1 us ramp (us) | Start-up, 1 ms ramp (us) |
 |---|---|---|---|---|
 | sf_m40 | 3.86 | 3.55 | 0.10 | 0.10 |
-| sf_27 | 4.96 | 3.04 | 0.11 | not run |
+| sf_27 | 4.96 | 3.04 | 0.11 | 0.11 |
 | sf_125 | 6.60 | 2.67 | 0.12 | 0.23 |
 | fs_m40 | 3.86 | 3.58 | 0.19 | 0.19 |
-| fs_27 | 4.97 | 3.07 | 0.14 | not run |
+| fs_27 | 4.97 | 3.07 | 0.14 | 0.14 |
 | fs_125 | 6.63 | 2.69 | 0.14 | 0.15 |
 | ss_m40_res_high | 3.34 | 3.63 | 0.16 | 0.16 |
 | ss_m40_res_low | 4.55 | 3.45 | 0.12 | 0.12 |
 | ff_125_res_high | 5.73 | 2.73 | 0.12 | 0.16 |
 | ff_125_res_low | 7.88 | 2.64 | 0.11 | 0.15 |
 
-The reference started from its held zero-current state at every crossing and after both ramps (doc/reference.md describes the start-up bench). The stretch row reference_current, 3.75 to 6.25 uA, misses at four of these ten corners. The resistor's corners move IREF by -14 % (high) and +19 % (low) at the temperature ends, on top of the 1.7 times from -40 to 125 C that the nine corners show. The 1 ms ramps at sf_27 and fs_27 were not run.
+The two Vcm corners read as ss_m40 and ff_125 do, so the table leaves them out. The reference started from its held zero-current state at every crossing and after both ramps (doc/reference.md describes the start-up bench). The stretch row reference_current, 3.75 to 6.25 uA, misses at four of these ten corners. The resistor's corners move IREF by -14 % (high) and +19 % (low) at the temperature ends, on top of the 1.7 times from -40 to 125 C that the nine corners show.
 
 ## What the runs did not cover
 
