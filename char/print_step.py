@@ -34,10 +34,16 @@ FIGURES = {
     # One bisection interval
     "vos_mv": 0.2,
     "vos_trim_mv": 0.2,
+    "vos_trim_level_mv": 0.2,
+    "vos_low_level_mv": 0.2,
+    "vos_high_level_mv": 0.2,
+    # Two bisection intervals, a difference of two offsets
+    "shift_mv": 0.4,
+    "shift_from_trim_level_mv": 0.4,
 
     # Measures, not judged
-    "outp_end": "vos_mv, trim_code, trim_pass, vos_trim_mv",
-    "outn_end": "vos_mv, trim_code, trim_pass, vos_trim_mv",
+    "outp_end": "vos_mv, trim_code, trim_pass, vos_trim_mv and the cm_sweep figures",
+    "outn_end": "vos_mv, trim_code, trim_pass, vos_trim_mv and the cm_sweep figures",
     "clk1_time": "t12_ns",
     "clk2_time": "t12_ns, delay_ns, idd_na",
     "winner_time": "delay_ns",

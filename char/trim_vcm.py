@@ -35,7 +35,7 @@ class TrimVcmError(Exception):
 # SIGNOFF RUN
 
 
-def simulate(work, code_zero):
+def simulate(work, code_zero, jobs):
     config = work / CONFIG.name
     config.write_text(CONFIG.read_text() + BENCH_ENTRY)
 
@@ -43,7 +43,7 @@ def simulate(work, code_zero):
     out = work / name
     log = work / f"{name}.log"
     command = ["signoff", "sim", str(config), BENCH, "--schematic", "--corner", CORNER,
-               "--samples", str(SAMPLES), "-j", str(JOBS), "--out", str(out)]
+               "--samples", str(SAMPLES), "-j", str(jobs), "--out", str(out)]
     if code_zero:
         command += ["--at", "search=0"]
     result = subprocess.run(command, capture_output=True, text=True)
@@ -90,11 +90,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Offset of crivo_tile at Vcm 1.4, 1.65 and 3.0 V at the trim code found at 1.65 V")
     parser.add_argument("--work", type=Path, default=Path("build/trim_vcm"))
     parser.add_argument("--code-zero", action="store_true", help="skip the trim search and keep code zero")
+    parser.add_argument("-j", dest="jobs", type=int, default=JOBS, help="ngspice runs at a time")
     args = parser.parse_args(argv)
 
     try:
         args.work.mkdir(parents=True, exist_ok=True)
-        out = simulate(args.work, args.code_zero)
+        out = simulate(args.work, args.code_zero, args.jobs)
         rows = {}
         for number, folder in sorted(sample_folders(out).items()):
             try:

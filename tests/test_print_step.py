@@ -95,7 +95,9 @@ EXACT = [name for name, tolerance in print_step.FIGURES.items() if tolerance == 
 
 def test_table_holds_the_issue_figures():
     assert dict(ABSOLUTE) == {"trim_code": 1, "delay_ns": 0.005, "t12_ns": 0.005, "energy_pj": 0.005,
-                              "loser_peak_v": 0.01, "idd_na": 0.5, "vos_mv": 0.2, "vos_trim_mv": 0.2}
+                              "loser_peak_v": 0.01, "idd_na": 0.5, "vos_mv": 0.2, "vos_trim_mv": 0.2,
+                              "vos_trim_level_mv": 0.2, "vos_low_level_mv": 0.2, "vos_high_level_mv": 0.2,
+                              "shift_mv": 0.4, "shift_from_trim_level_mv": 0.4}
     assert EXACT == ["recovered", "trim_pass"]
 
 
@@ -158,7 +160,7 @@ def test_measure_is_printed_not_judged(tmp_path, capsys):
     }
     code, out, err = study(tmp_path, capsys, runs)
     assert code == 0, err
-    assert "| outp_end | feeds vos_mv, trim_code, trim_pass, vos_trim_mv | 3.3 |" in out
+    assert "| outp_end | feeds vos_mv, trim_code, trim_pass, vos_trim_mv and the cm_sweep figures | 3.3 |" in out
     assert "not judged |" in out
     assert answer(out)[0].startswith("longest step: 5e-11 s")
 
