@@ -3,7 +3,13 @@ crivo_tile offset shift over Vcm bench
 .param edge = 100p
 .param period = {1/fclk}
 .param iref = 5u
-.param print_step = 100p
+* PRINT STEPS
+* The search runs at the trim bench's step, so that it ends on the codes of
+* the trimmed_offset row. The bisections need a finer step than the offset
+* bench. At Vcm 3.0 V, 50 and 100 ps moved offsets by up to 4 and 5 mV
+* against 10 ps, where 20 ps moved them by at most one interval.
+.param print_step = 20p
+.param search_step = 100p
 
 * OFFSET WINDOWS
 * Ten halvings of +-102.4 mV leave an interval of 0.2 mV, as in the offset
@@ -57,6 +63,7 @@ Cloadn OUTN 0 {cload}
 .csparam window_value = {window}
 .csparam steps_value = {steps}
 .csparam print_step_value = {print_step}
+.csparam search_step_value = {search_step}
 
 .control
 * Every vector is made before the first analysis. One made later belongs to
@@ -105,7 +112,7 @@ let shift_from_trim_level_mv = 0
 * OUTP high, -1 for OUTN high and 0 for neither. OUTN high with the inputs
 * shorted means a positive offset, which TRIM4 high moves negative.
 reset
-tran $&print_step_value $&stop
+tran $&search_step_value $&stop
 meas tran outp_end find v(outp) at=$&stop
 meas tran outn_end find v(outn) at=$&stop
 if (outp_end gt midpoint) & (outn_end lt midpoint)
@@ -126,7 +133,7 @@ alterparam t4 = $&sign_bit
 while bit ge 0
   alterparam t$&bit = 1
   reset
-  tran $&print_step_value $&stop
+  tran $&search_step_value $&stop
   meas tran outp_end find v(outp) at=$&stop
   meas tran outn_end find v(outn) at=$&stop
   let decision = 0
