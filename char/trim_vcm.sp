@@ -4,6 +4,7 @@ crivo_tile trimmed offset over Vcm
 .param edge = 100p
 .param period = {1/fclk}
 .param iref = 5u
+.param print_step = 50p
 
 * TRIM SEARCH
 * search = 0 skips it and keeps code zero
@@ -53,6 +54,7 @@ Cloadn OUTN 0 {cload}
 .csparam trim_level = {vcm_trim}
 .csparam window_value = {window}
 .csparam steps_value = {steps}
+.csparam print_step_value = {print_step}
 
 .control
 * Every vector is made before the first analysis. One made later belongs to
@@ -84,7 +86,7 @@ let vos_3p0_mv = 0
 let shift_mv = 0
 
 * Each comparison starts from the operating point and is read at the end of
-* the second evaluation phase, with the trim bench's 50 ps print step.
+* the second evaluation phase.
 * decision is +1 for OUTP high, -1 for OUTN high and 0 for neither.
 
 * TRIM SEARCH AT VCM_TRIM
@@ -94,7 +96,7 @@ if search_value eq 1
   alterparam vcm = $&trim_level
   alterparam vin = 0
   reset
-  tran 50p $&stop
+  tran $&print_step_value $&stop
   meas tran outp_end find v(outp) at=$&stop
   meas tran outn_end find v(outn) at=$&stop
   if (outp_end gt midpoint) & (outn_end lt midpoint)
@@ -114,7 +116,7 @@ if search_value eq 1
   while bit ge 0
     alterparam t$&bit = 1
     reset
-    tran 50p $&stop
+    tran $&print_step_value $&stop
     meas tran outp_end find v(outp) at=$&stop
     meas tran outn_end find v(outn) at=$&stop
     let decision = 0
@@ -152,7 +154,7 @@ while point < 3
     let middle = (low + high)/2
     alterparam vin = $&middle
     reset
-    tran 50p $&stop
+    tran $&print_step_value $&stop
     meas tran outp_end find v(outp) at=$&stop
     meas tran outn_end find v(outn) at=$&stop
     if (outp_end gt midpoint) & (outn_end lt midpoint)
