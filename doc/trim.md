@@ -67,24 +67,85 @@ We reached the design above in five steps, on the tile's schematic in this issue
 
 ## Over Vcm
 
-We ran `make trim-vcm` on the tree of commit 2e83b0b, which runs char/trim_vcm.sp on eight mismatch samples of the tile's schematic at tt_27. Each sample runs the trim search at Vcm 1.65 V and then, at that code, bisects its offset at Vcm 1.4, 1.65 and 3.0 V. A second pass keeps code zero. Offsets are in mV, and the shift is the largest minus the smallest of the three.
+A unit is a fixed current while the pair's gm follows Vcm, and the core's own offset grows at Vcm 3.0 V, where the pair leaves saturation (finding 9 of the plan review). The stretch row vcm_offset_shift holds a sample's offset to 3 mV over Vcm 1.4 to 3.0 V at the code that the trim search finds at 1.65 V (the second review's case 2). benches/cm_sweep.sp measures it on the tile.
 
-| Sample | Code | 1.4 V | 1.65 V | 3.0 V | Shift | Shift at code zero |
+### The cm_sweep bench
+
+- The bench runs the trim bench's search at Vcm 1.65 V, each comparison from the operating point at the trim bench's 100 ps print step, so it ends on the codes of the trimmed_offset row.
+- At that code it bisects the offset at 1.65 V, at vcm_min and at vcm_max, each in one transient as the offset bench does. Ten steps leave an interval of 0.2 mV.
+- The window at 1.65 V is the offset bench's, plus and minus 102.4 mV. At vcm_min and vcm_max the window spans 102.4 mV on either side of the 1.65 V value. An offset outside it is printed as the window's edge, so its shift reads at least 102.4 mV and fails the row.
+- shift_mv, the row's figure, is the largest minus the smallest of the three offsets. shift_from_trim_level_mv, the largest distance from the 1.65 V value, is printed for the record. The bench also prints trim_code and the three offsets.
+- A comparison without a decision prints no figure. So does an offset at the edge of the 1.65 V window, where the search has failed and the other windows have no true centre. Either fails the row.
+
+The plan asked for a few steps around the 1.65 V value. The eight samples of an earlier run reached -17 mV at 3.0 V, so a window of a few millivolts would have printed its edge on most samples. We kept the offset bench's ten steps. On the 40 samples below, no offset came within 85 mV of a window's edge.
+
+The bisections run at a 20 ps print step. `python3 char/print_step.py cm_sweep --steps 1e-11,2e-11,5e-11,1e-10 --schematic --samples 8 -j 2`, with the deck of commit 457f05b and the search held at 100 ps, compared the first eight samples with a 10 ps run. The table gives the largest difference from it.
+
+| Print step | Offset at 1.65 V | Offset at 1.4 V | Offset at 3.0 V | Shift |
+|---|---|---|---|---|
+| 20 ps | none moved | none moved | 0.2 mV on 1 sample | 0.2 mV on 1 sample |
+| 50 ps | up to 0.4 mV | up to 0.4 mV | up to 4.0 mV, 7 outside one interval | up to 3.8 mV |
+| 100 ps | up to 0.6 mV | up to 1.0 mV | up to 5.0 mV, 6 outside one interval | up to 4.6 mV |
+
+At Vcm 3.0 V a decision is slow, and the offset there needs the finer step. The offset row runs on crivo_core at 1.65 V, where its own study held at 100 ps. A run of the bench at 100 ps throughout, on the tree of commit 98bd20b, gave a worst shift of 23.2 mV on the same 40 samples.
+
+### Results on 40 samples
+
+We ran `signoff sim signoff/comparator.toml cm_sweep --schematic --samples 40 -j 2 --out build/signoff/cm_sweep` on the tree of commit 457f05b, at tt_27. All 40 codes equal those of the trim bench in `signoff sim signoff/comparator.toml trim --schematic --samples 40` on the tree of commit 1141c3d, whose trim bench is the same. Offsets are in mV.
+
+| Vcm | Least offset | Greatest offset | Sigma |
+|---|---|---|---|
+| 1.4 V | -1.4 | 2.4 | 0.89 |
+| 1.65 V | -2.3 | 2.1 | 1.35 |
+| 3.0 V | -17.0 | 18.4 | 7.99 |
+
+| Shift | Samples |
+|---|---|
+| at most 3 mV | 9 |
+| over 3 to 6 mV | 12 |
+| over 6 to 10 mV | 12 |
+| over 10 to 15 mV | 3 |
+| over 15 mV | 4 |
+
+The median shift is 5.8 mV and the worst 18.2 mV, on sample 38. Of the nine samples within the limit, three read 2.8 to 3.0 mV, within one interval of it. The 3.0 V value is the largest or the smallest of the three in 36 samples, and the 1.4 V value lies within 2.7 mV of the 1.65 V value in all 40. The row misses. It is a stretch row and gates nothing, and it stands in signoff/pending with its figure as crivo:stretch:vcm_offset_shift.
+
+signoff judges the stretch row on the tile's schematic. A run of this configuration's row alone, from a test configuration in build/, printed it as a note in the spec check, "stretch row vcm_offset_shift, missed on the schematic", with the figure spec.vcm_offset_shift.schematic and no item, so it is not marked as waiting for a layout.
+
+### The core's own offset at Vcm 3.0 V
+
+We ran the offset bench on crivo_core's schematic at Vcm 1.65 and 3.0 V, at the same 20 ps step, on the same 40 seeds, with `signoff sim signoff/comparator.toml offset --schematic --samples 40 --at vcm=1.65,3.0 --at print_step=2e-11 -j 2` on the same tree.
+
+| Netlist | Sigma at 1.65 V | Sigma at 3.0 V | Offset at 3.0 V | Shift from 1.65 to 3.0 V, median | Worst |
+|---|---|---|---|---|---|
+| crivo_core, untrimmed | 3.97 | 13.06 | -29.3 to 29.7 | 7.3 | 24.4 |
+| crivo_tile, trimmed at 1.65 V | 1.35 | 7.99 | -17.0 to 18.4 | 4.8 | 17.1 |
+
+The seeds draw the same samples. The tile's code follows the core's offset at 1.65 V with a correlation of 0.98, and the tile's shift from 1.65 to 3.0 V follows the core's with a correlation of 0.99. The shift is therefore the core's own offset at 3.0 V, which the trim at 1.65 V leaves in place. The tile's shift is 0.70 of the core's by a least-squares fit. Of the nine samples that kept code zero, the seven with more than 4 mV at 3.0 V read 0.73 to 0.86 of the core's offset there. We did not look into why the tile's offset is the smaller.
+
+### A second simulation
+
+char/trim_vcm.sp makes the same measurement in the operating-point form, on eight samples. We compared it with the first eight samples of the 40-sample run. Its search runs at the print step of its bisections, so we ran it at 20 ps as well, with `signoff sim build/trim_vcm/comparator.toml trim_vcm --schematic --corner tt_27 --samples 8 --at print_step=2e-11 -j 2` after `python3 char/trim_vcm.py -j 2` had written that configuration, on the tree of commit 70cec61. The first figure of each pair is the operating-point form's, the second the bench's, in mV.
+
+| Sample | Code, operating point | Code, cm_sweep | 1.4 V | 1.65 V | 3.0 V | Shift |
 |---|---|---|---|---|---|---|
-| 1 | 6 | 1.55 | -0.45 | -17.15 | 18.70 | 18.30 |
-| 2 | 19 | -0.75 | 0.55 | -0.45 | 1.30 | 0.40 |
-| 3 | 1 | 0.65 | -0.55 | 2.65 | 3.20 | 2.90 |
-| 4 | 18 | 1.45 | 0.85 | -3.95 | 5.40 | 5.40 |
-| 5 | 17 | 0.65 | 0.75 | 7.35 | 6.70 | 6.80 |
-| 6 | 5 | 2.15 | -0.15 | 0.45 | 2.30 | 1.70 |
-| 7 | 22 | -2.35 | 0.55 | 7.15 | 9.50 | 9.30 |
-| 8 | 17 | -1.15 | 0.45 | 4.85 | 6.00 | 6.00 |
+| 1 | 6 | 6 | 1.85 / 0.2 | -0.25 / -1.7 | -13.05 / -15.0 | 14.90 / 15.2 |
+| 2 | 19 | 19 | -0.55 / 0.6 | 0.75 / 1.7 | 0.05 / 1.2 | 1.30 / 1.1 |
+| 3 | 1 | 1 | 0.55 / 0.2 | -0.55 / -0.9 | 2.35 / 2.0 | 2.90 / 2.9 |
+| 4 | 18 | 18 | 1.55 / 2.4 | 0.95 / 1.5 | -3.25 / -2.6 | 4.80 / 5.0 |
+| 5 | 17 | 17 | 0.75 / 1.0 | 0.85 / 1.1 | 6.55 / 7.0 | 5.80 / 6.0 |
+| 6 | 5 | 4 | 2.15 / -0.6 | -0.15 / -2.3 | 1.15 / -1.8 | 2.30 / 1.7 |
+| 7 | 22 | 22 | -2.45 / -0.8 | 0.45 / 1.9 | 5.55 / 7.4 | 8.00 / 8.2 |
+| 8 | 17 | 16 | -0.95 / 0.4 | 0.45 / 1.5 | 4.05 / 5.4 | 5.00 / 5.0 |
 
-The shift passes 3 mV in six of eight samples, and in five of them at code zero too. Most of it is the core's own offset, which at Vcm 3.0 V is far larger than at 1.65 V, as finding 9 of the plan review feared. In an earlier run of the offset bench on crivo_core's schematic, which this issue did not change, the same eight samples read an offset sigma of 5.2 mV at 1.65 V and 14.2 mV at 3.0 V.
+A unit is worth less in one transient than from the operating point (the search as the converter runs it, below). On the six samples with the same code, every one-transient offset lies nearer the untrimmed value, by 0.24 to 0.42 mV for each unit of the code at all three Vcm values. On samples 6 and 8 the search at 20 ps keeps one unit more than the bench's search at 100 ps, a move of one code like those that the trim bench's print-step study found on 9 of 40 samples. With a unit worth about 1.1 mV from the operating point and 0.85 mV in one transient, those two differ by the expected 2.1 and 1.1 mV at 1.65 V. The shifts agree within 0.6 mV on all eight samples. A factor of 2 or a swapped sign in the bench would have moved the shift of sample 1 by about 15 mV.
 
-The difference between a sample's trimmed and untrimmed offset is what its code corrects. Per unit it is 1.00 to 1.20 mV at 1.65 V, 1.30 to 1.50 mV at 1.4 V and 1.20 to 1.50 mV at 3.0 V. A unit is therefore worth a quarter to a third more at the ends of the range than in the middle. The codes of this draw reach only 6 units, so the DAC adds at most 0.9 mV to a shift here. At full scale it would add about 4.5 mV between 1.4 V and 1.65 V.
+At `make trim-vcm`'s 50 ps step, `python3 char/trim_vcm.py -j 2` on the tree of commit 8c15656 gave the same figures as the eight-sample table that this section held before, from commit 2e83b0b. Its 3.0 V offsets differ from the 20 ps run by up to 4.1 mV, so that table's worst shift of 18.7 mV carried that error.
 
-We did not make the unit current track the pair's gm in this issue. It would take away the DAC's part, about 4.5 mV at full scale, but not the core's part of up to 18 mV, so the stretch row vcm_offset_shift would still miss. Both stand in signoff/pending under the second review's case 2 and finding 9.
+### The DAC's part
+
+The difference between a sample's trimmed and untrimmed offset is what its code corrects. In `make trim-vcm` on the tree of commit 2e83b0b it was 1.00 to 1.20 mV per unit at 1.65 V, 1.30 to 1.50 mV at 1.4 V and 1.20 to 1.50 mV at 3.0 V, in the operating-point form at 50 ps. A unit is therefore worth a quarter to a third more at the ends of the range than in the middle. The 3.0 V figure carries the print-step error above and is the least sure. The codes of this draw reach only 6 units, so the DAC adds at most about 0.9 mV to a shift here. At full scale it would add about 4.5 mV between 1.4 V and 1.65 V.
+
+We did not make the unit current track the pair's gm in this issue. It would take away the DAC's part, about 4.5 mV at full scale, but not the core's part of up to 17 mV, so the stretch row vcm_offset_shift would still miss. Both stand in signoff/pending under the second review's case 2 and finding 9.
 
 ## Results
 
@@ -170,3 +231,5 @@ The trimmed_offset row keeps the trim bench's form, so that its decisions stay t
 ## Costs
 
 The row's trim bench takes seven comparisons a sample, the sign, four magnitude bits and the two decisions of the proof, at a 100 ps print step. The residual bisection, seven more comparisons that no row reads, runs in `make trim-residual`. The print step comes from the study in doc/ci_time.md, where 100 ps moved the codes of 9 of the 40 samples by one against 10 ps, and 50 ps, the step of earlier releases, those of 5. Every proof came out the same. doc/ci_time.md gives the cost of the rows in CI.
+
+The cm_sweep bench takes the five comparisons of the search from the operating point, and three transients of eleven periods at 20 ps for the bisections. Its 40 samples took 956 CPU-s, 24 CPU-s a sample, and 480 s of wall time with two runs at a time on this 8-core machine, which other work shared. At 100 ps throughout they took 313 CPU-s and 157 s. The row is a stretch row, so CI runs it for its figure only.
