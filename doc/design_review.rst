@@ -59,7 +59,7 @@ Findings of the plan review
      - note
      - At Vcm 3.0 V the pair leaves saturation once its drains fall below about 2 V.
      - Open point and crossing run.
-     - Partly. The decision and static benches run at Vcm 3.0 V on the extracted core at all nine corners, and the offset staircase bounds the systematic offset there (doc/comparator.md). The cm_sweep bench and the remaining crossing runs are not built (crivo:review:9).
+     - The cm_sweep bench of the stretch row vcm_offset_shift measures the offset at Vcm 1.4, 1.65 and 3.0 V at the trimmed code on 40 samples of the tile's schematic. The risk is real. The offset at 3.0 V spreads from -17.0 to 18.4 mV, against -2.3 to 2.1 mV at 1.65 V, and 31 of 40 samples shift by more than 3 mV (doc/trim.md). The miss stands in signoff/pending as crivo:stretch:vcm_offset_shift. The crossing runs (doc/crossings.md) ran the core's benches at ff, 125 C and Vcm 3.0 V and the decision bench at Vcm 1.4, 2.2 and 3.0 V at the nine corners on the extracted core, and every decision there was right. The rows losing_output, overload_recovery, energy_over_vcm and delay_over_vcm hold every Vcm on the extracted core. The offset staircase bounds the systematic offset at 3.0 V (doc/comparator.md).
    * - 10
      - note
      - The clock buffer and delay line are about half of the energy per comparison.
@@ -69,7 +69,7 @@ Findings of the plan review
      - high
      - The hand-sized core drew 1.9 pJ, not the 0.55 to 0.62 pJ given to the reviewers, and the whole tile would pass 3 pJ.
      - Energy is the binding row, and the pair takes its area in length.
-     - Partly. The sizer searches widths and lengths of the pair and takes the least energy that meets every row. Its energy model charges the pair's gate to source capacitance on the tail, so area costs energy in either direction, and the drains' capacitance grows with width alone. It chose fingers of 2 um x 2 um, the narrowest width that we allow (doc/sizer.md). The binding row is offset_sigma, not energy. The row tile_energy of our configuration measures the tile's schematic with the DAC and the IREF share, and the sizer adds its prediction of the DAC's energy to its reserve (doc/trim.md). The extracted tile waits for the layout (crivo:review:11, crivo:energy_with_dac).
+     - Partly. The sizer searches widths and lengths of the pair and takes the least energy that meets every row. Its energy model charges the pair's gate to source capacitance on the tail, so area costs energy in either direction, and the drains' capacitance grows with width alone. It chose fingers of 2 um x 2 um, the narrowest width that we allow (doc/sizer.md). The binding row is offset_sigma, not energy. The row tile_energy of our configuration measures the tile's schematic with the DAC and the IREF share, and the sizer adds its prediction of the DAC's energy to its reserve (doc/trim.md). The crossing runs found that energy grows with Vcm, by 0.53 to 0.57 pJ from 1.65 to 3.0 V on the extracted core (doc/crossings.md). The rows energy_over_vcm on the extracted core and tile_energy on the tile's schematic now hold every Vcm. At 3.0 V the extracted core reads up to 2.76 pJ and the tile's schematic 2.43 pJ, which puts the extracted tile near 3.3 pJ there. The extracted tile waits for the layout (crivo:review:11, crivo:energy_with_dac).
 
 Cases from a second review of the plan
 --------------------------------------
@@ -91,7 +91,7 @@ A second reading of the plan and the specification raised four cases, without si
    * - 2
      - A DAC unit is a fixed current while the pair's gm follows Vcm, so a code found at 1.65 V corrects a different offset at 1.4 V and 3.0 V. cm_sweep at code zero would miss it.
      - cm_sweep also runs the trim search at 1.65 V and judges the shift at that code. If it fails, the unit current tracks the pair's gm.
-     - Partly. On eight schematic samples we ran the trim search at 1.65 V and measured the offset at that code at 1.4 and 3.0 V (``make trim-vcm``, doc/trim.md). The shift passes 3 mV, but nearly all of it is the core's own offset changing at 3.0 V, which code zero shows as well. The DAC's own share stays under 3 mV, so a unit that tracks the pair's gm would not help. The cm_sweep bench waits for the next issue (crivo:second_review:2).
+     - Partly. The cm_sweep bench runs the trim search at 1.65 V and judges the shift at that code, for the stretch row vcm_offset_shift, on 40 samples of the tile's schematic. 31 of 40 samples shift by more than 3 mV, with a median of 5.8 mV and a worst of 18.2 mV (doc/trim.md). Nearly all of it is the core's own offset at 3.0 V. The tile's shift follows the core's on the same samples with a correlation of 0.99. A unit that tracks the pair's gm would take away only the DAC's share, about 4.5 mV at full scale, so we did not build it. The case stays open (crivo:second_review:2) until the offset at 3.0 V is mended.
    * - 3
      - With 1 mV at the input both latch nodes dip together, and inverters switching near VDD/2 drive both outputs high for a while. Held on the schematic with plain inverters, where the losing output reached 1.85 V at ff, 125 C and Vcm 3.0 V. A delay taken at the winner's first crossing would time the dip.
      - Output inverters skewed to a low switching point, delay measured to the winner's last VDD/2 crossing.

@@ -82,4 +82,4 @@ The offset bounds come from `make offset-staircase` on the same tree, which deci
 These rules come from a second review of the plan and bind the DAC when it is built.
 
 - The DAC's polarity is the one in the port table above. The DAC, the trim bench and the Verilog-A model follow it, and the model is checked at a nonzero code of each sign.
-- A unit's input-referred value is its current over the pair's gm, and gm follows Vcm. cm_sweep therefore runs the trim search at Vcm 1.65 V and judges the offset shift over Vcm at that code, not at code zero. This is tried on the schematic before the DAC is drawn. If the shift fails, the unit current is made to track the pair's gm.
+- A unit's input-referred value is its current over the pair's gm, and gm follows Vcm. cm_sweep therefore runs the trim search at Vcm 1.65 V and judges the offset shift over Vcm at that code, not at code zero. On the tile's schematic the shift fails on 31 of 40 samples, but nearly all of it is the core's own offset at Vcm 3.0 V (doc/trim.md). A unit current that tracked the pair's gm would take away only the DAC's share, so the lever is the preamp's gain at 3.0 V.
