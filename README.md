@@ -2,7 +2,7 @@
 
 Crivo sizes, draws and trims a 3.3 V output-gated dynamic comparator for a 3.3 V SAR ADC on SKY130, with its 5-bit trim DAC and bias. The comparator follows "Low Power High Speed Dynamic Comparator" (section III). Every device is a thick-oxide 5 V transistor. Netlists are rendered from Jinja2 templates, layouts are drawn by our own gdstk generator, and everything is built from source by Make.
 
-This release sizes the comparator core, crivo_core, with our sizer from the specification, the device tables and the Pelgrom fit, renders it from its template, draws a layout that is clean in DRC and LVS, and judges it after extraction. The trim DAC, its bias and the tile, crivo_tile, are sized and judged as schematics, with the trim search in ngspice. Their layout, the reference and the hand-over views are listed in signoff/pending.
+This release sizes the comparator core, crivo_core, with our sizer from the specification, the device tables and the Pelgrom fit, renders it from its template, draws a layout that is clean in DRC and LVS, and judges it after extraction. The trim DAC, its bias and the tile, crivo_tile, are sized and judged as schematics, with the trim search in ngspice. The beta-multiplier reference, crivo_ref, is sized and simulated as a schematic. The benches of the stretch rows measure the offset shift over Vcm on the tile, the input-referred noise on the core and the reference's current. The layouts of the tile's cells and of the reference, and the hand-over views, are listed in signoff/pending.
 
 ## Tools
 
@@ -31,10 +31,10 @@ CI runs `.ci/run`, which checks that the tools are on PATH, calls `make test` an
 |---|---|
 | `make tables` | gm/ID tables of nfet_g5v0d10v5 and pfet_g5v0d10v5 at the nine corners, in build/tables/ |
 | `make pelgrom` | Pelgrom coefficients of both devices from our own Monte Carlo, in build/tables/pelgrom.json |
-| `make size` | sizes of crivo_core and of the trim DAC and bias in build/sizer/crivo_core.toml and build/sizer/crivo_trim.toml, and the sizer's predictions in build/sizer/crivo_core.json |
+| `make size` | sizes of crivo_core, of the trim DAC and bias and of the reference in build/sizer/crivo_core.toml, crivo_trim.toml and crivo_ref.toml, and the sizer's predictions in build/sizer/crivo_core.json and crivo_ref.json |
 | `make acceptance` | the benches of the delay, energy and offset rows on the schematic, then the sizer's predictions against both netlists |
 
-doc/devices.md describes the tables and the fit, doc/sizer.md the sizer and its acceptance check, and doc/trim.md the trim DAC, its bias and the tile. design/crivo_core.toml and design/crivo_trim.toml are the committed copies of the sizer's output, and signoff's rebuilt check holds them equal to it. After a change to design/crivo_sizer.toml, run `make size` and copy the new files over. A designer queries a table by hand:
+doc/devices.md describes the tables and the fit, doc/sizer.md the sizer and its acceptance check, doc/trim.md the trim DAC, its bias and the tile, and doc/reference.md the reference. doc/crossings.md records the runs at the corners beyond the specification's. design/crivo_core.toml, design/crivo_trim.toml and design/crivo_ref.toml are the committed copies of the sizer's output, and signoff's rebuilt check holds them equal to it. After a change to design/crivo_sizer.toml, run `make size` and copy the new files over. A designer queries a table by hand:
 
     python -m crivo.tables query nfet_g5v0d10v5 --corner tt_27 --length 1 --vgs 1.2 --vds 1.65 --vsb 0
     python -m crivo.tables reverse nfet_g5v0d10v5 --corner tt_27 --length 1 --vds 1.65 --gm-id 12
@@ -51,6 +51,7 @@ These targets run outside CI.
 | `make trim-vcm` | the offset at Vcm 1.4, 1.65 and 3.0 V of eight schematic samples at their trim code (doc/trim.md) |
 | `make trim-residual` | the residual offset of the row's 40 samples after the trim search, which no row reads (doc/trim.md) |
 | `make trim-sequence` | the trim search in one transient, as the converter runs it, on the row's 40 samples (doc/trim.md) |
+| `make crossings` | the blocks' short benches at sf and fs, at the ends of Vcm, at IREF 3.75 and 6.25 uA and at the resistor's corners (signoff/crossings.toml, doc/crossings.md) |
 | `make print-step` | for each transient bench, the longest print step whose figures match a 10 ps run within the tolerances of char/print_step.py (doc/ci_time.md) |
 | `python -m crivo.tables accuracy DEVICE` | table against direct sweeps at every cell centre of the bias grid and at lengths off the grid |
 
@@ -62,8 +63,8 @@ These targets run outside CI.
 | design/ | our design choices for the sizer, and the sizes that it wrote |
 | benches/ | ngspice decks that signoff runs |
 | char/ | the comparison-cost script and deck, the referral-gain regression and the print-step study |
-| signoff/ | comparator.toml, the locked comparator.limits.toml, pending |
+| signoff/ | comparator.toml, the locked comparator.limits.toml, pending, and crossings.toml for the crossing runs |
 | tests/ | pytest, with tests/cases/ for own inputs and tests/faults/ for planted bugs |
 | doc/ | design review table, CI time, design notes, device note with its plot generator |
 
-Build output goes to build/: the tables and the Pelgrom fit to build/tables/, the netlist to build/netlist/crivo_core.spice, the layout to build/gds/crivo_core.gds and the sign-off run to build/signoff/comparator/.
+Build output goes to build/: the tables and the Pelgrom fit to build/tables/, the netlists to build/netlist/, the layout to build/gds/crivo_core.gds and the sign-off run to build/signoff/comparator/.
