@@ -25,6 +25,10 @@ The sizer chose four fingers of 2 um x 2 um a side, 16 um2 of gate, with offset_
 
 The sizer also sizes the trim DAC's unit and its bias cell, and writes them to build/sizer/crivo_trim.toml, whose committed copy is design/crivo_trim.toml. doc/trim.md gives the design, the model and the predictions against the runs. In short, the number of replica sinks sets the unit current and with it the LSB through a calibration from the transfer curve, and the cascode is the narrowest that holds a unit's current down to 0.8 V on the drain at every corner. A design whose 15 LSB at tt_27 do not cover the systematic offset plus three predicted sigma is refused.
 
+## Reference
+
+crivo.reference sizes the beta-multiplier reference from the [reference] and [search.reference] sections of design/crivo_sizer.toml and the same tables, and writes build/sizer/crivo_ref.toml, whose committed copy is design/crivo_ref.toml, with its predictions of IREF, supply current and change per volt at every corner in build/sizer/crivo_ref.json. It has a Make rule of its own, so that a fault build that keeps the core's sizes with -o keeps the reference's too. doc/reference.md gives the design, the search and the predictions against the bench.
+
 ## Models
 
 ### Offset
