@@ -58,6 +58,8 @@ let middle = 0
 let positive = 0
 let negative = 0
 let undecided = 0
+let missed = 0
+let now = 0
 let offset = 0
 let input = 0
 let outcome = 0
@@ -78,7 +80,10 @@ end
 let stop_time = (comparisons + 1.25)*period
 tran $&noise_step_value $&stop_time
 
-* BISECTION WITHOUT NOISE
+* READING EACH COMPARISON
+* The first steps comparisons bisect for the offset without noise. The
+* decisions then cycle through the levels about it, so that a slow drift
+* spreads evenly over them.
 let k = 1
 while k <= comparisons
   let read_time = (k + 1)*period + shift_value
@@ -113,30 +118,39 @@ while k <= comparisons
     end
   end
 
-* DECISIONS WITH NOISE
-* The inputs cycle through the levels about the offset, so that a slow drift
-* spreads evenly over them.
   if k eq steps_value
     let offset = middle
     let offset_mv = offset*1e3
     echo "offset_mv = $&offset_mv"
   end
   if k < comparisons
+    let change_time = (k + 1.25)*period + shift_value
+    let now = time[length(time) - 1]
+    if abs(now - change_time) > noise_step_value
+      let missed = missed + 1
+    end
     if k >= steps_value
       let index = (k - steps_value) - levels_value*floor((k - steps_value)/levels_value)
       let input = offset + spread_value*(index - (levels_value - 1)/2)
     else
       let input = middle
     end
+
     alter vstep dc = $&input
     resume
   end
   let k = k + 1
 end
 
-* A search that ran to an edge or missed a decision prints why, which fails the run
+* A search that ran to an edge or missed a decision prints why, which fails
+* the run. So does a stop that the transient ran past, which happened at a
+* noise step of 25 ps and would have shifted every later input by one
+* comparison.
 if (positive eq steps_value) | (negative eq steps_value)
   echo "noise: the offset is outside the window of $&window_value V"
+end
+if missed > 0
+  echo "noise: the transient ran past $&missed of its stops"
 end
 if undecided > 0
   echo "noise: $&undecided search comparisons without a decision"

@@ -37,7 +37,7 @@ NOISE_GRID = "dec 10 1e4 1e10"
 DECISIONS = 128
 LEVELS = 8
 SPREAD = 5.0
-NOISE_STEP = 50e-12
+NOISE_STEP = 100e-12
 
 # FIT
 # A sigma under a twentieth of the level step means the decisions did not
@@ -299,26 +299,37 @@ def hand_figure(corner_name, sizes, design, limits=sizer.LIMITS, directory=table
     """Input-referred noise in V of the preamp drains at clk2, from the sizer's own figures.
 
     Each drain holds kT/C after reset. While the pair integrates, its channel
-    noise adds 2 gamma G kT/C on each drain, G = gm T/C being the gain at clk2.
-    Both drains referred through G give the figure.
+    noise adds 2 gamma G kT/C on each drain, G being the gain at clk2. Both
+    drains referred through G give the figure, once for the gain gm t12 / C
+    and once for the switch referral gain of the sizer's calibration.
     """
     spec = sizer.specification(limits)
     corner = sizer.Corner(corner_name, spec["corners"][corner_name], directory)
     caps = sizer.node_caps(corner, sizes, design)
     capacitance = caps["pre"] + caps["latch"]
+    t12 = sizer.predict_t12(corner, sizes, caps)
+    level = sizer.discharge(corner, sizes, caps, t12)["pre"]
+    pair = sizes["pair"]["nfet"]
+    gm = corner.device("nfet", pair, corner.vcm - sizer.TAIL_V, level - sizer.TAIL_V, sizer.TAIL_V)["gm"]
+
     calibration = design["calibration"]
-    area = sizer.gate_area(sizes["pair"]["nfet"])
-    gain = calibration["switch_gain"] * (area / calibration["switch_gain_area_um2"]) ** calibration["switch_gain_exponent"]
+    area = sizer.gate_area(pair)
+    gains = {
+        "derived": gm * t12 / capacitance,
+        "calibration": calibration["switch_gain"] * (area / calibration["switch_gain_area_um2"]) ** calibration["switch_gain_exponent"],
+    }
     thermal = BOLTZMANN * (float(spec["corners"][corner_name]["temp"]) + 273.15)
     reset = 2 * thermal / capacitance
-    integration = 2 * 2 * gamma * gain * thermal / capacitance
-    return {
-        "capacitance": capacitance,
-        "gain": gain,
-        "reset": math.sqrt(reset) / gain,
-        "integration": math.sqrt(integration) / gain,
-        "total": math.sqrt(reset + integration) / gain,
-    }
+    figure = {"capacitance": capacitance, "gm": gm, "t12": t12}
+    for name, gain in gains.items():
+        integration = 2 * 2 * gamma * gain * thermal / capacitance
+        figure[name] = {
+            "gain": gain,
+            "reset": math.sqrt(reset) / gain,
+            "integration": math.sqrt(integration) / gain,
+            "total": math.sqrt(reset + integration) / gain,
+        }
+    return figure
 
 
 # BENCH
@@ -375,7 +386,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="crivo.noise", description="input-referred noise of crivo_core, as a signoff command bench")
     parser.add_argument("--sizes", default=str(SIZES))
     parser.add_argument("--design", default=str(sizer.DESIGN))
-    parser.add_argument("--step", type=float, default=NOISE_STEP, help="trnoise sample time NT in s")
+    parser.add_argument("--step", type=float, help="trnoise sample time NT in s, else SIGNOFF_NOISE_STEP or the default")
     parser.add_argument("--hand", metavar="CORNER", help="print the hand figure at CORNER and run nothing")
     args = parser.parse_args(argv)
 
@@ -384,9 +395,11 @@ def main(argv=None):
         design = sizer.design_choices(args.design)
         if args.hand:
             figure = hand_figure(args.hand, sizes, design)
-            print(f"drain capacitance {figure['capacitance'] * 1e15:.2f} fF, gain at clk2 {figure['gain']:.2f}")
-            for name in ("reset", "integration", "total"):
-                print(f"hand_{name}_mv = {figure[name] * 1e3:.4f}")
+            print(f"drain capacitance {figure['capacitance'] * 1e15:.2f} fF, pair gm {figure['gm'] * 1e3:.4f} mS, t12 {figure['t12'] * 1e9:.3f} ns")
+            for gain in ("derived", "calibration"):
+                print(f"{gain} gain {figure[gain]['gain']:.2f}")
+                for name in ("reset", "integration", "total"):
+                    print(f"  {name}_mv = {figure[gain][name] * 1e3:.4f}")
             return 0
 
         work = Path(environment("SIGNOFF_DIR"))
@@ -396,14 +409,19 @@ def main(argv=None):
         vcm = number(environment("SIGNOFF_VCM"), "SIGNOFF_VCM")
         vdd = number(environment("SIGNOFF_VDD"), "SIGNOFF_VDD")
 
+        step = args.step
+        if step is None:
+            given = os.environ.get("SIGNOFF_NOISE_STEP")
+            step = number(given, "SIGNOFF_NOISE_STEP") if given else NOISE_STEP
+
         level, t12 = drain_level(corner, sizes, design)
         density, flicker_corner, resistances = measure_density(header, sizes, vcm, vdd, level, work / "preamp")
-        amplitude = trnoise_amplitude(density, args.step)
+        amplitude = trnoise_amplitude(density, step)
 
         # The expected sigma only spaces the inputs; the fit does not read it
         expected = math.sqrt(density / (2 * t12))
         spread = SPREAD * expected / (LEVELS - 1)
-        output = run_spice(transient_deck(header, cells, amplitude, args.step, spread), work / "transient", "transient")
+        output = run_spice(transient_deck(header, cells, amplitude, step, spread), work / "transient", "transient")
         offset = re.search(r"^offset_mv = (\S+)\s*$", output, re.M)
         decisions = read_decisions(output)
         mean, sigma = fit_normal(decisions)
