@@ -6,7 +6,7 @@ NETLIST := build/netlist/crivo_core.spice
 TILE_NETLIST := build/netlist/crivo_tile.spice
 GDS := build/gds/crivo_core.gds
 
-.PHONY: all deps size netlist layout acceptance referral-gains tables table-files pelgrom plots signoff unit test extracted comparison-cost offset-staircase trim-transfer trim-residual trim-sequence trim-vcm print-step clean FORCE
+.PHONY: all deps size netlist layout acceptance referral-gains tables table-files pelgrom plots signoff unit test extracted comparison-cost offset-staircase trim-transfer trim-residual trim-sequence trim-vcm noise-step print-step clean FORCE
 
 all: deps tables pelgrom size netlist layout signoff
 
@@ -130,6 +130,13 @@ trim-sequence: size netlist
 trim-vcm: size netlist
 	$(PYTHON) char/trim_vcm.py
 	$(PYTHON) char/trim_vcm.py --code-zero
+
+# The noise bench at tt_27 on the schematic at its trnoise step and at half
+# of it, three runs of each, since trnoise does not repeat (doc/noise.md)
+noise-step: size netlist
+	for run in 1 2 3; do \
+		signoff sim signoff/comparator.toml noise --schematic --corner tt_27 --at noise_step=5e-11,1e-10 -j $(JOBS) --out build/char/noise_step/run_$$run || exit 1; \
+	done
 
 # Longest print step of each bench whose figures match a 10 ps run. The
 # core's benches run on the extracted core, offset on its 40 samples at tt_27,

@@ -34,7 +34,7 @@ CI runs `.ci/run`, which checks that the tools are on PATH, calls `make test` an
 | `make size` | sizes of crivo_core and of the trim DAC and bias in build/sizer/crivo_core.toml and build/sizer/crivo_trim.toml, and the sizer's predictions in build/sizer/crivo_core.json |
 | `make acceptance` | the benches of the delay, energy and offset rows on the schematic, then the sizer's predictions against both netlists |
 
-doc/devices.md describes the tables and the fit, doc/sizer.md the sizer and its acceptance check, and doc/trim.md the trim DAC, its bias and the tile. design/crivo_core.toml and design/crivo_trim.toml are the committed copies of the sizer's output, and signoff's rebuilt check holds them equal to it. After a change to design/crivo_sizer.toml, run `make size` and copy the new files over. A designer queries a table by hand:
+doc/devices.md describes the tables and the fit, doc/sizer.md the sizer and its acceptance check, doc/trim.md the trim DAC, its bias and the tile, and doc/noise.md the noise bench. design/crivo_core.toml and design/crivo_trim.toml are the committed copies of the sizer's output, and signoff's rebuilt check holds them equal to it. After a change to design/crivo_sizer.toml, run `make size` and copy the new files over. A designer queries a table by hand:
 
     python -m crivo.tables query nfet_g5v0d10v5 --corner tt_27 --length 1 --vgs 1.2 --vds 1.65 --vsb 0
     python -m crivo.tables reverse nfet_g5v0d10v5 --corner tt_27 --length 1 --vds 1.65 --gm-id 12
@@ -51,6 +51,7 @@ These targets run outside CI.
 | `make trim-vcm` | the offset at Vcm 1.4, 1.65 and 3.0 V of eight schematic samples at their trim code (doc/trim.md) |
 | `make trim-residual` | the residual offset of the row's 40 samples after the trim search, which no row reads (doc/trim.md) |
 | `make trim-sequence` | the trim search in one transient, as the converter runs it, on the row's 40 samples (doc/trim.md) |
+| `make noise-step` | the noise bench at tt_27 at its trnoise step and at half of it, three runs each (doc/noise.md) |
 | `make print-step` | for each transient bench, the longest print step whose figures match a 10 ps run within the tolerances of char/print_step.py (doc/ci_time.md) |
 | `python -m crivo.tables accuracy DEVICE` | table against direct sweeps at every cell centre of the bias grid and at lengths off the grid |
 
