@@ -45,9 +45,6 @@ NOISE_STEP = 100e-12
 SIGMA_FLOOR_OF_STEP = 0.05
 SIGMA_CEILING_OF_SPAN = 2.0
 
-# Kit devices in a .noise vector name, m.xm1_0.msky130_fd_pr__nfet_g5v0d10v5.id
-GENERATOR = re.compile(r"^onoise[._](?P<device>.+?)(?:[._](?P<part>1overf|id|ig[bds]|rb[a-z]{2}|r[dgs]|thermal))?$")
-
 
 class NoiseError(Exception):
     pass
@@ -210,6 +207,8 @@ def white_density(spectra, frequency=WHITE_FREQUENCY):
     for name in ("frequency", "inoise_spectrum", "onoise_spectrum"):
         if name not in spectra:
             raise NoiseError(f"the noise spectra hold no {name}")
+    order = np.argsort(spectra["frequency"])
+    spectra = {name: values[order] for name, values in spectra.items()}
     grid = spectra["frequency"]
     flicker = sum((values for name, values in spectra.items() if name.endswith("1overf")), np.zeros_like(grid))
     total = spectra["onoise_spectrum"]
@@ -303,8 +302,7 @@ def hand_figure(corner_name, sizes, design, limits=sizer.LIMITS, directory=table
     drains referred through G give the figure, once for the gain gm t12 / C
     and once for the switch referral gain of the sizer's calibration.
     """
-    spec = sizer.specification(limits)
-    corner = sizer.Corner(corner_name, spec["corners"][corner_name], directory)
+    conditions, corner = load_corner(corner_name, limits, directory)
     caps = sizer.node_caps(corner, sizes, design)
     capacitance = caps["pre"] + caps["latch"]
     t12 = sizer.predict_t12(corner, sizes, caps)
@@ -318,7 +316,7 @@ def hand_figure(corner_name, sizes, design, limits=sizer.LIMITS, directory=table
         "derived": gm * t12 / capacitance,
         "calibration": calibration["switch_gain"] * (area / calibration["switch_gain_area_um2"]) ** calibration["switch_gain_exponent"],
     }
-    thermal = BOLTZMANN * (float(spec["corners"][corner_name]["temp"]) + 273.15)
+    thermal = BOLTZMANN * (float(conditions["temp"]) + 273.15)
     reset = 2 * thermal / capacitance
     figure = {"capacitance": capacitance, "gm": gm, "t12": t12}
     for name, gain in gains.items():
@@ -335,16 +333,22 @@ def hand_figure(corner_name, sizes, design, limits=sizer.LIMITS, directory=table
 # BENCH
 
 
+def load_corner(corner_name, limits, directory):
+    spec = sizer.specification(limits)
+    if corner_name not in spec["corners"]:
+        raise NoiseError(f"no corner {corner_name} in {limits}")
+    return spec["corners"][corner_name], sizer.Corner(corner_name, spec["corners"][corner_name], directory)
+
+
 def drain_level(corner_name, sizes, design, limits=sizer.LIMITS, directory=tables.TABLES):
     """The sizer's drain level at clk2 in V, and its clk1 to clk2 time in s."""
-    spec = sizer.specification(limits)
-    corner = sizer.Corner(corner_name, spec["corners"][corner_name], directory)
+    _, corner = load_corner(corner_name, limits, directory)
     caps = sizer.node_caps(corner, sizes, design)
     t12 = sizer.predict_t12(corner, sizes, caps)
     return sizer.discharge(corner, sizes, caps, t12)["pre"], t12
 
 
-def environment(name):
+def setting(name):
     value = os.environ.get(name)
     if not value:
         raise NoiseError(f"{name} is not set; the bench runs under signoff as a command")
@@ -402,12 +406,12 @@ def main(argv=None):
                     print(f"  {name}_mv = {figure[gain][name] * 1e3:.4f}")
             return 0
 
-        work = Path(environment("SIGNOFF_DIR"))
-        header = environment("SIGNOFF_HEADER")
-        cells = environment("SIGNOFF_NETLIST")
-        corner = environment("SIGNOFF_CORNER")
-        vcm = number(environment("SIGNOFF_VCM"), "SIGNOFF_VCM")
-        vdd = number(environment("SIGNOFF_VDD"), "SIGNOFF_VDD")
+        work = Path(setting("SIGNOFF_DIR"))
+        header = setting("SIGNOFF_HEADER")
+        cells = setting("SIGNOFF_NETLIST")
+        corner = setting("SIGNOFF_CORNER")
+        vcm = number(setting("SIGNOFF_VCM"), "SIGNOFF_VCM")
+        vdd = number(setting("SIGNOFF_VDD"), "SIGNOFF_VDD")
 
         step = args.step
         if step is None:
@@ -431,7 +435,8 @@ def main(argv=None):
 
     print(f"drain_v = {level:.4f}")
     print(f"tail_ohm = {resistances['tail']:.1f}")
-    print(f"switch_ohm = {max(resistances['minus'], resistances['plus']):.1f}")
+    print(f"switch_minus_ohm = {resistances['minus']:.1f}")
+    print(f"switch_plus_ohm = {resistances['plus']:.1f}")
     print(f"density_nv = {math.sqrt(density) * 1e9:.4f}")
     print(f"flicker_corner_mhz = {flicker_corner / 1e6:.4g}")
     print(f"trnoise_mv = {amplitude * 1e3:.4f}")

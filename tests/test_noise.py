@@ -131,6 +131,7 @@ def test_decisions_are_read_from_the_bench_output():
     "decision nan 1",
     "decision 1e-3 undecided",
     "noise: the offset is outside the window of 0.0128 V",
+    "noise: the transient ran past 98 of its stops",
 ])
 def test_garbled_decision_output_fails(line):
     with pytest.raises(noise.NoiseError):
@@ -197,6 +198,11 @@ def test_white_density_leaves_the_flicker_out():
     assert density == pytest.approx(1e-24 / 1e-8, rel=1e-9)
     # Flicker under half of the total above 4 MHz, the first grid point at or past it
     assert 4e6 <= corner <= 4e6 * 10**0.1
+
+
+def test_white_density_does_not_depend_on_the_grid_order():
+    reversed_grid = {name: values[::-1] for name, values in spectra().items()}
+    assert noise.white_density(reversed_grid) == pytest.approx(noise.white_density(spectra()), rel=1e-12)
 
 
 def test_white_density_without_its_frequency_fails():
