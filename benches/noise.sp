@@ -3,10 +3,11 @@ crivo_core noise bench, run by crivo.noise with noise_amplitude, noise_step and 
 .param edge = 100p
 .param period = {1/fclk}
 
-* The clock and the stops sit half a noise step off the trnoise grid. Its
-* breakpoints on a clock edge stopped the transient with a time step too
-* small.
-.param shift = {noise_step/2}
+* The clock and the stops sit a quarter noise step off the trnoise grid, so
+* that neither end of a 100 ps edge falls on it at a step of 25 to 400 ps. A
+* trnoise breakpoint on a clock edge stopped the transient with a time step
+* too small.
+.param shift = {noise_step/4}
 
 * SEARCH WINDOW AND DECISIONS
 * Eight halvings of +-12.8 mV leave an interval of 0.1 mV. The corners carry

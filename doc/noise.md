@@ -26,7 +26,7 @@ The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so a .noise deck
 - The .noise run replaces Mt1, M3 and M4 by resistors of that voltage over that current, with the hold sources at the same levels, so that both runs share one operating point.
 - Every noise generator of every device, in the spectra and in the totals, must be finite and not negative. Any other value fails the run.
 
-At tt_27 Mt1 is 1.17 kOhm and each switch 4.47 kOhm. The switches are not a large share of the density, because the pair's output resistance sits in series with them.
+At tt_27 Mt1 is 1.17 kOhm and each switch 4.47 kOhm. Their resistors give well under 1 % of the density at 100 MHz, because the pair's output resistance sits in series with the switches and Mt1 carries only common mode.
 
 ### Density and the trnoise source
 
@@ -46,7 +46,7 @@ benches/noise.sp runs crivo_core in one transient, as the offset bench does.
 - A gate source lets the noise into INP from the reset phase before the first decision.
 - Each input is set a quarter period into the reset phase, where the transient stops for it.
 
-The trnoise step NT is 100 ps, which also bounds the time step. Its breakpoints fall on multiples of NT, so the clock and the stops sit half a step off that grid. A trnoise breakpoint on a clock edge stopped the transient with a time step too small.
+The trnoise step NT is 100 ps (Trnoise step, below), which also bounds the time step. Its breakpoints fall on multiples of NT, so the clock and the stops sit a quarter step off that grid. A trnoise breakpoint on a clock edge stopped the transient with a time step too small, at 50 ps with no shift and at 200 ps with a shift of half a step, whose 100 ps edges then ended on the grid.
 
 ### The fit
 
@@ -78,20 +78,72 @@ crivo.noise fits a normal distribution to the decisions by maximum likelihood. I
 | mean_mv | mean of the fitted normal, mV |
 | vn_mv | sigma of the fitted normal, the row's figure, mV rms |
 
-trnoise does not repeat across runs, whatever seed ngspice is given (`.option seed`, `setseed` and `set rndseed` each gave a new sequence here). vn_mv therefore varies from run to run. Three runs each at tt_27 on the schematic gave a spread of about 11 % of sigma, which is what 128 decisions allow.
+trnoise does not repeat across runs, whatever seed ngspice is given (`.option seed`, `setseed` and `set rndseed` each gave a new sequence here). vn_mv therefore varies from run to run. Seven runs at tt_27 on the schematic had a standard deviation of 21 % of their mean, which is what a sigma fitted to 128 decisions allows. At the hot corners, which read about 0.8 mV, about one run in eight may read over 1 mV for that reason alone.
 
 ## Results
 
-RESULTS
+We ran the bench at the nine corners on the schematic at commit 92fc3ca with `signoff sim signoff/comparator.toml noise --schematic -j 2 --out build/signoff/noise`. On the extracted core we ran `signoff sim signoff/comparator.toml noise -j 2 --out build/signoff/noise_extracted` at commit 25d5e46, whose bench is the same. Each extracted run took about 20 minutes, so we stopped that run after tt_27 and tt_m40, and the other seven corners of the extracted core are not measured.
+
+| Corner | Drain level (V) | Density (nV/rtHz) | Flicker corner (MHz) | trnoise NA (mV) | Offset (mV) | vn_mv, schematic | vn_mv, extracted |
+|---|---|---|---|---|---|---|---|
+| tt_27 | 1.050 | 14.1 | 2.51 | 1.000 | -0.05 | 0.458 | 0.389 |
+| tt_m40 | 1.145 | 11.0 | 3.16 | 0.779 | -0.05 | 0.236 | 0.257 |
+| tt_125 | 0.884 | 19.4 | 1.26 | 1.375 | -0.05 | 0.780 | not run |
+| ss_m40 | 1.155 | 11.3 | 3.16 | 0.801 | 0.05 | 0.407 | not run |
+| ss_27 | 1.064 | 14.6 | 2.51 | 1.029 | -0.05 | 0.547 | not run |
+| ss_125 | 0.903 | 19.9 | 1.26 | 1.406 | 0.05 | 0.761 | not run |
+| ff_m40 | 1.132 | 10.7 | 3.16 | 0.760 | -0.05 | 0.428 | not run |
+| ff_27 | 1.035 | 13.8 | 2.51 | 0.974 | -0.05 | 0.472 | not run |
+| ff_125 | 0.863 | 19.1 | 1.00 | 1.351 | 0.05 | 0.800 | not run |
+
+The density, the trnoise amplitude and the drain level come from our own preamp deck, so they are the same on both netlists. The extracted offsets were 0.05 mV at both corners.
+
+- The row is met on the schematic at every corner, at most 0.80 mV at ff_125 against 1 mV.
+- The hot corners are the worst. The drains sit lower at clk2 and the pair's gm is lower, so the density rises from about 11 nV/rtHz at -40 C to about 19.5 nV/rtHz at 125 C.
+- The offset is the bisection's last interval about zero, as a corner without mismatch should give.
+- With about 21 % of sampling spread on each figure, the extracted figures at tt_27 and tt_m40 do not differ from the schematic ones by more than two runs of the same netlist do.
 
 ## Hand figure
 
-HAND
+`python3 -m crivo.noise --hand tt_27` computes the hand figure from the sizer's own figures at tt_27. Each drain carries C = pre + latch = 28.97 fF from sizer.node_caps. After reset, a drain holds kT/C. While the pair integrates, its channel noise adds 2 gamma G kT/C on each drain, where G is the gain from the input to the drains at clk2. Both drains referred through G give
+
+    vn^2 = (2 kT/C + 4 gamma G kT/C) / G^2
+
+with gamma = 2/3 for a long device in strong inversion (L = 2 um, gm/ID of 2.9 /V). We take G two ways. The gain derived from the pair's gm of 0.2273 mS at the drain level and the sizer's clk1 to clk2 time of 0.411 ns is G = gm t12 / C = 3.23. The switch referral gain of the sizer's calibration is 6.95 for this pair.
+
+| Gain | G | kT/C term (mV) | Integration term (mV) | Both (mV) |
+|---|---|---|---|---|
+| gm t12 / C | 3.23 | 0.166 | 0.344 | 0.382 |
+| calibration | 6.95 | 0.077 | 0.234 | 0.247 |
+
+The bench's trnoise source carries the pair's channel noise only, so the integration term is the one to compare. The seven schematic runs at tt_27 above (one from the nine-corner run, six from the step check) gave 0.466 mV on average, with a standard error of 0.038 mV. That is 1.35 times the derived-gain figure and 1.99 times the calibration figure.
+
+- Against the derived gain the two agree well within a factor of 2. Most of the gap is gamma. The .noise run gives the pair 10.0 nV/rtHz a side at a gm of 0.210 mS, which is gamma = 1.27, and that alone makes the hand figure 1.38 times larger.
+- Against the calibration gain they sit at a factor of 2, and a factor of 2 is not caught. Our reading is that the calibration gain is the wrong gain for this figure. It is regressed from the offset that a switch's threshold mismatch causes, and a step at the switch keeps being divided down while the latch regenerates after clk2. That gain is therefore larger than the gain at which the input noise stops adding up.
+
+The bench leaves out the kT/C that reset leaves on the drains, 0.166 mV by the derived gain. Added in root sum to the worst schematic figure of 0.80 mV it gives 0.82 mV, still under the row's 1 mV.
 
 ## Trnoise step
 
-STEP
+The trnoise step NT bounds the transient's time step, and so sets its cost. We chose 100 ps and checked it against half of it with `make noise-step JOBS=2` at commit 6288f1e, three runs each at tt_27 on the schematic.
+
+| NT | Runs of vn_mv (mV) | Mean (mV) |
+|---|---|---|
+| 100 ps | 0.373, 0.538, 0.374 | 0.428 |
+| 50 ps | 0.509, 0.632, 0.375 | 0.505 |
+
+The two means differ by less than the spread of one step's runs, so halving NT does not move the result beyond the bench's sampling error. With three runs of each, the check shows a change of about a third, not a smaller one. By the linear interpolation of the source, the density falls off as sinc^4(f NT), which leaves about 1.5 % of the variance out at NT = 100 ps over an evaluation of 0.5 ns, too little to see here.
+
+At NT = 25 ps the transient ran past some of its stops, so every later input came one comparison late and the fit read up to 4.3 mV. The bench now compares the time of each stop with the time it asked for and fails the run on a miss, which it did at 25 ps on a rerun. We did not find why the stops were missed at that step. At 50 and 100 ps no stop was missed in any run.
 
 ## Cost
 
-COST
+The three ngspice runs of a corner cost the transient's time and well under a second more. The transient keeps the trnoise step through all 137 periods, reset phases included. ngspice also restarts with a short step after every breakpoint, and a trnoise source of 100 ps driving an RC alone took 4.6 time points each 100 ps.
+
+| Netlist | Runs | Wall | CPU | CPU a run |
+|---|---|---|---|---|
+| schematic, nine corners, -j 2 (92fc3ca) | 9 | 120 s | 219 s | 24 s |
+| schematic, make noise-step, -j 2 (6288f1e) | 6 | 124 s | 192 s | 24 s at 100 ps, about 40 s at 50 ps |
+| extracted, tt_27 and tt_m40, -j 2 (25d5e46) | 2 | about 21 min | about 2,430 s | 1,150 s and 1,280 s |
+
+We read the extracted runs' CPU from their start and end times, at one full core each. The row at nine corners on the extracted core would thus take about 10,800 CPU-s, about 90 minutes on two cores. That is far over the few hundred CPU-s that the CI budget can give a stretch row, so the bench cannot run in CI as it stands, and signoff/pending lists it. COST200
