@@ -78,30 +78,29 @@ crivo.noise fits a normal distribution to the decisions by maximum likelihood. I
 | mean_mv | mean of the fitted normal, mV |
 | vn_mv | sigma of the fitted normal, the row's figure, mV rms |
 
-trnoise does not repeat across runs, whatever seed ngspice is given (`.option seed`, `setseed` and `set rndseed` each gave a new sequence here). vn_mv therefore varies from run to run. Seven runs at tt_27 on the schematic had a standard deviation of 21 % of their mean, which is what a sigma fitted to 128 decisions allows. At the hot corners, which read about 0.8 mV, about one run in eight may read over 1 mV for that reason alone.
+trnoise does not repeat across runs, whatever seed ngspice is given (`.option seed`, `setseed` and `set rndseed` each gave a new sequence here). vn_mv therefore varies from run to run. Eight runs at tt_27 on the schematic had a standard deviation of 21 % of their mean, which is what a sigma fitted to 128 decisions allows. At the hot corners, which read 0.6 to 0.8 mV, a run may read over 1 mV for that reason alone, a few times in a hundred at 0.725 mV.
 
 ## Results
 
-We ran the bench at the nine corners on the schematic at commit 92fc3ca with `signoff sim signoff/comparator.toml noise --schematic -j 2 --out build/signoff/noise`. On the extracted core we ran `signoff sim signoff/comparator.toml noise -j 2 --out build/signoff/noise_extracted` at commit 25d5e46, whose bench is the same. Each extracted run took about 20 minutes, so we stopped that run after tt_27 and tt_m40, and the other seven corners of the extracted core are not measured.
+We ran the bench at the nine corners on the schematic twice, at commit b82c4fe and at commit 92fc3ca, whose clock sat half a trnoise step off the grid instead of a quarter, each with `signoff sim signoff/comparator.toml noise --schematic --out build/signoff/noise` (-j 1 and -j 2). On the extracted core we ran `signoff sim signoff/comparator.toml noise -j 2 --out build/signoff/noise_extracted` at commit 25d5e46, whose bench is that of 92fc3ca. Each extracted run took about 20 minutes, so we stopped that run after tt_27 and tt_m40, and the other seven corners of the extracted core are not measured.
 
-| Corner | Drain level (V) | Density (nV/rtHz) | Flicker corner (MHz) | trnoise NA (mV) | Offset (mV) | vn_mv, schematic | vn_mv, extracted |
+| Corner | Drain level (V) | Density (nV/rtHz) | Flicker corner (MHz) | trnoise NA (mV) | vn_mv, schematic, b82c4fe | vn_mv, schematic, 92fc3ca | vn_mv, extracted |
 |---|---|---|---|---|---|---|---|
-| tt_27 | 1.050 | 14.1 | 2.51 | 1.000 | -0.05 | 0.458 | 0.389 |
-| tt_m40 | 1.145 | 11.0 | 3.16 | 0.779 | -0.05 | 0.236 | 0.257 |
-| tt_125 | 0.884 | 19.4 | 1.26 | 1.375 | -0.05 | 0.780 | not run |
-| ss_m40 | 1.155 | 11.3 | 3.16 | 0.801 | 0.05 | 0.407 | not run |
-| ss_27 | 1.064 | 14.6 | 2.51 | 1.029 | -0.05 | 0.547 | not run |
-| ss_125 | 0.903 | 19.9 | 1.26 | 1.406 | 0.05 | 0.761 | not run |
-| ff_m40 | 1.132 | 10.7 | 3.16 | 0.760 | -0.05 | 0.428 | not run |
-| ff_27 | 1.035 | 13.8 | 2.51 | 0.974 | -0.05 | 0.472 | not run |
-| ff_125 | 0.863 | 19.1 | 1.00 | 1.351 | 0.05 | 0.800 | not run |
+| tt_27 | 1.050 | 14.1 | 2.51 | 1.000 | 0.417 | 0.458 | 0.389 |
+| tt_m40 | 1.145 | 11.0 | 3.16 | 0.779 | 0.362 | 0.236 | 0.257 |
+| tt_125 | 0.884 | 19.4 | 1.26 | 1.375 | 0.602 | 0.780 | not run |
+| ss_m40 | 1.155 | 11.3 | 3.16 | 0.801 | 0.373 | 0.407 | not run |
+| ss_27 | 1.064 | 14.6 | 2.51 | 1.029 | 0.444 | 0.547 | not run |
+| ss_125 | 0.903 | 19.9 | 1.26 | 1.406 | 0.694 | 0.761 | not run |
+| ff_m40 | 1.132 | 10.7 | 3.16 | 0.760 | 0.401 | 0.428 | not run |
+| ff_27 | 1.035 | 13.8 | 2.51 | 0.974 | 0.476 | 0.472 | not run |
+| ff_125 | 0.863 | 19.1 | 1.00 | 1.351 | 0.725 | 0.800 | not run |
 
-The density, the trnoise amplitude and the drain level come from our own preamp deck, so they are the same on both netlists. The extracted offsets were 0.05 mV at both corners.
+The density, the trnoise amplitude and the drain level come from our own preamp deck, so they are the same in every run. Every bisection ended at +-0.05 mV, its last interval about zero, as a corner without mismatch should give.
 
-- The row is met on the schematic at every corner, at most 0.80 mV at ff_125 against 1 mV.
+- The row is met on the schematic at every corner in both runs, at most 0.725 and 0.800 mV at ff_125 against 1 mV.
 - The hot corners are the worst. The drains sit lower at clk2 and the pair's gm is lower, so the density rises from about 11 nV/rtHz at -40 C to about 19.5 nV/rtHz at 125 C.
-- The offset is the bisection's last interval about zero, as a corner without mismatch should give.
-- With about 21 % of sampling spread on each figure, the extracted figures at tt_27 and tt_m40 do not differ from the schematic ones by more than two runs of the same netlist do.
+- The two schematic runs of a corner differ by up to a third, as the sampling spread below allows. The extracted figures at tt_27 and tt_m40 lie within the same spread of the schematic ones.
 
 ## Hand figure
 
@@ -116,12 +115,12 @@ with gamma = 2/3 for a long device in strong inversion (L = 2 um, gm/ID of 2.9 /
 | gm t12 / C | 3.23 | 0.166 | 0.344 | 0.382 |
 | calibration | 6.95 | 0.077 | 0.234 | 0.247 |
 
-The bench's trnoise source carries the pair's channel noise only, so the integration term is the one to compare. The seven schematic runs at tt_27 above (one from the nine-corner run, six from the step check) gave 0.466 mV on average, with a standard error of 0.038 mV. That is 1.35 times the derived-gain figure and 1.99 times the calibration figure.
+The bench's trnoise source carries the pair's channel noise only, so the integration term is the one to compare. The eight schematic runs at tt_27 in this note (two from the nine-corner runs, six from the step check) gave 0.460 mV on average, with a standard error of 0.033 mV. That is 1.34 times the derived-gain figure and 1.96 times the calibration figure.
 
 - Against the derived gain the two agree well within a factor of 2. Most of the gap is gamma. The .noise run gives the pair 10.0 nV/rtHz a side at a gm of 0.210 mS, which is gamma = 1.27, and that alone makes the hand figure 1.38 times larger.
 - Against the calibration gain they sit at a factor of 2, and a factor of 2 is not caught. Our reading is that the calibration gain is the wrong gain for this figure. It is regressed from the offset that a switch's threshold mismatch causes, and a step at the switch keeps being divided down while the latch regenerates after clk2. That gain is therefore larger than the gain at which the input noise stops adding up.
 
-The bench leaves out the kT/C that reset leaves on the drains, 0.166 mV by the derived gain. Added in root sum to the worst schematic figure of 0.80 mV it gives 0.82 mV, still under the row's 1 mV.
+The bench leaves out the kT/C that reset leaves on the drains, 0.166 mV by the derived gain. Added in root sum to the worst schematic figure of 0.800 mV it gives 0.817 mV, still under the row's 1 mV.
 
 ## Trnoise step
 
@@ -143,6 +142,7 @@ The three ngspice runs of a corner cost the transient's time and well under a se
 | Netlist | Runs | Wall | CPU | CPU a run |
 |---|---|---|---|---|
 | schematic, nine corners, -j 2 (92fc3ca) | 9 | 120 s | 219 s | 24 s |
+| schematic, nine corners, -j 1 (b82c4fe) | 9 | 207 s | 205 s | 23 s |
 | schematic, make noise-step, -j 2 (6288f1e) | 6 | 124 s | 192 s | 24 s at 100 ps, about 40 s at 50 ps |
 | extracted, tt_27 and tt_m40, -j 2 (25d5e46) | 2 | about 21 min | about 2,430 s | 1,150 s and 1,280 s |
 
