@@ -137,7 +137,7 @@ At NT = 25 ps the transient ran past some of its stops, so every later input cam
 
 ## Cost
 
-The three ngspice runs of a corner cost the transient's time and well under a second more. The transient keeps the trnoise step through all 137 periods, reset phases included. ngspice also restarts with a short step after every breakpoint, and a trnoise source of 100 ps driving an RC alone took 4.6 time points each 100 ps.
+The three ngspice runs of a corner cost the transient's time and well under a second more. The transient keeps the trnoise step through all 137 periods, reset phases included, and ngspice restarts with a short step after every breakpoint. A trnoise source of 100 ps driving an RC alone took 4.6 time points each 100 ps.
 
 | Netlist | Runs | Wall | CPU | CPU a run |
 |---|---|---|---|---|
@@ -146,4 +146,6 @@ The three ngspice runs of a corner cost the transient's time and well under a se
 | schematic, make noise-step, -j 2 (6288f1e) | 6 | 124 s | 192 s | 24 s at 100 ps, about 40 s at 50 ps |
 | extracted, tt_27 and tt_m40, -j 2 (25d5e46) | 2 | about 21 min | about 2,430 s | 1,150 s and 1,280 s |
 
-We read the extracted runs' CPU from their start and end times, at one full core each. The row at nine corners on the extracted core would thus take about 10,800 CPU-s, about 90 minutes on two cores. That is far over the few hundred CPU-s that the CI budget can give a stretch row, so the bench cannot run in CI as it stands, and signoff/pending lists it. COST200
+We read the extracted runs' CPU from their start and end times, at one full core each. The row at nine corners on the extracted core would thus take about 10,800 CPU-s, about 90 minutes on two cores. That is far over the few hundred CPU-s that the CI budget can give a stretch row, so the bench cannot run in CI as it stands, and signoff/pending lists it.
+
+The step is not what sets the extracted cost. At NT = 200 ps the extracted run at tt_27 took 1,617 CPU-s at commit b82c4fe (`signoff sim signoff/comparator.toml noise --corner tt_27 --at noise_step=2e-10 -j 1`), more than the runs at 100 ps, and read 0.269 mV. A comparison of the extracted core costs about 8 CPU-s here against 1.7 s in the offset bench's form ("CI time", Cost of one comparison), and we have not found why. Until it is found, a signoff run spends about 10,800 CPU-s on this row.
