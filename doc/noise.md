@@ -148,4 +148,4 @@ The three ngspice runs of a corner cost the transient's time and well under a se
 
 We read the extracted runs' CPU from their start and end times, at one full core each. The row at nine corners on the extracted core would thus take about 10,800 CPU-s, about 90 minutes on two cores. That is far over the few hundred CPU-s that the CI budget can give a stretch row, so the bench cannot run in CI as it stands, and signoff/pending lists it.
 
-The step is not what sets the extracted cost. At NT = 200 ps the extracted run at tt_27 took 1,617 CPU-s at commit b82c4fe (`signoff sim signoff/comparator.toml noise --corner tt_27 --at noise_step=2e-10 -j 1`), more than the runs at 100 ps, and read 0.269 mV. A comparison of the extracted core costs about 8 CPU-s here against 1.7 s in the offset bench's form ("CI time", Cost of one comparison), and we have not found why. Until it is found, a signoff run spends about 10,800 CPU-s on this row.
+The step is not what sets the extracted cost. At NT = 200 ps the extracted run at tt_27 took 1,617 CPU-s at commit b82c4fe (`signoff sim signoff/comparator.toml noise --corner tt_27 --at noise_step=2e-10 -j 1`), more than the runs at 100 ps, and read 0.269 mV. A comparison of the extracted core costs about 8 CPU-s here against 1.7 s in the offset bench's form ("CI time", Cost of one comparison), and we have not found why. The clock's place on the trnoise grid does not set it either. Two decks of b82c4fe cut to 16 decisions, with the clock a quarter and a half step off the grid, took 363 and 374 CPU-s at tt_27 on the extracted core, which also shows a fixed share of about 150 CPU-s a run. Until the cause is found, a signoff run spends about 10,800 CPU-s on this row.
