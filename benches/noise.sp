@@ -1,7 +1,8 @@
-crivo_core noise bench, run by crivo.noise with noise_amplitude, noise_step and spread
+crivo_tile noise bench, run by crivo.noise with noise_amplitude, noise_step and spread
 
 .param edge = 100p
 .param period = {1/fclk}
+.param iref = 5u
 
 * The clock and the stops sit a quarter noise step off the trnoise grid, so
 * that neither end of a 100 ps edge falls on it at a step of 25 to 400 ps. A
@@ -17,10 +18,13 @@ crivo_core noise bench, run by crivo.noise with noise_amplitude, noise_step and 
 .param decisions = 128
 .param levels = 8
 
-* SUPPLY AND CLOCK
+* SUPPLY, CLOCK AND BIAS
 Vvdd VDD 0 {vdd}
 Vvss VSS 0 0
 Vclk CLK 0 PULSE(0 {vdd} {period/2 + shift} {edge} {edge} {period/2-edge} {period})
+* IREF comes from its own supply, as in the tile's other benches
+Vbias BIAS 0 {vdd}
+Iref BIAS IREF {iref}
 
 * INPUTS, INP - INN = v(vin) plus the noise
 Vstep VIN_STEP 0 0
@@ -35,8 +39,15 @@ Vgate GATE 0 PWL(0 0 {(steps + 1.25)*period + shift} 0 {(steps + 1.25)*period + 
 Binp INP 0 V = {vcm} + v(vin)/2 + v(noise)*v(gate)
 Binn INN 0 V = {vcm} - v(vin)/2
 
+* TRIM AT CODE ZERO
+Vtrim4 TRIM4 0 0
+Vtrim3 TRIM3 0 0
+Vtrim2 TRIM2 0 0
+Vtrim1 TRIM1 0 0
+Vtrim0 TRIM0 0 0
+
 * DEVICE UNDER TEST
-Xdut VDD VSS INP INN CLK OUTP OUTN crivo_core
+Xdut VDD VSS INP INN CLK OUTP OUTN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREF crivo_tile
 Cloadp OUTP 0 {cload}
 Cloadn OUTN 0 {cload}
 
