@@ -1,6 +1,6 @@
 # Input-referred noise
 
-The stretch row input_noise holds the comparator's input-referred noise to 1 mV rms at the nine corners, without mismatch. The noise bench measures it on crivo_core in two steps. A .noise analysis of the preamp in its evaluation state gives the input-referred density, and a trnoise source of that density in series with INP then disturbs 128 decisions of the whole core near its offset. A normal fitted to the share of right decisions gives vn_mv. This note describes the measurement, its results and its cost.
+The stretch row input_noise holds the comparator's input-referred noise to 1 mV rms at the nine corners, without mismatch. The noise bench measures it on crivo_tile, with TRIM at code zero, in two steps. A .noise analysis of the preamp in its evaluation state gives the input-referred density, and a trnoise source of that density in series with INP then disturbs 128 decisions of the whole tile near its offset. A normal fitted to the share of right decisions gives vn_mv. This note describes the measurement, its results and its cost.
 
 ## Design
 
@@ -10,11 +10,11 @@ The bench is a signoff command, `python3 -m crivo.noise`, which runs once for ea
 |---|---|---|
 | operating point | the preamp alone, its switches fully on | the switches' on-resistance and the hold level |
 | .noise | the preamp alone, its switches as resistors | the input-referred density and the flicker corner |
-| transient (benches/noise.sp) | crivo_core from $SIGNOFF_NETLIST, schematic or extracted | the offset and 128 decisions |
+| transient (benches/noise.sp) | crivo_tile from $SIGNOFF_NETLIST, TRIM at code zero | the offset and 128 decisions |
 
 ### The preamp in its evaluation state
 
-The .noise deck is our own deck of the preamp. crivo.noise renders it from crivo/templates/crivo_preamp_noise.spice.j2 and the sizes that the core's netlist came from (build/sizer/crivo_core.toml), with the pair M1 and M2 in all its fingers, the tail Mt1 and the switches M3 and M4. The bench holds crivo_core, which has no trim DAC, so there are no DAC foot switches to replace. The equaliser and the pair's dummies are off in evaluation and are left out.
+The .noise deck is our own deck of the preamp. crivo.noise renders it from crivo/templates/crivo_preamp_noise.spice.j2 and the sizes that the core's netlist came from (build/sizer/crivo_core.toml), with the pair M1 and M2 in all its fingers, the tail Mt1 and the switches M3 and M4. At code zero the DAC's magnitude switches are off and its units carry no current, so the preamp deck leaves the DAC out and there are no DAC foot switches to replace. Its cascodes add capacitance to the drains, which the transient has and the sizer's drain level does not. The equaliser and the pair's dummies are off in evaluation and are left out.
 
 The evaluation phase is a transient, in which the pair empties its drains into their capacitance, and .noise needs a DC operating point. We hold the latch nodes with voltage sources at the level that puts the drains where the sizer says they are when clk2 rises (sizer.discharge, 1.05 V at tt_27). The hold sources take the pair's current, and a behavioural source reads the difference of their currents as the output. The input-referred density is then the pair's short-circuit output current noise over its transconductance. That is the quantity that matters, because the drain capacitance integrates the current in evaluation, and the integration itself is left to the transient.
 
@@ -38,7 +38,7 @@ The source carries the white part only. The 128 decisions span 2.7 us, so flicke
 
 ### The transient
 
-benches/noise.sp runs crivo_core in one transient, as the offset bench does.
+benches/noise.sp runs crivo_tile in one transient, as the offset bench does, with TRIM at code zero and IREF of 5 uA from its own supply.
 
 - Period 0 settles the drains from the operating point.
 - Eight comparisons bisect for the offset over +-12.8 mV without noise, to 0.1 mV.
@@ -65,7 +65,7 @@ crivo.noise fits a normal distribution to the decisions by maximum likelihood. I
 
 ## Normal operation
 
-`signoff sim signoff/comparator.toml noise --schematic -j 2` runs the bench at the nine corners on the schematic, and without --schematic on the extracted core. Under `signoff run` it runs on the extracted core for the row. `--at noise_step=5e-11` sets NT. `python3 -m crivo.noise --hand tt_27` prints the hand figure below.
+`signoff sim signoff/comparator.toml noise --schematic -j 2` runs the bench at the nine corners on the tile's schematic, which is also what `signoff run` judges until the tile is laid out. The bench first held crivo_core, and the runs on the core below come from that form. `--at noise_step=5e-11` sets NT. `python3 -m crivo.noise --hand tt_27` prints the hand figure below.
 
 | Printed | Meaning |
 |---|---|
@@ -78,11 +78,19 @@ crivo.noise fits a normal distribution to the decisions by maximum likelihood. I
 | mean_mv | mean of the fitted normal, mV |
 | vn_mv | sigma of the fitted normal, the row's figure, mV rms |
 
-trnoise does not repeat across runs, whatever seed ngspice is given (`.option seed`, `setseed` and `set rndseed` each gave a new sequence here). vn_mv therefore varies from run to run. Eight runs at tt_27 on the schematic had a standard deviation of 21 % of their mean, which is what a sigma fitted to 128 decisions allows. At the hot corners, which read 0.6 to 0.8 mV, a run may read over 1 mV for that reason alone, a few times in a hundred at 0.725 mV.
+trnoise does not repeat across runs, whatever seed ngspice is given (`.option seed`, `setseed` and `set rndseed` each gave a new sequence here). vn_mv therefore varies from run to run. Eight runs at tt_27 on the schematic had a standard deviation of 21 % of their mean, which is what a sigma fitted to 128 decisions allows. On the core's schematic the hot corners read 0.6 to 0.8 mV, and there a run may read over 1 mV for that reason alone, a few times in a hundred at 0.725 mV.
 
 ## Results
 
-We ran the bench at the nine corners on the schematic twice, at commit b82c4fe and at commit 92fc3ca, whose clock sat half a trnoise step off the grid instead of a quarter, each with `signoff sim signoff/comparator.toml noise --schematic --out build/signoff/noise` (-j 1 and -j 2). On the extracted core we ran `signoff sim signoff/comparator.toml noise -j 2 --out build/signoff/noise_extracted` at commit 25d5e46, whose bench is that of 92fc3ca. Each extracted run took about 20 minutes, so we stopped that run after tt_27 and tt_m40, and the other seven corners of the extracted core are not measured.
+The row's figures come from the tile. We ran `signoff sim signoff/comparator.toml noise --schematic -j 2 --out build/signoff/noise_tile` on the tree of commit 5290f86.
+
+| Corner | tt_27 | tt_m40 | tt_125 | ss_m40 | ss_27 | ss_125 | ff_m40 | ff_27 | ff_125 |
+|---|---|---|---|---|---|---|---|---|---|
+| vn_mv, tile's schematic | 0.490 | 0.288 | 0.569 | 0.380 | 0.304 | 0.560 | 0.338 | 0.453 | 0.492 |
+
+The row is met at every corner, at most 0.569 mV at tt_125 against 1 mV. The density, the trnoise amplitude and the drain level are those of the table below, since the preamp deck is the same. At the hot corners the tile reads 0.49 to 0.57 mV against 0.60 to 0.80 mV on the core, a difference that the sampling spread of one run could give alone. We did not look for a cause in the DAC's capacitance on the drains.
+
+Before the move to the tile, the bench held crivo_core. We ran it at the nine corners on the core's schematic twice, at commit b82c4fe and at commit 92fc3ca, whose clock sat half a trnoise step off the grid instead of a quarter, each with `signoff sim signoff/comparator.toml noise --schematic --out build/signoff/noise` (-j 1 and -j 2). On the extracted core we ran `signoff sim signoff/comparator.toml noise -j 2 --out build/signoff/noise_extracted` at commit 25d5e46, whose bench is that of 92fc3ca. Each extracted run took about 20 minutes, so we stopped that run after tt_27 and tt_m40, and the other seven corners of the extracted core are not measured.
 
 | Corner | Drain level (V) | Density (nV/rtHz) | Flicker corner (MHz) | trnoise NA (mV) | vn_mv, schematic, b82c4fe | vn_mv, schematic, 92fc3ca | vn_mv, extracted |
 |---|---|---|---|---|---|---|---|
@@ -141,11 +149,12 @@ The three ngspice runs of a corner cost the transient's time and well under a se
 
 | Netlist | Runs | Wall | CPU | CPU a run |
 |---|---|---|---|---|
+| tile's schematic, nine corners, -j 2 (5290f86) | 9 | 389 s | 695 s | 77 s |
 | schematic, nine corners, -j 2 (92fc3ca) | 9 | 120 s | 219 s | 24 s |
 | schematic, nine corners, -j 1 (b82c4fe) | 9 | 207 s | 205 s | 23 s |
 | schematic, make noise-step, -j 2 (6288f1e) | 6 | 124 s | 192 s | 24 s at 100 ps, about 40 s at 50 ps |
 | extracted, tt_27 and tt_m40, -j 2 (25d5e46) | 2 | about 21 min | about 2,430 s | 1,150 s and 1,280 s |
 
-We read the extracted runs' CPU from their start and end times, at one full core each. The row at nine corners on the extracted core would thus take about 10,800 CPU-s, about 90 minutes on two cores. That is far over the few hundred CPU-s that the CI budget can give a stretch row, so the bench cannot run in CI as it stands, and signoff/pending lists it.
+We read the extracted runs' CPU from their start and end times, at one full core each. The row at nine corners on the extracted core would thus take about 10,800 CPU-s, about 90 minutes on two cores. That is far over what the CI budget can give a stretch row, so the bench cannot run on the extracted core in CI as it stands, and signoff/pending lists it.
 
-The step is not what sets the extracted cost. At NT = 200 ps the extracted run at tt_27 took 1,617 CPU-s at commit b82c4fe (`signoff sim signoff/comparator.toml noise --corner tt_27 --at noise_step=2e-10 -j 1`), more than the runs at 100 ps, and read 0.269 mV. A comparison of the extracted core costs about 8 CPU-s here against 1.7 s in the offset bench's form ("CI time", Cost of one comparison), and we have not found why. The clock's place on the trnoise grid does not set it either. Two decks of b82c4fe cut to 16 decisions, with the clock a quarter and a half step off the grid, took 363 and 374 CPU-s at tt_27 on the extracted core, which also shows a fixed share of about 150 CPU-s a run. Until the cause is found, a signoff run spends about 10,800 CPU-s on this row.
+The step is not what sets the extracted cost. At NT = 200 ps the extracted run at tt_27 took 1,617 CPU-s at commit b82c4fe (`signoff sim signoff/comparator.toml noise --corner tt_27 --at noise_step=2e-10 -j 1`), more than the runs at 100 ps, and read 0.269 mV. A comparison of the extracted core costs about 8 CPU-s here against 0.19 to 0.23 s in the offset bench's form ("CI time", Cost of one comparison), and we have not found why. The clock's place on the trnoise grid does not set it either. Two decks of b82c4fe cut to 16 decisions, with the clock a quarter and a half step off the grid, took 363 and 374 CPU-s at tt_27 on the extracted core, which also shows a fixed share of about 150 CPU-s a run. Until the cause is found, the bench holds the tile's schematic, where a corner costs about 77 CPU-s. The run of 5290f86 above took 695 CPU-s for the nine corners, 389 s of wall time on 2 cores, about three times the core's schematic. Once the tile is laid out, the row runs on its extraction, and the cost comes back.
