@@ -157,8 +157,7 @@ noise-step: size netlist
 PRINT_STEPS := 1e-11,2e-11,5e-11,1e-10,2e-10
 DECISION_STEPS := 1e-11,2e-11,5e-11,1e-10
 CORE_STEP_BENCHES := decision losing recovery static offset
-TILE_STEP_BENCHES := trim tile_decision tile_static
-TILE_STEP_BENCHES += cm_sweep
+TILE_STEP_BENCHES := trim tile_decision tile_static cm_sweep
 steps_of = $(if $(filter decision losing,$(1)),$(DECISION_STEPS),$(PRINT_STEPS))
 
 .PHONY: $(addprefix print-step-,$(CORE_STEP_BENCHES) $(TILE_STEP_BENCHES))

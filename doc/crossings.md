@@ -24,7 +24,7 @@ Each bench where a row sets Vcm (static, losing, recovery, tile_static) also run
 | crivo_dac and crivo_bias | dac_headroom | schematic | 30e5da9 |
 | crivo_ref | reference, reference_startup | schematic | 45e8771 |
 
-The transfer check of the IREF runs took its offset sigma from the report of the CI run of commit 1141c3d, whose core is the same.
+For the transfer check we linked each IREF's three corner folders of the trim transfer run into a folder of their own and ran `python -m crivo.transfer` on it by hand. It took its offset sigma from the report of the CI run of commit 1141c3d, whose core is the same.
 
 ## Results
 
