@@ -145,7 +145,7 @@ At `make trim-vcm`'s 50 ps step, `python3 char/trim_vcm.py -j 2` on the tree of 
 
 The difference between a sample's trimmed and untrimmed offset is what its code corrects. In `make trim-vcm` on the tree of commit 2e83b0b it was 1.00 to 1.20 mV per unit at 1.65 V, 1.30 to 1.50 mV at 1.4 V and 1.20 to 1.50 mV at 3.0 V, in the operating-point form at 50 ps. A unit is therefore worth a quarter to a third more at the ends of the range than in the middle. The 3.0 V figure carries the print-step error above and is the least sure. The codes of this draw reach only 6 units, so the DAC adds at most about 0.9 mV to a shift here. At full scale it would add about 4.5 mV between 1.4 V and 1.65 V.
 
-We did not make the unit current track the pair's gm in this issue. It would take away the DAC's part, about 4.5 mV at full scale, but not the core's part of up to 17 mV, so the stretch row vcm_offset_shift would still miss. Both stand in signoff/pending under the second review's case 2 and finding 9.
+We did not make the unit current track the pair's gm in this issue. It would take away the DAC's part, about 4.5 mV at full scale, but not the core's part of up to 17 mV, so the stretch row vcm_offset_shift would still miss. Both stand in signoff/pending, under the second review's case 2 and as crivo:stretch:vcm_offset_shift.
 
 ## Results
 
