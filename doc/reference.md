@@ -79,3 +79,5 @@ The start-up row on the same run:
 | ff_125 | 1 ms | 6.63 | 1 | 0.16 |
 
 With the planted fault no_reference_startup, on a copy of the same tree, all four runs ended at 0.00001 to 0.00002 uA and read 0, so the row fails.
+
+Once the loop runs, the start-up branch is off. An operating point of the reference into crivo_bias, in a deck of ours kept outside the project, on the netlist of commit 44b6d3a, read the start-up node at 0 V and the injector's drain current at 0.25 pA at tt_27 and 65 pA at ff_125, against IREF of 4.96 and 6.63 uA. The sense device and the capacitor carried no current.
