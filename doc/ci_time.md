@@ -307,3 +307,43 @@ Each fault's build line used `make -B`, which remakes every prerequisite, so eve
 These builds ran with the sizer of 97c99a4.
 
 signoff runs the six builds at once, and at 97c99a4 every one of them ran a sizer of 3.5 GB. In our first run of 97c99a4 in this work, on a 24 GB machine that other runs shared, the kernel killed the sizer of pair_drain_open for want of memory. The fault then counted as a failed build and the run ended SIGNOFF FAIL. Two sizers of 1.8 GB now run in the faults.
+
+## Reference, stretch benches and energy over Vcm
+
+These rows, benches and faults join CI.
+
+| Row or fault | Bench | Runs | CPU | Measured in |
+|---|---|---|---|---|
+| vcm_offset_shift, stretch | cm_sweep on the tile's schematic | 40 samples | 956 s | `signoff sim ... cm_sweep --schematic --samples 40 -j 2` at 457f05b |
+| input_noise, stretch | noise on the tile's schematic | 9 | 695 s | `signoff sim ... noise --schematic -j 2` at 5290f86 |
+| reference_current, stretch | reference | 9 | about 15 s | `signoff sim ... reference reference_startup --schematic -j 2` at 5df0751, 45 s for both benches |
+| reference_startup | the reference deck, ramps of 1 us and 1 ms | 4 | about 30 s | the same run |
+| tile_energy, now at four Vcm values | tile_decision | 108, of which 81 new | about 260 s, of which about 195 s new | 36 runs in 88 CPU-s at 44b6d3a |
+| energy_over_vcm, delay_over_vcm | losing | none new | none | they read the losing_output row's 36 runs |
+| fault no_reference_startup | reference_startup on the faulted reference | 4 | about 36 s | the reference's work at 5df0751 |
+
+The reference's sizer takes about 17 CPU-s, and the two faults that build with `make -B size netlist layout` run it again.
+
+- cm_sweep runs its bisections at a 20 ps print step, because at Vcm 3.0 V a step of 50 or 100 ps moved offsets by up to 4 and 5 mV against 10 ps (doc/trim.md). At 100 ps throughout its row took 313 CPU-s, so the finer step triples it.
+- The noise bench first held crivo_core. On the extracted core a corner took 1,150 to 1,620 CPU-s, about 10,800 CPU-s for the nine corners, and we did not find why a comparison there costs about 8 s against 0.2 s in the offset bench's form. The bench now holds the tile's schematic, at about 77 CPU-s a corner (doc/noise.md). It comes back to the extracted netlist once the tile is laid out, and crivo:noise:cost stays listed until then.
+- The crossing runs of doc/crossings.md run outside CI, in `make crossings`.
+
+### Runs
+
+We ran `.ci/run` on fresh clones with an empty HOME and CI=true, of commit 44b6d3a on 8 cores and again under `taskset -c 0,1`. The 8-core run of 1141c3d is the last one before this work. Each exited 0 with SIGNOFF OPEN, lock, rebuilt, drc, lvs and pex passed, and every fault caught, seven at 44b6d3a. The parts are summed from the recipe lines of make, timed as in the section above. The faults' builds run inside `signoff run`.
+
+| Part | CPU, 1141c3d | Wall, 1141c3d | CPU, 44b6d3a | Wall, 44b6d3a | CPU, 44b6d3a on 2 cores | Wall on 2 cores |
+|---|---|---|---|---|---|---|
+| package install | 5 s | 5 s | 5 s | 5 s | 4 s | 5 s |
+| device tables, 18 decks | 447 s | 74 s | 472 s | 78 s | 436 s | 218 s |
+| Pelgrom fit | 43 s | 8 s | 37 s | 8 s | 31 s | 16 s |
+| pytest | 48 s | 17 s | 67 s | 18 s | 48 s | 26 s |
+| sizers, netlists and layout | 10 s | 10 s | 27 s | 27 s | 25 s | 25 s |
+| `signoff run`, whole | 1,205 s | 247 s | 2,883 s | 444 s | 2,879 s | 1,486 s |
+| of it spec | | 89 s | | 312 s | | 1,215 s |
+| of it faults, with their builds | | 157 s | | 131 s | | 271 s |
+| of the faults' builds, the sizers | 23 s | | 56 s | | 57 s | |
+| acceptance | 45 s | 7 s | 35 s | 5 s | 32 s | 17 s |
+| whole `.ci/run` | 1,802 s | 367 s | 3,527 s | 584 s | 3,456 s | 1,793 s |
+
+The new parts add about 1,700 CPU-s, almost all of it in `signoff run`, and most of that is the two stretch benches. On 2 cores the run took 29.9 minutes, inside the plan's 60, and the spec check is now most of it. pytest passed 519 tests with the two listed misses in each run at 44b6d3a.
