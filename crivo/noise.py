@@ -383,11 +383,11 @@ def measure_density(header, sizes, vcm, vdd, level, work):
 def transient_deck(header, cells, amplitude, step, spread, bench=BENCH):
     lines = Path(bench).read_text().splitlines()[1:]
     parameters = [f".param noise_amplitude = {amplitude:.6g}", f".param noise_step = {step:.6g}", f".param spread = {spread:.6g}"]
-    return "\n".join(["* crivo_tile noise bench", f".include {header}", f".include {cells}", *parameters, *lines, ""])
+    return "\n".join(["* crivo_core noise bench", f".include {header}", f".include {cells}", *parameters, *lines, ""])
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="crivo.noise", description="input-referred noise of crivo_tile, as a signoff command bench")
+    parser = argparse.ArgumentParser(prog="crivo.noise", description="input-referred noise of crivo_core, as a signoff command bench")
     parser.add_argument("--sizes", default=str(SIZES))
     parser.add_argument("--design", default=str(sizer.DESIGN))
     parser.add_argument("--step", type=float, help="trnoise sample time NT in s, else SIGNOFF_NOISE_STEP or the default")
