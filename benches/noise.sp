@@ -53,7 +53,7 @@ Cloadn OUTN 0 {cload}
 .csparam noise_amplitude_value = {noise_amplitude}
 .csparam noise_step_value = {noise_step}
 .csparam shift_value = {shift}
-.csparam search_step_value = 100p
+.csparam search_step_value = 20p
 
 .control
 * Every vector is made before the first analysis
