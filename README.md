@@ -2,7 +2,7 @@
 
 Crivo sizes, draws and trims a 3.3 V output-gated dynamic comparator for a 3.3 V SAR ADC on SKY130, with its 5-bit trim DAC and bias. The comparator follows "Low Power High Speed Dynamic Comparator" (section III). Every device is a thick-oxide 5 V transistor. Netlists are rendered from Jinja2 templates, layouts are drawn by our own gdstk generator, and everything is built from source by Make.
 
-This release sizes the comparator core, crivo_core, with our sizer from the specification, the device tables and the Pelgrom fit, renders it from its template, draws a layout that is clean in DRC and LVS, and judges it after extraction. The trim DAC, its bias and the tile, crivo_tile, are sized and judged as schematics, with the trim search in ngspice. The beta-multiplier reference, crivo_ref, is sized and simulated as a schematic. The benches of the stretch rows measure the offset shift over Vcm on the tile, the input-referred noise on the tile and the reference's current. The layouts of the tile's cells and of the reference, and the hand-over views, are listed in signoff/pending.
+This release sizes the comparator core, crivo_core, with our sizer from the specification, the device tables and the Pelgrom fit, renders it from its template, draws a layout that is clean in DRC and LVS, and judges it after extraction. The trim DAC, its bias and the tile, crivo_tile, are sized and judged as schematics, with the trim search in ngspice. The beta-multiplier reference, crivo_ref, is sized and simulated as a schematic. The benches of the stretch rows measure the offset shift over Vcm on the tile, the input-referred noise on the core and the reference's current. The layouts of the tile's cells and of the reference, and the hand-over views, are listed in signoff/pending.
 
 ## Tools
 

@@ -315,7 +315,7 @@ These rows, benches and faults join CI.
 | Row or fault | Bench | Runs | CPU | Measured in |
 |---|---|---|---|---|
 | vcm_offset_shift, stretch | cm_sweep on the tile's schematic | 40 samples | 956 s | `signoff sim ... cm_sweep --schematic --samples 40 -j 2` at 457f05b |
-| input_noise, stretch | noise on the tile's schematic | 9 | 695 s | `signoff sim ... noise --schematic -j 2` at 5290f86 |
+| input_noise, stretch | noise on the extracted core | 9 | 843 s | `signoff sim ... noise -j 8` at 669eef8 |
 | reference_current, stretch | reference | 9 | about 15 s | `signoff sim ... reference reference_startup --schematic -j 2` at 5df0751, 45 s for both benches |
 | reference_startup | the reference deck, ramps of 1 us and 1 ms | 4 | about 30 s | the same run |
 | tile_energy, now at four Vcm values | tile_decision | 108, of which 81 new | about 260 s, of which about 195 s new | 36 runs in 88 CPU-s at 44b6d3a |
@@ -325,7 +325,7 @@ These rows, benches and faults join CI.
 The reference's sizer takes about 17 CPU-s, and the two faults that build with `make -B size netlist layout` run it again.
 
 - cm_sweep runs its bisections at a 20 ps print step, because at Vcm 3.0 V a step of 50 or 100 ps moved offsets by up to 4 and 5 mV against 10 ps (doc/trim.md). At 100 ps throughout its row took 313 CPU-s, so the finer step triples it.
-- The noise bench first held crivo_core. On the extracted core a corner took 1,150 to 1,620 CPU-s, about 10,800 CPU-s for the nine corners, and we did not find why a comparison there costs about 8 s against 0.2 s in the offset bench's form. The bench now holds the tile's schematic, at about 77 CPU-s a corner (doc/noise.md). It comes back to the extracted netlist once the tile is laid out, and crivo:noise:cost stays listed until then.
+- The noise bench's first form took 1,150 to 1,620 CPU-s a corner on the extracted core, about 10,800 CPU-s for the row. Its behavioural input source had the noise node in its expression, and with any second node there a period of the extracted core took about 30 CPU-s. With the source in series instead, a corner takes about 94 CPU-s (doc/noise.md). For one run of CI, at 44b6d3a below, the bench held the tile's schematic at 695 CPU-s for the row.
 - The crossing runs of doc/crossings.md run outside CI, in `make crossings`.
 
 ### Runs

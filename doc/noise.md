@@ -1,6 +1,6 @@
 # Input-referred noise
 
-The stretch row input_noise holds the comparator's input-referred noise to 1 mV rms at the nine corners, without mismatch. The noise bench measures it on crivo_tile, with TRIM at code zero, in two steps. A .noise analysis of the preamp in its evaluation state gives the input-referred density, and a trnoise source of that density in series with INP then disturbs 128 decisions of the whole tile near its offset. A normal fitted to the share of right decisions gives vn_mv. This note describes the measurement, its results and its cost.
+The stretch row input_noise holds the comparator's input-referred noise to 1 mV rms at the nine corners, without mismatch. The noise bench measures it on crivo_core, extracted under `signoff run` like the binding rows, in two steps. A .noise analysis of the preamp in its evaluation state gives the input-referred density, and a trnoise source of that density in series with INP then disturbs 128 decisions of the whole core near its offset. A normal fitted to the share of right decisions gives vn_mv. This note describes the measurement, its results and its cost.
 
 ## Design
 
@@ -10,11 +10,11 @@ The bench is a signoff command, `python3 -m crivo.noise`, which runs once for ea
 |---|---|---|
 | operating point | the preamp alone, its switches fully on | the switches' on-resistance and the hold level |
 | .noise | the preamp alone, its switches as resistors | the input-referred density and the flicker corner |
-| transient (benches/noise.sp) | crivo_tile from $SIGNOFF_NETLIST, TRIM at code zero | the offset and 128 decisions |
+| transient (benches/noise.sp) | crivo_core from $SIGNOFF_NETLIST, schematic or extracted | the offset, then 128 decisions |
 
 ### The preamp in its evaluation state
 
-The .noise deck is our own deck of the preamp. crivo.noise renders it from crivo/templates/crivo_preamp_noise.spice.j2 and the sizes that the core's netlist came from (build/sizer/crivo_core.toml), with the pair M1 and M2 in all its fingers, the tail Mt1 and the switches M3 and M4. At code zero the DAC's magnitude switches are off and its units carry no current, so the preamp deck leaves the DAC out and there are no DAC foot switches to replace. Its cascodes add capacitance to the drains, which the transient has and the sizer's drain level does not. The equaliser and the pair's dummies are off in evaluation and are left out.
+The .noise deck is our own deck of the preamp. crivo.noise renders it from crivo/templates/crivo_preamp_noise.spice.j2 and the sizes that the core's netlist came from (build/sizer/crivo_core.toml), with the pair M1 and M2 in all its fingers, the tail Mt1 and the switches M3 and M4. The bench holds crivo_core, which has no trim DAC, so there are no DAC foot switches to replace. The equaliser and the pair's dummies are off in evaluation and are left out.
 
 The evaluation phase is a transient, in which the pair empties its drains into their capacitance, and .noise needs a DC operating point. We hold the latch nodes with voltage sources at the level that puts the drains where the sizer says they are when clk2 rises (sizer.discharge, 1.05 V at tt_27). The hold sources take the pair's current, and a behavioural source reads the difference of their currents as the output. The input-referred density is then the pair's short-circuit output current noise over its transconductance. That is the quantity that matters, because the drain capacitance integrates the current in evaluation, and the integration itself is left to the transient.
 
@@ -38,13 +38,13 @@ The source carries the white part only. The 128 decisions span 2.7 us, so flicke
 
 ### The transient
 
-benches/noise.sp runs crivo_tile in one transient, as the offset bench does, with TRIM at code zero and IREF of 5 uA from its own supply.
+benches/noise.sp runs crivo_core in two transients, each as the offset bench runs its search. In both, period 0 settles the drains from the operating point, comparison k runs in period k, and each input is set a quarter period into the reset phase, where the transient stops for it.
 
-- Period 0 settles the drains from the operating point.
-- Eight comparisons bisect for the offset over +-12.8 mV without noise, to 0.1 mV.
-- 128 comparisons with noise follow. Their inputs cycle through eight levels about the offset, spaced so that the eight span five expected sigmas. The expected sigma is sqrt(S / (2 t12)) with the sizer's clk1 to clk2 time. It only spaces the inputs, and the fit does not read it.
-- A gate source lets the noise into INP from the reset phase before the first decision.
-- Each input is set a quarter period into the reset phase, where the transient stops for it.
+- The first transient bisects for the offset over +-12.8 mV in eight comparisons, to 0.1 mV, with the noise source at zero, at a 20 ps print step.
+- The second, after alterparam and reset, runs 128 comparisons with the source at its amplitude. Their inputs cycle through eight levels about the offset, spaced so that the eight span five expected sigmas. The expected sigma is sqrt(S / (2 t12)) with the sizer's clk1 to clk2 time. It only spaces the inputs, and the fit does not read it.
+- The source is a voltage source in series with INP, between INP and the behavioural source that sets INP from Vcm and the input.
+
+A first form of the bench ran both parts in one transient and let the noise in through a gate, as a product term in the behavioural source's expression. On the extracted core a period of that form took about 30 CPU-s, against about 0.2 s for a comparison of the offset bench. A deck cut to ten periods showed the cause. With any second node in that expression, a trnoise source, a DC source at zero or a PWL gate, the ten periods took minutes, and without one 2.3 s. With the trnoise source in series instead they took 7.4 s. We did not look into why ngspice slows so. With 100 ps at 100 ps print step the first search placed the offset 1.2 mV off at ff_m40 on the schematic, so the search runs at 20 ps.
 
 The trnoise step NT is 100 ps (Trnoise step, below), which also bounds the time step. Its breakpoints fall on multiples of NT, so the clock and the stops sit a quarter step off that grid. A trnoise breakpoint on a clock edge stopped the transient with a time step too small, at 50 ps with no shift and at 200 ps with a shift of half a step, whose 100 ps edges then ended on the grid.
 
@@ -65,7 +65,7 @@ crivo.noise fits a normal distribution to the decisions by maximum likelihood. I
 
 ## Normal operation
 
-`signoff sim signoff/comparator.toml noise --schematic -j 2` runs the bench at the nine corners on the tile's schematic, which is also what `signoff run` judges until the tile is laid out. The bench first held crivo_core, and the runs on the core below come from that form. `--at noise_step=5e-11` sets NT. `python3 -m crivo.noise --hand tt_27` prints the hand figure below.
+`signoff sim signoff/comparator.toml noise -j 2` runs the bench at the nine corners on the extracted core, as `signoff run` does, and `--schematic` on the schematic. `--at noise_step=5e-11` sets NT. `python3 -m crivo.noise --hand tt_27` prints the hand figure below.
 
 | Printed | Meaning |
 |---|---|
@@ -78,37 +78,29 @@ crivo.noise fits a normal distribution to the decisions by maximum likelihood. I
 | mean_mv | mean of the fitted normal, mV |
 | vn_mv | sigma of the fitted normal, the row's figure, mV rms |
 
-trnoise does not repeat across runs, whatever seed ngspice is given (`.option seed`, `setseed` and `set rndseed` each gave a new sequence here). vn_mv therefore varies from run to run. Eight runs at tt_27 on the schematic had a standard deviation of 21 % of their mean, which is what a sigma fitted to 128 decisions allows. On the core's schematic the hot corners read 0.6 to 0.8 mV, and there a run may read over 1 mV for that reason alone, a few times in a hundred at 0.725 mV.
+trnoise does not repeat across runs, whatever seed ngspice is given (`.option seed`, `setseed` and `set rndseed` each gave a new sequence here). vn_mv therefore varies from run to run. signoff's help says that trrandom repeats where trnoise does not, and a Gaussian trrandom source of the same density would make the figure repeat with the run's seed. We kept trnoise, which the issue names, and did not try trrandom in the bench. Eight runs at tt_27 on the schematic had a standard deviation of 21 % of their mean, which is what a sigma fitted to 128 decisions allows. On the core's schematic the hot corners read 0.6 to 0.9 mV, and there a run may read over 1 mV for that reason alone, a few times in a hundred at 0.725 mV. The extracted core reads lower.
 
 ## Results
 
-The row's figures come from the tile. We ran `signoff sim signoff/comparator.toml noise --schematic -j 2 --out build/signoff/noise_tile` on the tree of commit 5290f86.
+The row's run is on the extracted core. We ran `signoff sim signoff/comparator.toml noise -j 8 --out build/signoff/noise_extracted` and the same with `--schematic` on the tree of commit 669eef8. The other columns are runs of earlier forms of the bench. The first form ran on the core's schematic at commits b82c4fe and 92fc3ca (with -j 1 and -j 2, the clock a quarter and half a trnoise step off the grid), and on the extracted core at 25d5e46, stopped after two corners for its cost. The form in between held the tile's schematic at code zero, at 5290f86.
 
-| Corner | tt_27 | tt_m40 | tt_125 | ss_m40 | ss_27 | ss_125 | ff_m40 | ff_27 | ff_125 |
+| Corner | Drain level (V) | Density (nV/rtHz) | Flicker corner (MHz) | trnoise NA (mV) | vn_mv, extracted | vn_mv, schematic | First form, schematic | First form, extracted | Tile's schematic |
 |---|---|---|---|---|---|---|---|---|---|
-| vn_mv, tile's schematic | 0.490 | 0.288 | 0.569 | 0.380 | 0.304 | 0.560 | 0.338 | 0.453 | 0.492 |
+| tt_27 | 1.050 | 14.1 | 2.51 | 1.000 | 0.357 | 0.508 | 0.417, 0.458 | 0.389 | 0.490 |
+| tt_m40 | 1.145 | 11.0 | 3.16 | 0.779 | 0.223 | 0.454 | 0.362, 0.236 | 0.257 | 0.288 |
+| tt_125 | 0.884 | 19.4 | 1.26 | 1.375 | 0.489 | 0.603 | 0.602, 0.780 | not run | 0.569 |
+| ss_m40 | 1.155 | 11.3 | 3.16 | 0.801 | 0.373 | 0.426 | 0.373, 0.407 | not run | 0.380 |
+| ss_27 | 1.064 | 14.6 | 2.51 | 1.029 | 0.527 | 0.403 | 0.444, 0.547 | not run | 0.304 |
+| ss_125 | 0.903 | 19.9 | 1.26 | 1.406 | 0.387 | 0.606 | 0.694, 0.761 | not run | 0.560 |
+| ff_m40 | 1.132 | 10.7 | 3.16 | 0.760 | 0.330 | 0.493 | 0.401, 0.428 | not run | 0.338 |
+| ff_27 | 1.035 | 13.8 | 2.51 | 0.974 | 0.365 | 0.433 | 0.476, 0.472 | not run | 0.453 |
+| ff_125 | 0.863 | 19.1 | 1.00 | 1.351 | 0.481 | 0.878 | 0.725, 0.800 | not run | 0.492 |
 
-The row is met at every corner, at most 0.569 mV at tt_125 against 1 mV. The density, the trnoise amplitude and the drain level are those of the table below, since the preamp deck is the same. At the hot corners the tile reads 0.49 to 0.57 mV against 0.60 to 0.80 mV on the core, a difference that the sampling spread of one run could give alone. We did not look for a cause in the DAC's capacitance on the drains.
+The density, the trnoise amplitude and the drain level come from our own preamp deck, so they are the same in every run. The bisections ended within 0.15 mV of zero on the extracted core and within 0.05 mV on the schematic, as corners without mismatch should give.
 
-Before the move to the tile, the bench held crivo_core. We ran it at the nine corners on the core's schematic twice, at commit b82c4fe and at commit 92fc3ca, whose clock sat half a trnoise step off the grid instead of a quarter, each with `signoff sim signoff/comparator.toml noise --schematic --out build/signoff/noise` (-j 1 and -j 2). On the extracted core we ran `signoff sim signoff/comparator.toml noise -j 2 --out build/signoff/noise_extracted` at commit 25d5e46, whose bench is that of 92fc3ca. Each extracted run took about 20 minutes, so we stopped that run after tt_27 and tt_m40, and the other seven corners of the extracted core are not measured.
-
-| Corner | Drain level (V) | Density (nV/rtHz) | Flicker corner (MHz) | trnoise NA (mV) | vn_mv, schematic, b82c4fe | vn_mv, schematic, 92fc3ca | vn_mv, extracted |
-|---|---|---|---|---|---|---|---|
-| tt_27 | 1.050 | 14.1 | 2.51 | 1.000 | 0.417 | 0.458 | 0.389 |
-| tt_m40 | 1.145 | 11.0 | 3.16 | 0.779 | 0.362 | 0.236 | 0.257 |
-| tt_125 | 0.884 | 19.4 | 1.26 | 1.375 | 0.602 | 0.780 | not run |
-| ss_m40 | 1.155 | 11.3 | 3.16 | 0.801 | 0.373 | 0.407 | not run |
-| ss_27 | 1.064 | 14.6 | 2.51 | 1.029 | 0.444 | 0.547 | not run |
-| ss_125 | 0.903 | 19.9 | 1.26 | 1.406 | 0.694 | 0.761 | not run |
-| ff_m40 | 1.132 | 10.7 | 3.16 | 0.760 | 0.401 | 0.428 | not run |
-| ff_27 | 1.035 | 13.8 | 2.51 | 0.974 | 0.476 | 0.472 | not run |
-| ff_125 | 0.863 | 19.1 | 1.00 | 1.351 | 0.725 | 0.800 | not run |
-
-The density, the trnoise amplitude and the drain level come from our own preamp deck, so they are the same in every run. Every bisection ended at +-0.05 mV, its last interval about zero, as a corner without mismatch should give.
-
-- The row is met on the schematic at every corner in both runs, at most 0.725 and 0.800 mV at ff_125 against 1 mV.
-- The hot corners are the worst. The drains sit lower at clk2 and the pair's gm is lower, so the density rises from about 11 nV/rtHz at -40 C to about 19.5 nV/rtHz at 125 C.
-- The two schematic runs of a corner differ by up to a third, as the sampling spread below allows. The extracted figures at tt_27 and tt_m40 lie within the same spread of the schematic ones.
+- The row is met on the extracted core at every corner, at most 0.527 mV at ss_27 against 1 mV.
+- On the schematic it is met too, at most 0.878 mV at ff_125. The hot corners are the worst there. The drains sit lower at clk2 and the pair's gm is lower, so the density rises from about 11 nV/rtHz at -40 C to about 19.5 nV/rtHz at 125 C.
+- The extracted core reads lower than the schematic at seven of nine corners. The extraction adds capacitance on the drains, which raises the gain at clk2, but one run's sampling spread of about a fifth covers much of the difference, and we did not separate the two.
 
 ## Hand figure
 
@@ -132,7 +124,7 @@ The bench leaves out the kT/C that reset leaves on the drains, 0.166 mV by the d
 
 ## Trnoise step
 
-The trnoise step NT bounds the transient's time step, and so sets its cost. We chose 100 ps and checked it against half of it with `make noise-step JOBS=2` at commit 6288f1e, three runs each at tt_27 on the schematic.
+The trnoise step NT bounds the transient's time step, and so sets its cost. We chose 100 ps and checked it against half of it with `make noise-step JOBS=2` at commit 6288f1e, on the first form of the bench, three runs each at tt_27 on the schematic. We did not repeat the check on the present form.
 
 | NT | Runs of vn_mv (mV) | Mean (mV) |
 |---|---|---|
@@ -145,16 +137,16 @@ At NT = 25 ps the transient ran past some of its stops, so every later input cam
 
 ## Cost
 
-The three ngspice runs of a corner cost the transient's time and well under a second more. The transient keeps the trnoise step through all 137 periods, reset phases included, and ngspice restarts with a short step after every breakpoint. A trnoise source of 100 ps driving an RC alone took 4.6 time points each 100 ps.
+The three ngspice runs of a corner cost the second transient's time and a few seconds more. That transient keeps the trnoise step through all 129 periods, reset phases included, and ngspice restarts with a short step after every breakpoint. A trnoise source of 100 ps driving an RC alone took 4.6 time points each 100 ps.
 
-| Netlist | Runs | Wall | CPU | CPU a run |
+| Form and netlist | Runs | Wall | CPU | CPU a run |
 |---|---|---|---|---|
+| present form, extracted, nine corners, -j 8 (669eef8) | 9 | 181 s | 843 s | 94 s |
+| present form, schematic, nine corners, -j 8 (669eef8) | 9 | 43 s | 200 s | 22 s |
 | tile's schematic, nine corners, -j 2 (5290f86) | 9 | 389 s | 695 s | 77 s |
-| schematic, nine corners, -j 2 (92fc3ca) | 9 | 120 s | 219 s | 24 s |
-| schematic, nine corners, -j 1 (b82c4fe) | 9 | 207 s | 205 s | 23 s |
-| schematic, make noise-step, -j 2 (6288f1e) | 6 | 124 s | 192 s | 24 s at 100 ps, about 40 s at 50 ps |
-| extracted, tt_27 and tt_m40, -j 2 (25d5e46) | 2 | about 21 min | about 2,430 s | 1,150 s and 1,280 s |
+| first form, schematic, nine corners, -j 2 (92fc3ca) | 9 | 120 s | 219 s | 24 s |
+| first form, schematic, nine corners, -j 1 (b82c4fe) | 9 | 207 s | 205 s | 23 s |
+| first form, schematic, make noise-step, -j 2 (6288f1e) | 6 | 124 s | 192 s | 24 s at 100 ps, about 40 s at 50 ps |
+| first form, extracted, tt_27 and tt_m40, -j 2 (25d5e46) | 2 | about 21 min | about 2,430 s | 1,150 s and 1,280 s |
 
-We read the extracted runs' CPU from their start and end times, at one full core each. The row at nine corners on the extracted core would thus take about 10,800 CPU-s, about 90 minutes on two cores. That is far over what the CI budget can give a stretch row, so the bench cannot run on the extracted core in CI as it stands, and signoff/pending lists it.
-
-The step is not what sets the extracted cost. At NT = 200 ps the extracted run at tt_27 took 1,617 CPU-s at commit b82c4fe (`signoff sim signoff/comparator.toml noise --corner tt_27 --at noise_step=2e-10 -j 1`), more than the runs at 100 ps, and read 0.269 mV. A comparison of the extracted core costs about 8 CPU-s here against 0.19 to 0.23 s in the offset bench's form ("CI time", Cost of one comparison), and we have not found why. The clock's place on the trnoise grid does not set it either. Two decks of b82c4fe cut to 16 decisions, with the clock a quarter and a half step off the grid, took 363 and 374 CPU-s at tt_27 on the extracted core, which also shows a fixed share of about 150 CPU-s a run. Until the cause is found, the bench holds the tile's schematic, where a corner costs about 77 CPU-s. The run of 5290f86 above took 695 CPU-s for the nine corners, 389 s of wall time on 2 cores, about three times the core's schematic. Once the tile is laid out, the row runs on its extraction, and the cost comes back.
+The runs at -j 8 shared the machine's eight cores with nothing else of ours, and eight ngspice runs at once take more CPU each than two. We read the first form's extracted CPU from its runs' start and end times, at one full core each. At 1,150 to 1,620 CPU-s a corner, with 1,617 s at NT = 200 ps, that form would have spent about 10,800 CPU-s on the row. The behavioural source's second node was the cause (The transient, above). The present form costs about 94 CPU-s a corner on the extracted core, or about 0.7 s a period, against 0.2 s a comparison in the offset bench, the rest being the trnoise breakpoints.
