@@ -49,7 +49,7 @@ Findings of the plan review
      - medium
      - A fully-on nfet_g5v0d10v5 has negative thermal noise in the kit, so .noise reads low or NaN.
      - Switches replaced by their on-resistance in the .noise deck, and a negative or NaN contribution fails the run.
-     - The noise bench (doc/noise.md) runs an operating point of the preamp with its real switches, then .noise with Mt1, M3 and M4 replaced by resistors of their on-resistance, and fails the run on any noise generator that is negative or NaN, in the spectra or in the totals. tests/test_noise.py leaves the real Mt1 in, gated at VDD, where the kit's channel noise of Mt1 reads NaN, and holds the guard to fail that run. The stretch row input_noise reads at most 0.569 mV on the tile's schematic.
+     - The noise bench (doc/noise.md) runs an operating point of the preamp with its real switches, then .noise with Mt1, M3 and M4 replaced by resistors of their on-resistance, and fails the run on any noise generator that is negative or NaN, in the spectra or in the totals. tests/test_noise.py leaves the real Mt1 in, gated at VDD, where the kit's channel noise of Mt1 reads NaN, and holds the guard to fail that run. The stretch row input_noise reads at most 0.527 mV on the extracted core.
    * - 8
      - medium
      - A stacked-diode cascode leaves the DAC sink out of saturation below about 1.3 V on the preamp drain.
