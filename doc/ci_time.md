@@ -347,3 +347,15 @@ We ran `.ci/run` on fresh clones with an empty HOME and CI=true, of commit 44b6d
 | whole `.ci/run` | 1,802 s | 367 s | 3,527 s | 584 s | 3,456 s | 1,793 s |
 
 The new parts add about 1,700 CPU-s, almost all of it in `signoff run`, and most of that is the two stretch benches. On 2 cores the run took 29.9 minutes, inside the plan's 60, and the spec check is now most of it. pytest passed 519 tests with the two listed misses in each run at 44b6d3a.
+
+At 44b6d3a the noise bench held the tile's schematic. Once it was back on the extracted core we ran `.ci/run` again on fresh clones of commit bcf4796, under `taskset -c 2-7` and then under `taskset -c 0,1`, one after the other. Both exited 0 with SIGNOFF OPEN and the same checks passed, seven faults caught, and pytest passed 519 tests with the two listed misses.
+
+| Part | CPU on 6 cores | Wall on 6 cores | CPU on 2 cores | Wall on 2 cores |
+|---|---|---|---|---|
+| device tables, 18 decks | 409 s | 69 s | 401 s | 201 s |
+| `signoff run`, whole | 3,028 s | 563 s | 2,813 s | 1,454 s |
+| of it spec | | 437 s | | 1,191 s |
+| of it faults, with their builds | | 126 s | | 262 s |
+| whole `.ci/run` | 3,587 s | 692 s | 3,348 s | 1,740 s |
+
+On 2 cores CI took 29.0 minutes, inside the plan's 60. The noise row read at most 0.504 and 0.503 mV in the two runs, at tt_125, and a different figure in each, since trnoise does not repeat.
