@@ -169,9 +169,10 @@ $(addprefix print-step-,$(CORE_STEP_BENCHES)): print-step-%: size netlist layout
 $(addprefix print-step-,$(TILE_STEP_BENCHES)): print-step-%: size netlist
 	$(PYTHON) char/print_step.py $* --steps $(call steps_of,$*) --schematic -j $(JOBS) --work build/char/print_step/$*
 
-# Crossing runs at the corners of signoff/crossings.toml, at the ends of Vcm
-# and at IREF 25 % off (doc/crossings.md). The core's benches run on the
-# extracted core, the others on their schematics.
+# Crossing runs at the corners of signoff/crossings.toml and at IREF 25 % off
+# (doc/crossings.md). The core's benches run on the extracted core, the others
+# on their schematics. Energy and delay at every Vcm of the nine corners are
+# rows of CI now, so they are not run again here.
 comma := ,
 empty :=
 space := $(empty) $(empty)
@@ -184,9 +185,7 @@ CROSSINGS := signoff sim signoff/crossings.toml
 crossings: netlist layout
 	$(CROSSINGS) decision static --corner $(SKEWS) -j $(JOBS) --out build/crossings/core
 	$(CROSSINGS) losing recovery --corner $(SKEWS) -j $(JOBS) --out build/crossings/core_own
-	$(CROSSINGS) decision --corner $(SPEC_CORNERS) --at vcm=1.4,2.2,3.0 -j $(JOBS) --out build/crossings/core_vcm
 	$(CROSSINGS) tile_decision tile_static --schematic --corner $(SKEWS) --at trim=-15,0,15 -j $(JOBS) --out build/crossings/tile
-	$(CROSSINGS) tile_decision --schematic --corner $(SPEC_CORNERS) --at trim=-15,0,15 --at vcm=1.4,3.0 -j $(JOBS) --out build/crossings/tile_vcm
 	$(CROSSINGS) tile_decision tile_static --schematic --corner $(SPEC_CORNERS) --at trim=-15,0,15 --at $(IREF_ENDS) -j $(JOBS) --out build/crossings/tile_iref
 	$(CROSSINGS) dac_headroom --schematic --corner $(SKEWS) -j $(JOBS) --out build/crossings/dac
 	$(CROSSINGS) dac_headroom --schematic --corner $(SPEC_CORNERS) --at $(IREF_ENDS) -j $(JOBS) --out build/crossings/dac_iref

@@ -89,14 +89,14 @@ def merge_sizes(paths):
     return merged
 
 
-def render(template_name, sizes, design_name):
+def render(template_name, sizes, design_name, **names):
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
     template = environment.get_template(template_name)
-    return template.render(s=sizes, design_name=design_name)
+    return template.render(s=sizes, design_name=design_name, **names)
 
 
 def main(argv=None):

@@ -5,7 +5,6 @@ import re
 import sys
 from pathlib import Path
 
-import jinja2
 import numpy as np
 from scipy import optimize, special
 
@@ -55,13 +54,7 @@ class NoiseError(Exception):
 
 def preamp_deck(sizes, vcm, vdd, hold, resistances=None, design_name=str(SIZES)):
     """The preamp alone, its switches fully on, or as resistors where RESISTANCES gives them."""
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(netlist.TEMPLATES),
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-    )
-    return environment.get_template(PREAMP_TEMPLATE).render(
-        s=sizes, design_name=design_name, vcm=vcm, vdd=vdd, hold=hold, resistances=resistances)
+    return netlist.render(PREAMP_TEMPLATE, sizes, design_name, vcm=vcm, vdd=vdd, hold=hold, resistances=resistances)
 
 
 def operating_point_control(level):

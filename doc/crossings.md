@@ -4,7 +4,7 @@ The specification names nine corners, tt, ss and ff at -40, 27 and 125 C, all at
 
 ## How we ran them
 
-signoff/crossings.toml includes our configuration and adds the corners below. `make crossings` runs every line of this note. No row is judged by these runs, and `signoff sim` prints each bench's figures at the corners named on its line.
+signoff/crossings.toml includes our configuration and adds the corners below. `make crossings` runs the crossing lines of this note. The runs of the decision benches at Vcm 1.4, 2.2 and 3.0 V at the specification's nine corners found that energy grows with Vcm, and the rows energy_over_vcm, delay_over_vcm and tile_energy of our configuration now make those runs in every CI run, so `make crossings` leaves them out. No row is judged by these runs, and `signoff sim` prints each bench's figures at the corners named on its line.
 
 | Corner | Process | Temperature | Vcm | Resistor and capacitor |
 |---|---|---|---|---|
