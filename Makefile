@@ -126,7 +126,8 @@ referral-gains: deps
 trim-transfer: size netlist
 	signoff sim signoff/comparator.toml trim_transfer --schematic -j $(JOBS) --out build/signoff/trim_transfer
 	$(PYTHON) -m crivo.transfer build/signoff/trim_transfer/spec/trim_transfer \
-		--design design/crivo_sizer.toml --report build/signoff/comparator/report.json
+		--design design/crivo_sizer.toml --report build/signoff/comparator/report.json \
+		--corners $(SPEC_CORNERS)
 
 # Residual offset of the 40 samples after the trim search, which no row reads
 trim-residual: size netlist

@@ -142,17 +142,10 @@ def run_vth(folder, init):
 
 def read_offset(log):
     """vos_mv of one sample from its run.log, in mV."""
-    lines = re.findall(r"^vos_mv = (.*)$", log, flags=re.M)
-    if not lines:
-        raise ReferralError("no line vos_mv = number")
-    if len(lines) > 1:
-        raise ReferralError(f"{len(lines)} lines of vos_mv, one is expected")
     try:
-        value = float(lines[0])
-    except ValueError:
-        raise ReferralError(f"vos_mv {lines[0].strip()!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ReferralError(f"vos_mv is {value}")
+        value = spice.printed(log, "vos_mv")
+    except SpiceError as error:
+        raise ReferralError(str(error)) from None
     if abs(value) >= WINDOW_MV - 1e-6:
         raise ReferralError(f"vos_mv {value} is at the edge of the +-{WINDOW_MV} mV window")
     return value
@@ -183,7 +176,15 @@ def read_thresholds(output):
                 path = device[2:device.rindex(".")]
                 if path in thresholds:
                     raise ReferralError(f"device {path} appears twice in the vth output")
-                thresholds[path] = None if value == UNKNOWN else float(value)
+                if value == UNKNOWN:
+                    thresholds[path] = None
+                    continue
+                try:
+                    thresholds[path] = float(value)
+                except ValueError:
+                    raise ReferralError(f"vth of {path} reads {value!r}, not a number or {UNKNOWN}") from None
+                if not math.isfinite(thresholds[path]):
+                    raise ReferralError(f"vth of {path} reads {value!r}, not a number or {UNKNOWN}")
             devices = None
     return thresholds
 

@@ -200,8 +200,9 @@ def report(comparisons, unmet, listed, pending):
     lines += [comparison.text() for comparison in comparisons]
 
     verdicts = [comparison.verdict for comparison in comparisons]
+    predicted = {comparison.figure for comparison in comparisons}
     for figure in unmet:
-        if any(comparison.figure == figure for comparison in comparisons):
+        if figure in predicted:
             lines.append(f"{LISTING}{figure} is listed in {pending} but met; remove the row")
         else:
             lines.append(f"{LISTING}{figure} is listed in {pending} but not predicted; remove the row")
@@ -211,7 +212,7 @@ def report(comparisons, unmet, listed, pending):
         failures.append(plural(verdicts.count("miss"), "miss", "misses"))
     if verdicts.count("missing"):
         failures.append(f"{verdicts.count('missing')} missing")
-    failures += [f"{figure} listed but met" for figure in unmet]
+    failures += [f"{figure} listed but {'met' if figure in predicted else 'not predicted'}" for figure in unmet]
     excused = [figure for figure in listed if figure not in unmet]
 
     if failures:

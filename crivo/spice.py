@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -184,6 +185,23 @@ def run(deck, work, name, init=None):
     if result.returncode != 0 or FAILURE.search(output):
         raise SpiceError(f"ngspice failed on {path}, see {log}")
     return output
+
+
+def printed(output, name):
+    """The value of the one line NAME = value in a bench's output."""
+    lines = re.findall(rf"^{re.escape(name)}\s*=(.*)$", output, re.M)
+    if not lines:
+        raise SpiceError(f"no line {name} = number")
+    if len(lines) > 1:
+        raise SpiceError(f"{len(lines)} lines of {name}, one is expected")
+    text = lines[0].strip()
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise SpiceError(f"{name} reads {text!r}, not a number")
+    return value
 
 
 def read_raw(path):

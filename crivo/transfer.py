@@ -97,14 +97,32 @@ def read_curve(folder):
     return Curve(corner, offsets, faults)
 
 
-def read_curves(folder):
-    """One curve for each corner folder, tt_27 first."""
+def read_corners(text):
+    """The corners asked for, from a comma list that holds tt_27."""
+    corners = [corner.strip() for corner in text.split(",")]
+    if not all(corners):
+        raise TransferError(f"corner list {text!r} has an empty name")
+    repeated = sorted({corner for corner in corners if corners.count(corner) > 1})
+    if repeated:
+        raise TransferError(f"corner list {text!r} names {', '.join(repeated)} more than once")
+    if TYPICAL not in corners:
+        raise TransferError(f"corner list {text!r} lacks {TYPICAL}, where the LSB and reach are judged")
+    return corners
+
+
+def read_curves(folder, corners):
+    """One curve for each corner asked for, tt_27 first."""
     folder = Path(folder)
     if not folder.is_dir():
         raise TransferError(f"no folder {folder}")
-    curves = [read_curve(path) for path in sorted(folder.iterdir()) if path.is_dir()]
-    if not any(curve.corner == TYPICAL for curve in curves):
-        raise TransferError(f"no {TYPICAL} folder in {folder}")
+    found = sorted(path.name for path in folder.iterdir() if path.is_dir())
+    missing = [corner for corner in corners if corner not in found]
+    if missing:
+        raise TransferError(f"no {', '.join(missing)} folder in {folder}")
+    unasked = [corner for corner in found if corner not in corners]
+    if unasked:
+        raise TransferError(f"{folder} holds {', '.join(unasked)}, not in the corner list")
+    curves = [read_curve(folder / corner) for corner in found]
     return sorted(curves, key=lambda curve: curve.corner != TYPICAL)
 
 
@@ -239,11 +257,13 @@ def main(argv=None):
     parser.add_argument("folder", type=Path, help="the bench's folder of signoff sim, one folder per corner")
     parser.add_argument("--design", type=Path, default=Path("design/crivo_sizer.toml"))
     parser.add_argument("--report", type=Path, default=Path("build/signoff/comparator/report.json"))
+    parser.add_argument("--corners", required=True, help="comma list of the corners the run holds, tt_27 among them")
     args = parser.parse_args(argv)
     try:
+        corners = read_corners(args.corners)
         limits = read_limits(args.design)
         sigma = read_sigma(args.report)
-        curves = read_curves(args.folder)
+        curves = read_curves(args.folder, corners)
     except TransferError as error:
         print(f"trim transfer: fail ({error})")
         return 2

@@ -14,7 +14,8 @@ def both_netlists(row, where, value, unit):
 
 def run(tmp_path, capsys, predictions, lines, pending="", header=HEADER):
     predicted = tmp_path / "crivo_core.json"
-    predicted.write_text(json.dumps({"predictions": predictions}))
+    if predictions is not None:
+        predicted.write_text(predictions if isinstance(predictions, str) else json.dumps({"predictions": predictions}))
     values = tmp_path / "values.csv"
     values.write_text("\n".join([header, *lines]) + "\n")
     listed = tmp_path / "pending"
@@ -32,7 +33,9 @@ def test_tolerance_on_each_side(tmp_path, capsys, factor, code, verdict):
     lines = both_netlists("energy", "tt_27 vid=0.001", 1.5, "pJ")
     result, printed = run(tmp_path, capsys, {"energy": {"tt_27": 1.5 * factor}}, lines)
     assert result == code
-    assert all(line.endswith(f"  {verdict}") for line in printed[1:3])
+    verdicts = [line.split()[-1] for line in printed if line.startswith("energy ")]
+    assert verdicts == [verdict, verdict]
+    assert printed[-1] == ("acceptance: FAIL (2 misses)" if code else "acceptance: pass")
 
 
 def test_ratio_by_hand(tmp_path, capsys):
@@ -79,6 +82,9 @@ def test_missing_values_file_fails(tmp_path, capsys):
 
 @pytest.mark.parametrize("lines, header, message", [
     (["delay,tt_27 vid=0.001,abc,ns,layout"], HEADER, "reads delay as 'abc'"),
+    (["delay,tt_27 vid=0.001,0.41,ns,extracted"], HEADER, "names the netlist 'extracted', not layout or schematic"),
+    (["delay,,0.41,ns,layout"], HEADER, "line 2 names no corner"),
+    (["delay, ,0.41,ns,layout"], HEADER, "line 2 names no corner"),
     (["delay,tt_27 vid=0.001,nan,ns,layout"], HEADER, "reads delay as 'nan'"),
     (["delay,tt_27 vid=0.001,0.41,ns,layout"], "delay,tt_27 vid=0.001,0.42,ns,layout", "does not start with the header"),
     (["delay,tt_27 vid=0.001,0.41"], HEADER, "has 3 fields"),
@@ -88,6 +94,18 @@ def test_garbled_values_fail(tmp_path, capsys, lines, header, message):
     code, printed = run(tmp_path, capsys, {"delay": {"tt_27": 0.41}}, lines, header=header)
     assert code == 1
     assert printed[-1].startswith("acceptance: FAIL") and message in printed[-1]
+
+
+@pytest.mark.parametrize("predictions, message", [
+    (None, "no predictions file"),
+    ('{"predictions": ', "is not JSON"),
+    ({"delay": {}}, "predicts delay at no corner"),
+    ({"delay": None}, "predicts delay at no corner"),
+])
+def test_unusable_predictions_fail_the_command(tmp_path, capsys, predictions, message):
+    code, printed = run(tmp_path, capsys, predictions, both_netlists("delay", "tt_27 vid=0.001", 0.41, "ns"))
+    assert code == 1
+    assert printed[-1].startswith("acceptance: FAIL (") and message in printed[-1]
 
 
 @pytest.mark.parametrize("document, message", [
@@ -102,6 +120,13 @@ def test_unreadable_predictions_fail(tmp_path, document, message):
     path.write_text(json.dumps(document))
     with pytest.raises(AcceptanceError, match=message):
         acceptance.load_predictions(path)
+
+
+@pytest.mark.parametrize("pending", ["crivo:acceptance:energy\n", "crivo:acceptance:energy   \n"])
+def test_pending_row_without_a_reason_fails(tmp_path, capsys, pending):
+    code, printed = run(tmp_path, capsys, {"energy": {"tt_27": 1.0}}, both_netlists("energy", "tt_27 vid=0.001", 1.8, "pJ"), pending)
+    assert code == 1
+    assert printed[-1] == f"acceptance: FAIL ({tmp_path / 'pending'}: crivo:acceptance:energy needs its reason on the same line)"
 
 
 def test_missing_pending_fails(tmp_path):
@@ -157,3 +182,11 @@ def test_listing_does_not_excuse_a_missing_value(tmp_path, capsys):
     code, printed = run(tmp_path, capsys, {"energy": {"tt_27": 1.0}}, ["energy,tt_27 vid=0.001,1.8,pJ,layout"], "crivo:acceptance:energy  clock energy not yet in the model\n")
     assert code == 1
     assert printed[-1] == "acceptance: FAIL (1 missing)"
+
+
+def test_listed_figure_not_predicted_fails(tmp_path, capsys):
+    lines = both_netlists("energy", "tt_27 vid=0.001", 1.0, "pJ")
+    code, printed = run(tmp_path, capsys, {"energy": {"tt_27": 1.0}}, lines, "crivo:acceptance:delay  delay not yet in the model\n")
+    assert code == 1
+    assert printed[-2] == f"crivo:acceptance:delay is listed in {tmp_path / 'pending'} but not predicted; remove the row"
+    assert printed[-1] == "acceptance: FAIL (delay listed but not predicted)"

@@ -1,4 +1,3 @@
-import math
 import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,6 +15,8 @@ INTERVAL_MV = 0.2
 SHIFT_MV = 3.0
 BEYOND_MV = 150.0
 TOLERANCE_MV = 0.25
+INSIDE_MV = 1.0
+INSIDE_TOLERANCE_MV = 0.6
 
 INP_SOURCE = "Binp INP 0 V = {vcm} + v(vin)/2"
 
@@ -66,18 +67,22 @@ def run_bench(deck, work, name):
 
 def printed_offset(output):
     """The offset in mV that the bench prints as vos_mv."""
-    match = re.search(r"^vos_mv\s*=(.*)$", output, re.M)
-    if not match:
+    try:
+        return spice.printed(output, "vos_mv")
+    except spice.SpiceError as error:
         reason = re.search(r"^offset: .*$", output, re.M)
         told = f", it says {reason.group(0)!r}" if reason else ""
-        raise AssertionError(f"the offset bench printed no vos_mv line{told}")
-    try:
-        value = float(match.group(1))
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise AssertionError(f"vos_mv reads {match.group(1).strip()!r}")
-    return value
+        raise AssertionError(f"{error}{told}") from None
+
+
+def run_decks(folder, netlist, decks):
+    """Offset of each deck, one ngspice thread each, all at once."""
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        futures = {
+            name: pool.submit(run_bench, "\n".join(header(netlist) + bench) + "\n", folder / name, "offset")
+            for name, bench in decks.items()
+        }
+        return {name: printed_offset(future.result()) for name, future in futures.items()}
 
 
 @pytest.fixture(scope="module")
@@ -87,19 +92,16 @@ def offsets(tmp_path_factory):
     netlist.write_text(render("crivo_core.spice.j2", load_sizes(ROOT / "design" / "crivo_core.toml"), "design/crivo_core.toml"))
 
     lines = body(BENCH.read_text())
-    decks = {
+    found = run_decks(folder, netlist, {
         "plain": lines,
         "shift": shifted(lines, SHIFT_MV),
-        "beyond": shifted(lines, BEYOND_MV),
-    }
+        "beyond_up": shifted(lines, BEYOND_MV),
+        "beyond_down": shifted(lines, -BEYOND_MV),
+    })
 
-    # One ngspice thread each, three at once
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        futures = {
-            name: pool.submit(run_bench, "\n".join(header(netlist) + bench) + "\n", folder / name, "offset")
-            for name, bench in decks.items()
-        }
-        return {name: printed_offset(future.result()) for name, future in futures.items()}
+    # A shift that puts the offset INSIDE_MV short of the lower edge takes the plain offset first
+    inside = found["plain"] + WINDOW_MV - INSIDE_MV
+    return found | run_decks(folder, netlist, {"inside": shifted(lines, inside)})
 
 
 # SENSE AND SCALE
@@ -115,8 +117,15 @@ def test_source_in_series_with_inp_moves_the_offset_down(offsets):
     assert moved == pytest.approx(-SHIFT_MV, abs=TOLERANCE_MV), offsets
 
 
-def test_offset_beyond_the_window_prints_its_edge(offsets):
-    assert offsets["beyond"] == pytest.approx(-WINDOW_MV, abs=1e-9), offsets
+@pytest.mark.parametrize("case, edge", [("beyond_up", -WINDOW_MV), ("beyond_down", WINDOW_MV)])
+def test_offset_beyond_the_window_prints_its_edge(offsets, case, edge):
+    assert offsets[case] == pytest.approx(edge, abs=1e-9), offsets
+
+
+# The shift of about 94 mV also lifts the pair's common mode by half of it,
+# and a plain run at Vcm 1.697 V read 0.4 mV below one at 1.65 V
+def test_offset_just_inside_the_window_prints_its_value(offsets):
+    assert offsets["inside"] == pytest.approx(-WINDOW_MV + INSIDE_MV, abs=INSIDE_TOLERANCE_MV), offsets
 
 
 # READING THE BENCH
@@ -127,15 +136,15 @@ def test_printed_offset_read():
     assert printed_offset(output) == -9.3
 
 
-@pytest.mark.parametrize("value", ["-9.3.1", "nan", "= -9.3"])
-def test_garbled_offset_fails(value):
-    with pytest.raises(AssertionError, match="vos_mv reads"):
-        printed_offset(f"vos_mv = {value}\n")
-
-
-def test_missing_offset_fails():
-    with pytest.raises(AssertionError, match="no vos_mv line"):
-        printed_offset("outp_end            =  2.954777e-09\n")
+@pytest.mark.parametrize("output, message", [
+    ("vos_mv = -9.3.1\n", "vos_mv reads '-9.3.1'"),
+    ("vos_mv = nan\n", "vos_mv reads 'nan'"),
+    ("vos_mv = -9.3\nvos_mv = -9.5\n", "2 lines of vos_mv"),
+    ("outp_end            =  2.954777e-09\n", "no line vos_mv"),
+])
+def test_unusable_offset_fails(output, message):
+    with pytest.raises(AssertionError, match=message):
+        printed_offset(output)
 
 
 def test_missing_offset_tells_the_bench_reason():

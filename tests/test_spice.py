@@ -148,6 +148,29 @@ def test_missing_library_file_fails(tmp_path):
         library_section("tt", tmp_path / "nokit.spice")
 
 
+# PRINTED FIGURES
+
+
+def test_printed_value_read():
+    output = "outp_end            =  2.954777e-09\nvos_mv = -9.3\nvos_mv_p1 = 4\nNote: Simulation executed from .control section\n"
+    assert spice.printed(output, "vos_mv") == -9.3
+
+
+@pytest.mark.parametrize("output, message", [
+    ("offset: 2 comparisons without a decision\n", "no line vos_mv = number"),
+    ("vos_mv = 1.5\nvos_mv = 1.7\n", "2 lines of vos_mv, one is expected"),
+    ("vos_mv = 1.7\nvos_mv = 1.7\n", "2 lines of vos_mv, one is expected"),
+    ("vos_mv = -9.3.1\n", "vos_mv reads '-9.3.1', not a number"),
+    ("vos_mv = = -9.3\n", "vos_mv reads '= -9.3', not a number"),
+    ("vos_mv =\n", "vos_mv reads '', not a number"),
+    ("vos_mv = nan\n", "vos_mv reads 'nan', not a number"),
+    ("vos_mv = -inf\n", "vos_mv reads '-inf', not a number"),
+])
+def test_unusable_printed_value_fails(output, message):
+    with pytest.raises(SpiceError, match=re.escape(message)):
+        spice.printed(output, "vos_mv")
+
+
 # COMMAND
 
 

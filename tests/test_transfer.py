@@ -24,17 +24,27 @@ def report(sigma):
     return {"checks": {"spec": {"figures": {"spec.offset_sigma": {"value": sigma, "recorded": False}}}}}
 
 
-def run(tmp_path, capsys, corners, document=None, design=DESIGN):
+def run(tmp_path, capsys, corners, document=None, design=DESIGN, asked=None):
     folder = tmp_path / "trim_transfer"
     for corner, lines in corners.items():
         (folder / corner).mkdir(parents=True)
         if lines is not None:
             (folder / corner / "run.log").write_text("\n".join(CHATTER + lines) + "\n")
-    (tmp_path / "crivo_sizer.toml").write_text(design)
-    if document is not None:
+    if design is not None:
+        (tmp_path / "crivo_sizer.toml").write_text(design)
+    if isinstance(document, str):
+        (tmp_path / "report.json").write_text(document)
+    elif document is not None:
         (tmp_path / "report.json").write_text(json.dumps(document))
-    code = transfer.main([str(folder), "--design", str(tmp_path / "crivo_sizer.toml"), "--report", str(tmp_path / "report.json")])
+    asked = ",".join(corners) if asked is None else asked
+    code = transfer.main([str(folder), "--design", str(tmp_path / "crivo_sizer.toml"), "--report", str(tmp_path / "report.json"), "--corners", asked])
     return code, capsys.readouterr().out.splitlines()
+
+
+def failures(printed):
+    """The lines between the figures' note and the verdict."""
+    note = next(index for index, line in enumerate(printed) if line.startswith("Figures in mV."))
+    return printed[note + 1:-1]
 
 
 def row_of(printed, corner):
@@ -73,6 +83,18 @@ def test_first_falling_step_named(tmp_path, capsys, corner):
     assert printed[-1] == f"trim transfer: fail (2 failures at {corner})"
 
 
+# A step spread of 1.2 lets a step of any rise from -0.2 to 2.2 LSB pass that
+# check, so only the rise limit judges a step next to zero
+@pytest.mark.parametrize("rise, code", [(0.01, 0), (-0.01, 1)])
+def test_rise_next_to_zero(tmp_path, capsys, rise, code):
+    offsets = linear()
+    offsets[-9] = offsets[-10] + rise
+    design = DESIGN.replace("step_spread = 0.5", "step_spread = 1.2")
+    result, printed = run(tmp_path, capsys, {"tt_27": log(offsets)}, report(SIGMA), design)
+    assert result == code
+    assert failures(printed) == ([f"tt_27 does not rise from code -10 to -9 ({rise:+.2f} mV)"] if code else [])
+
+
 def test_sign_swapped_curve_fails(tmp_path, capsys):
     code, printed = run(tmp_path, capsys, {"tt_27": log(linear(-1.0))}, report(SIGMA))
     assert code == 1
@@ -92,6 +114,23 @@ def test_polarity_of_each_half(tmp_path, capsys, code, offset, message):
     result, printed = run(tmp_path, capsys, {"tt_27": log(offsets)}, report(SIGMA))
     assert result == 1
     assert message in printed
+
+
+# With all rises above zero the curve can't move the wrong way, so a wrong
+# polarity next to zero comes with a falling step
+@pytest.mark.parametrize("code, offset, named", [
+    (1, 0.01, []),
+    (-1, -0.01, []),
+    (1, -0.01, ["tt_27 does not rise from code +0 to +1 (-0.01 mV)", "tt_27 code +1 moves the offset by -0.01 mV, not up"]),
+    (-1, 0.01, ["tt_27 does not rise from code -1 to +0 (-0.01 mV)", "tt_27 code -1 moves the offset by +0.01 mV, not down"]),
+])
+def test_polarity_next_to_zero(tmp_path, capsys, code, offset, named):
+    offsets = linear()
+    offsets[code] = offset
+    design = DESIGN.replace("step_spread = 0.5", "step_spread = 1.2")
+    result, printed = run(tmp_path, capsys, {"tt_27": log(offsets)}, report(SIGMA), design)
+    assert result == (1 if named else 0)
+    assert failures(printed) == named
 
 
 # LIMITS
@@ -170,27 +209,61 @@ def test_undecided_comparisons_fail(tmp_path, capsys):
     assert "tt_27 had 2 comparisons without a decision" in printed
 
 
+# A curve moved as a whole keeps its LSB, steps and reach, so only the edge
+# can fail it. 25.575 mV is the largest offset the bench prints short of the
+# 25.6 mV edge, the middle of its last 0.05 mV interval.
 @pytest.mark.parametrize("corner", ["tt_27", "ss_125"])
-@pytest.mark.parametrize("end, edge", [(15, 25.6), (-15, -25.6)])
-def test_window_edge_fails(tmp_path, capsys, corner, end, edge):
-    offsets = linear()
-    offsets[end] = edge
-    code, printed = run(tmp_path, capsys, {"tt_27": log(linear()), corner: log(offsets)}, report(SIGMA))
-    assert code == 1
-    assert f"{corner} offset at the window edge for code {end:+d}" in printed
+@pytest.mark.parametrize("end, top, code", [(15, 25.6, 1), (-15, -25.6, 1), (15, 25.575, 0), (-15, -25.575, 0)])
+def test_window_edge(tmp_path, capsys, corner, end, top, code):
+    offsets = {step: value + top - end for step, value in linear().items()}
+    result, printed = run(tmp_path, capsys, {"tt_27": log(linear()), corner: log(offsets)}, report(SIGMA))
+    assert result == code
+    assert failures(printed) == ([f"{corner} offset at the window edge for code {end:+d}"] if code else [])
 
 
 # UNREADABLE INPUTS
 
 
+TWO = {"tt_27": log(linear()), "ss_125": log(linear())}
+
+
+@pytest.mark.parametrize("corners, asked, message", [
+    ({"ss_125": log(linear())}, "tt_27,ss_125", "no tt_27 folder in"),
+    ({"tt_27": log(linear())}, "tt_27,ss_125", "no ss_125 folder in"),
+    ({"tt_27": log(linear())}, "tt_27,ss_125,ff_m40", "no ss_125, ff_m40 folder in"),
+    (TWO, "tt_27", "holds ss_125, not in the corner list"),
+    (TWO, "ss_125", "lacks tt_27"),
+    (TWO, "tt_27,,ss_125", "has an empty name"),
+    (TWO, "tt_27,ss_125,tt_27", "names tt_27 more than once"),
+])
+def test_corners_other_than_asked_fail(tmp_path, capsys, corners, asked, message):
+    code, printed = run(tmp_path, capsys, corners, report(SIGMA), asked=asked)
+    assert code == 2
+    assert printed[-1].startswith("trim transfer: fail (") and message in printed[-1]
+
+
+def test_corners_asked_in_another_order_pass(tmp_path, capsys):
+    code, printed = run(tmp_path, capsys, TWO, report(SIGMA), asked="ss_125,tt_27")
+    assert code == 0
+    assert [line.split()[0] for line in printed[1:3]] == ["tt_27", "ss_125"]
+
+
 @pytest.mark.parametrize("corners, document, design, message", [
-    ({"ss_125": log(linear())}, report(SIGMA), DESIGN, "no tt_27 folder in"),
     ({"tt_27": None}, report(SIGMA), DESIGN, "no log file"),
     ({"tt_27": log(linear())}, None, DESIGN, "no report file"),
+    ({"tt_27": log(linear())}, "{\"checks\": ", DESIGN, "is not JSON"),
     ({"tt_27": log(linear())}, {"checks": {"spec": {"figures": {}}}}, DESIGN, "has no spec.offset_sigma figure"),
     ({"tt_27": log(linear())}, {"checks": {"spec": None}}, DESIGN, "has no spec.offset_sigma figure"),
     ({"tt_27": log(linear())}, report("4.7"), DESIGN, "gives spec.offset_sigma as '4.7', not a positive number"),
+    ({"tt_27": log(linear())}, report(0.0), DESIGN, "gives spec.offset_sigma as 0.0, not a positive number"),
+    ({"tt_27": log(linear())}, report(-1.0), DESIGN, "gives spec.offset_sigma as -1.0, not a positive number"),
+    ({"tt_27": log(linear())}, report(SIGMA), None, "no design file"),
+    ({"tt_27": log(linear())}, report(SIGMA), "[sizes]\nlsb_mv = 1.0\n", "has no [trim] table"),
     ({"tt_27": log(linear())}, report(SIGMA), DESIGN.replace("step_spread = 0.5\n", ""), "gives [trim] step_spread as None"),
+    ({"tt_27": log(linear())}, report(SIGMA), DESIGN.replace("lsb_mv = 1.0", "lsb_mv = 0.0"), "gives [trim] lsb_mv as 0.0"),
+    ({"tt_27": log(linear())}, report(SIGMA), DESIGN.replace("lsb_tolerance = 0.2", "lsb_tolerance = -0.2"), "gives [trim] lsb_tolerance as -0.2"),
+    ({"tt_27": log(linear())}, report(SIGMA), DESIGN.replace("systematic_mv = 0.5", "systematic_mv = 0"), "gives [trim] systematic_mv as 0"),
+    ({"tt_27": log(linear())}, report(SIGMA), DESIGN.replace("step_spread = 0.5", "step_spread = -0.5"), "gives [trim] step_spread as -0.5"),
     ({"tt_27": log(linear())}, report(SIGMA), "[trim\n", "is not TOML"),
 ])
 def test_unreadable_input_fails(tmp_path, capsys, corners, document, design, message):
@@ -202,6 +275,6 @@ def test_unreadable_input_fails(tmp_path, capsys, corners, document, design, mes
 def test_missing_folder_fails(tmp_path, capsys):
     (tmp_path / "crivo_sizer.toml").write_text(DESIGN)
     (tmp_path / "report.json").write_text(json.dumps(report(SIGMA)))
-    code = transfer.main([str(tmp_path / "none"), "--design", str(tmp_path / "crivo_sizer.toml"), "--report", str(tmp_path / "report.json")])
+    code = transfer.main([str(tmp_path / "none"), "--design", str(tmp_path / "crivo_sizer.toml"), "--report", str(tmp_path / "report.json"), "--corners", "tt_27"])
     assert code == 2
     assert capsys.readouterr().out.startswith("trim transfer: fail (no folder")

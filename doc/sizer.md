@@ -138,4 +138,6 @@ In the signoff run named above, the fault's build drew the cut, and the offset_s
 
 ## Tests
 
-tests/test_sizer.py runs the sizer on a short search in seconds. It checks that a tighter target in its own copy of the design file gives a larger pair that is legal and drawable, that a target no pair can meet fails, the pair threshold term and the energy blocks by hand, the worst corner with unequal values in both orders, and that a missing or garbled design file, Pelgrom fit, table or specification row fails. tests/test_acceptance.py covers the acceptance check with cases just past 35 % on each side.
+tests/test_sizer.py runs the sizer on a short search in seconds. It checks that a tighter target in its own copy of the design file gives a larger pair that is legal and drawable, that a target no pair can meet fails, the pair threshold term and the energy blocks by hand, the worst corner with unequal values in both orders, and that a missing or garbled design file, Pelgrom fit, table or specification row fails. tests/test_acceptance.py covers the acceptance check with cases just past 35 % on each side, and asserts each verdict line and their count. It also fails a missing or garbled predictions file, a figure predicted at no corner, a values line with an unknown netlist or no corner, a pending row without a reason, and a listed figure that is not predicted.
+
+tests/test_referral_gains.py builds samples whose fit is known exactly, and checks each coefficient, each term against its coefficient times the sample sigma of its differences, the gain of a negative coefficient, and a residual rms over n - 1 that the same residual over n would miss by 1.3 %. Five samples fit the five unknowns and four fail, 40 sample folders are taken and 39 fail, and an offset 0.1 mV inside the +-102.4 mV window is kept while the edge fails. A rank-deficient fit, a NaN or infinite value, a deck without a control block, a garbled threshold and a repeated device fail too.

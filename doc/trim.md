@@ -169,6 +169,8 @@ All figures are from the tile's schematic, on the tree of commit 2e83b0b. The si
 
 Figures are in mV. The LSB is the least-squares slope over the 31 codes. The reach is each half's distance from code zero to full scale. At tt_27 the check asks for an LSB within 20 % of 1.08 mV, every step within half an LSB of the LSB, and a reach of at least the systematic offset plus three times the extracted sigma, 0.5 + 3 x 4.73 = 14.69 mV. The sizer's LSB, the calibrated tt_27 figure scaled by the pair's gm, lies within 8 % of the measured one at every corner.
 
+The check takes the list of corners the run should hold, the specification's nine under `make trim-transfer`, and fails on a corner folder that is missing or was not asked for.
+
 The LSB grows by more than half from -40 C to 125 C, because the unit current is fixed while the pair's gm falls with temperature. A code found at one temperature therefore corrects a different offset at another. The ADC calibrates at its operating temperature, so we leave it so, but the trim range at -40 C, 12.85 to 14.20 mV, is short of the 14.69 mV that three extracted sigma ask at tt_27. The trimmed_offset row is held at tt_27 only, so this stands in signoff/pending as crivo:trim:cold_reach. We did not measure the offset sigma at -40 C.
 
 The LSB also grows faster than the unit current. Units of 0.140 uA gave 0.982 mV and units of 0.154 uA gave 1.088 mV at tt_27, in transfer runs of this issue's work on the tile with 36 and 33 replica sinks. The design file's 7.05 mV/uA comes from the second and holds only near the chosen unit.
