@@ -182,7 +182,7 @@ def read_thresholds(output):
                 try:
                     thresholds[path] = float(value)
                 except ValueError:
-                    raise ReferralError(f"vth of {path} reads {value!r}, not a number or {UNKNOWN}") from None
+                    thresholds[path] = math.nan
                 if not math.isfinite(thresholds[path]):
                     raise ReferralError(f"vth of {path} reads {value!r}, not a number or {UNKNOWN}")
             devices = None

@@ -1,9 +1,10 @@
 import argparse
-import math
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+from crivo import spice
 
 CONFIG = Path("signoff/comparator.toml")
 DECK = Path("char/trim_vcm.sp")
@@ -70,16 +71,11 @@ def sample_folders(out):
 def read_figures(log):
     figures = {}
     for name in FIGURES:
-        lines = re.findall(rf"^{name} = (.*)$", log, flags=re.M)
-        if len(lines) != 1:
-            undecided = re.findall(r"^trim_vcm: .*$", log, flags=re.M)
-            raise TrimVcmError(undecided[0] if undecided else f"{len(lines)} lines of {name}, one is expected")
         try:
-            figures[name] = float(lines[0])
-        except ValueError:
-            raise TrimVcmError(f"{name} {lines[0].strip()!r} is not a number") from None
-        if not math.isfinite(figures[name]):
-            raise TrimVcmError(f"{name} is {figures[name]}")
+            figures[name] = spice.printed(log, name)
+        except spice.SpiceError as error:
+            undecided = re.findall(r"^trim_vcm: .*$", log, flags=re.M)
+            raise TrimVcmError(undecided[0] if undecided else str(error)) from None
     return figures
 
 

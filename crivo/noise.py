@@ -232,6 +232,14 @@ def trnoise_amplitude(density, step):
 # DECISIONS
 
 
+def read_offset(output):
+    """Offset in mV that the noise-free search found."""
+    try:
+        return spice.printed(output, "offset_mv")
+    except spice.SpiceError as error:
+        raise NoiseError(str(error)) from None
+
+
 def read_decisions(output):
     """(input in V, 1 for a positive decision or 0) for each decision the bench printed."""
     undecided = re.findall(r"^decision \S+ undecided\s*$", output, re.M)
@@ -419,8 +427,8 @@ def main(argv=None):
         expected = math.sqrt(density / (2 * t12))
         spread = SPREAD * expected / (LEVELS - 1)
         output = run_spice(transient_deck(header, cells, amplitude, step, spread), work / "transient", "transient")
-        offset = re.search(r"^offset_mv = (\S+)\s*$", output, re.M)
         decisions = read_decisions(output)
+        offset = read_offset(output)
         mean, sigma = fit_normal(decisions)
     except (NoiseError, netlist.SizeError, sizer.SizerError, tables.TableError) as error:
         print(f"noise: {error}", file=sys.stderr)
@@ -433,8 +441,7 @@ def main(argv=None):
     print(f"density_nv = {math.sqrt(density) * 1e9:.4f}")
     print(f"flicker_corner_mhz = {flicker_corner / 1e6:.4g}")
     print(f"trnoise_mv = {amplitude * 1e3:.4f}")
-    if offset:
-        print(f"offset_mv = {offset.group(1)}")
+    print(f"offset_mv = {offset:.4f}")
     print(f"mean_mv = {mean * 1e3:.4f}")
     print(f"vn_mv = {sigma * 1e3:.4f}")
     return 0

@@ -2,7 +2,6 @@ import argparse
 import json
 import math
 import sys
-from pathlib import Path
 
 from crivo import sizer, tables
 from crivo.netlist import MIN_RESISTOR_LENGTH, RESISTOR_WIDTHS, SizeError, check_resistor, check_size
@@ -302,10 +301,10 @@ def main(argv=None):
         return 1
 
     print(report(choice, tried, spec["rows"][ROW]))
-    for path, text in ((args.output, sizer.design_text(choice["sizes"], args.design, GROUP_ORDER, "crivo.reference")),
-                       (args.predictions, json.dumps(predictions(choice, args.design), indent=1) + "\n")):
-        Path(path).parent.mkdir(parents=True, exist_ok=True)
-        Path(path).write_text(text)
+    sizer.write_files({
+        args.output: sizer.design_text(choice["sizes"], args.design, GROUP_ORDER, "crivo.reference"),
+        args.predictions: json.dumps(predictions(choice, args.design), indent=1) + "\n",
+    })
     return 0
 
 

@@ -96,17 +96,12 @@ def printed(output):
     """The figures that the bench prints, by name."""
     figures = {}
     for name in FIGURES:
-        lines = re.findall(rf"^{name}\s*=(.*)$", output, re.M)
-        if len(lines) != 1:
+        try:
+            figures[name] = spice.printed(output, name)
+        except spice.SpiceError as error:
             reasons = re.findall(r"^cm_sweep: .*$", output, re.M)
             told = f", it says {reasons!r}" if reasons else ""
-            raise AssertionError(f"the cm_sweep bench printed {len(lines)} lines of {name}, one is expected{told}")
-        try:
-            figures[name] = float(lines[0])
-        except ValueError:
-            figures[name] = math.nan
-        if not math.isfinite(figures[name]):
-            raise AssertionError(f"{name} reads {lines[0].strip()!r}")
+            raise AssertionError(f"the cm_sweep bench: {error}{told}") from None
     return figures
 
 

@@ -138,6 +138,20 @@ def test_garbled_decision_output_fails(line):
         noise.read_decisions(printed(decisions()) + line + "\n")
 
 
+def test_offset_is_read_from_the_bench_output():
+    assert noise.read_offset("offset_mv = 0.05\n" + printed(decisions())) == 0.05
+
+
+@pytest.mark.parametrize("output, message", [
+    ("decision 1e-3 1\n", "no line offset_mv"),
+    ("offset_mv = 0.05\noffset_mv = 0.07\n", "2 lines of offset_mv"),
+    ("offset_mv = nan\n", "offset_mv reads 'nan'"),
+])
+def test_unusable_offset_fails(output, message):
+    with pytest.raises(noise.NoiseError, match=message):
+        noise.read_offset(output)
+
+
 def test_missing_decisions_fail():
     with pytest.raises(noise.NoiseError, match="0 decisions"):
         noise.fit_normal(noise.read_decisions("offset_mv = 0.05\n"))

@@ -139,6 +139,7 @@ def test_printed_offset_read():
 @pytest.mark.parametrize("output, message", [
     ("vos_mv = -9.3.1\n", "vos_mv reads '-9.3.1'"),
     ("vos_mv = nan\n", "vos_mv reads 'nan'"),
+    ("vos_mv = = -9.3\n", "vos_mv reads '= -9.3'"),
     ("vos_mv = -9.3\nvos_mv = -9.5\n", "2 lines of vos_mv"),
     ("outp_end            =  2.954777e-09\n", "no line vos_mv"),
 ])
