@@ -9,7 +9,7 @@ REF_SIZES := build/sizer/crivo_ref.toml
 REF_PREDICTIONS := build/sizer/crivo_ref.json
 REF_NETLIST := build/netlist/crivo_ref.spice
 
-.PHONY: all deps size netlist layout acceptance referral-gains tables table-files pelgrom plots signoff unit test extracted comparison-cost offset-staircase trim-transfer trim-residual trim-sequence trim-vcm noise-step print-step crossings clean FORCE
+.PHONY: all deps size netlist layout acceptance referral-gains tables table-files pelgrom plots signoff unit test extracted comparison-cost offset-staircase trim-transfer trim-residual trim-sequence trim-vcm noise-step print-step crossings referral-over-vcm vcm-forms preamp-gain clean FORCE
 
 all: deps tables pelgrom size netlist layout signoff
 
@@ -120,6 +120,23 @@ offset-staircase: extracted
 # schematic of five pair and switch sizes
 referral-gains: deps
 	$(PYTHON) char/referral_gains.py --work build/referral --jobs $(JOBS)
+
+# Regressions behind the sizer's calibration.over_vcm, on the chosen pair at
+# Vcm 1.4, 1.65 and 3.0 V (doc/sizer.md)
+referral-over-vcm: deps
+	for vcm in 1.4 1.65 3.0; do \
+		$(PYTHON) char/referral_gains.py --variant v5 --vcm $$vcm --work build/referral/vcm_$$vcm --jobs $(JOBS) || exit 1; \
+	done
+
+# Drain and latch-node levels at clk2, and the gains to them, at every corner
+# and four Vcm values on the schematic (doc/comparator.md)
+preamp-gain: size netlist
+	signoff sim signoff/comparator.toml preamp_gain --schematic --at vid=1e-3 --at vcm=1.4,1.65,2.2,3.0 -j $(JOBS) --out build/char/preamp_gain
+
+# Offset over Vcm, energy and delay of the forms of crivo_core that were tried
+# for the offset at Vcm 3.0 V, on their schematics (doc/comparator.md)
+vcm-forms: deps
+	$(PYTHON) char/vcm_forms.py --work build/vcm_forms --jobs $(JOBS)
 
 # Trim transfer curve of the tile without mismatch, at every corner, and our
 # check of it. The coverage check takes the offset sigma of the last signoff run.

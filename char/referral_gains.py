@@ -35,6 +35,7 @@ VARIANTS = {
     "v2": (3.0, 2.0, 4, {}),
     "v3": (2.0, 2.0, 4, {"latch": {"pfet": {"length": 1.0}}}),
     "v4": (2.0, 2.0, 4, {"switch": {"nfet": {"length": 1.0}}}),
+    "v5": (3.0, 1.25, 4, {}),
 }
 
 # Each term's group and device type, and the two devices whose threshold
@@ -80,17 +81,17 @@ def variant_sizes(name, path=SIZES):
 
 def variant_config(text, netlist):
     """signoff's configuration with the cell's schematic at NETLIST and no layout."""
-    text, schematics = re.subn(r"^schematic = .*$", lambda _: f"schematic = {json.dumps(str(netlist))}", text, flags=re.M)
-    text, layouts = re.subn(r"^layout = .*$", 'layout = ""', text, flags=re.M)
-    if schematics != 1 or layouts != 1:
-        raise ReferralError(f"{CONFIG}: {schematics} schematic and {layouts} layout lines, one of each is expected")
+    try:
+        text = spice.schematic_config(text, CELL, netlist)
+    except SpiceError as error:
+        raise ReferralError(f"{CONFIG}: {error}") from None
     cells = [cell for cell in tomllib.loads(text).get("cell", []) if cell.get("name") == CELL]
     if len(cells) != 1 or cells[0].get("schematic") != str(netlist) or cells[0].get("layout") != "":
         raise ReferralError(f"{CONFIG}: the schematic and layout lines are not those of cell {CELL}")
     return text
 
 
-def simulate(name, sizes, work, jobs):
+def simulate(name, sizes, work, jobs, vcm=None):
     """Offset bench on the variant's schematic, the folder of signoff's run."""
     folder = work / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -102,17 +103,22 @@ def simulate(name, sizes, work, jobs):
     out = folder / BENCH
     log = folder / "signoff.log"
     command = ["signoff", "sim", str(config), BENCH, "--schematic", "-j", str(jobs), "--out", str(out)]
+    if vcm is not None:
+        command += ["--at", f"vcm={vcm}"]
     result = subprocess.run(command, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
+    # signoff sim exits 1 when a row misses, as the offset row does at Vcm
+    # 3.0 V. Every sample's own vos_mv is read and checked after this.
+    if result.returncode not in (0, 1):
         raise ReferralError(f"{name}: signoff sim exited {result.returncode}, see {log}")
     return out
 
 
-def sample_folders(out):
+def sample_folders(out, vcm=None):
+    prefix = f"{CORNER}_sample_" if vcm is None else f"{CORNER}_vcm_{vcm}_sample_"
     folders = {}
-    for folder in (out / "spec" / BENCH).glob(f"{CORNER}_sample_*"):
-        number = folder.name.removeprefix(f"{CORNER}_sample_")
+    for folder in (out / "spec" / BENCH).glob(f"{prefix}*"):
+        number = folder.name.removeprefix(prefix)
         if number.isdigit():
             folders[int(number)] = folder
     if len(folders) < SAMPLES:
@@ -262,10 +268,10 @@ def regress(offsets, differences):
 # MAIN
 
 
-def characterise(name, work, jobs):
+def characterise(name, work, jobs, vcm=None):
     sizes = variant_sizes(name)
-    out = simulate(name, sizes, work, jobs)
-    folders = sample_folders(out)
+    out = simulate(name, sizes, work, jobs, vcm)
+    folders = sample_folders(out, vcm)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(sample, folder, out / "spice", sizes) for folder in folders]
         rows = [future.result() for future in futures]
@@ -303,6 +309,7 @@ def main(argv=None):
     parser.add_argument("--work", type=Path, default=Path("build/referral"))
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--variant", action="append", choices=list(VARIANTS), help="all variants by default")
+    parser.add_argument("--vcm", help="input common mode in V, as the bench's signoff run names it; the corner's by default")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error(f"{args.jobs} jobs, at least 1 is needed")
@@ -310,14 +317,15 @@ def main(argv=None):
     results = {}
     try:
         for name in args.variant or list(VARIANTS):
-            results[name] = characterise(name, args.work, args.jobs)
+            results[name] = characterise(name, args.work, args.jobs, args.vcm)
             print(summary(name, results[name]), flush=True)
     except (ReferralError, SpiceError, SizeError, OSError) as error:
         print(f"referral_gains: {error}", file=sys.stderr)
         return 1
 
-    document = rounded({"corner": CORNER, "fit": FIT_METHOD, "variants": results})
-    (args.work / "referral_gains.json").write_text(json.dumps(document, indent=2) + "\n")
+    document = rounded({"corner": CORNER, "vcm": args.vcm, "fit": FIT_METHOD, "variants": results})
+    name = "referral_gains.json" if args.vcm is None else f"referral_gains_vcm_{args.vcm}.json"
+    (args.work / name).write_text(json.dumps(document, indent=2) + "\n")
     return 0
 
 

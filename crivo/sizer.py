@@ -91,6 +91,14 @@ def design_choices(path=DESIGN):
             raise SizerError(f"{path}: [trim] {key} {value!r} is not a positive number")
     if not design["trim"].get("cascode_widths"):
         raise SizerError(f"{path}: [trim] cascode_widths is missing or empty")
+    ends = design["calibration"].get("over_vcm")
+    if not isinstance(ends, dict) or not isinstance(ends.get("vcm"), list) or not isinstance(ends.get("switch_gain_ratio"), list):
+        raise SizerError(f"{path}: [calibration.over_vcm] needs lists vcm and switch_gain_ratio")
+    if not ends["vcm"] or len(ends["vcm"]) != len(ends["switch_gain_ratio"]):
+        raise SizerError(f"{path}: [calibration.over_vcm] needs one switch_gain_ratio for each vcm")
+    for value in ends["vcm"] + ends["switch_gain_ratio"]:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise SizerError(f"{path}: [calibration.over_vcm] value {value!r} is not a positive number")
     return design
 
 
@@ -365,23 +373,35 @@ def predict_energy(corner, sizes, caps, levels):
     return {"clock": clock, "preamp": preamp, "latch": latch, "output": output, "total": clock + preamp + latch + output}
 
 
-def predict_sigma(corner, sizes, fit, calibration):
-    """Offset sigma at the mismatch corner in V, by term."""
+def predict_sigma(corner, sizes, fit, calibration, vcm=None, ratio=1.0):
+    """Offset sigma at the mismatch corner in V, by term.
+
+    Away from the corner's own Vcm the switches' referral gain is the
+    calibrated one times RATIO. The latch's gain stays, as the regression
+    found it no lower at the ends.
+    """
+    vcm = corner.vcm if vcm is None else vcm
     pair = sizes["pair"]["nfet"]
     area = gate_area(pair)
-    point = corner.device("nfet", pair, corner.vcm - TAIL_V, 1.0, TAIL_V)
-    overdrive = corner.vcm - TAIL_V - point["vth"]
+    point = corner.device("nfet", pair, vcm - TAIL_V, 1.0, TAIL_V)
+    overdrive = vcm - TAIL_V - point["vth"]
     threshold = fit[NFET]["avt"] * 1e-3 / math.sqrt(area)
     beta = fit[NFET]["abeta"] / 100 / math.sqrt(area) * max(overdrive, 0.0) / 2
 
     gain = calibration["switch_gain"] * (area / calibration["switch_gain_area_um2"]) ** calibration["switch_gain_exponent"]
-    switch = fit[NFET]["avt"] * 1e-3 / math.sqrt(gate_area(sizes["switch"]["nfet"])) / gain
+    switch = fit[NFET]["avt"] * 1e-3 / math.sqrt(gate_area(sizes["switch"]["nfet"])) / (gain * ratio)
     latch_gain = calibration["latch_ratio"] * gain
     latch_n = fit[NFET]["avt"] * 1e-3 / math.sqrt(gate_area(sizes["latch"]["nfet"])) / latch_gain
     latch_p = fit[PFET]["avt"] * 1e-3 / math.sqrt(gate_area(sizes["latch"]["pfet"])) / latch_gain
     terms = {"pair_threshold": threshold, "pair_beta": beta, "switch": switch, "latch_nfet": latch_n, "latch_pfet": latch_p}
     total = math.sqrt(sum(value * value for value in terms.values()))
-    return {"terms": terms, "total": total, "switch_gain": gain, "overdrive": overdrive}
+    return {"terms": terms, "total": total, "switch_gain": gain * ratio, "overdrive": overdrive}
+
+
+def sigma_over_vcm(corner, sizes, fit, calibration):
+    """Offset sigma at each end of the Vcm range, by the calibrated ratio of the switches' referral gain."""
+    ends = calibration["over_vcm"]
+    return {vcm: predict_sigma(corner, sizes, fit, calibration, vcm, ratio) for vcm, ratio in zip(ends["vcm"], ends["switch_gain_ratio"])}
 
 
 def leakage(corner, sizes):
@@ -412,6 +432,7 @@ def predict(sizes, corners, design, fit):
         results["energy_parts"][name] = energy
         results["levels"][name] = levels
     results["sigma"] = predict_sigma(corners[MISMATCH_CORNER], sizes, fit, design["calibration"])
+    results["sigma_over_vcm"] = sigma_over_vcm(corners[MISMATCH_CORNER], sizes, fit, design["calibration"])
     results["static_current"] = leakage(corners[STATIC_CORNER], sizes)
     return results
 
@@ -591,7 +612,7 @@ def choose(spec, design, fit, corners, dac_energy):
                     blocked[row] = blocked.get(row, 0) + 1
         binding = max(blocked, key=lambda row: (blocked[row], row)) if blocked else "energy"
     return {"pair": pair, "sizes": sizes, "results": results, "shares": shares, "binding": binding, "tried": len(tried),
-            "meeting": len(meeting), "undrawn": undrawn}
+            "meeting": len(meeting), "undrawn": undrawn, "offset_limit_mv": spec["rows"]["offset_sigma"]["max"]}
 
 
 def drawing_problem(sizes):
@@ -631,6 +652,10 @@ def design_text(sizes, source, order=GROUP_ORDER, generator="crivo.sizer"):
     return "\n".join(lines) + "\n"
 
 
+def within(value, limit):
+    return value <= limit
+
+
 def report(choice, design):
     results = choice["results"]
     sigma = results["sigma"]
@@ -642,6 +667,12 @@ def report(choice, design):
     for term, value in sigma["terms"].items():
         lines.append(f"  {term:16s} {value * 1e3:6.2f} mV")
     lines.append(f"  switch referral gain {sigma['switch_gain']:.2f}")
+    limit = choice["offset_limit_mv"]
+    for vcm, end in results["sigma_over_vcm"].items():
+        terms = ", ".join(f"{term} {value * 1e3:.2f}" for term, value in end["terms"].items())
+        verdict = "within" if within(end["total"] * 1e3, limit) else "past"
+        lines.append(f"offset sigma at Vcm {vcm:g} V: {end['total'] * 1e3:.2f} mV, {verdict} the offset row's {limit:g} mV "
+                     f"(switch gain {end['switch_gain']:.2f}; {terms} mV)")
     lines.append("corner    t12_ns  delay_ns  latch_ns  output_ns  energy_pj  clock  preamp  latch  output")
     for name in results["delay"]:
         parts = results["energy_parts"][name]
@@ -678,6 +709,9 @@ def predictions(choice, design_path):
             "static_current": {STATIC_CORNER: results["static_current"] * 1e9},
         },
         "offset_terms_mv": {term: value * 1e3 for term, value in results["sigma"]["terms"].items()},
+        "offset_over_vcm": {f"{vcm:g}": {"sigma_mv": end["total"] * 1e3, "switch_gain": end["switch_gain"],
+                                         "terms_mv": {term: value * 1e3 for term, value in end["terms"].items()}}
+                            for vcm, end in results["sigma_over_vcm"].items()},
         "energy_parts_pj": {name: {part: value * 1e12 for part, value in parts.items()} for name, parts in results["energy_parts"].items()},
         "delay_parts_ns": {name: {part: value * 1e9 for part, value in parts.items() if part != "switching_point"} for name, parts in results["delay_parts"].items()},
         "trim": {

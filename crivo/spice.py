@@ -1,4 +1,5 @@
 import argparse
+import json
 import math
 import os
 import re
@@ -185,6 +186,27 @@ def run(deck, work, name, init=None):
     if result.returncode != 0 or FAILURE.search(output):
         raise SpiceError(f"ngspice failed on {path}, see {log}")
     return output
+
+
+def schematic_config(text, cell, netlist):
+    """A signoff configuration with CELL's schematic at NETLIST and no layout."""
+    lines = text.splitlines(keepends=True)
+    starts = [index for index, line in enumerate(lines) if line.strip() == "[[cell]]"]
+    ours = [index for index in starts if index + 1 < len(lines) and lines[index + 1].strip() == f'name = "{cell}"']
+    if len(ours) != 1:
+        raise SpiceError(f"{len(ours)} [[cell]] tables named {cell}, one is expected")
+    end = next((index for index in range(ours[0] + 1, len(lines)) if lines[index].startswith("[")), len(lines))
+    schematics = layouts = 0
+    for index in range(ours[0], end):
+        if lines[index].startswith("schematic = "):
+            lines[index] = f"schematic = {json.dumps(str(netlist))}\n"
+            schematics += 1
+        elif lines[index].startswith("layout = "):
+            lines[index] = 'layout = ""\n'
+            layouts += 1
+    if schematics != 1 or layouts != 1:
+        raise SpiceError(f"{schematics} schematic and {layouts} layout lines in cell {cell}, one of each is expected")
+    return "".join(lines)
 
 
 def printed(output, name):

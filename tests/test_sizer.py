@@ -389,3 +389,59 @@ def test_missing_tables_fail(tmp_path):
     spec = sizer.specification(LIMITS)
     with pytest.raises(SizerError, match="make tables"):
         sizer.load_corners(spec, tmp_path)
+
+
+# OFFSET OVER VCM
+
+
+def test_sigma_over_vcm_by_hand(committed):
+    _, predictions = committed
+    design = tomllib.loads(DESIGN.read_text())
+    ends = design["calibration"]["over_vcm"]
+    avt = json.loads(PELGROM.read_text())["nfet_g5v0d10v5"]["avt_mv_um"]
+    switch = predictions["sizes"]["switch"]["nfet"]
+    middle = predictions["offset_terms_mv"]
+    gain = avt / math.sqrt(sizer.gate_area(switch)) / middle["switch"]
+    assert sorted(predictions["offset_over_vcm"]) == sorted(f"{vcm:g}" for vcm in ends["vcm"])
+    for vcm, ratio in zip(ends["vcm"], ends["switch_gain_ratio"]):
+        end = predictions["offset_over_vcm"][f"{vcm:g}"]
+        assert math.isclose(end["switch_gain"], gain * ratio, rel_tol=1e-9)
+        assert math.isclose(end["terms_mv"]["switch"], middle["switch"] / ratio, rel_tol=1e-9)
+        for term in ("pair_threshold", "latch_nfet", "latch_pfet"):
+            assert math.isclose(end["terms_mv"][term], middle[term], rel_tol=1e-9)
+        total = math.sqrt(sum(value * value for value in end["terms_mv"].values()))
+        assert math.isclose(end["sigma_mv"], total, rel_tol=1e-9)
+
+
+def test_beta_term_grows_with_vcm(committed):
+    _, predictions = committed
+    ends = predictions["offset_over_vcm"]
+    assert ends["1.4"]["terms_mv"]["pair_beta"] < predictions["offset_terms_mv"]["pair_beta"] < ends["3"]["terms_mv"]["pair_beta"]
+
+
+def test_offset_over_vcm_verdict_at_the_limit():
+    assert sizer.within(6.0, 6.0)
+    assert not sizer.within(6.001, 6.0)
+
+
+OVER_VCM = "[calibration.over_vcm]\nvcm = [1.4, 3.0]\nswitch_gain_ratio = [1.57, 0.235]\n"
+
+
+@pytest.mark.parametrize(
+    "section, message",
+    [
+        ("", r"\[calibration.over_vcm\] needs lists"),
+        ("[calibration.over_vcm]\nvcm = [1.4, 3.0]\nswitch_gain_ratio = [1.57]\n", "one switch_gain_ratio for each vcm"),
+        ("[calibration.over_vcm]\nvcm = [1.4, 3.0]\nswitch_gain_ratio = [1.57, 0]\n", "value 0 is not a positive number"),
+        ("[calibration.over_vcm]\nvcm = []\nswitch_gain_ratio = []\n", "one switch_gain_ratio for each vcm"),
+        ("[calibration.over_vcm]\nvcm = 3.0\nswitch_gain_ratio = 0.235\n", r"\[calibration.over_vcm\] needs lists"),
+    ],
+    ids=["missing", "unequal", "zero_ratio", "empty", "not_lists"],
+)
+def test_bad_over_vcm_calibration_fails(tmp_path, section, message):
+    text = DESIGN.read_text()
+    assert text.count(OVER_VCM) == 1
+    path = tmp_path / "crivo_sizer.toml"
+    path.write_text(text.replace(OVER_VCM, section))
+    with pytest.raises(SizerError, match=message):
+        sizer.design_choices(path)

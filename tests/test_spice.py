@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -190,3 +191,38 @@ def test_command_fails_clearly(arguments, environment, message):
     assert result.returncode == 1
     assert message in result.stderr
     assert result.stdout == ""
+
+
+# SCHEMATIC CONFIGURATION
+
+CONFIGURATION = """[[cell]]
+name = "crivo_core"
+layout = "build/gds/crivo_core.gds"
+schematic = "build/netlist/crivo_core.spice"
+
+[[cell]]
+name = "crivo_tile"
+layout = ""
+schematic = "build/netlist/crivo_tile.spice"
+"""
+
+
+def test_schematic_config_changes_only_the_named_cell():
+    text = spice.schematic_config(CONFIGURATION, "crivo_core", "work/core.spice")
+    cells = tomllib.loads(text)["cell"]
+    assert cells[0] == {"name": "crivo_core", "layout": "", "schematic": "work/core.spice"}
+    assert cells[1] == {"name": "crivo_tile", "layout": "", "schematic": "build/netlist/crivo_tile.spice"}
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (CONFIGURATION.replace('name = "crivo_core"', 'name = "other"'), "0 \\[\\[cell\\]\\] tables named crivo_core"),
+        (CONFIGURATION + '\n[[cell]]\nname = "crivo_core"\nlayout = ""\nschematic = "x"\n', "2 \\[\\[cell\\]\\] tables named crivo_core"),
+        (CONFIGURATION.replace('layout = "build/gds/crivo_core.gds"\n', ""), "1 schematic and 0 layout lines in cell crivo_core"),
+    ],
+    ids=["missing", "twice", "no_layout_line"],
+)
+def test_schematic_config_refuses_an_unclear_cell(text, message):
+    with pytest.raises(SpiceError, match=message):
+        spice.schematic_config(text, "crivo_core", "work/core.spice")
