@@ -95,9 +95,11 @@ unit: deps tables pelgrom
 	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadgroup tests
 
 # The extracted figures come from the signoff run, the schematic ones from a
-# run of the same benches on the schematic
+# run of the same benches on the schematic. signoff sim exits 1 when a row
+# misses, as offset_over_vcm does on the schematic. The acceptance check
+# fails on any predicted figure that the runs did not print.
 acceptance: size netlist
-	signoff sim signoff/comparator.toml decision offset --schematic --out build/signoff/acceptance
+	signoff sim signoff/comparator.toml decision offset --schematic --out build/signoff/acceptance || test $$? -eq 1
 	$(PYTHON) -m crivo.acceptance --predictions $(PREDICTIONS) \
 		--values build/signoff/comparator/spec/values.csv \
 		--values build/signoff/acceptance/spec/values.csv

@@ -26,10 +26,9 @@ set ngbehavior=hsa
 # DENSITY
 # The white part is read at 100 MHz, well above the flicker corner and below
 # the drain poles of the held preamp, which the transient has of its own.
-# The grid runs from 1 Hz so that the flicker corner is found on it. The pair
-# of 4 x 3 um x 1.25 um a side put it below 10 kHz at tt_27.
+# The grid runs from 10 kHz so that the flicker corner is found on it.
 WHITE_FREQUENCY = 1e8
-NOISE_GRID = "dec 10 1 1e10"
+NOISE_GRID = "dec 10 1e4 1e10"
 
 # TRANSIENT
 # Decisions cycle through LEVELS inputs about the offset, SPREAD expected

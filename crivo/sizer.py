@@ -282,11 +282,22 @@ def discharge(corner, sizes, caps, t12):
     pre = start
     step = t12 / STEPS
     for _ in range(STEPS):
-        current = corner.device("nfet", pair, corner.vcm - TAIL_V, pre - TAIL_V, TAIL_V)["id"]
+        current = pair_current(corner, sizes, pre)
         pre = max(pre - current * step / (caps["pre"] + caps["latch"]), 0.0)
-    current = corner.device("nfet", pair, corner.vcm - TAIL_V, pre - TAIL_V, TAIL_V)["id"]
+    current = pair_current(corner, sizes, pre)
     latch = min(pre + switch_voltage(corner, switch, current, pre), corner.vdd)
     return {"pre": pre, "latch": latch, "precharge": start}
+
+
+def pair_current(corner, sizes, pre):
+    """Current of one side of the pair with both drains at PRE, where Mt1 carries both sides."""
+    pair = sizes["pair"]["nfet"]
+
+    def excess(tail):
+        return corner.device("nfet", sizes["tail"]["nfet"], corner.vdd, tail)["id"] - 2 * corner.device("nfet", pair, corner.vcm - tail, pre - tail, tail)["id"]
+
+    tail = crossing(excess, 0.0, min(pre, corner.vcm), steps=20)
+    return corner.device("nfet", pair, corner.vcm - tail, pre - tail, tail)["id"]
 
 
 def switch_voltage(corner, switch, current, source):

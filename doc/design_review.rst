@@ -59,7 +59,7 @@ Findings of the plan review
      - note
      - At Vcm 3.0 V the pair leaves saturation once its drains fall below about 2 V.
      - Open point and crossing run.
-     - The cm_sweep bench of the stretch row vcm_offset_shift measures the offset at Vcm 1.4, 1.65 and 3.0 V at the trimmed code on 40 samples of the tile's schematic. The risk is real. The offset at 3.0 V spreads from -17.0 to 18.4 mV, against -2.3 to 2.1 mV at 1.65 V, and 31 of 40 samples shift by more than 3 mV (doc/trim.md). The miss stands in signoff/pending as crivo:stretch:vcm_offset_shift. The crossing runs (doc/crossings.md) ran the core's benches at ff, 125 C and Vcm 3.0 V and the decision bench at Vcm 1.4, 2.2 and 3.0 V at the nine corners on the extracted core, and every decision there was right. The rows losing_output, overload_recovery, energy_over_vcm and delay_over_vcm hold every Vcm on the extracted core. The offset staircase bounds the systematic offset at 3.0 V (doc/comparator.md).
+     - Partly. The referral regression at Vcm 3.0 V showed the cause. Once the pair leaves saturation, the switches' threshold difference reaches the input through a gain of 1.2 instead of 7.2, and it made 12.9 of the 13.3 mV of sigma on the schematic. A tail of 1.5 um x 1 um that limits the pair's current, pair fingers of 3 um x 1.25 um and a longer clk1 to clk2 interval bring the schematic's sigma at 3.0 V to 6.70 mV and the extracted core's from 12.40 to 10.84 mV, at no energy cost (doc/comparator.md, Offset over Vcm). Four forms were run and recorded by ``make vcm-forms``. The row offset_over_vcm of our configuration holds the sigma at 1.4 and 3.0 V on the extracted core to 6 mV. It misses at 3.0 V and stands in signoff/pending as comparator:spec:offset_over_vcm, with this finding as crivo:review:9. The rows losing_output, overload_recovery, energy_over_vcm and delay_over_vcm hold every Vcm on the extracted core, and the crossing runs (doc/crossings.md) ran the core's benches at ff, 125 C and Vcm 3.0 V on the earlier design.
    * - 10
      - note
      - The clock buffer and delay line are about half of the energy per comparison.
@@ -91,11 +91,11 @@ A second reading of the plan and the specification raised four cases, without si
    * - 2
      - A DAC unit is a fixed current while the pair's gm follows Vcm, so a code found at 1.65 V corrects a different offset at 1.4 V and 3.0 V. cm_sweep at code zero would miss it.
      - cm_sweep also runs the trim search at 1.65 V and judges the shift at that code. If it fails, the unit current tracks the pair's gm.
-     - Partly. The cm_sweep bench runs the trim search at 1.65 V and judges the shift at that code, for the stretch row vcm_offset_shift, on 40 samples of the tile's schematic. 31 of 40 samples shift by more than 3 mV, with a median of 5.8 mV and a worst of 18.2 mV (doc/trim.md). Nearly all of it is the core's own offset at 3.0 V. The tile's shift follows the core's on the same samples with a correlation of 0.99. A unit that tracks the pair's gm would take away only the DAC's share, about 4.5 mV at full scale, so we did not build it. The case stays open (crivo:second_review:2) until the offset at 3.0 V is mended.
+     - Partly. The cm_sweep bench runs the trim search at 1.65 V and judges the shift at that code, for the stretch row vcm_offset_shift, on 40 samples of the tile's schematic. Before the change of doc/comparator.md (Offset over Vcm), at commit 46fcfa6, 31 of 40 samples shifted by more than 3 mV, with a median of 5.8 mV and a worst of 18.2 mV. After it, on the design of commit db2e1f2, 28 of 40 do, with a median of 4.2 mV and a worst of 14.0 mV. The shift is nearly all the core's own offset at 3.0 V, so a unit that tracks the pair's gm would take away only the DAC's share, and we did not build it. The case stays open (crivo:second_review:2) until the offset at 3.0 V is mended.
    * - 3
      - With 1 mV at the input both latch nodes dip together, and inverters switching near VDD/2 drive both outputs high for a while. Held on the schematic with plain inverters, where the losing output reached 1.85 V at ff, 125 C and Vcm 3.0 V. A delay taken at the winner's first crossing would time the dip.
      - Output inverters skewed to a low switching point, delay measured to the winner's last VDD/2 crossing.
-     - Row losing_output (decision.loser_peak_v at most VDD/2 at Vcm 1.4, 1.65, 2.2 and 3.0 V) and fault plain_output_inverters.
+     - Row losing_output (decision.loser_peak_v at Vcm 1.4, 1.65, 2.2 and 3.0 V) and fault plain_output_inverters. The row held VDD/2 until the change of doc/comparator.md (Offset over Vcm), after which the fault peaked at 1.22 V and passed it. It now holds 0.5 V, under a 5 V nfet's threshold at every corner, which the design meets with 0.132 V.
    * - 4
      - The plan does not say which sign of offset TRIM[4] = 1 corrects, so the DAC and the ADC's calibration logic can read it oppositely.
      - The port table states it. TRIM[4] = 1 sinks from M1's drain and moves the offset negative, TRIM[4] = 0 sinks from M2's and moves it positive. The Verilog-A model is checked at a nonzero code of each sign.

@@ -130,7 +130,7 @@ def test_generator_follows_sizes(tmp_path, layout):
     changed = build(tmp_path, pair={"width": 1.5, "fingers": 8}, pair_dummy={"width": 1.5})
     before = {chain.diff.height for chain in layout.groups["pair"].chains}
     after = {chain.diff.height for chain in changed.groups["pair"].chains}
-    assert before == {2000} and after == {1500}
+    assert before == {3000} and after == {1500}
     assert len(changed.groups["pair"].instances) == 18
 
 

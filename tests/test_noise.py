@@ -301,6 +301,11 @@ def preamp_runs(tmp_path_factory):
     runs = {}
     for name, resistances in (("switches", None), ("resistors", {"tail": 1.2e3, "minus": 4.5e3, "plus": 4.5e3})):
         work = folder / name
+        # The kit reads NaN for the channel noise of a fully-on tail of
+        # 2 um x 0.5 um, the size of earlier designs, and not for the tail of
+        # 1.5 um x 1 um
+        if resistances is None:
+            sizes = {**sizes, "tail": {"nfet": {"width": 2.0, "length": 0.5, "fingers": 1}}}
         deck = noise.deck_text(header, noise.preamp_deck(sizes, 1.65, 3.3, hold, resistances), noise.NOISE_CONTROL)
         noise.run_spice(deck, work, "noise")
         runs[name] = work

@@ -47,6 +47,9 @@ These targets run outside CI.
 | `make comparison-cost` | CPU seconds of one comparison, extracted and schematic, for the CI budget |
 | `make offset-staircase` | bounds of the systematic offset at each corner and at Vcm 1.4, 1.65, 2.2 and 3.0 V |
 | `make referral-gains` | the regression behind the sizer's referral gains, on five sizes of the schematic (doc/sizer.md) |
+| `make referral-over-vcm` | the same regression on the chosen pair at Vcm 1.4, 1.65 and 3.0 V, behind the sizer's offset at the ends of the Vcm range (doc/sizer.md) |
+| `make preamp-gain` | drain, latch-node and tail levels at clk2 and the gains to them, at every corner and four Vcm values (doc/comparator.md) |
+| `make vcm-forms` | offset at four Vcm values, energy and delay of the forms of the core tried for the offset at Vcm 3.0 V (doc/comparator.md) |
 | `make trim-transfer` | the tile's trim transfer curve at nine corners, and our check of it (doc/trim.md) |
 | `make trim-vcm` | the offset at Vcm 1.4, 1.65 and 3.0 V of eight schematic samples at their trim code (doc/trim.md) |
 | `make trim-residual` | the residual offset of the row's 40 samples after the trim search, which no row reads (doc/trim.md) |

@@ -15,11 +15,11 @@ The design file holds no limit of the specification. It holds a target sigma of 
 
 ## Search and choice
 
-The sizer sizes the input pair and takes every other device from the design file. It tries every width per finger of 2.0, 2.5 and 3.0 um, every length from 0.5 to 4 um in the listed steps, and four or eight fingers a side, 66 pairs in all. For each pair it predicts every figure at every corner and keeps the pairs whose worst corner stays within each row's allowed share. Among these it takes the pair of least energy at its worst corner. It renders that pair's netlist and runs our layout generator on it, and passes over a pair that the generator refuses, with the refusal in its report. The binding row is the row that stops the most pairs of smaller area and less energy.
+The sizer sizes the input pair and takes every other device from the design file. It tries four fingers a side of 3 um and every length from 0.5 to 4 um in the listed steps, 11 pairs in all. Until the change of doc/comparator.md (Offset over Vcm) it searched widths of 2.0, 2.5 and 3.0 um and four or eight fingers, 66 pairs. The study there found that the pair's width against the tail sets the offset at Vcm 3.0 V, which the sizer's model does not follow, so the design file now holds the width that the study chose. For each pair it predicts every figure at every corner and keeps the pairs whose worst corner stays within each row's allowed share. Among these it takes the pair of least energy at its worst corner. It renders that pair's netlist and runs our layout generator on it, and passes over a pair that the generator refuses, with the refusal in its report. The binding row is the row that stops the most pairs of smaller area and less energy.
 
 Widths under 2 um are left out on purpose. Fingers 1 um wide and 2 um long emptied the drains before clk2 at Vcm 3.0 V and kept 1 to 1.5 mV of systematic offset after extraction (doc/comparator.md).
 
-The sizer chose four fingers of 2 um x 2 um a side, 16 um2 of gate, with offset_sigma binding. 48 of the 66 pairs meet every row. The pair of the hand-sized core, four fingers of 2 um x 1 um, predicts 5.25 mV of sigma and misses the target.
+The sizer chose four fingers of 3 um x 1.25 um a side, 15 um2 of gate, with offset_sigma binding. 8 of the 11 pairs meet every row. Before the change it chose four fingers of 2 um x 2 um. The pair of the hand-sized core, four fingers of 2 um x 1 um, predicted 5.25 mV of sigma and missed the target.
 
 ## Trim DAC and bias
 
@@ -57,11 +57,33 @@ The switches and the cross-coupled pull-ups already regenerate while clk1 is hig
 
 The switch gain rises with the pair's gate area. The sizer takes it as 5.27, the gain of the 8 um2 pair, times the area over 8 um2 to the power 0.40. We took the exponent from a least-squares fit of the logarithms of the first three gains, worked by hand, which gave 0.397 with a free intercept of 5.23. It takes the latch gain as four times the switch gain, a round figure near the pfets' ratio of 3.5 to 3.7 on the first two pairs. The last two rows were not used in the fit. Their sigma came out 3 % and 19 % above the prediction, because a longer switch lowers its referral gain, which the model does not follow. The sizer does not size the switches, so this does not bear on its choice.
 
+### Offset at the ends of the Vcm range
+
+The sizer also predicts the offset sigma at Vcm 1.4 and 3.0 V, with each term, and prints it beside the row's 6 mV. Only the pair's beta term and the switches' referral gain change with Vcm. The switch gain is the gain at 1.65 V times a ratio from [calibration.over_vcm] of the design file. The ratio is the regressed switch gain at that Vcm over the regressed gain at 1.65 V, both on the row's 40 samples at tt_27 on the schematic of the chosen pair, from `make referral-over-vcm` (char/referral_gains.py with --vcm) on the design of commit db2e1f2. The latch gains are kept, since the regression found them no lower at the ends.
+
+| Vcm | Switch gain | Latch pfet gain | Latch nfet gain | Switch term (mV) | Pair term (mV) | Residual (mV) | Sigma, 40 samples (mV) |
+|---|---|---|---|---|---|---|---|
+| 1.4 V | 17.5 | 77 | 17 | 0.91 | 3.07 | 0.16 | 3.24 |
+| 1.65 V | 11.2 | 44 | 42 | 1.42 | 3.06 | 0.20 | 3.42 |
+| 3.0 V | 2.63 | 126 | 52 | 6.04 | 3.12 | 0.51 | 6.70 |
+
+The ratios are 1.57 at 1.4 V and 0.235 at 3.0 V. The same regression on the pair of 4 x 2 um x 2 um with the earlier tail, on the design of commit 46fcfa6, gave a switch gain of 7.23 at 1.65 V and 1.23 at 3.0 V, where the switches' term was 12.9 mV of the 13.3 mV sigma.
+
+| Vcm | Predicted (mV) | Schematic, 40 samples (mV) | Extracted, 40 samples (mV) |
+|---|---|---|---|
+| 1.4 V | 3.49 | 3.24 (1.08) | 3.04 (1.15) |
+| 1.65 V | 3.94 | 3.42 (1.15) | 3.36 (1.17) |
+| 3.0 V | 10.60 | 6.70 (1.58) | 10.84 (0.98) |
+
+The sizer's switch gain at 1.65 V is 6.78, from the calibration of the earlier tail, while the regression on the new tail reads 11.2. Its predictions therefore read high on the schematic, most at 3.0 V, where the switches' term dominates. The extracted core at 3.0 V happens to lie near the prediction. The calibration comes from the same schematic runs that the table compares with, so the schematic column is not an independent test of the ratios.
+
+The sizer does not choose on the ends. The ratio holds for the chosen pair only. In an exploratory run of ours on the schematic, with a script kept outside the repository, a pair of 3 um x 1.5 um fingers with the same tail read 10.71 mV at 3.0 V, against 6.70 mV for the chosen 3 um x 1.25 um, while a fixed ratio would predict the longer pair lower. A sizer that held the worst Vcm to its target with this model would pick longer pairs that do worse. The miss stands in signoff/pending as crivo:sizer:offset_over_vcm.
+
 ### Delay and t12
 
 The delay is counted from clk2, as the row measures it (finding 4 of the plan review), with t12 predicted apart.
 
-- **Discharge.** From clk1 the pair empties each preamp drain together with the latch node above it. We step the pair's current from the tables over the predicted t12, with the tail at 0.15 V. The latch node stands one switch gate-source voltage above its drain.
+- **Discharge.** From clk1 the pair empties each preamp drain together with the latch node above it. We step the pair's current from the tables over the predicted t12. At each step the tail stands where Mt1, its gate at VDD, carries the current of both sides. The latch node stands one switch gate-source voltage above its drain. Until the tail became 1.5 um x 1 um the model held the tail at 0.15 V. With the new pair that emptied the latch node before clk2 and read the delay at 0.49 to 0.55 of the extracted core's.
 - **Latch.** The falling latch node drops from that level to the output inverter's switching point, pulled by M7 in series with Mt2.
 - **Output.** The output pfet charges its load, 20 fF plus its drains and wiring, to VDD/2 at its average current. We add a quarter of the time that the latch node takes from the switching point to ground, since the pfet reaches full drive only there. This share is a rule of thumb that no run of ours has tested on its own.
 - **t12.** Each delay-line stage charges its output to VDD/2 at the average current of its driving device.
@@ -85,30 +107,27 @@ The supply current after a decision is the sum of the off currents of the device
 
 `make acceptance` runs the decision and offset benches on the schematic (`signoff sim --schematic`) and compares the sizer's predictions with them and with the extracted figures of the last `signoff run`. A prediction passes within 35 % of the simulated value. Where a bench prints a figure for each input sign, the greater is taken, as the row does. A figure that misses is a failure unless signoff/pending lists it as crivo:acceptance:FIGURE, and a listed figure that no longer misses is a failure too.
 
-The figures below come from `signoff run signoff/comparator.toml` and `make acceptance` on the tree of commit 7231873, at the corners' own Vcm of 1.65 V. Each ratio is predicted over simulated.
+The figures below come from `signoff run signoff/comparator.toml` and `make acceptance` on the design of commit db2e1f2, with the discharge model that solves the tail, at the corners' own Vcm of 1.65 V. Each ratio is predicted over simulated.
 
 | Figure at tt_27 | Predicted | Schematic | Extracted |
 |---|---|---|---|
-| offset sigma, 40 samples (mV) | 3.83 | 3.97 (0.96) | 4.73 (0.81) |
+| offset sigma, 40 samples (mV) | 3.94 | 3.42 (1.15) | 3.36 (1.17) |
 
 | Corner | Delay predicted (ns) | Schematic | Extracted | Energy predicted (pJ) | Schematic | Extracted |
 |---|---|---|---|---|---|---|
-| tt_27 | 0.444 | 0.463 (0.96) | 0.628 (0.71) | 1.27 | 1.27 (1.00) | 1.94 (0.65) |
-| tt_m40 | 0.395 | 0.409 (0.97) | 0.560 (0.71) | 1.23 | 1.20 (1.03) | 1.83 (0.67) |
-| tt_125 | 0.520 | 0.546 (0.95) | 0.732 (0.71) | 1.32 | 1.38 (0.96) | 2.12 (0.62) |
-| ss_m40 | 0.420 | 0.441 (0.95) | 0.600 (0.70) | 1.22 | 1.15 (1.06) | 1.78 (0.68) |
-| ss_27 | 0.474 | 0.496 (0.96) | 0.670 (0.71) | 1.26 | 1.22 (1.03) | 1.89 (0.66) |
-| ss_125 | 0.556 | 0.581 (0.96) | 0.776 (0.72) | 1.31 | 1.32 (0.99) | 2.06 (0.63) |
-| ff_m40 | 0.371 | 0.378 (0.98) | 0.523 (0.71) | 1.24 | 1.25 (1.00) | 1.89 (0.66) |
-| ff_27 | 0.417 | 0.431 (0.97) | 0.585 (0.71) | 1.28 | 1.32 (0.97) | 2.00 (0.64) |
-| ff_125 | 0.487 | 0.511 (0.95) | 0.687 (0.71) | 1.33 | 1.44 (0.93) | 2.19 (0.61) |
+| tt_27 | 0.446 | 0.444 (1.00) | 0.554 (0.81) | 1.32 | 1.29 (1.03) | 1.95 (0.68) |
+| tt_m40 | 0.395 | 0.393 (1.01) | 0.505 (0.78) | 1.29 | 1.22 (1.06) | 1.85 (0.70) |
+| tt_125 | 0.525 | 0.525 (1.00) | 0.630 (0.83) | 1.37 | 1.40 (0.98) | 2.12 (0.65) |
+| ss_m40 | 0.420 | 0.421 (1.00) | 0.526 (0.80) | 1.28 | 1.17 (1.09) | 1.80 (0.71) |
+| ss_27 | 0.475 | 0.472 (1.01) | 0.575 (0.83) | 1.31 | 1.24 (1.06) | 1.90 (0.69) |
+| ss_125 | 0.560 | 0.553 (1.01) | 0.644 (0.87) | 1.36 | 1.34 (1.01) | 2.06 (0.66) |
+| ff_m40 | 0.372 | 0.368 (1.01) | 0.479 (0.78) | 1.30 | 1.27 (1.02) | 1.90 (0.68) |
+| ff_27 | 0.418 | 0.416 (1.00) | 0.528 (0.79) | 1.33 | 1.34 (0.99) | 2.01 (0.66) |
+| ff_125 | 0.492 | 0.494 (0.99) | 0.606 (0.81) | 1.38 | 1.47 (0.94) | 2.19 (0.63) |
 
-Sigma and delay pass on both netlists at every corner. The delay model reads 0.95 to 0.98 of the schematic and 0.70 to 0.72 of the extracted core, so it passes on the extracted side with little room. Energy passes on the schematic and misses on the extracted core at four corners, listed as crivo:acceptance:energy. The model reads 0.61 to 0.68 of the extracted energy. The close match on the schematic hides two errors that cancel. With the wiring estimates set to zero, the model reads 0.83 to 0.90 pJ, 0.63 to 0.72 of the schematic's energy, and the wiring adds 0.40 to 0.43 pJ. The schematic has no wiring, so about 0.4 pJ that it draws is current the model does not count. The extraction adds 0.63 to 0.75 pJ to the schematic's energy, more than the model's wiring. We have not measured where the missing charge goes. The model counts no current through the cross-coupled pull-ups while the pair empties the drains, and none through an inverter while its input ramps. The delay shows the same pattern on a smaller scale. At tt_27 it reads 0.76 of the schematic without the wiring and 0.96 with it. The wiring estimates come from the extraction of this same layout, so the extracted side of the comparison is not independent of them.
+Sigma and delay pass on both netlists at every corner. Energy passes on the schematic and misses on the extracted core at tt_125 and ff_125, listed as crivo:acceptance:energy. The model reads 0.63 to 0.71 of the extracted energy. On the design of commit 7231873, with the tail held at 0.15 V, it read 0.61 to 0.68, and we found then that the schematic draws about 0.4 pJ of current that the model does not count, while the extraction adds more than the model's wiring. We have not measured where the missing charge goes. The wiring estimates come from Magic's extraction of the core's layout at commit 28711ad, with a pair of 2 um x 2 um fingers.
 
-Two consequences matter for the design.
-
-- The sizer believes that the worst corner uses 0.67 of the allowed energy. With the extracted 2.19 pJ at ff_125 and the reserve, the tile would reach 2.67 pJ of the 3 pJ row. A larger pair would therefore not fit, and energy binds in fact together with sigma.
-- The extracted sigma on the row's 40 seeds is 4.73 mV against 3.83 mV predicted and 3.97 mV on the schematic. A 40-sample sigma has about 11 % of sampling error, so part of the gap is the draw. The row passes, with less room than the target meant. Taken at face value, three times 4.73 mV plus 0.5 mV of systematic offset is 14.7 mV, just inside the trim DAC's 15 LSB.
+The extracted sigma on the row's 40 seeds is 3.36 mV against 3.94 mV predicted and 3.42 mV on the schematic. Three times 3.36 mV plus 0.5 mV of systematic offset is 10.6 mV. The systematic offset of 0.5 mV was measured on the earlier design (doc/comparator.md).
 
 ## Other figures against the runs
 
@@ -116,19 +135,19 @@ The same runs give t12 and the supply current after a decision, which no accepta
 
 | Corner | t12 predicted (ns) | Schematic | Extracted |
 |---|---|---|---|
-| tt_27 | 0.411 | 0.518 | 1.006 |
-| tt_m40 | 0.311 | 0.410 | 0.795 |
-| tt_125 | 0.574 | 0.671 | 1.309 |
-| ss_m40 | 0.324 | 0.463 | 0.916 |
-| ss_27 | 0.427 | 0.587 | 1.156 |
-| ss_125 | 0.594 | 0.757 | 1.500 |
-| ff_m40 | 0.299 | 0.367 | 0.701 |
-| ff_27 | 0.397 | 0.463 | 0.887 |
-| ff_125 | 0.555 | 0.602 | 1.156 |
+| tt_27 | 0.495 | 0.636 | 1.237 |
+| tt_m40 | 0.369 | 0.497 | 0.971 |
+| tt_125 | 0.702 | 0.827 | 1.619 |
+| ss_m40 | 0.383 | 0.562 | 1.124 |
+| ss_27 | 0.513 | 0.723 | 1.428 |
+| ss_125 | 0.725 | 0.936 | 1.865 |
+| ff_m40 | 0.356 | 0.446 | 0.853 |
+| ff_27 | 0.478 | 0.568 | 1.088 |
+| ff_125 | 0.680 | 0.740 | 1.424 |
 
-The t12 model reads 0.70 to 0.92 of the schematic and 0.35 to 0.48 of the extracted core. It counts each stage from the moment its input crosses VDD/2. A likely cause, which we have not checked by simulation, is that Mdl1's strong pfet holds clk2_bar up until clk1 is well past VDD/2, and that the wiring of clk2_bar weighs more on the weak pull-down than the model allows. The discharge model takes the predicted t12, so it leaves the latch nodes higher at clk2 than the runs show.
+The t12 model reads 0.68 to 0.92 of the schematic and 0.34 to 0.48 of the extracted core. It counts each stage from the moment its input crosses VDD/2. A likely cause, which we have not checked by simulation, is that Mdl1's strong pfet holds clk2_bar up until clk1 is well past VDD/2, and that the wiring of clk2_bar weighs more on the weak pull-down than the model allows.
 
-The sizer predicts 1.69 nA of supply current 5 ns after clk2 at ff_125. The static bench measured 6.06 to 6.13 nA there on the extracted core at Vcm 1.4 V, so the off currents that the model counts are about a quarter of what flows. The row's limit is 100 nA.
+The sizer predicts 1.69 nA of supply current 5 ns after clk2 at ff_125. The static row read 41.9 nA at worst on the extracted core, at ss_125 and Vcm 1.4 V, against 6.25 nA before the tail was made weaker. We have not looked into which device carries it. The row's limit is 100 nA.
 
 ## The sixteenfold cut
 
