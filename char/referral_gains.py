@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from crivo import spice
-from crivo.netlist import SizeError, check_size, load_sizes, render
+from crivo.netlist import SizeError, changed_sizes, load_sizes, render
 from crivo.pelgrom import rounded
 from crivo.spice import SpiceError
 
@@ -70,13 +70,7 @@ def variant_sizes(name, path=SIZES):
     sizes = load_sizes(path)
     sizes["pair"]["nfet"].update(width=width, length=length, fingers=fingers)
     sizes["pair_dummy"]["nfet"].update(width=width, length=length, fingers=1)
-    for group, kinds in changes.items():
-        for kind, size in kinds.items():
-            sizes[group][kind].update(size)
-    for group, kinds in sizes.items():
-        for kind, size in kinds.items():
-            check_size(group, kind, size)
-    return sizes
+    return changed_sizes(sizes, changes)
 
 
 def variant_config(text, netlist):

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from crivo import spice
-from crivo.netlist import SizeError, check_size, load_sizes, render
+from crivo.netlist import SizeError, changed_sizes, load_sizes, render
 from crivo.spice import SpiceError
 
 SIZES = Path("design/crivo_core.toml")
@@ -81,14 +81,7 @@ class FormError(Exception):
 
 def form_sizes(name, path=SIZES):
     changes, _ = FORMS[name]
-    sizes = load_sizes(path)
-    for group, kinds in changes.items():
-        for kind, size in kinds.items():
-            sizes[group][kind].update(size)
-    for group, kinds in sizes.items():
-        for kind, size in kinds.items():
-            check_size(group, kind, size)
-    return sizes
+    return changed_sizes(load_sizes(path), changes)
 
 
 def replace_device(text, edit):

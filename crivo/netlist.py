@@ -79,6 +79,17 @@ def load_sizes(path):
     return sizes
 
 
+def changed_sizes(sizes, changes):
+    """SIZES with each group's device sizes updated from CHANGES, every size checked."""
+    for group, kinds in changes.items():
+        for kind, size in kinds.items():
+            sizes[group][kind].update(size)
+    for group, kinds in sizes.items():
+        for kind, size in kinds.items():
+            check_size(group, kind, size)
+    return sizes
+
+
 def merge_sizes(paths):
     merged = {}
     for path in paths:

@@ -94,15 +94,21 @@ The switches M3 and M4 are a cross-coupled pair whose sources are the preamp dra
 
 ### Forms tried
 
-`make vcm-forms` (char/vcm_forms.py) runs each form's schematic at tt_27 on the offset row's 40 samples at four Vcm values, and the decision, losing, recovery and static benches at every corner. The figures below come from its run on the tree of commit FORMS_COMMIT. The shift is a sample's largest minus smallest offset at 1.4, 1.65 and 3.0 V, as the stretch row takes it, here at code zero on the core.
+`make vcm-forms` (char/vcm_forms.py) runs each form's schematic at tt_27 on the offset row's 40 samples at four Vcm values, and the decision, losing, recovery and static benches at every corner. The figures below come from its run on the tree of commit db2e1f2. Energy and delay are the worst over the nine corners on the schematic, and overload recovery is the own row's verdict on the schematic at every corner and Vcm. The shift is a sample's largest minus smallest offset at 1.4, 1.65 and 3.0 V, as the stretch row takes it, here at code zero on the core.
 
-FORMS_TABLE
+| Form | Sigma at 1.4 V (mV) | 1.65 V | 2.2 V | 3.0 V | Shift median, worst (mV) | Within 3 mV | Energy at 1.65 V, 3.0 V (pJ) | Worst delay over Vcm (ns) | Overload recovery |
+|---|---|---|---|---|---|---|---|---|---|
+| before | 3.54 | 3.89 | 5.03 | 13.32 | 8.0, 27.4 | 5 of 40 | 1.44, 1.90 | 0.671 | missed |
+| kept | 3.24 | 3.42 | 4.55 | 6.70 | 3.3, 11.6 | 18 of 40 | 1.46, 1.89 | 0.636 | both right everywhere |
+| replica_clk2 | 3.08 | 3.20 | 4.11 | 6.74 | 3.5, 14.4 | 18 of 40 | 1.54, 1.90 | 0.476 | both right everywhere |
+| transmission_gate | 6.11 | 3.94 | 7.23 | 9.95 | 7.8, 25.0 | 6 of 40 | 1.50, 1.97 | 0.746 | missed |
+| pair_32 | 2.56 | 2.31 | 3.10 | 4.62 | 2.8, 9.8 | 23 of 40 | 1.90, 2.81 | 0.706 | missed |
 
-- **before** is the design of commit 46fcfa6: Mt1 of 2 um x 0.5 um, four pair fingers of 2 um x 2 um a side and a 4 um pull-down in the delay line.
-- **kept** limits the pair's current with Mt1 of 1.5 um x 1 um, widens the pair to fingers of 3 um x 1.25 um, which keeps its overdrive low and gives it current at 1.4 V, and lengthens the delay line's pull-down to 5 um, which gives the slow preamp at 1.4 V more time. At 3.0 V the tail now sits near 0.77 V at clk2 on the schematic, and the switches' referral gain is 2.6 instead of 1.2.
-- **replica_clk2** makes the delay line's pull-down a small copy of the preamp, a pair on INP and INN over a clk1 switch, so that clk2 comes sooner as Vcm rises, with Mt1 of 1 um x 1 um. At 1.4 and 1.65 V the switches then decided before clk2, and the delay bench read negative delays at ss_125. It loads the inputs and needs INP and INN in the clock's group.
+- **before** is the design of commit 46fcfa6: Mt1 of 2 um x 0.5 um, four pair fingers of 2 um x 2 um a side and a 4 um pull-down in the delay line. Its overload recovery missed on the schematic at ff_m40 and tt_m40, while the row, which runs on the extracted core, passed.
+- **kept** is the design of commit db2e1f2. It limits the pair's current with Mt1 of 1.5 um x 1 um, widens the pair to fingers of 3 um x 1.25 um, which keeps its overdrive low and gives it current at 1.4 V, and lengthens the delay line's pull-down to 5 um, which gives the slow preamp at 1.4 V more time. In the preamp gain bench at tt_27 on the schematic, the tail now sits at 0.77 V at clk2 at 3.0 V, with the drains at 0.81 V, so the pair still ends in triode but later. The switches' referral gain at 3.0 V is 2.6 instead of 1.2.
+- **replica_clk2** makes the delay line's pull-down a small copy of the preamp, a pair on INP and INN over a clk1 switch, so that clk2 comes sooner as Vcm rises, with Mt1 of 1 um x 1 um. At Vcm 1.4 V the switches then decided before clk2, and the delay bench read negative delays, down to -0.61 ns at ss_27. It loads the inputs and needs INP and INN in the clock's group.
 - **transmission_gate** puts a pfet of 0.42 um x 1 um beside each switch, gated by the output that rises when the opposite latch node falls, as the paper draws its switches. The drains then precharge to VDD. The NMOS switches stay, so the fault with M4's gate at VDD still leaves a path. It added the pfets' own mismatch and made every Vcm worse.
-- **pair_32** takes eight fingers of 2 um x 2 um a side with Mt1 of 2 um x 1 um and the 5 um pull-down. It held 3.0 V below 6 mV on the schematic, but the pair's gate capacitance on the tail, lifted to Vcm minus a threshold in every reset, raised the energy at 3.0 V by about 0.9 pJ on the schematic, which would put the extracted core past the 3 pJ of energy_over_vcm.
+- **pair_32** takes eight fingers of 2 um x 2 um a side with Mt1 of 2 um x 1 um and the 5 um pull-down. It held 3.0 V below 6 mV on the schematic, but the pair's gate capacitance on the tail, lifted to Vcm minus a threshold in every reset, raised the energy at 3.0 V by about 0.9 pJ on the schematic, which would put the extracted core past the 3 pJ of energy_over_vcm. It also missed overload recovery at Vcm 1.4 V at eight corners.
 
 Earlier, a script kept outside the repository tried some thirty sizes of the same kind on the schematic. Switches of 2 um x 1 um or longer lowered the precharge level and made 1.4 V worse. Mt1 of 1 um x 1 um with the 4 um pull-down gave 5.25 mV at 3.0 V but left the preamp too slow at 1.4 V, where the comparator did not decide within its period. Those runs are not reproduced here.
 

@@ -69,6 +69,8 @@ We reached the design above in five steps, on the tile's schematic in this issue
 
 A unit is a fixed current while the pair's gm follows Vcm, and the core's own offset grows at Vcm 3.0 V, where the pair leaves saturation (finding 9 of the plan review). The stretch row vcm_offset_shift holds a sample's offset to 3 mV over Vcm 1.4 to 3.0 V at the code that the trim search finds at 1.65 V (the second review's case 2). benches/cm_sweep.sp measures it on the tile.
 
+The figures of this section are those of the pair of 2 um x 2 um fingers and the earlier tail. doc/comparator.md (Offset over Vcm) gives cm_sweep before and after the change to the tail, the pair and the delay line. We have not run the trim transfer curve on the new pair, so the LSB and reach in this note are those of the earlier pair (crivo:trim:transfer_new_pair).
+
 ### The cm_sweep bench
 
 - The bench runs the trim bench's search at Vcm 1.65 V, each comparison from the operating point at the trim bench's 100 ps print step, so it ends on the codes of the trimmed_offset row.
