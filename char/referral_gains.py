@@ -110,11 +110,7 @@ def simulate(name, sizes, work, jobs, vcm=None):
 
 def sample_folders(out, vcm=None):
     prefix = f"{CORNER}_sample_" if vcm is None else f"{CORNER}_vcm_{vcm}_sample_"
-    folders = {}
-    for folder in (out / "spec" / BENCH).glob(f"{prefix}*"):
-        number = folder.name.removeprefix(prefix)
-        if number.isdigit():
-            folders[int(number)] = folder
+    folders = spice.sample_runs(out / "spec" / BENCH, prefix)
     if len(folders) < SAMPLES:
         raise ReferralError(f"{out}: {len(folders)} samples at {CORNER}, the fit takes {SAMPLES}")
     return [folders[number] for number in sorted(folders)]

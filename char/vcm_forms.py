@@ -32,9 +32,9 @@ ROWS = ("decision", "losing", "recovery", "static")
 ROW_FIGURES = ("energy_over_vcm", "delay_over_vcm", "losing_output", "overload_recovery", "static_current", "energy", "delay")
 
 # FORMS
-# Each form is the committed design with these size changes, and with a
-# device of the rendered netlist replaced by other lines where one is named.
-# Widths are per finger, in um.
+# Each form is the committed design with these size changes, and with
+# devices added after a named device of the rendered netlist, which stays
+# or goes as the edit says. Widths are per finger, in um.
 BEFORE = {
     "tail": {"nfet": {"width": 2.0, "length": 0.5}},
     "pair": {"nfet": {"width": 2.0, "length": 2.0, "fingers": 4}},
@@ -47,6 +47,7 @@ FET = "{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{kind}_g5v0d10v5 w={w
 # clk1 switch, so that the interval shortens as Vcm rises
 REPLICA = (
     "XMdl1n",
+    False,
     [
         dict(name="XMdl1n", drain="delay_tail", gate="clk1", source="VSS", bulk="VSS", kind="nfet", width=0.42, length=4.0),
         dict(name="XMdrp", drain="clk2_bar", gate="INP", source="delay_tail", bulk="VSS", kind="nfet", width=0.42, length=2.0),
@@ -58,8 +59,8 @@ REPLICA = (
 # opposite latch node falls, so that the drains precharge to VDD
 GATES = (
     "XM4",
+    True,
     [
-        dict(name="XM4", drain="latch_plus", gate="latch_minus", source="pre_plus", bulk="VSS", kind="nfet", width=1.0, length=0.5),
         dict(name="XM3p", drain="latch_minus", gate="OUTN", source="pre_minus", bulk="VDD", kind="pfet", width=0.42, length=1.0),
         dict(name="XM4p", drain="latch_plus", gate="OUTP", source="pre_plus", bulk="VDD", kind="pfet", width=0.42, length=1.0),
     ],
@@ -85,13 +86,14 @@ def form_sizes(name, path=SIZES):
 
 
 def replace_device(text, edit):
-    """The netlist with the one line of a device replaced by other devices."""
-    device, devices = edit
+    """The netlist with devices added after the one line of a device, which stays only if the edit keeps it."""
+    device, keep, devices = edit
     lines = text.splitlines()
     found = [index for index, line in enumerate(lines) if line.split()[:1] == [device]]
     if len(found) != 1:
         raise FormError(f"{len(found)} lines of {device} in the netlist, one is expected")
-    lines[found[0]:found[0] + 1] = [FET.format(**fields) for fields in devices]
+    kept = [lines[found[0]]] if keep else []
+    lines[found[0]:found[0] + 1] = kept + [FET.format(**fields) for fields in devices]
     return "\n".join(lines) + "\n"
 
 
@@ -129,9 +131,7 @@ def read_offsets(folder):
     """Each sample's offset in mV at each Vcm, from the runs' logs."""
     offsets = {}
     for vcm in VCMS:
-        prefix = f"{CORNER}_vcm_{vcm}_sample_"
-        runs = {int(run.name.removeprefix(prefix)): run for run in (folder / "spec" / "offset").glob(prefix + "*")
-                if run.name.removeprefix(prefix).isdigit()}
+        runs = spice.sample_runs(folder / "spec" / "offset", f"{CORNER}_vcm_{vcm}_sample_")
         if sorted(runs) != list(range(1, SAMPLES + 1)):
             raise FormError(f"{folder}: samples {sorted(runs)} at Vcm {vcm} V, 1 to {SAMPLES} are expected")
         values = []
@@ -148,6 +148,10 @@ def read_rows(path):
     """Worst value of each row over the corners, and where, at each Vcm it names."""
     worst = {}
     try:
+        own_vcm = f"{spice.load_corner(CORNER)['params']['vcm']:g}"
+    except (SpiceError, KeyError) as error:
+        raise FormError(f"no Vcm of corner {CORNER} in the specification: {error}") from None
+    try:
         rows = list(csv.DictReader(Path(path).open()))
     except OSError as error:
         raise FormError(f"cannot read {path}: {error}") from None
@@ -159,7 +163,7 @@ def read_rows(path):
         if name not in ROW_FIGURES:
             continue
         found = re.search(r"vcm=(\S+)", where)
-        vcm = found.group(1) if found else "1.65"
+        vcm = found.group(1) if found else own_vcm
         corner = where.split()[0]
         greater = name not in ("overload_recovery",)
         key = (name, vcm)

@@ -21,7 +21,8 @@ STATIC_CORNER = "ff_125"
 # Common-mode discharge of one evaluation, in steps of the clk1 to clk2 time
 STEPS = 40
 
-# Pair tail while the pair discharges its drains, Mt1 in triode
+# Pair tail for the pair's gm and overdrive in the offset and LSB models. The
+# drain discharge solves the tail from Mt1's current instead.
 TAIL_V = 0.15
 
 GROUP_ORDER = ("clock_in", "clock_drive", "delay_first", "delay_second", "tail", "pair", "pair_dummy",

@@ -209,6 +209,16 @@ def schematic_config(text, cell, netlist):
     return "".join(lines)
 
 
+def sample_runs(folder, prefix):
+    """{sample number: run folder} of the runs under FOLDER named PREFIX and a number."""
+    runs = {}
+    for run in Path(folder).glob(prefix + "*"):
+        number = run.name.removeprefix(prefix)
+        if number.isdigit():
+            runs[int(number)] = run
+    return runs
+
+
 def printed(output, name):
     """The value of the one line NAME = value in a bench's output."""
     lines = re.findall(rf"^{re.escape(name)}\s*=(.*)$", output, re.M)

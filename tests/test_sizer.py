@@ -445,3 +445,16 @@ def test_bad_over_vcm_calibration_fails(tmp_path, section, message):
     path.write_text(text.replace(OVER_VCM, section))
     with pytest.raises(SizerError, match=message):
         sizer.design_choices(path)
+
+
+def test_discharge_tail_carries_both_sides(corners):
+    sizes = sizer.sizes_with_pair(sizer.design_choices(DESIGN), {"width": 3.0, "length": 1.25, "fingers": 4})
+    for name in ("tt_27", "ss_125", "ff_m40"):
+        corner = corners[name]
+        for pre in (2.2, 1.0, 0.5):
+            side = sizer.pair_current(corner, sizes, pre)
+            # A side's current falls as the tail rises
+            tail = sizer.crossing(lambda level: side - corner.device("nfet", sizes["pair"]["nfet"], corner.vcm - level, pre - level, level)["id"], 0.0, pre)
+            mt1 = corner.device("nfet", sizes["tail"]["nfet"], corner.vdd, tail)["id"]
+            assert side > 0
+            assert math.isclose(mt1, 2 * side, rel_tol=0.01)

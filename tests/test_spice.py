@@ -226,3 +226,17 @@ def test_schematic_config_changes_only_the_named_cell():
 def test_schematic_config_refuses_an_unclear_cell(text, message):
     with pytest.raises(SpiceError, match=message):
         spice.schematic_config(text, "crivo_core", "work/core.spice")
+
+
+# SAMPLE RUNS
+
+
+def test_sample_runs_take_only_numbered_folders_of_the_prefix(tmp_path):
+    for name in ("tt_27_sample_2", "tt_27_sample_10", "tt_27_sample_x", "tt_27_vcm_3.0_sample_1", "ss_27_sample_1"):
+        (tmp_path / name).mkdir()
+    runs = spice.sample_runs(tmp_path, "tt_27_sample_")
+    assert {number: path.name for number, path in runs.items()} == {2: "tt_27_sample_2", 10: "tt_27_sample_10"}
+
+
+def test_sample_runs_of_a_missing_folder_are_none(tmp_path):
+    assert spice.sample_runs(tmp_path / "missing", "tt_27_sample_") == {}

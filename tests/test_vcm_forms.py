@@ -122,6 +122,16 @@ def test_unusable_rows_fail(tmp_path, lines, message):
         vcm_forms.read_rows(rows_file(tmp_path, lines))
 
 
+def test_missing_sample_fails(tmp_path):
+    for number in [*range(1, 40), 41]:
+        for vcm in vcm_forms.VCMS:
+            run = tmp_path / "spec" / "offset" / f"tt_27_vcm_{vcm}_sample_{number}"
+            run.mkdir(parents=True)
+            (run / "run.log").write_text("vos_mv = 1.0\n")
+    with pytest.raises(FormError, match="1 to 40 are expected"):
+        vcm_forms.read_offsets(tmp_path)
+
+
 def test_missing_rows_file_fails(tmp_path):
     with pytest.raises(FormError, match="cannot read"):
         vcm_forms.read_rows(tmp_path / "missing.csv")
@@ -135,7 +145,7 @@ def test_every_form_renders(tmp_path):
         text = render("crivo_core.spice.j2", vcm_forms.form_sizes(name, ROOT / "design/crivo_core.toml"), name)
         if edit is not None:
             text = vcm_forms.replace_device(text, edit)
-            for fields in edit[1]:
+            for fields in edit[2]:
                 assert sum(line.split()[:1] == [fields["name"]] for line in text.splitlines()) == 1
 
 
@@ -144,6 +154,21 @@ def test_replica_takes_the_inputs_into_the_delay_line():
     text = vcm_forms.replace_device(text, vcm_forms.REPLICA)
     gates = {line.split()[0]: line.split()[2] for line in text.splitlines() if line.startswith(("XMdrp", "XMdrn", "XMdl1n "))}
     assert gates == {"XMdrp": "INP", "XMdrn": "INN", "XMdl1n": "clk1"}
+
+
+def test_gates_keep_the_designs_switch():
+    text = render("crivo_core.spice.j2", vcm_forms.form_sizes("transmission_gate", ROOT / "design/crivo_core.toml"), "gates")
+    switch = [line for line in text.splitlines() if line.split()[:1] == ["XM4"]]
+    edited = vcm_forms.replace_device(text, vcm_forms.GATES).splitlines()
+    assert [line for line in edited if line.split()[:1] == ["XM4"]] == switch
+    assert edited[edited.index(switch[0]) + 1].split()[:3] == ["XM3p", "latch_minus", "OUTN"]
+
+
+def test_replica_drops_the_pull_down_it_replaces():
+    text = render("crivo_core.spice.j2", vcm_forms.form_sizes("replica_clk2", ROOT / "design/crivo_core.toml"), "replica")
+    old = [line for line in text.splitlines() if line.split()[:1] == ["XMdl1n"]]
+    edited = vcm_forms.replace_device(text, vcm_forms.REPLICA)
+    assert old[0] not in edited.splitlines()
 
 
 @pytest.mark.parametrize("text", ["XMa a b c d m\n", "XMdl1n a b c d m\nXMdl1n a b c d m\n"], ids=["none", "two"])

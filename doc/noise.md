@@ -99,7 +99,7 @@ The row's run is on the extracted core. We ran `signoff sim signoff/comparator.t
 The density, the trnoise amplitude and the drain level come from our own preamp deck, so they are the same in every run. The bisections ended within 0.15 mV of zero on the extracted core and within 0.05 mV on the schematic, as corners without mismatch should give.
 
 - The row is met on the extracted core at every corner, at most 0.527 mV at ss_27 against 1 mV.
-- On the design of commit db2e1f2 (doc/comparator.md, Offset over Vcm), with the sizer's drain level from its discharge model that solves the tail, `signoff sim signoff/comparator.toml noise` on the extracted core read 0.197 to 0.492 mV, worst at tt_125, with densities of 8.3 to 16.2 nV/rtHz. A first run with the earlier discharge model, whose tail stood at 0.15 V, held the preamp with its drains at 0.15 V, where the pair is in deep triode, and read 3.8 to 6.1 mV at tt_27, ss_27 and ff_m40. The bench takes its drain level from the sizer, so a wrong level there shows up here.
+- On the tree of commit 8179b4e, whose design is that of commit db2e1f2 (doc/comparator.md, Offset over Vcm) and whose sizer solves the tail in its drain discharge, `signoff sim signoff/comparator.toml noise` on the extracted core read 0.197 to 0.492 mV, worst at tt_125, with densities of 8.3 to 16.2 nV/rtHz. A first run with the earlier discharge model, whose tail stood at 0.15 V, held the preamp with its drains at 0.15 V, where the pair is in deep triode, and read 3.8 to 6.1 mV at tt_27, ss_27 and ff_m40. The bench takes its drain level from the sizer, so a wrong level there shows up here.
 - On the schematic it is met too, at most 0.878 mV at ff_125. The hot corners are the worst there. The drains sit lower at clk2 and the pair's gm is lower, so the density rises from about 11 nV/rtHz at -40 C to about 19.5 nV/rtHz at 125 C.
 - The extracted core reads lower than the schematic at seven of nine corners. The extraction adds capacitance on the drains, which raises the gain at clk2, but one run's sampling spread of about a fifth covers much of the difference, and we did not separate the two.
 
