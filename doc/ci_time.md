@@ -359,3 +359,16 @@ At 44b6d3a the noise bench held the tile's schematic. Once it was back on the ex
 | whole `.ci/run` | 3,587 s | 692 s | 3,348 s | 1,740 s |
 
 On 2 cores CI took 29.0 minutes, inside the plan's 60. The noise row read at most 0.504 and 0.503 mV in the two runs, at tt_125, and a different figure in each, since trnoise does not repeat.
+
+## The offset at the ends of the Vcm range
+
+The row offset_over_vcm runs the offset bench on the extracted core at two more Vcm values, 80 runs of the 40 samples. We ran `.ci/run` on fresh clones of commit adb3f92 with an empty HOME and CI=true, under `taskset -c 2-7` and under `taskset -c 0,1`, started together. The 2-core run shared the machine with the 6-core one for its first twelve minutes, so its time reads somewhat long.
+
+| Part | Wall on 6 cores | Wall on 2 cores |
+|---|---|---|
+| spec | 440 s | 1,273 s |
+| faults, with their builds | 122 s | 294 s |
+| whole `.ci/run` | 736 s | 1,941 s |
+| CPU of the whole run | 3,570 s | 3,564 s |
+
+Both exited 0 with SIGNOFF OPEN. On 2 cores CI took 32.4 minutes, inside the plan's 60, so crivo:budget is not listed. Commit 46fcfa6 took 1,721 s and 3,320 CPU-s on 2 cores of another machine, so the new row costs about 7 % more CPU, if the two machines are alike. A machine half as fast would need about 65 minutes, inside CI's 120.
