@@ -9,7 +9,7 @@ REF_SIZES := build/sizer/crivo_ref.toml
 REF_PREDICTIONS := build/sizer/crivo_ref.json
 REF_NETLIST := build/netlist/crivo_ref.spice
 
-.PHONY: all deps size netlist layout acceptance referral-gains tables table-files pelgrom plots signoff unit test extracted comparison-cost offset-staircase trim-transfer trim-residual trim-sequence trim-vcm noise-step print-step crossings referral-over-vcm vcm-forms preamp-gain clean FORCE
+.PHONY: all deps size netlist layout acceptance referral-gains tables table-files pelgrom plots signoff unit test extracted comparison-cost offset-staircase trim-transfer trim-residual trim-sequence trim-vcm noise-step print-step crossings referral-over-vcm vcm-forms preamp-gain wiring-compare junction-compare energy-split clean FORCE
 
 all: deps tables pelgrom size netlist layout signoff
 
@@ -18,13 +18,16 @@ deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore -e ".[test]"
 
 # SIZING
-# The sizer reads the tables and the Pelgrom fit but does not depend on them,
-# so that a planted fault's make -B size does not remake them.
+# The sizer reads the tables, the junctions and the Pelgrom fit but does not
+# depend on them, so that a planted fault's make -B size does not remake
+# them. It draws every design it weighs with our layout generator.
 # design/crivo_core.toml and design/crivo_trim.toml are the committed copies
 # of its output, held equal by signoff's rebuilt check.
 size: $(SIZES) $(REF_SIZES)
 
-$(SIZES) $(TRIM_SIZES) $(PREDICTIONS) &: design/crivo_sizer.toml crivo/sizer.py signoff/comparator.limits.toml
+$(SIZES) $(TRIM_SIZES) $(PREDICTIONS) &: design/crivo_sizer.toml crivo/sizer.py crivo/junctions.py crivo/netlist.py \
+		crivo/templates/crivo_core.spice.j2 crivo/templates/devices.spice.j2 $(wildcard crivo/layout/*.py) \
+		signoff/comparator.limits.toml signoff/comparator.toml
 	$(PYTHON) -m crivo.sizer --output $(SIZES) --trim-output $(TRIM_SIZES) --predictions $(PREDICTIONS)
 
 # The reference has a rule of its own, so that a fault build's -o on the
@@ -35,13 +38,14 @@ $(REF_SIZES) $(REF_PREDICTIONS) &: design/crivo_sizer.toml crivo/reference.py cr
 
 # BUILD
 # The tile's netlist holds the core's devices directly, with the trim DAC and
-# the bias cell as subcircuits
+# the bias cell as subcircuits. The core's devices take their junctions from
+# the strips that the layout generator places for them.
 netlist: $(NETLIST) $(TILE_NETLIST) $(REF_NETLIST)
 
-$(NETLIST): $(SIZES) crivo/netlist.py crivo/templates/crivo_core.spice.j2 crivo/templates/devices.spice.j2
+$(NETLIST): $(SIZES) crivo/netlist.py crivo/templates/crivo_core.spice.j2 crivo/templates/devices.spice.j2 $(wildcard crivo/layout/*.py)
 	$(PYTHON) -m crivo.netlist crivo_core --sizes $(SIZES) --output $@
 
-$(TILE_NETLIST): $(SIZES) $(TRIM_SIZES) crivo/netlist.py $(wildcard crivo/templates/*.j2)
+$(TILE_NETLIST): $(SIZES) $(TRIM_SIZES) crivo/netlist.py $(wildcard crivo/templates/*.j2) $(wildcard crivo/layout/*.py)
 	$(PYTHON) -m crivo.netlist crivo_tile --sizes $(SIZES) --sizes $(TRIM_SIZES) --output $@
 
 $(REF_NETLIST): $(REF_SIZES) crivo/netlist.py crivo/templates/crivo_ref.spice.j2 crivo/templates/devices.spice.j2
@@ -62,7 +66,10 @@ TABLES := $(foreach device,$(DEVICES),$(foreach corner,$(CORNERS),build/tables/$
 tables: deps
 	$(MAKE) --no-print-directory -j$(JOBS) table-files
 
-table-files: $(TABLES)
+# Junction capacitance per area, perimeter and gate edge, one deck a corner
+JUNCTION_PARTS := $(foreach corner,$(CORNERS),build/tables/junctions_$(corner).json)
+
+table-files: $(TABLES) build/tables/junctions.json
 
 # The deck is rewritten only when its text changes, so a table is rebuilt only then
 define TABLE_RULES
@@ -73,6 +80,18 @@ build/tables/$(1)_$(2).npz: build/tables/$(1)_$(2).sp
 	$$(PYTHON) -m crivo.tables build $(1) --corner $(2) --output $$@
 endef
 $(foreach device,$(DEVICES),$(foreach corner,$(CORNERS),$(eval $(call TABLE_RULES,$(device),$(corner)))))
+
+define JUNCTION_RULES
+build/tables/junctions_$(1).sp: FORCE
+	$$(PYTHON) -m crivo.junctions deck --corner $(1) --output $$@
+
+build/tables/junctions_$(1).json: build/tables/junctions_$(1).sp
+	$$(PYTHON) -m crivo.junctions build --corner $(1) --output $$@
+endef
+$(foreach corner,$(CORNERS),$(eval $(call JUNCTION_RULES,$(corner))))
+
+build/tables/junctions.json: $(JUNCTION_PARTS)
+	$(PYTHON) -m crivo.junctions merge $^ --output $@
 
 FORCE:
 
@@ -114,6 +133,18 @@ comparison-cost: extracted
 	PYTHON=$(PYTHON) char/comparison_cost.sh build/extracted/crivo_core.spice 10
 	PYTHON=$(PYTHON) char/comparison_cost.sh $(NETLIST) 10
 
+# Our wiring estimate of each switching net against Magic's extraction in
+# the last signoff run, whose layout must be the one drawn now (doc/wiring.md)
+wiring-compare: deps netlist
+	$(PYTHON) char/wiring_compare.py --netlist $(NETLIST) \
+		--layout build/signoff/comparator/cells/crivo_core/rc/flat.gds \
+		--extracted build/signoff/comparator/netlists/crivo_core.spice
+
+# Our junctions against Magic's, terminal by terminal, in the last signoff
+# run, whose layout must be the one drawn now (doc/junctions.md)
+junction-compare: deps netlist
+	$(PYTHON) char/junction_extraction.py $(NETLIST)
+
 offset-staircase: extracted
 	echo $(CORNERS) | tr ' ' '\n' | xargs -P $(JOBS) -I CORNER \
 		$(PYTHON) -m crivo.staircase build/extracted/crivo_core.spice --corner CORNER --vcm 1.4 --vcm 1.65 --vcm 2.2 --vcm 3.0
@@ -139,6 +170,15 @@ preamp-gain: size netlist
 # for the offset at Vcm 3.0 V, on their schematics (doc/comparator.md)
 vcm-forms: deps
 	$(PYTHON) char/vcm_forms.py --work build/vcm_forms --jobs $(JOBS)
+
+# Supply charge of crivo_core split by block over one comparison of the
+# decision bench, at tt_27 and ff_125 and at the corners' own Vcm and 3.0 V,
+# on a schematic of our own and the last signoff run's extraction, against
+# the energy model (doc/energy.md)
+energy-split: deps tables
+	$(PYTHON) -m crivo.netlist crivo_core --sizes design/crivo_core.toml --output build/energy_split/crivo_core.spice
+	$(PYTHON) char/energy_split.py --schematic build/energy_split/crivo_core.spice \
+		--extracted build/signoff/comparator/netlists/crivo_core.spice --work build/energy_split --jobs $(JOBS)
 
 # Trim transfer curve of the tile without mismatch, at every corner, and our
 # check of it. The coverage check takes the offset sigma of the last signoff run.

@@ -176,7 +176,7 @@ def compare(predictions, simulated, listed):
                     verdict = "missing"
                 elif within(predicted, value):
                     verdict = "pass"
-                elif figure in listed:
+                elif listing(figure, netlist, listed):
                     verdict = "listed miss"
                 else:
                     verdict = "miss"
@@ -184,10 +184,18 @@ def compare(predictions, simulated, listed):
     return comparisons
 
 
+def listing(figure, netlist, listed):
+    """The listed key that covers a figure on a netlist: FIGURE:NETLIST, or FIGURE for both netlists."""
+    for key in (f"{figure}:{netlist}", figure):
+        if key in listed:
+            return key
+    return None
+
+
 def stale(comparisons, listed):
-    """Listed figures under which nothing misses."""
-    missed = {comparison.figure for comparison in comparisons if comparison.verdict == "listed miss"}
-    return [figure for figure in listed if figure not in missed]
+    """Listed keys under which nothing misses."""
+    missed = {listing(comparison.figure, comparison.netlist, listed) for comparison in comparisons if comparison.verdict == "listed miss"}
+    return [key for key in listed if key not in missed]
 
 
 def plural(count, word, words):
@@ -201,6 +209,7 @@ def report(comparisons, unmet, listed, pending):
 
     verdicts = [comparison.verdict for comparison in comparisons]
     predicted = {comparison.figure for comparison in comparisons}
+    predicted |= {f"{comparison.figure}:{comparison.netlist}" for comparison in comparisons}
     for figure in unmet:
         if figure in predicted:
             lines.append(f"{LISTING}{figure} is listed in {pending} but met; remove the row")

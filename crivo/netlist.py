@@ -5,11 +5,16 @@ from pathlib import Path
 
 import jinja2
 
+from crivo.layout.core import junctions, parse_netlist
+
 TEMPLATES = Path(__file__).parent / "templates"
 
 # Model bins of the 5 V devices
 MIN_WIDTH = 0.42
 MIN_LENGTH = 0.5
+
+# Cells that hold crivo_core's devices, which the layout generator draws
+LAID_OUT = ("crivo_core", "crivo_tile")
 
 # Widths that the kit draws res_xhigh_po in, and the shortest body we use
 RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
@@ -100,14 +105,44 @@ def merge_sizes(paths):
     return merged
 
 
+# One environment for the process, which compiles each template once and
+# again only when its file changes
+ENVIRONMENT = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(TEMPLATES),
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+)
+
+
 def render(template_name, sizes, design_name, **names):
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES),
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-    )
-    template = environment.get_template(template_name)
+    template = ENVIRONMENT.get_template(template_name)
     return template.render(s=sizes, design_name=design_name, **names)
+
+
+def core_instances(sizes):
+    """crivo_core at SIZES as the layout generator reads it."""
+    return parse_netlist(render("crivo_core.spice.j2", sizes, "the junction pass of crivo.netlist"), "crivo_core")
+
+
+def junctions_for_sizes(sizes):
+    """Junctions of crivo_core's instances at SIZES, from the strips that the layout generator draws."""
+    return junctions(core_instances(sizes))
+
+
+def render_cell(cell, sizes, design_name):
+    """A cell's netlist, with ad, as, pd and ps on every device of crivo_core that it holds."""
+    if cell not in LAID_OUT:
+        return render(f"{cell}.spice.j2", sizes, design_name)
+    text = render(f"{cell}.spice.j2", sizes, design_name, junctions=junctions_for_sizes(sizes))
+
+    # Every device of the core carries a junction, and no other device
+    carried = sorted(line.split()[0] for line in text.splitlines() if " ad=" in line)
+    expected = sorted("X" + item.name for fingers in core_instances(sizes).devices.values() for item in fingers)
+    if carried != expected:
+        missing = sorted(set(expected) - set(carried))
+        extra = sorted(set(carried) - set(expected))
+        raise ValueError(f"{cell}: junctions missing on {missing}, unexpected on {extra}, or given twice")
+    return text
 
 
 def main(argv=None):
@@ -118,7 +153,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     sizes = merge_sizes(args.sizes)
-    text = render(f"{args.cell}.spice.j2", sizes, " and ".join(Path(path).as_posix() for path in args.sizes))
+    text = render_cell(args.cell, sizes, " and ".join(Path(path).as_posix() for path in args.sizes))
 
     output = Path(args.output)
     output.parent.mkdir(parents=True, exist_ok=True)

@@ -304,7 +304,7 @@ def hand_figure(corner_name, sizes, design, limits=sizer.LIMITS, directory=table
     and once for the switch referral gain of the sizer's calibration.
     """
     conditions, corner = load_corner(corner_name, limits, directory)
-    caps = sizer.node_caps(corner, sizes, design)
+    caps = sizer.node_caps(corner, sizes, sizer.layout_parasitics(sizes))
     capacitance = caps["pre"] + caps["latch"]
     t12 = sizer.predict_t12(corner, sizes, caps)
     level = sizer.discharge(corner, sizes, caps, t12)["pre"]
@@ -344,7 +344,7 @@ def load_corner(corner_name, limits, directory):
 def drain_level(corner_name, sizes, design, limits=sizer.LIMITS, directory=tables.TABLES):
     """The sizer's drain level at clk2 in V, and its clk1 to clk2 time in s."""
     _, corner = load_corner(corner_name, limits, directory)
-    caps = sizer.node_caps(corner, sizes, design)
+    caps = sizer.node_caps(corner, sizes, sizer.layout_parasitics(sizes))
     t12 = sizer.predict_t12(corner, sizes, caps)
     return sizer.discharge(corner, sizes, caps, t12)["pre"], t12
 

@@ -7,16 +7,18 @@ import tempfile
 import tomllib
 from pathlib import Path
 
-from crivo import spice, tables
-from crivo.layout import core
+import numpy as np
+
+from crivo import energy, junctions, spice, tables
+from crivo.layout import core, wiring
 from crivo.netlist import MIN_LENGTH, MIN_WIDTH, SizeError, check_size, render
 
 DESIGN = Path("design/crivo_sizer.toml")
 LIMITS = Path("signoff/comparator.limits.toml")
+OWN_ROWS = Path("signoff/comparator.toml")
 PELGROM = Path("build/tables/pelgrom.json")
 NFET, PFET = spice.DEVICES
 MISMATCH_CORNER = "tt_27"
-STATIC_CORNER = "ff_125"
 
 # Common-mode discharge of one evaluation, in steps of the clk1 to clk2 time
 STEPS = 40
@@ -27,6 +29,23 @@ TAIL_V = 0.15
 
 GROUP_ORDER = ("clock_in", "clock_drive", "delay_first", "delay_second", "tail", "pair", "pair_dummy",
                "switch", "equaliser", "latch", "reset", "latch_tail", "output")
+
+# Device kinds of each searched group. The pair's dummies take the pair's
+# finger.
+KINDS = {
+    "clock_in": ("nfet", "pfet"),
+    "clock_drive": ("nfet", "pfet"),
+    "delay_first": ("nfet", "pfet"),
+    "delay_second": ("nfet", "pfet"),
+    "tail": ("nfet",),
+    "pair": ("nfet",),
+    "switch": ("nfet",),
+    "equaliser": ("pfet",),
+    "latch": ("nfet", "pfet"),
+    "reset": ("pfet",),
+    "latch_tail": ("nfet",),
+    "output": ("nfet", "pfet"),
+}
 # Magnitude bits of a half-DAC, in units
 FULL_SCALE = 15
 
@@ -60,8 +79,8 @@ def specification(path=LIMITS):
     for name in ("delay", "energy", "static_current", "offset_sigma"):
         if name not in rows or "max" not in rows[name]:
             raise SizerError(f"{path}: row {name} with a max is missing")
-    if MISMATCH_CORNER not in corners or STATIC_CORNER not in corners:
-        raise SizerError(f"{path}: corners {MISMATCH_CORNER} and {STATIC_CORNER} are needed")
+    if MISMATCH_CORNER not in corners:
+        raise SizerError(f"{path}: corner {MISMATCH_CORNER} is needed")
     for name, corner in corners.items():
         missing = [key for key in ("fclk", "cload", "vcm") if key not in corner.get("params", {})]
         if "vdd" not in corner or missing:
@@ -69,9 +88,27 @@ def specification(path=LIMITS):
     return {"corners": corners, "rows": rows}
 
 
+def own_rows(path=OWN_ROWS):
+    """Limits and Vcm points of our own rows that the sizer holds."""
+    config = read_toml(path, "signoff configuration")
+    rows = {row.get("name"): row for row in config.get("spec", []) if isinstance(row, dict)}
+    for name in ("losing_output", "energy_over_vcm", "delay_over_vcm"):
+        row = rows.get(name)
+        if row is None or "max" not in row:
+            raise SizerError(f"{path}: own row {name} with a max is missing")
+        points = row.get("at", {}).get("vcm") if isinstance(row.get("at"), dict) else None
+        if not isinstance(points, list) or not points or not all(positive(value) for value in points):
+            raise SizerError(f"{path}: own row {name} needs a list of Vcm points")
+    return {name: rows[name] for name in ("losing_output", "energy_over_vcm", "delay_over_vcm")}
+
+
+def positive(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and value > 0
+
+
 def design_choices(path=DESIGN):
     design = read_toml(path, "design file")
-    for section in ("target", "margin", "reserve", "search", "wiring_ff", "calibration", "fixed", "trim"):
+    for section in ("target", "margin", "reserve", "search", "calibration", "fixed", "trim"):
         if section not in design:
             raise SizerError(f"{path}: section [{section}] is missing")
     for group, kinds in design["fixed"].items():
@@ -80,16 +117,29 @@ def design_choices(path=DESIGN):
                 check_size(group, kind, size)
             except SizeError as error:
                 raise SizerError(f"{path}: {error}") from None
-    missing = (set(GROUP_ORDER) | set(TRIM_FIXED)) - set(design["fixed"]) - {"pair", "pair_dummy"}
+    missing = set(TRIM_FIXED) - set(design["fixed"])
     if missing:
         raise SizerError(f"{path}: no fixed size for {', '.join(sorted(missing))}")
-    for share in design["margin"].values():
-        if not 0 < share <= 1:
-            raise SizerError(f"{path}: margin {share} is not a share between 0 and 1")
+    fixed_core = set(KINDS) & set(design["fixed"])
+    if fixed_core:
+        raise SizerError(f"{path}: the sizer chooses {', '.join(sorted(fixed_core))}; give a [search] range instead of a fixed size")
+    for key in ("offset_sigma", "delay", "energy", "static_current", "losing_output", "overload_recovery"):
+        share = design["margin"].get(key)
+        if not positive(share) or share > 1:
+            raise SizerError(f"{path}: margin {key} {share!r} is not a share between 0 and 1")
+    for key in ("offset_sigma_mv", "drain_drop_v"):
+        if not positive(design["target"].get(key)):
+            raise SizerError(f"{path}: [target] {key} {design['target'].get(key)!r} is not a positive number")
+    evaluations = design["search"].get("evaluations")
+    if isinstance(evaluations, bool) or not isinstance(evaluations, int) or evaluations < 1:
+        raise SizerError(f"{path}: [search] evaluations {evaluations!r} is not a whole number of at least 1")
+    try:
+        design["coordinates"] = coordinates(design["search"])
+    except SizeError as error:
+        raise SizerError(f"{path}: {error}") from None
     for key in ("lsb_mv", "systematic_mv", "precharge_v", "drain_floor_v"):
-        value = design["trim"].get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-            raise SizerError(f"{path}: [trim] {key} {value!r} is not a positive number")
+        if not positive(design["trim"].get(key)):
+            raise SizerError(f"{path}: [trim] {key} {design['trim'].get(key)!r} is not a positive number")
     if not design["trim"].get("cascode_widths"):
         raise SizerError(f"{path}: [trim] cascode_widths is missing or empty")
     ends = design["calibration"].get("over_vcm")
@@ -98,7 +148,7 @@ def design_choices(path=DESIGN):
     if not ends["vcm"] or len(ends["vcm"]) != len(ends["switch_gain_ratio"]):
         raise SizerError(f"{path}: [calibration.over_vcm] needs one switch_gain_ratio for each vcm")
     for value in ends["vcm"] + ends["switch_gain_ratio"]:
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        if not positive(value):
             raise SizerError(f"{path}: [calibration.over_vcm] value {value!r} is not a positive number")
     return design
 
@@ -113,33 +163,45 @@ def mismatch(path=PELGROM):
         raise SizerError(f"{path} is not a Pelgrom fit: {error}") from None
 
 
-# SHAPES
+# SEARCH SPACE
 
 
-def pair_shapes(area, search):
-    """Pairs of a gate area a side inside the model bins, fewest fingers first."""
-    shapes = []
-    for fingers in sorted(search["fingers"]):
-        for length in search["lengths"]:
-            width = area / fingers / length
-            if width >= MIN_WIDTH and length >= MIN_LENGTH:
-                shapes.append({"width": round(width, 3), "length": length, "fingers": fingers})
-    return shapes
+def coordinates(search):
+    """Each searched device's listed sizes, least gate area first, in the order of GROUP_ORDER."""
+    found = []
+    for group, kinds in KINDS.items():
+        ranges = search.get(group)
+        if not isinstance(ranges, dict):
+            raise SizeError(f"[search.{group}] is missing")
+        for kind in kinds:
+            where = f"[search.{group}] {kind}"
+            listed = ranges.get(kind)
+            if not isinstance(listed, dict) or any(not isinstance(listed.get(key), list) or not listed.get(key)
+                                                   for key in ("widths", "lengths", "fingers")):
+                raise SizeError(f"{where} needs lists widths, lengths and fingers")
+            options = []
+            for width, length, fingers in itertools.product(listed["widths"], listed["lengths"], listed["fingers"]):
+                size = {"width": width, "length": length, "fingers": fingers}
+                check_size(group, kind, size)
+                if size in options:
+                    raise SizeError(f"{where} lists {width} x {length} um, {fingers} fingers twice")
+                options.append(size)
+            options.sort(key=lambda size: (gate_area(size), total_width(size), size["length"]))
+            found.append(((group, kind), options))
+        extra = set(ranges) - set(kinds)
+        if extra:
+            raise SizeError(f"[search.{group}] has no device {', '.join(sorted(extra))}")
+    return found
 
 
-def candidates(search):
-    for width, length, fingers in itertools.product(search["widths"], search["lengths"], search["fingers"]):
-        yield {"width": width, "length": length, "fingers": fingers}
-
-
-def sizes_with_pair(design, pair):
-    sizes = {group: dict(kinds) for group, kinds in design["fixed"].items() if group in GROUP_ORDER}
-    sizes["pair"] = {"nfet": dict(pair)}
+def sizes_of(space, state):
+    """Sizes of crivo_core for one index into each coordinate's options."""
+    sizes = {}
+    for ((group, kind), options), index in zip(space, state):
+        sizes.setdefault(group, {})[kind] = dict(options[index])
+    pair = sizes["pair"]["nfet"]
     sizes["pair_dummy"] = {"nfet": {"width": pair["width"], "length": pair["length"], "fingers": 1}}
-    for group, kinds in sizes.items():
-        for kind, size in kinds.items():
-            check_size(group, kind, size)
-    return sizes
+    return {group: sizes[group] for group in GROUP_ORDER}
 
 
 def total_width(size):
@@ -166,6 +228,21 @@ class Corner:
             self.table, self.points = corner_tables(name, directory)
         except tables.TableError as error:
             raise SizerError(str(error)) from None
+        self.junctions = Path(directory) / junctions.JUNCTIONS.name
+
+    def junction(self, kind, area, perimeter, width):
+        """Capacitance of a drain or source junction at half VDD of reverse bias."""
+        key = ("junction", kind)
+        if key not in self.points:
+            self.points[key] = junctions.coefficients_at(self.name, kind, self.vdd / 2, self.junctions)
+        return junctions.combine({"area": area, "perimeter": perimeter, "width": width}, *self.points[key])
+
+    def currents(self, kind, size, vgs, vds, vsb):
+        """Drain current magnitude of a whole device at arrays of bias, clamped as device() clamps them."""
+        table = self.table[NFET if kind == "nfet" else PFET]
+        vgs, vds = (np.clip(np.asarray(value, float), 0.0, self.vdd) for value in (vgs, vds))
+        vsb = np.clip(np.asarray(vsb, float), 0.0, float(table.vsb[-1]))
+        return table.interpolate(size["length"], vgs, vds, vsb, names=("id",))["id"] * total_width(size)
 
     def device(self, kind, size, vgs, vds, vsb=0.0):
         """Table quantities of a whole device, magnitudes for both types."""
@@ -216,42 +293,64 @@ def gate_cap(corner, kind, size):
 
 
 def drain_cap(corner, kind, size):
-    """The table's cdd, whose finger carries a drain strip like the generator's."""
+    """The table's cdd, whose finger carries a drain strip of 0.29 um."""
     return corner.device(kind, size, corner.vdd / 2, corner.vdd / 2)["cdd"]
+
+
+def overlap_cap(corner, kind, size):
+    """The table's cdd without the junction of its own drain strip, which node_caps takes from the drawing."""
+    strip = tables.STRIP
+    per_finger = corner.junction(kind, strip * tables.WIDTH, 2 * (tables.WIDTH + strip), tables.WIDTH)
+    return drain_cap(corner, kind, size) - per_finger * total_width(size) / tables.WIDTH
 
 
 def inverter_gate(corner, sizes, group):
     return gate_cap(corner, "nfet", sizes[group]["nfet"]) + gate_cap(corner, "pfet", sizes[group]["pfet"])
 
 
-def inverter_drain(corner, sizes, group):
-    return drain_cap(corner, "nfet", sizes[group]["nfet"]) + drain_cap(corner, "pfet", sizes[group]["pfet"])
+def inverter_overlap(corner, sizes, group):
+    return overlap_cap(corner, "nfet", sizes[group]["nfet"]) + overlap_cap(corner, "pfet", sizes[group]["pfet"])
+
+
+def junction_caps(corner, strips):
+    """Junction capacitance of each net in F, from the drawn strips on it, at half VDD of reverse bias."""
+    return {net: sum(corner.junction(kind, area, perimeter, width) for kind, area, perimeter, width in found)
+            for net, found in strips.items()}
 
 
 # NODES
 
 
-def node_caps(corner, sizes, design):
-    """Capacitance of each switching net in F, one side for pre and latch."""
-    wire = {net: value * 1e-15 for net, value in design["wiring_ff"].items()}
+def node_caps(corner, sizes, layout):
+    """Capacitance of each switching net in F, one side for pre and latch.
+
+    LAYOUT gives each net's wiring and the junctions of the strips drawn on
+    it. A net drawn once a side takes the greater side.
+    """
     s = sizes
+    wire = layout["wiring"]
+    junction = junction_caps(corner, layout["strips"])
+
+    def drawn(name):
+        return max(wire[net] + junction.get(net, 0.0) for net in WIRED_NETS[name])
+
     caps = {
-        "clk_bar": inverter_gate(corner, s, "clock_drive") + inverter_drain(corner, s, "clock_in") + wire["clk_bar"],
+        "clk_bar": inverter_gate(corner, s, "clock_drive") + inverter_overlap(corner, s, "clock_in") + drawn("clk_bar"),
         "clk1": (inverter_gate(corner, s, "delay_first") + gate_cap(corner, "nfet", s["tail"]["nfet"])
                  + 2 * gate_cap(corner, "pfet", s["reset"]["pfet"]) + gate_cap(corner, "pfet", s["equaliser"]["pfet"])
-                 + inverter_drain(corner, s, "clock_drive") + wire["clk1"]),
-        "clk2_bar": inverter_gate(corner, s, "delay_second") + inverter_drain(corner, s, "delay_first") + wire["clk2_bar"],
-        "clk2": gate_cap(corner, "nfet", s["latch_tail"]["nfet"]) + inverter_drain(corner, s, "delay_second") + wire["clk2"],
-        "pre": (drain_cap(corner, "nfet", s["pair"]["nfet"]) + drain_cap(corner, "nfet", s["switch"]["nfet"])
-                + drain_cap(corner, "pfet", s["equaliser"]["pfet"]) + wire["pre"]),
-        "latch": (drain_cap(corner, "nfet", s["switch"]["nfet"]) + drain_cap(corner, "pfet", s["latch"]["pfet"])
-                  + drain_cap(corner, "nfet", s["latch"]["nfet"]) + drain_cap(corner, "pfet", s["reset"]["pfet"])
+                 + inverter_overlap(corner, s, "clock_drive") + drawn("clk1")),
+        "clk2_bar": inverter_gate(corner, s, "delay_second") + inverter_overlap(corner, s, "delay_first") + drawn("clk2_bar"),
+        "clk2": gate_cap(corner, "nfet", s["latch_tail"]["nfet"]) + inverter_overlap(corner, s, "delay_second") + drawn("clk2"),
+        "pre": (overlap_cap(corner, "nfet", s["pair"]["nfet"]) + overlap_cap(corner, "nfet", s["switch"]["nfet"])
+                + overlap_cap(corner, "pfet", s["equaliser"]["pfet"]) + drawn("pre")),
+        "latch": (overlap_cap(corner, "nfet", s["switch"]["nfet"]) + overlap_cap(corner, "pfet", s["latch"]["pfet"])
+                  + overlap_cap(corner, "nfet", s["latch"]["nfet"]) + overlap_cap(corner, "pfet", s["reset"]["pfet"])
                   + gate_cap(corner, "nfet", s["switch"]["nfet"]) + gate_cap(corner, "pfet", s["latch"]["pfet"])
-                  + gate_cap(corner, "nfet", s["latch"]["nfet"]) + inverter_gate(corner, s, "output") + wire["latch"]),
-        "tail": (2 * drain_cap(corner, "nfet", s["pair"]["nfet"]) + 2 * drain_cap(corner, "nfet", s["pair_dummy"]["nfet"])
-                 + drain_cap(corner, "nfet", s["tail"]["nfet"]) + wire["tail"]),
-        "latch_tail": 2 * drain_cap(corner, "nfet", s["latch"]["nfet"]) + drain_cap(corner, "nfet", s["latch_tail"]["nfet"]) + wire["latch_tail"],
-        "output": corner.cload + inverter_drain(corner, s, "output") + wire["output"],
+                  + gate_cap(corner, "nfet", s["latch"]["nfet"]) + inverter_gate(corner, s, "output") + drawn("latch")),
+        "tail": (2 * overlap_cap(corner, "nfet", s["pair"]["nfet"]) + 2 * overlap_cap(corner, "nfet", s["pair_dummy"]["nfet"])
+                 + overlap_cap(corner, "nfet", s["tail"]["nfet"]) + drawn("tail")),
+        "latch_tail": 2 * overlap_cap(corner, "nfet", s["latch"]["nfet"]) + overlap_cap(corner, "nfet", s["latch_tail"]["nfet"]) + drawn("latch_tail"),
+        "output": corner.cload + inverter_overlap(corner, s, "output") + drawn("output"),
     }
     # The pair's gates hold the tail through their gate to source capacitance
     caps["tail"] += 2 * corner.device("nfet", s["pair"]["nfet"], corner.vcm, 1.0)["cgs"]
@@ -271,39 +370,103 @@ def precharge(corner, sizes):
     return level
 
 
-def discharge(corner, sizes, caps, t12):
+def discharge(corner, sizes, caps, t12, vcm=None):
     """Preamp drain and latch node levels when clk2 rises.
 
     The pair empties each drain and, through its switch, the latch node above
     it, which stays one switch gate-source voltage higher.
     """
-    pair = sizes["pair"]["nfet"]
     switch = sizes["switch"]["nfet"]
+    levels, currents = pair_curve(corner, sizes, corner.vcm if vcm is None else vcm)
     start = precharge(corner, sizes)
     pre = start
     step = t12 / STEPS
     for _ in range(STEPS):
-        current = pair_current(corner, sizes, pre)
+        current = float(np.interp(pre, levels, currents))
         pre = max(pre - current * step / (caps["pre"] + caps["latch"]), 0.0)
-    current = pair_current(corner, sizes, pre)
+    current = float(np.interp(pre, levels, currents))
     latch = min(pre + switch_voltage(corner, switch, current, pre), corner.vdd)
     return {"pre": pre, "latch": latch, "precharge": start}
 
 
+# Drain levels at which the pair's current is solved, interpolated between
+PRE_STEP = 0.02
+
+
+def pair_curve(corner, sizes, vcm):
+    """Current of one side of the pair against the level of both drains, where Mt1 carries both sides.
+
+    The tail is solved by bisection at every drain level at once, and the
+    curve is kept for the corner, the two sizes and the Vcm.
+    """
+    tail_size, pair = sizes["tail"]["nfet"], sizes["pair"]["nfet"]
+    key = ("pair", vcm, tuple(sorted(tail_size.items())), tuple(sorted(pair.items())))
+    if key not in corner.points:
+        levels = np.arange(0.0, corner.vdd + PRE_STEP / 2, PRE_STEP)
+        low = np.zeros_like(levels)
+        high = np.minimum(levels, vcm)
+
+        def side(tail):
+            return corner.currents("nfet", pair, vcm - tail, levels - tail, tail)
+
+        for _ in range(20):
+            middle = (low + high) / 2
+            rising = corner.currents("nfet", tail_size, corner.vdd, middle, 0.0) - 2 * side(middle) > 0
+            high = np.where(rising, middle, high)
+            low = np.where(rising, low, middle)
+        corner.points[key] = (levels, side((low + high) / 2))
+    return corner.points[key]
+
+
 def pair_current(corner, sizes, pre):
-    """Current of one side of the pair with both drains at PRE, where Mt1 carries both sides."""
-    pair = sizes["pair"]["nfet"]
-
-    def excess(tail):
-        return corner.device("nfet", sizes["tail"]["nfet"], corner.vdd, tail)["id"] - 2 * corner.device("nfet", pair, corner.vcm - tail, pre - tail, tail)["id"]
-
-    tail = crossing(excess, 0.0, min(pre, corner.vcm), steps=20)
-    return corner.device("nfet", pair, corner.vcm - tail, pre - tail, tail)["id"]
+    """Current of one side of the pair with both drains at PRE."""
+    levels, currents = pair_curve(corner, sizes, corner.vcm)
+    return float(np.interp(pre, levels, currents))
 
 
 def switch_voltage(corner, switch, current, source):
-    """Gate-source voltage of a switch that carries a current with its gate at its drain's level."""
-    return crossing(lambda vgs: corner.device("nfet", switch, vgs, vgs, source)["id"] - current, 0.0, corner.vdd - source)
+    """Gate-source voltage of a switch that carries a current with its gate at its drain's level.
+
+    Solved on the two grid rows of source level either side of SOURCE, and
+    taken linearly between them.
+    """
+    sources, gates, currents = switch_grid(corner, switch)
+    row = min(max(int(source / GRID_STEP), 0), len(sources) - 2)
+    below, above = (first_rise(currents[index] - current, gates[index]) for index in (row, row + 1))
+    fraction = min(max((source - sources[row]) / GRID_STEP, 0.0), 1.0)
+    return below + fraction * (above - below)
+
+
+# Step of the voltage grids on which levels are solved at once
+GRID_STEP = 0.02
+
+
+def switch_grid(corner, switch):
+    """A switch's current with its gate at its drain, against source level and gate-source voltage, kept for the corner."""
+    key = ("switch", tuple(sorted(switch.items())))
+    if key not in corner.points:
+        sources = np.arange(0.0, corner.vdd + GRID_STEP / 2, GRID_STEP)
+        fractions = np.linspace(0.0, 1.0, 2 * len(sources))
+        gates = (corner.vdd - sources)[:, None] * fractions[None, :]
+        currents = corner.currents("nfet", switch, gates, gates, np.broadcast_to(sources[:, None], gates.shape))
+        corner.points[key] = (sources, gates, currents)
+    return corner.points[key]
+
+
+def first_rise(excess, levels):
+    """Where EXCESS, rising along LEVELS, first turns positive, linear between grid points.
+
+    The ends stand where it is positive throughout or nowhere, as the
+    bisection of crossing() gives.
+    """
+    above = np.flatnonzero(excess > 0)
+    if not len(above):
+        return float(levels[-1])
+    index = int(above[0])
+    if index == 0:
+        return float(levels[0])
+    low, high = excess[index - 1], excess[index]
+    return float(levels[index - 1] + (levels[index] - levels[index - 1]) * (0.0 - low) / (high - low))
 
 
 def switching_point(corner, sizes):
@@ -312,7 +475,7 @@ def switching_point(corner, sizes):
         pull_down = corner.device("nfet", sizes["output"]["nfet"], level, corner.vdd / 2)["id"]
         pull_up = corner.device("pfet", sizes["output"]["pfet"], corner.vdd - level, corner.vdd / 2)["id"]
         return pull_down - pull_up
-    return crossing(excess, 0.0, corner.vdd)
+    return crossing(excess, 0.0, corner.vdd, steps=16)
 
 
 def crossing(rising, low, high, steps=30):
@@ -368,23 +531,6 @@ def in_series(first, second):
     return 1 / (1 / first + 1 / second)
 
 
-def predict_energy(corner, sizes, caps, levels):
-    """Supply energy of one period in J, by block."""
-    vdd = corner.vdd
-    clock = vdd * vdd * (caps["clk_bar"] + caps["clk1"] + caps["clk2_bar"] + caps["clk2"])
-
-    # Both drains empty every evaluation, and the tail is lifted again in reset
-    tail_level = max(corner.vcm - corner.device("nfet", sizes["pair"]["nfet"], 1.0, 0.05, 0.75)["vth"], 0.0)
-    preamp = vdd * (2 * caps["pre"] * levels["precharge"] + caps["tail"] * tail_level)
-
-    # The losing node falls to ground, the other returns from its level at clk2
-    latch_tail_level = levels["precharge"]
-    latch = vdd * (caps["latch"] * (2 * vdd - levels["latch"]) + caps["latch_tail"] * latch_tail_level)
-
-    output = vdd * vdd * caps["output"]
-    return {"clock": clock, "preamp": preamp, "latch": latch, "output": output, "total": clock + preamp + latch + output}
-
-
 def predict_sigma(corner, sizes, fit, calibration, vcm=None, ratio=1.0):
     """Offset sigma at the mismatch corner in V, by term.
 
@@ -416,6 +562,35 @@ def sigma_over_vcm(corner, sizes, fit, calibration):
     return {vcm: predict_sigma(corner, sizes, fit, calibration, vcm, ratio) for vcm, ratio in zip(ends["vcm"], ends["switch_gain_ratio"])}
 
 
+def static_current(corner, sizes, caps, delay):
+    """Supply current STATIC_TIME after clk2, from the winner's output pfet and the devices that stay off."""
+    return settling_current(corner, sizes["output"]["pfet"], caps["output"], STATIC_TIME - delay) + leakage(corner, sizes)
+
+
+# The static_current row reads the supply 5 ns after clk2 rises
+STATIC_TIME = 5e-9
+
+
+def settling_current(corner, pfet, load, time):
+    """Current of an output pfet, its gate at ground, TIME after it has lifted its load to VDD/2.
+
+    The time to each level is the integral of C dV / I over a grid that
+    closes in on VDD geometrically, since the current falls with the pfet's
+    drain-source voltage and the level approaches VDD exponentially.
+    """
+    key = ("settling", tuple(sorted(pfet.items())))
+    if key not in corner.points:
+        gaps = corner.vdd / 2 * np.logspace(0.0, -6.0, 241)
+        corner.points[key] = (gaps, corner.currents("pfet", pfet, corner.vdd, gaps, 0.0))
+    gaps, currents = corner.points[key]
+    elapsed = np.concatenate(([0.0], np.cumsum(load * (gaps[:-1] - gaps[1:]) * (1 / currents[:-1] + 1 / currents[1:]) / 2)))
+    if time <= 0:
+        return float(currents[0])
+    if time >= elapsed[-1]:
+        return float(currents[-1])
+    return float(np.interp(time, elapsed, currents))
+
+
 def leakage(corner, sizes):
     """Supply current after a decision, from the devices that stay off across VDD."""
     vdd = corner.vdd
@@ -429,23 +604,61 @@ def leakage(corner, sizes):
     return sum(corner.device(kind, size, 0.0, vdd)["id"] for kind, size in off)
 
 
-def predict(sizes, corners, design, fit):
-    results = {"delay": {}, "t12": {}, "energy": {}, "delay_parts": {}, "energy_parts": {}, "levels": {}}
+def loser_peak(corner, sizes, latch):
+    """Losing output where its inverter settles with its input held at the latch nodes' level at clk2.
+
+    The latch nodes fall together until clk2, and the loser's node turns back
+    up from there, so this reads high for an output that does not settle.
+    """
+    def excess(level):
+        pull_down = corner.device("nfet", sizes["output"]["nfet"], latch, level)["id"]
+        pull_up = corner.device("pfet", sizes["output"]["pfet"], corner.vdd - latch, corner.vdd - level)["id"]
+        return pull_down - pull_up
+    return crossing(excess, 0.0, corner.vdd, steps=16)
+
+
+def reset_time(corner, sizes, caps, levels):
+    """Time for a reset pfet to lift an emptied latch node to VDD and its drain to the precharge level.
+
+    After an overload one side starts from ground. The pfet is taken at its
+    average current over the first half of the swing.
+    """
+    charge = caps["latch"] * corner.vdd + caps["pre"] * levels["precharge"]
+    return charge / average_current(corner, "pfet", sizes["reset"]["pfet"])
+
+
+def predict(sizes, corners, design, fit, layout, ends):
+    """Every predicted figure at every corner, at the corners' own Vcm and at each Vcm of ENDS."""
+    results = {name: {} for name in ("delay", "t12", "energy", "delay_parts", "energy_parts", "levels",
+                                     "delay_over_vcm", "energy_over_vcm", "loser_peak", "reset_time", "drain_drop", "static_current")}
     for name, corner in corners.items():
-        caps = node_caps(corner, sizes, design)
+        caps = node_caps(corner, sizes, layout)
         t12 = predict_t12(corner, sizes, caps)
-        levels = discharge(corner, sizes, caps, t12)
-        delay = predict_delay(corner, sizes, caps, levels, design["calibration"])
-        energy = predict_energy(corner, sizes, caps, levels)
         results["t12"][name] = t12
-        results["delay"][name] = delay["total"]
-        results["delay_parts"][name] = delay
-        results["energy"][name] = energy["total"]
-        results["energy_parts"][name] = energy
-        results["levels"][name] = levels
+        # Energy grows with Vcm, so the corner's own and the highest Vcm bound it
+        at_vcm = {}
+        for vcm in sorted({corner.vcm, *ends}):
+            levels = discharge(corner, sizes, caps, t12, vcm)
+            at_vcm[vcm] = {"levels": levels, "delay": predict_delay(corner, sizes, caps, levels, design["calibration"])}
+            if vcm in (corner.vcm, max(ends)):
+                at_vcm[vcm]["energy"] = energy.block_energy(corner, sizes, caps, levels, t12, vcm)
+        static = max(static_current(corner, sizes, caps, point["delay"]["total"]) for point in at_vcm.values())
+        results["static_current"][name] = static
+        own = at_vcm[corner.vcm]
+        results["delay"][name] = own["delay"]["total"]
+        results["delay_parts"][name] = own["delay"]
+        results["energy"][name] = own["energy"]["total"]
+        results["energy_parts"][name] = own["energy"]
+        results["levels"][name] = own["levels"]
+        results["delay_over_vcm"][name] = max(point["delay"]["total"] for point in at_vcm.values())
+        results["energy_over_vcm"][name] = max(point["energy"]["total"] for point in at_vcm.values() if "energy" in point)
+        # The output rises as its input falls, so the lowest latch level gives the peak
+        results["loser_peak"][name] = loser_peak(corner, sizes, min(point["levels"]["latch"] for point in at_vcm.values()))
+        results["reset_time"][name] = reset_time(corner, sizes, caps, own["levels"])
+        lowest = at_vcm[min(at_vcm)]["levels"]
+        results["drain_drop"][name] = lowest["precharge"] - lowest["pre"]
     results["sigma"] = predict_sigma(corners[MISMATCH_CORNER], sizes, fit, design["calibration"])
     results["sigma_over_vcm"] = sigma_over_vcm(corners[MISMATCH_CORNER], sizes, fit, design["calibration"])
-    results["static_current"] = leakage(corners[STATIC_CORNER], sizes)
     return results
 
 
@@ -561,19 +774,28 @@ def predict_lsb(trim, corners, pair, calibration):
 # CHOICE
 
 
-def judge(results, spec, design, dac_energy):
+def judge(results, spec, own, design, dac_energy):
     """Predicted worst of each row against its limit with our margin, as a share of the allowed figure."""
     rows = spec["rows"]
     margin = design["margin"]
-    worst_delay = worst(results["delay"])
-    tile_energy = {name: value * 1e12 + reserve_pj(spec["corners"][name], design["reserve"]) + dac_energy[name] * 1e12
-                   for name, value in results["energy"].items()}
-    worst_energy = worst(tile_energy)
+
+    def tile(energies):
+        return worst({name: value * 1e12 + reserve_pj(spec["corners"][name], design["reserve"]) + dac_energy[name] * 1e12
+                      for name, value in energies.items()})[1]
+
+    half_periods = {name: 0.5 / float(corner["params"]["fclk"]) for name, corner in spec["corners"].items()}
+    # Our own row energy_over_vcm reads the core alone
     return {
-        "offset_sigma": results["sigma"]["total"] * 1e3 / design["target"]["offset_sigma_mv"],
-        "delay": worst_delay[1] * 1e9 / (rows["delay"]["max"] * margin["delay"]),
-        "energy": worst_energy[1] / (rows["energy"]["max"] * margin["energy"]),
-        "static_current": results["static_current"] * 1e9 / (rows["static_current"]["max"] * margin["static_current"]),
+        "offset_sigma": results["sigma"]["total"] * 1e3 / (design["target"]["offset_sigma_mv"] * margin["offset_sigma"]),
+        "delay": worst(results["delay"])[1] * 1e9 / (rows["delay"]["max"] * margin["delay"]),
+        "delay_over_vcm": worst(results["delay_over_vcm"])[1] * 1e9 / (own["delay_over_vcm"]["max"] * margin["delay"]),
+        "energy": tile(results["energy"]) / (rows["energy"]["max"] * margin["energy"]),
+        "energy_over_vcm": worst(results["energy_over_vcm"])[1] * 1e12 / (own["energy_over_vcm"]["max"] * margin["energy"]),
+        "static_current": worst(results["static_current"])[1] * 1e9 / (rows["static_current"]["max"] * margin["static_current"]),
+        "losing_output": worst(results["loser_peak"])[1] / (own["losing_output"]["max"] * margin["losing_output"]),
+        "overload_recovery": worst({name: value / half_periods[name] for name, value in results["reset_time"].items()})[1]
+        / margin["overload_recovery"],
+        "drain_drop": design["target"]["drain_drop_v"] / max(least(results["drain_drop"])[1], 1e-9),
     }
 
 
@@ -590,53 +812,164 @@ def worst(values):
     return name, values[name]
 
 
-def choose(spec, design, fit, corners, dac_energy):
-    """Least energy among the pairs that meet every row, and the row that binds."""
-    tried = []
-    for pair in candidates(design["search"]["pair"]):
-        sizes = sizes_with_pair(design, pair)
-        results = predict(sizes, corners, design, fit)
-        shares = judge(results, spec, design, dac_energy)
-        tried.append((pair, sizes, results, shares))
-    meeting = [entry for entry in tried if max(entry[3].values()) <= 1.0]
-    if not meeting:
-        closest = min(tried, key=lambda entry: max(entry[3].values()))
-        raise SizerError(f"no pair meets every row; closest {closest[0]} with shares {closest[3]}")
-    meeting.sort(key=lambda entry: (worst(entry[2]["energy"])[1], gate_area(entry[0]), entry[0]["fingers"]))
-    undrawn = []
-    for entry in meeting:
-        problem = drawing_problem(entry[1])
-        if problem is None:
-            break
-        undrawn.append((entry[0], problem))
-    else:
-        raise SizerError(f"none of the {len(meeting)} pairs that meet every row can be drawn; the first refusal was {undrawn[0][1]}")
-    pair, sizes, results, shares = entry
-
-    # The binding row is the one that stops a smaller pair
-    smaller = [entry for entry in tried if gate_area(entry[0]) < gate_area(pair) and worst(entry[2]["energy"])[1] < worst(results["energy"])[1]]
-    binding = "energy"
-    if smaller:
-        blocked = {}
-        for entry in smaller:
-            for row, share in entry[3].items():
-                if share > 1.0:
-                    blocked[row] = blocked.get(row, 0) + 1
-        binding = max(blocked, key=lambda row: (blocked[row], row)) if blocked else "energy"
-    return {"pair": pair, "sizes": sizes, "results": results, "shares": shares, "binding": binding, "tried": len(tried),
-            "meeting": len(meeting), "undrawn": undrawn, "offset_limit_mv": spec["rows"]["offset_sigma"]["max"]}
+def least(values):
+    """Corner and value of the smallest figure."""
+    if not values:
+        raise SizerError("no corners to pick the least from")
+    name = min(values, key=lambda key: (values[key], key))
+    return name, values[name]
 
 
-def drawing_problem(sizes):
-    """Why our layout generator refuses these sizes, or None when it draws them."""
-    with tempfile.TemporaryDirectory() as work:
-        netlist = Path(work) / "crivo_core.spice"
-        netlist.write_text(render("crivo_core.spice.j2", sizes, "sizer candidate"))
+class Search:
+    """Coordinate-wise descent over each device's listed sizes, toward least energy with every row met.
+
+    Every design is drawn by our generator, and its wiring comes from that
+    drawing. Each design evaluated counts against the design file's budget,
+    and a search that has not settled when the budget runs out fails.
+    """
+
+    def __init__(self, spec, own, design, fit, corners, dac_energy):
+        self.spec, self.own, self.design, self.fit = spec, own, design, fit
+        self.corners, self.dac_energy = corners, dac_energy
+        self.space = design["coordinates"]
+        self.budget = design["search"]["evaluations"]
+        self.ends = sorted({min(row["at"]["vcm"]) for row in own.values()} | {max(row["at"]["vcm"]) for row in own.values()})
+        self.seen = {}
         try:
-            core.build_core(netlist)
-        except ValueError as error:
-            return str(error)
-    return None
+            self.technology = wiring.read_technology()
+        except wiring.WiringError as error:
+            raise SizerError(str(error)) from None
+
+    def evaluate(self, state):
+        if state not in self.seen:
+            if len(self.seen) >= self.budget:
+                raise SizerError(f"the search did not settle within {self.budget} evaluations")
+            sizes = sizes_of(self.space, state)
+            try:
+                layout = layout_parasitics(sizes, self.technology)
+            except DrawingRefused as error:
+                self.seen[state] = {"state": state, "sizes": sizes, "refusal": str(error)}
+                return self.seen[state]
+            results = predict(sizes, self.corners, self.design, self.fit, layout, self.ends)
+            shares = judge(results, self.spec, self.own, self.design, self.dac_energy)
+            self.seen[state] = {"state": state, "sizes": sizes, "results": results, "shares": shares, "refusal": None,
+                                "energy": worst(results["energy"])[1], "area": sum(gate_area(size) for kinds in sizes.values()
+                                                                                     for size in kinds.values())}
+        return self.seen[state]
+
+    def score(self, entry):
+        """Designs that meet every row first, by least energy at the worst corner, then the rest by their worst share."""
+        if entry["refusal"] is not None:
+            return (2, 0.0, 0.0)
+        share = max(entry["shares"].values())
+        if share <= 1.0:
+            return (0, entry["energy"], entry["area"])
+        return (1, share, entry["energy"])
+
+    def run(self):
+        # From the largest listed size of every device
+        state = tuple(len(options) - 1 for _, options in self.space)
+        sweeps = 0
+        while True:
+            sweeps += 1
+            changed = False
+            for index, (_, options) in enumerate(self.space):
+                best = state
+                for option in range(len(options)):
+                    trial = state[:index] + (option,) + state[index + 1:]
+                    if self.score(self.evaluate(trial)) < self.score(self.evaluate(best)):
+                        best = trial
+                if best != state:
+                    state, changed = best, True
+            if not changed:
+                break
+        chosen = self.evaluate(state)
+        if chosen["refusal"] is not None or max(chosen["shares"].values()) > 1.0:
+            detail = chosen["refusal"] or ", ".join(f"{row} {share:.2f}" for row, share in chosen["shares"].items())
+            raise SizerError(f"no listed design meets every row; the search settled on one with {detail}")
+        return {"entry": chosen, "sweeps": sweeps, "reasons": self.reasons(state)}
+
+    def reasons(self, state):
+        """For each device, the row that stops the next size down, and what the next sizes down and up would do."""
+        chosen = self.evaluate(state)
+        reasons = []
+        for index, ((group, kind), options) in enumerate(self.space):
+            neighbours = {}
+            for step, option in (("down", state[index] - 1), ("up", state[index] + 1)):
+                if 0 <= option < len(options):
+                    entry = self.evaluate(state[:index] + (option,) + state[index + 1:])
+                    neighbours[step] = {"size": options[option], **self.change(chosen, entry)}
+            if len(options) == 1:
+                binding = "only size listed"
+            elif "down" not in neighbours:
+                binding = "least size listed"
+            elif neighbours["down"]["refusal"]:
+                binding = "drawing"
+            elif neighbours["down"]["broken"]:
+                binding = max(neighbours["down"]["broken"], key=lambda row: (neighbours["down"]["broken"][row], row))
+            else:
+                binding = "energy"
+            reasons.append({"group": group, "kind": kind, "size": options[state[index]], "binding": binding, **neighbours})
+        return reasons
+
+    def change(self, chosen, entry):
+        if entry["refusal"] is not None:
+            return {"refusal": entry["refusal"], "energy_pj": None, "broken": {}}
+        broken = {row: share for row, share in entry["shares"].items() if share > 1.0}
+        return {"refusal": None, "energy_pj": (entry["energy"] - chosen["energy"]) * 1e12, "broken": broken}
+
+
+class DrawingRefused(Exception):
+    pass
+
+
+def draw(sizes):
+    """Our layout generator's netlist and drawing of crivo_core with these sizes."""
+    netlist = core.parse_netlist(render("crivo_core.spice.j2", sizes, "sizer candidate"), "crivo_core")
+    try:
+        return netlist, core.build(netlist)
+    except ValueError as error:
+        raise DrawingRefused(str(error)) from None
+
+
+# Nets of the drawing behind each switching net of node_caps. A net drawn
+# twice, one a side, takes the greater side.
+WIRED_NETS = {
+    "clk_bar": ("clk_bar",),
+    "clk1": ("clk1",),
+    "clk2_bar": ("clk2_bar",),
+    "clk2": ("clk2",),
+    "pre": ("pre_minus", "pre_plus"),
+    "latch": ("latch_minus", "latch_plus"),
+    "tail": ("tail",),
+    "latch_tail": ("latch_tail",),
+    "output": ("OUTP", "OUTN"),
+}
+
+
+def layout_parasitics(sizes, technology=None):
+    """Wiring in F of each net of our generator's drawing at these sizes, and the strips drawn on each net.
+
+    A strip is its device kind, junction area in um2, perimeter in um and
+    the width of its finger.
+    """
+    netlist, layout = draw(sizes)
+    try:
+        found = wiring.net_capacitance(layout, technology=technology)
+        strips = core.junctions(netlist)
+    except wiring.WiringError as error:
+        raise SizerError(f"wiring of the drawn core: {error}") from None
+    missing = sorted(net for nets in WIRED_NETS.values() for net in nets if net not in found)
+    if missing:
+        raise SizerError(f"the drawn core has no net {', '.join(missing)}")
+    on_nets = {}
+    for instances in netlist.devices.values():
+        for item in instances:
+            junction = strips["X" + item.name]
+            for net, area, perimeter in ((item.drain, junction.drain_area, junction.drain_perimeter),
+                                         (item.source, junction.source_area, junction.source_perimeter)):
+                on_nets.setdefault(net, []).append((item.kind, area, perimeter, item.width / 1000))
+    return {"wiring": found, "strips": on_nets}
 
 
 # OUTPUT
@@ -668,13 +1001,34 @@ def within(value, limit):
     return value <= limit
 
 
+def size_text(size):
+    return f"{size['fingers']} x {size['width']:g} um x {size['length']:g} um"
+
+
+def neighbour_text(neighbour):
+    if neighbour is None:
+        return "none listed"
+    text = f"{size_text(neighbour['size'])}: "
+    if neighbour["refusal"]:
+        return text + "not drawable"
+    text += f"{neighbour['energy_pj'] * 1e3:+.1f} fJ"
+    if neighbour["broken"]:
+        text += ", past " + ", ".join(f"{row} {share:.2f}" for row, share in sorted(neighbour["broken"].items()))
+    return text
+
+
 def report(choice, design):
-    results = choice["results"]
+    entry = choice["entry"]
+    results = entry["results"]
     sigma = results["sigma"]
-    lines = [f"pair {choice['pair']['fingers']} x {choice['pair']['width']:g} um x {choice['pair']['length']:g} um a side, "
-             f"{gate_area(choice['pair']):g} um2; {choice['meeting']} of {choice['tried']} pairs meet every row; binding row {choice['binding']}"]
-    for pair, problem in choice["undrawn"]:
-        lines.append(f"  passed over {pair['fingers']} x {pair['width']:g} um x {pair['length']:g} um, not drawable: {problem}")
+    lines = [f"{len(choice['reasons'])} devices searched in {choice['sweeps']} sweeps, "
+             f"{choice['evaluations']} of {design['search']['evaluations']} evaluations"]
+    lines.append("device            size                      binds               next down / next up")
+    for reason in choice["reasons"]:
+        lines.append(f"{reason['group'] + '.' + reason['kind']:17s} {size_text(reason['size']):25s} {reason['binding']:19s} "
+                     f"{neighbour_text(reason.get('down'))} / {neighbour_text(reason.get('up'))}")
+    for refusal in choice["refusals"]:
+        lines.append(f"  passed over {refusal['device']} of {size_text(refusal['size'])} and others like it, not drawable: {refusal['refusal']}")
     lines.append(f"offset sigma at {MISMATCH_CORNER}: {sigma['total'] * 1e3:.2f} mV (target {design['target']['offset_sigma_mv']:g})")
     for term, value in sigma["terms"].items():
         lines.append(f"  {term:16s} {value * 1e3:6.2f} mV")
@@ -685,15 +1039,17 @@ def report(choice, design):
         verdict = "within" if within(end["total"] * 1e3, limit) else "past"
         lines.append(f"offset sigma at Vcm {vcm:g} V: {end['total'] * 1e3:.2f} mV, {verdict} the offset row's {limit:g} mV "
                      f"(switch gain {end['switch_gain']:.2f}; {terms} mV)")
-    lines.append("corner    t12_ns  delay_ns  latch_ns  output_ns  energy_pj  clock  preamp  latch  output")
+    lines.append("corner    t12_ns  delay_ns  latch_ns  output_ns  energy_pj  clock  delay  reset  pull_up  output  worst_vcm_ns  worst_vcm_pj  loser_v  reset_ns  drop_v  static_na")
     for name in results["delay"]:
         parts = results["energy_parts"][name]
         delay = results["delay_parts"][name]
         lines.append(f"{name:8s} {results['t12'][name] * 1e9:7.3f} {results['delay'][name] * 1e9:9.3f} {delay['latch'] * 1e9:9.3f} "
-                     f"{delay['output'] * 1e9:10.3f} {results['energy'][name] * 1e12:10.3f} {parts['clock'] * 1e12:6.3f} "
-                     f"{parts['preamp'] * 1e12:7.3f} {parts['latch'] * 1e12:6.3f} {parts['output'] * 1e12:7.3f}")
-    lines.append(f"supply current 5 ns after clk2 at {STATIC_CORNER}: {results['static_current'] * 1e9:.2f} nA")
-    lines.append("share of each allowed figure: " + ", ".join(f"{row} {share:.2f}" for row, share in choice["shares"].items()))
+                     f"{delay['output'] * 1e9:10.3f} {results['energy'][name] * 1e12:10.3f} {parts['clock_buffer'] * 1e12:6.3f} "
+                     f"{parts['delay_line'] * 1e12:6.3f} {parts['reset'] * 1e12:6.3f} {parts['pull_ups'] * 1e12:8.3f} {parts['output'] * 1e12:7.3f} "
+                     f"{results['delay_over_vcm'][name] * 1e9:13.3f} {results['energy_over_vcm'][name] * 1e12:13.3f} "
+                     f"{results['loser_peak'][name]:8.3f} {results['reset_time'][name] * 1e9:9.3f} {results['drain_drop'][name]:7.3f} "
+                     f"{results['static_current'][name] * 1e9:10.2f}")
+    lines.append("share of each allowed figure: " + ", ".join(f"{row} {share:.2f}" for row, share in entry["shares"].items()))
     trim = choice["trim"]
     lines.append(f"trim DAC: reference of {trim['units']} sinks, cascode width {trim['sizes']['dac_cascode']['nfet']['width']:g} um, "
                  f"full scale {FULL_SCALE} units a half covers {trim['coverage_mv']:.2f} mV against {trim['needed_mv']:.2f} mV")
@@ -705,26 +1061,34 @@ def report(choice, design):
 
 
 def predictions(choice, design_path):
-    results = choice["results"]
+    entry = choice["entry"]
+    results = entry["results"]
     return {
         "generated_by": "crivo.sizer",
         "design": str(design_path),
-        "binding": choice["binding"],
-        "passed_over": [{"pair": pair, "refusal": problem} for pair, problem in choice["undrawn"]],
-        "shares": choice["shares"],
-        "sizes": choice["sizes"],
+        "evaluations": choice["evaluations"],
+        "sweeps": choice["sweeps"],
+        "devices": choice["reasons"],
+        "passed_over": choice["refusals"],
+        "shares": entry["shares"],
+        "sizes": entry["sizes"],
         "predictions": {
             "offset_sigma": {MISMATCH_CORNER: results["sigma"]["total"] * 1e3},
             "delay": {name: value * 1e9 for name, value in results["delay"].items()},
             "energy": {name: value * 1e12 for name, value in results["energy"].items()},
             "t12": {name: value * 1e9 for name, value in results["t12"].items()},
-            "static_current": {STATIC_CORNER: results["static_current"] * 1e9},
+            "static_current": {name: value * 1e9 for name, value in results["static_current"].items()},
+            "delay_over_vcm": {name: value * 1e9 for name, value in results["delay_over_vcm"].items()},
+            "energy_over_vcm": {name: value * 1e12 for name, value in results["energy_over_vcm"].items()},
+            "loser_peak_v": dict(results["loser_peak"]),
+            "reset_ns": {name: value * 1e9 for name, value in results["reset_time"].items()},
+            "drain_drop_v": dict(results["drain_drop"]),
         },
         "offset_terms_mv": {term: value * 1e3 for term, value in results["sigma"]["terms"].items()},
         "offset_over_vcm": {f"{vcm:g}": {"sigma_mv": end["total"] * 1e3, "switch_gain": end["switch_gain"],
                                          "terms_mv": {term: value * 1e3 for term, value in end["terms"].items()}}
                             for vcm, end in results["sigma_over_vcm"].items()},
-        "energy_parts_pj": {name: {part: value * 1e12 for part, value in parts.items()} for name, parts in results["energy_parts"].items()},
+        "energy_parts_pj": {name: {part: float(value) * 1e12 for part, value in parts.items()} for name, parts in results["energy_parts"].items()},
         "delay_parts_ns": {name: {part: value * 1e9 for part, value in parts.items() if part != "switching_point"} for name, parts in results["delay_parts"].items()},
         "trim": {
             "sizes": choice["trim"]["sizes"],
@@ -740,6 +1104,28 @@ def predictions(choice, design_path):
     }
 
 
+def choose(spec, own, design, fit, corners, dac_energy):
+    """The search's design, with the reasons for each size and the designs the generator refused."""
+    search = Search(spec, own, design, fit, corners, dac_energy)
+    choice = search.run()
+    refusals = {}
+    for entry in search.seen.values():
+        if entry["refusal"] is None:
+            continue
+        chosen = choice["entry"]["state"]
+        changed = [index for index, (old, new) in enumerate(zip(chosen, entry["state"])) if old != new]
+        (group, kind), options = search.space[changed[0]] if changed else search.space[0]
+        device = f"{group}.{kind}"
+        key = (device, entry["refusal"])
+        if key not in refusals:
+            size = options[entry["state"][changed[0]]] if changed else options[0]
+            refusals[key] = {"device": device, "size": size, "refusal": entry["refusal"]}
+    choice["refusals"] = list(refusals.values())
+    choice["evaluations"] = len(search.seen)
+    choice["offset_limit_mv"] = spec["rows"]["offset_sigma"]["max"]
+    return choice
+
+
 def load_corners(spec, directory):
     return {name: Corner(name, corner, directory) for name, corner in spec["corners"].items()}
 
@@ -748,6 +1134,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Size crivo_core from the specification, the gm/ID tables and the Pelgrom fit")
     parser.add_argument("--design", default=str(DESIGN))
     parser.add_argument("--limits", default=str(LIMITS))
+    parser.add_argument("--rows", default=str(OWN_ROWS), help="signoff configuration with our own rows")
     parser.add_argument("--tables", default=str(tables.TABLES))
     parser.add_argument("--pelgrom", default=str(PELGROM))
     parser.add_argument("--output", required=True, help="sizes of crivo_core, TOML")
@@ -757,24 +1144,26 @@ def main(argv=None):
 
     try:
         spec = specification(args.limits)
+        own = own_rows(args.rows)
         design = design_choices(args.design)
         fit = mismatch(args.pelgrom)
         corners = load_corners(spec, args.tables)
         trim = size_trim(design, corners)
-        choice = choose(spec, design, fit, corners, trim["dac_energy"])
-        trim["lsb"] = predict_lsb(trim, corners, choice["pair"], design["calibration"])
+        choice = choose(spec, own, design, fit, corners, trim["dac_energy"])
+        sizes = choice["entry"]["sizes"]
+        trim["lsb"] = predict_lsb(trim, corners, sizes["pair"]["nfet"], design["calibration"])
         trim["coverage_mv"] = FULL_SCALE * trim["lsb"][MISMATCH_CORNER]
-        trim["needed_mv"] = design["trim"]["systematic_mv"] + 3 * choice["results"]["sigma"]["total"] * 1e3
+        trim["needed_mv"] = design["trim"]["systematic_mv"] + 3 * choice["entry"]["results"]["sigma"]["total"] * 1e3
         if trim["coverage_mv"] < trim["needed_mv"]:
             raise SizerError(f"{FULL_SCALE} LSB cover {trim['coverage_mv']:.2f} mV, under the systematic offset plus three sigma, {trim['needed_mv']:.2f} mV")
         choice["trim"] = trim
-    except (SizerError, SizeError, tables.TableError) as error:
+    except (SizerError, SizeError, tables.TableError, junctions.JunctionError) as error:
         print(f"sizer: {error}", file=sys.stderr)
         return 1
 
     print(report(choice, design))
     write_files({
-        args.output: design_text(choice["sizes"], args.design),
+        args.output: design_text(sizes, args.design),
         args.trim_output: design_text(trim["sizes"], args.design, TRIM_GROUP_ORDER),
         args.predictions: json.dumps(predictions(choice, args.design), indent=1) + "\n",
     })

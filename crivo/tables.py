@@ -17,6 +17,8 @@ FORMAT = 1
 
 # One reference finger, values per um scaled from it
 WIDTH = 5.0
+# Drain and source strip of the table's device, in um
+STRIP = 0.29
 LENGTHS = (0.5, 0.75, 1.0, 1.5, 2.0, 4.0, 8.0)
 
 # Sweep segments (start, stop, step) in V, from the interpolation study
@@ -61,8 +63,8 @@ def axis(segments):
 
 
 def instance(device, length):
-    area = 0.29 * WIDTH
-    perimeter = 2 * (WIDTH + 0.29)
+    area = STRIP * WIDTH
+    perimeter = 2 * (WIDTH + STRIP)
     return (
         f"X{length_name(length)} d g 0 b sky130_fd_pr__{device} l={length} w={WIDTH} nf=1 "
         f"ad={area:.4f} as={area:.4f} pd={perimeter:.4f} ps={perimeter:.4f}"
@@ -306,8 +308,8 @@ class Table:
         self.logarithmic = np.array([name in LOGARITHMIC for name in self.quantities])
         self.linear_in_drain = np.array([name in LINEAR_IN_DRAIN for name in self.quantities])
 
-    def interpolate(self, length, vgs, vds, vsb=0.0):
-        """Every quantity at one length and at arrays of bias, multilinear in the voltages and log L."""
+    def interpolate(self, length, vgs, vds, vsb=0.0, names=None):
+        """Every quantity, or those NAMES, at one length and at arrays of bias, multilinear in the voltages and log L."""
         length_index, length_fraction = bracket(length, self.lengths, "length", "um")
         length_index = int(length_index)
         lower, upper = self.lengths[length_index], self.lengths[length_index + 1]
@@ -339,13 +341,15 @@ class Table:
         plane = [[corner for corner in range(16) if (corner >> 2) & 1 == step] for step in (0, 1)]
         values = {}
         for row, name in enumerate(self.quantities):
+            if names is not None and name not in names:
+                continue
             low, high = (blend(neighbours[corners_of_plane, row], weights[corners_of_plane], name in LOGARITHMIC)
                          for corners_of_plane in plane)
             if name in LINEAR_IN_DRAIN:
                 values[name] = (1.0 - drain_fraction) * low + drain_fraction * high
             else:
                 values[name] = blend(np.array([low, high]), np.array([1.0 - drain_fraction, drain_fraction]), name in LOGARITHMIC)
-        return derive(values)
+        return derive(values) if names is None else values
 
     def at(self, length, vgs, vds, vsb=0.0):
         """Every quantity at one bias point, the same bits as interpolate() gives for it."""

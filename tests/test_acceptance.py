@@ -190,3 +190,38 @@ def test_listed_figure_not_predicted_fails(tmp_path, capsys):
     assert code == 1
     assert printed[-2] == f"crivo:acceptance:delay is listed in {tmp_path / 'pending'} but not predicted; remove the row"
     assert printed[-1] == "acceptance: FAIL (delay listed but not predicted)"
+
+
+# A LISTING OF ONE NETLIST
+
+
+def one_netlist(schematic, layout):
+    return [f"energy,tt_27 vid=0.001,{schematic},pJ,schematic", f"energy,tt_27 vid=0.001,{layout},pJ,layout"]
+
+
+def test_netlist_listing_excuses_its_own_netlist(tmp_path, capsys):
+    pending = "crivo:acceptance:energy:schematic  the schematic holds no wiring\n"
+    code, printed = run(tmp_path, capsys, {"energy": {"tt_27": 1.8}}, one_netlist(1.2, 1.8), pending)
+    assert code == 0
+    verdicts = [line.split("  ")[-1] for line in printed if line.startswith("energy ")]
+    assert verdicts == ["pass", "listed miss"]
+    assert printed[-1] == "acceptance: pass with listed misses (energy:schematic)"
+
+
+@pytest.mark.parametrize("values", [(1.2, 1.8), (1.8, 1.2)], ids=["schematic_missed", "layout_missed"])
+def test_netlist_listing_does_not_excuse_the_other_netlist(tmp_path, capsys, values):
+    pending = "crivo:acceptance:energy:schematic  the schematic holds no wiring\n"
+    code, printed = run(tmp_path, capsys, {"energy": {"tt_27": 1.8}}, one_netlist(*values), pending)
+    if values[0] == 1.2:
+        assert code == 0 and printed[-1] == "acceptance: pass with listed misses (energy:schematic)"
+    else:
+        assert code == 1
+        assert printed[-1] == "acceptance: FAIL (1 miss, energy:schematic listed but met)"
+
+
+def test_netlist_listing_met_fails(tmp_path, capsys):
+    pending = "crivo:acceptance:energy:layout  wiring not yet in the model\n"
+    code, printed = run(tmp_path, capsys, {"energy": {"tt_27": 1.8}}, one_netlist(1.8, 1.8), pending)
+    assert code == 1
+    assert printed[-2] == f"crivo:acceptance:energy:layout is listed in {tmp_path / 'pending'} but met; remove the row"
+    assert printed[-1] == "acceptance: FAIL (energy:layout listed but met)"

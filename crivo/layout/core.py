@@ -21,6 +21,7 @@ from crivo.layout.primitives import (
     Terminal,
     bounding,
     centred,
+    chain_junctions,
     guard_ring,
     mos,
     nm,
@@ -65,8 +66,12 @@ def parse_length(text):
 
 
 def read_netlist(path, cell):
+    return parse_netlist(Path(path).read_text(), cell, path)
+
+
+def parse_netlist(text, cell, path="netlist"):
     lines = []
-    for raw in Path(path).read_text().splitlines():
+    for raw in text.splitlines():
         line = raw.split(";")[0].rstrip()
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
@@ -88,12 +93,14 @@ def read_netlist(path, cell):
             if model not in MODELS:
                 raise ValueError(f"{name}: no layout for model {model}")
             params = dict(word.split("=", 1) for word in words[6:])
+            try:
+                width, length = parse_length(params["w"]), parse_length(params["l"])
+            except (KeyError, ValueError):
+                raise ValueError(f"{name}: no width and length in {line}") from None
             instance = name[1:]
             match = re.fullmatch(r"(.+)_(\d+)", instance)
             device = match.group(1) if match else instance
-            devices.setdefault(device, []).append(
-                Instance(instance, device, MODELS[model], drain, gate, source, bulk, parse_length(params["w"]), parse_length(params["l"]))
-            )
+            devices.setdefault(device, []).append(Instance(instance, device, MODELS[model], drain, gate, source, bulk, width, length))
     if ports is None:
         raise ValueError(f"{path}: no subcircuit {cell}")
     return Netlist(cell, ports, devices)
@@ -1117,3 +1124,45 @@ def build(netlist):
 
 def build_core(netlist_path):
     return build(read_netlist(netlist_path, "crivo_core"))
+
+
+# JUNCTIONS
+
+
+@dataclass(frozen=True)
+class Junction:
+    """Drain and source junction of one instance, areas in um2 and perimeters in um."""
+
+    drain_area: float
+    drain_perimeter: float
+    source_area: float
+    source_perimeter: float
+
+
+def junctions(netlist):
+    """The junction of every instance, by its netlist name, from the strips that the placement draws.
+
+    Placement alone sets the strips, so the routing, about half of build's
+    time, is left out. A strip shared by two fingers is counted once, split
+    between them as primitives.chain_junctions says.
+    """
+    groups = [group for row in layout_groups(netlist) for group in row]
+    check_coverage(netlist, groups)
+    instances = {item.name: item for fingers in netlist.devices.values() for item in fingers}
+    result = {}
+    for placed in groups:
+        for chain in placed.chains:
+            for finger, (left, right) in zip(chain.fingers, chain_junctions(chain)):
+                item = instances[finger.name]
+                if (finger.left, finger.right) == (item.drain, item.source):
+                    drain, source = left, right
+                elif (finger.left, finger.right) == (item.source, item.drain):
+                    drain, source = right, left
+                else:
+                    raise ValueError(f"{item.name} stands between {finger.left} and {finger.right}, not its drain and source")
+                result["X" + item.name] = Junction(drain[0] / 1e6, drain[1] / 1e3, source[0] / 1e6, source[1] / 1e3)
+    return result
+
+
+def core_junctions(netlist_path):
+    return junctions(read_netlist(netlist_path, "crivo_core"))

@@ -267,6 +267,8 @@ class Chain:
     strips: list
     gates: list
     centres: list
+    fingers: list
+    strip_widths: list
 
 
 def strip_width(lengths, outer, doubled=False):
@@ -317,7 +319,7 @@ def mos(drawing, kind, fingers, x, top, wells=True, widths=None, doubled=()):
     licon = nm(rules.LICON_1)
     head_bottom = top + HEAD_GAP
     head_top = head_bottom + licon + nm(rules.LICON_8A)
-    strips, gates, centres, heads = [], [], [], []
+    strips, gates, centres, heads, strip_widths = [], [], [], [], []
     cursor = x
     if widths is not None and len(widths) != len(fingers) + 1:
         raise ValueError(f"{len(fingers)} fingers need {len(fingers) + 1} strip widths")
@@ -355,6 +357,7 @@ def mos(drawing, kind, fingers, x, top, wells=True, widths=None, doubled=()):
                 pad = centred(x, (pad.y0 + pad.y1) // 2, STUB_WIDTH, MET1_ON_MCON[1])
             drawing.rect("met1", pad)
             strips.append(Terminal(x, pad.y0, pad.y1, net))
+        strip_widths.append(strip)
         cursor += strip
 
     def draw_gate(finger):
@@ -410,7 +413,26 @@ def mos(drawing, kind, fingers, x, top, wells=True, widths=None, doubled=()):
         marker = bounding([marker, extent])
         drawing.rect("hvi", marker)
         extent = extent.union(marker)
-    return Chain(kind, diff, extent, head_top, npc, strips, gates, centres)
+    return Chain(kind, diff, extent, head_top, npc, strips, gates, centres, list(fingers), strip_widths)
+
+
+def chain_junctions(chain):
+    """Area (nm2) and perimeter (nm) of the strips on each side of each finger of a chain.
+
+    A strip between two fingers is split evenly between them, area and
+    perimeter both, as Magic's extraction splits it. The perimeter runs round
+    the whole strip, gate edges included, as the models' perMod = 1 takes pd
+    and ps.
+    """
+    height = chain.diff.height
+    count = len(chain.fingers)
+    if len(chain.strip_widths) != count + 1:
+        raise ValueError(f"{count} fingers on {len(chain.strip_widths)} strips")
+    shares = []
+    for index, width in enumerate(chain.strip_widths):
+        neighbours = 1 if index in (0, count) else 2
+        shares.append((width * height / neighbours, 2 * (width + height) / neighbours))
+    return [(shares[index], shares[index + 1]) for index in range(count)]
 
 
 # TAPS AND GUARD RINGS

@@ -1,8 +1,17 @@
-{%- import "devices.spice.j2" as devices -%}
+{%- import "devices.spice.j2" as device_macros -%}
 {#- The device macros live apart, so that a cell can take them without the
 core's sizes, and stay reachable here as core.fet and core.inverter -#}
-{%- set fet = devices.fet -%}
-{%- set inverter = devices.inverter -%}
+{#- Junctions, when crivo.netlist gives them, map instance names to the areas
+and perimeters of the strips that the layout generator draws. The DAC and the
+bias take these macros too but are not laid out yet, so their devices find no
+entry and carry no junction. -#}
+{%- set drawn = junctions if junctions is defined else none -%}
+{%- macro fet(name, kind, drain, gate, source, size) -%}
+{{ device_macros.fet(name, kind, drain, gate, source, size, drawn) }}
+{%- endmacro -%}
+{%- macro inverter(name, input, output, sizes) -%}
+{{ device_macros.inverter(name, input, output, sizes, drawn) }}
+{%- endmacro -%}
 * crivo_core, rendered by crivo.netlist from crivo/templates/crivo_core.spice.j2
 * and {{ design_name }}; edit those, not this file
 {#- The tile places these devices directly, so that the trim DAC reaches the

@@ -7,6 +7,7 @@
 {{ core.devices() }}
 
 * TRIM DAC AND BIAS
+* Not laid out yet, so their devices carry no junctions, unlike the core's
 Xdac VDD VSS pre_minus pre_plus TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IREF crivo_dac
 Xbias VSS IREF crivo_bias
 .ends crivo_tile

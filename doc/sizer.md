@@ -1,25 +1,74 @@
 # Sizer of crivo_core
 
-The sizer, `python -m crivo.sizer` (`make size`), picks the input pair of crivo_core from the specification, the gm/ID tables and the Pelgrom fit of doc/devices.md. It writes the sizes to build/sizer/crivo_core.toml and its predictions to build/sizer/crivo_core.json, and prints them as a table. The netlist is rendered from that file, the layout generator draws it, and `signoff run` judges it. design/crivo_core.toml is the committed copy of the sizer's output, and signoff's rebuilt check holds the two equal. The sizer also sizes the trim DAC and its bias (below).
+The sizer, `python -m crivo.sizer` (`make size`), sizes every device group of crivo_core from the specification, our own rows, the gm/ID tables, the junction capacitance of both devices, the Pelgrom fit of doc/devices.md and the layout that our generator draws for each design it weighs. It writes the sizes to build/sizer/crivo_core.toml and its predictions to build/sizer/crivo_core.json, and prints them as a table. The netlist is rendered from that file, the layout generator draws it, and `signoff run` judges it. design/crivo_core.toml is the committed copy of the sizer's output, and signoff's rebuilt check holds the two equal. The sizer also sizes the trim DAC and its bias (below).
 
 ## Inputs
 
 | Input | What the sizer takes from it |
 |---|---|
 | the specification | corners, VDD, fclk, cload and Vcm of each corner, and the limits of the delay, energy, static_current and offset_sigma rows |
-| build/tables | gm/ID tables of both devices at the nine corners |
+| signoff/comparator.toml | the limits and Vcm points of our own rows losing_output, energy_over_vcm and delay_over_vcm |
+| build/tables | gm/ID tables of both devices at the nine corners, and junction capacitance per area, perimeter and gate edge (doc/junctions.md) |
 | build/tables/pelgrom.json | A_VT and A_beta of both devices |
-| design/crivo_sizer.toml | our own choices: target sigma, margins, energy reserve, search ranges, wiring estimates, calibration and the fixed sizes of the other devices |
+| the kit's Magic tech file | capacitance per area, edge and sidewall of each conductor (doc/wiring.md) |
+| design/crivo_sizer.toml | our own choices: target sigma, the least drain fall, margins, energy reserve, the sizes listed for each device, the evaluation budget, calibrations, and the fixed sizes of the trim DAC, its bias and the reference |
 
-The design file holds no limit of the specification. It holds a target sigma of 4.0 mV, so that a draw of 40 samples stays clear of the 6 mV row, and so that three sigma plus the systematic offset of at most 0.5 mV (doc/comparator.md), 12.5 mV, fits in the 15 LSB of about 1.0 mV that the trim DAC will have. It also holds a share of each limit that the worst predicted corner may use (delay 0.5, energy 0.9, static current 0.5), and an energy reserve for the IREF branch, 5 uA from VDD over a clock period of the corner (0.33 pJ at 3.3 V and 50 MHz). To that the sizer adds its own prediction of the trim DAC's energy at each corner, and it judges the energy row on the sum at the corner where the sum is worst.
+The design file holds no limit of the specification and no size of the core. It holds a target sigma of 4.0 mV, so that a draw of 40 samples stays clear of the 6 mV row, and so that three sigma plus the systematic offset of at most 0.5 mV (doc/comparator.md), 12.5 mV, fits in the 15 LSB of about 1.0 mV that the trim DAC will have. It holds the share of each limit that the worst predicted corner may use, an energy reserve for the IREF branch, 5 uA from VDD over a clock period of the corner (0.33 pJ at 3.3 V and 50 MHz), and the sizes that the search may give each device. To the reserve the sizer adds its own prediction of the trim DAC's energy at each corner, and it judges the energy row on the sum at the corner where the sum is worst.
 
 ## Search and choice
 
-The sizer sizes the input pair and takes every other device from the design file. It tries four fingers a side of 3 um and every length from 0.5 to 4 um in the listed steps, 11 pairs in all. Until the change of doc/comparator.md (Offset over Vcm) it searched widths of 2.0, 2.5 and 3.0 um and four or eight fingers, 66 pairs. The study there found that the pair's width against the tail sets the offset at Vcm 3.0 V, which the sizer's model does not follow, so the design file now holds the width that the study chose. For each pair it predicts every figure at every corner and keeps the pairs whose worst corner stays within each row's allowed share. Among these it takes the pair of least energy at its worst corner. It renders that pair's netlist and runs our layout generator on it, and passes over a pair that the generator refuses, with the refusal in its report. The binding row is the row that stops the most pairs of smaller area and less energy.
+The sizer sizes 18 devices, the nfet and the pfet of each inverter and the single device of every other group. The design file lists the widths, lengths and fingers that each may take, and the sizer orders them by gate area. It starts with every device at its largest listed size and descends one device at a time. For each device in turn it evaluates every listed size with the others held, and keeps the one that scores best. A sweep over all 18 that changes nothing ends the search. Designs that meet every row score best, by least energy at the worst corner and then by least gate area, and the rest follow by their worst share.
 
-Widths under 2 um are left out on purpose. Fingers 1 um wide and 2 um long emptied the drains before clk2 at Vcm 3.0 V and kept 1 to 1.5 mV of systematic offset after extraction (doc/comparator.md).
+Each design that the search evaluates is rendered, drawn by our layout generator and given the wiring of its own drawing and the junctions of its own strips (Models, Parasitics below). A design that the generator refuses is passed over, and the report names each refusal once. Every design evaluated counts against the budget of the design file, 2000 designs. A search that has not settled when the budget runs out fails, and so does one that settles on a design that misses a row.
 
-The sizer chose four fingers of 3 um x 1.25 um a side, 15 um2 of gate, with offset_sigma binding. 8 of the 11 pairs meet every row. Before the change it chose four fingers of 2 um x 2 um. The pair of the hand-sized core, four fingers of 2 um x 1 um, predicted 5.25 mV of sigma and missed the target.
+Once settled, the sizer evaluates the next size down and up of each device with the others held, and reports what each would cost in energy at the worst corner and which rows it would break. The binding row of a device is the row whose share the next size down breaks most. A device whose next size down meets every row but costs more energy is bound by energy, and one at the least listed size by its list.
+
+| Row | Predicted figure | Share of the limit allowed |
+|---|---|---|
+| offset_sigma | sigma at tt_27 against the target of 4.0 mV (Models, Offset) | 1.0 of the target |
+| delay | clk2 to the output at VDD/2 at every corner | 0.5 |
+| delay_over_vcm | the same at Vcm 1.4, 1.65 and 3.0 V | 0.5 |
+| energy | the core's energy at every corner, plus the IREF reserve and the DAC | 0.9 |
+| energy_over_vcm | the core's energy at 1.65 and 3.0 V, which bound it, as the own row reads the core alone | 0.9 |
+| static_current | the winning output's settling current 5 ns after clk2, plus leakage | 0.25 |
+| losing_output | the losing output inverter settled at the lowest latch level at clk2 | 0.5 |
+| overload_recovery | the reset of an emptied side against the reset phase | 0.5 of the half period |
+| drain_drop | the least fall of the preamp drains by clk2 at Vcm 1.4 V, at least 0.55 V | 1.0 |
+
+The losing output and the overload recovery had no prediction before this sizer. Both are now predicted (Models), and neither is checked by a schematic run inside the sizer. The drain fall is our own floor. The referral gains of the offset model were regressed on the design of commit f1a83e0, whose drains fall 0.56 to 0.89 V at Vcm 1.4 V in the sizer's model, and the floor keeps the pair at least that far along. Without it the search shortens the delay line, whose energy it saves, to no end that the offset model sees.
+
+The tail, the pair and the switches have one listed size each, those that the study of doc/comparator.md (Offset over Vcm) chose. They set the offset at Vcm 3.0 V, which misses its row, and the offset model does not follow that offset as their shapes change. A pair of 3 um x 1.5 um fingers read 10.71 mV at 3.0 V on the schematic against 6.70 mV for 3 um x 1.25 um, where the model's fixed ratio would have put the longer pair lower. An earlier draft of this search, with the pair's lengths and five switch widths listed, gave the switches the least width and lengthened the pair to 1.75 um, and predicted 12.8 mV at Vcm 3.0 V. signoff/pending lists these three groups as crivo:sizer:vcm_devices.
+
+## The choice
+
+`make size` on the tree of this change, with the design file as committed, evaluated 142 designs in 4 sweeps. Sizes are fingers x width x length, and the costs are at the worst corner.
+
+| Device | Size | Binds | Next size down | Next size up |
+|---|---|---|---|---|
+| clock_in nfet | 1 x 0.5 um x 0.5 um | energy | 0.42 um, +0.4 fJ | 0.75 um, +4.8 fJ |
+| clock_in pfet | 1 x 0.42 um x 0.5 um | least listed | | 0.5 um, +1.1 fJ |
+| clock_drive nfet | 1 x 0.42 um x 0.5 um | least listed | | 0.5 um, +3.3 fJ |
+| clock_drive pfet | 1 x 0.5 um x 0.5 um | least listed | | 1 um, +16.4 fJ |
+| delay_first nfet | 1 x 0.42 um x 3 um | drain_drop | 2 um long, -34.8 fJ, drain_drop 1.17 | 4 um long, +38.6 fJ |
+| delay_first pfet | 1 x 1.5 um x 0.5 um | drain_drop | 1 um, -12.7 fJ, drain_drop 1.01 | none listed |
+| delay_second nfet | 1 x 1 um x 0.5 um | drain_drop | 0.5 um, -25.1 fJ, drain_drop 1.08 | none listed |
+| delay_second pfet | 1 x 0.5 um x 0.5 um | least listed | | 1 um, +42.8 fJ, drain_drop 1.12 |
+| tail | 1 x 1.5 um x 1 um | only size listed | | |
+| pair | 4 x 3 um x 1.25 um | only size listed | | |
+| switch | 1 x 1 um x 0.5 um | only size listed | | |
+| equaliser | 1 x 0.5 um x 0.5 um | least listed | | 1 um, +14.1 fJ |
+| latch nfet | 1 x 1 um x 0.5 um | drain_drop | 0.75 um, +10.5 fJ, drain_drop 1.03 | 1.5 um, +75.7 fJ, drain_drop 1.08 |
+| latch pfet | 1 x 1 um x 0.5 um | drain_drop | 0.75 um, +14.3 fJ, drain_drop 1.01 | 1.5 um, +38.5 fJ, drain_drop 1.06 |
+| reset | 1 x 1 um x 0.5 um | drain_drop | 0.5 um, -2.4 fJ, drain_drop 1.01 | none listed |
+| latch_tail | 1 x 3 um x 0.5 um | drain_drop | 2 um, -24.2 fJ, drain_drop 1.06 | none listed |
+| output nfet | 1 x 1 um x 0.5 um | least listed | | 1.5 um, +26.0 fJ, drain_drop 1.00 |
+| output pfet | 1 x 0.5 um x 0.5 um | static_current | 0.42 um, -4.6 fJ, static_current 1.04 | 1 um, +29.4 fJ |
+
+The shares of the chosen design are offset_sigma 0.99, delay 0.39, delay_over_vcm 0.39, energy 0.84, energy_over_vcm 0.87, static_current 0.20, losing_output 0.18, overload_recovery 0.13 and drain_drop 0.98.
+
+The drain floor binds most devices. It is met through t12, which the clk2 net lengthens as well as the delay line, so the search widens the latch tail, whose gate loads clk2, where a longer pull-down in the delay line would cost more. Some devices bind it through their drawing as well. A latch nfet of 0.75 um, for example, moves the latch node's routing and adds 1.1 fF to its wiring, which slows the drains' fall. Several devices gain energy with a smaller size, through slower edges and more crowbar in the next stage, and stop there with energy binding. The static current binds the output pfet, whose rise sets the supply current 5 ns after clk2.
+
+Before this change the hand-sized devices held clock_in at 0.5 and 1 um, clock_drive at 1 and 2 um, the delay line's first pull-down at 5 um long with a 1 um pull-up, the latch tail at 2 um and the output inverters at 2 and 1 um. The search kept the latch pair at 1 um.
 
 ## Trim DAC and bias
 
@@ -79,29 +128,40 @@ The sizer's switch gain at 1.65 V is 6.78, from the calibration of the earlier t
 
 The sizer does not choose on the ends. The ratio holds for the chosen pair only. In an exploratory run of ours on the schematic, with a script kept outside the repository, a pair of 3 um x 1.5 um fingers with the same tail read 10.71 mV at 3.0 V, against 6.70 mV for the chosen 3 um x 1.25 um, while a fixed ratio would predict the longer pair lower. A sizer that held the worst Vcm to its target with this model would pick longer pairs that do worse. The miss stands in signoff/pending as crivo:sizer:offset_over_vcm.
 
+### Parasitics
+
+Every switching net of node_caps takes the gate capacitance of the devices it drives from the tables, averaged over a full swing, and the overlap capacitance of the drains and sources on it, the tables' cdd less the junction of the table's own 0.29 um strip. To that it adds two figures from the design's drawing.
+
+- **Wiring.** crivo.layout.wiring gives each net's capacitance from its poly, li and metal in the drawing, with the values of the kit's Magic tech file (doc/wiring.md). It stood within 1 % of Magic's extraction on every switching net of the design of commit f1a83e0.
+- **Junctions.** Each device's drain and source junction comes from the strips that the generator places for it, at the measured capacitance per area, field edge and gate edge of the corner, at half VDD of reverse bias (doc/junctions.md).
+
+A net drawn once a side, the preamp drains, the latch nodes and the outputs, takes the greater side. Before this change the wiring came from a fixed table of one extraction at commit 28711ad, and the drains' junctions from the tables' strip.
+
 ### Delay and t12
 
 The delay is counted from clk2, as the row measures it (finding 4 of the plan review), with t12 predicted apart.
 
-- **Discharge.** From clk1 the pair empties each preamp drain together with the latch node above it. We step the pair's current from the tables over the predicted t12. At each step the tail stands where Mt1, its gate at VDD, carries the current of both sides. The latch node stands one switch gate-source voltage above its drain. Until the tail became 1.5 um x 1 um the model held the tail at 0.15 V. With the new pair that emptied the latch node before clk2 and read the delay at 0.49 to 0.55 of the extracted core's.
+- **Discharge.** From clk1 the pair empties each preamp drain together with the latch node above it. We step the pair's current from the tables over the predicted t12. At each step the tail stands where Mt1, its gate at VDD, carries the current of both sides, solved once a corner on a grid of drain levels. The latch node stands one switch gate-source voltage above its drain.
 - **Latch.** The falling latch node drops from that level to the output inverter's switching point, pulled by M7 in series with Mt2.
 - **Output.** The output pfet charges its load, 20 fF plus its drains and wiring, to VDD/2 at its average current. We add a quarter of the time that the latch node takes from the switching point to ground, since the pfet reaches full drive only there. This share is a rule of thumb that no run of ours has tested on its own.
 - **t12.** Each delay-line stage charges its output to VDD/2 at the average current of its driving device.
 
+The t12 model reads 0.31 to 0.37 of the extracted core's t12 (Other figures, below). It leaves out the gate-drain charge that slows the delay line, which the clock chain of the energy model counts, and that chain read 0.97 to 1.12 of the extracted t12 of the design of commit f1a83e0 (doc/energy.md). The sizer keeps its own t12, since the floor on the drains' fall and the offset model's calibration were taken with it. The discharge therefore leaves the latch nodes at 2.7 to 2.9 V at clk2 and Vcm 1.65 V, where the runs of doc/energy.md read 1.7 to 2.0 V.
+
 ### Energy
 
-Every switching net gets its capacitance from the tables (gate capacitance averaged over a full swing, and the drain's cdd, which includes the drain junction) plus a wiring estimate from Magic's extraction of this layout. The energy of one period is then summed by block.
-
-| Block | Charge taken from VDD |
-|---|---|
-| clock buffer and delay line | clk_bar, clk1, clk2_bar and clk2 charged to VDD (finding 10 of the plan review) |
-| preamp | both drains charged from empty to their precharge level, and the tail lifted to Vcm minus a threshold |
-| latch | the losing node charged from ground, the winning node from its level at clk2, and the latch tail |
-| outputs | one output and its load charged to VDD |
+crivo.energy gives the energy of one period by the block that draws it from VDD, the clock buffer, the delay line, the reset pfets, the latch pull-ups and the output inverters. Each block charges its nets' capacitance and adds the charge that the node capacitances miss, the gate-drain charge of devices that end in triode, the pair's channel at the end of evaluation, and crowbar in the inverters and the latch. doc/energy.md describes the terms and holds them against a run that splits the supply by block. The sizer evaluates the energy at the corner's own Vcm and at the top of the energy_over_vcm row's, 3.0 V, since the energy grows with Vcm.
 
 ### Static current
 
-The supply current after a decision is the sum of the off currents of the devices that stand across VDD at ff_125: a switch, a latch nfet, a latch pfet and one device of each output inverter. It is reported, not held to a row.
+The static_current row reads the supply 5 ns after clk2 rises. On a trial design of this search, with the output pfet at 0.42 um, the row read 152.6 nA at ss_125 and Vcm 1.4 V on the extracted core, and a run of the bench with each pfet's current printed showed the winning output's pfet still lifting its output then, 33.6 nA of 37.4 nA on the schematic. The sizer predicts that current. From the delay, when the output crosses VDD/2, the output pfet with its gate at ground carries the output on towards VDD, and the time to each level is the integral of C dV / I. The current 5 ns after clk2, at the worst Vcm of the delay, adds to the off current of a switch, a latch nfet, a latch pfet and one device of each output inverter.
+
+The prediction read 54.9 nA for that trial design, 0.36 of the extracted 152.6 nA. For the design of commit f1a83e0 it reads 0.52 nA at ss_125 against 39 nA in the bench's first comparison on that design's extraction, where the clock buffer's pfet carried 22.5 nA and the delay line's 7.4 nA 5 ns after clk2, a tail that the model leaves out. The margin of a quarter of the row allows for both.
+
+### Losing output and overload recovery
+
+- **Losing output.** Both latch nodes fall together until clk2, and the loser's turns back up from there. The sizer takes the output inverter's settled output with its input held at the lowest latch level at clk2 over Vcm 1.4 to 3.0 V. An output that does not settle reads lower than this, so it bounds the peak from above for a given latch level. The latch level itself reads high (Delay and t12), so the margin is half the row.
+- **Overload recovery.** After an overload one side's latch node and drain start the reset from ground. The sizer takes the time for its reset pfet, at its average current over the first half of the swing, to lift the latch node to VDD and the drain to the precharge level, and holds it to half the reset phase. The equaliser, which the fault no_equaliser shows the row rests on, is not in this model, so its listed widths start at 0.5 um, the width with which the row passed before this change.
 
 ## Acceptance
 
