@@ -3,7 +3,6 @@ import itertools
 import json
 import math
 import sys
-import tempfile
 import tomllib
 from pathlib import Path
 
@@ -11,7 +10,7 @@ import numpy as np
 
 from crivo import energy, junctions, spice, tables
 from crivo.layout import core, wiring
-from crivo.netlist import MIN_LENGTH, MIN_WIDTH, SizeError, check_size, render
+from crivo.netlist import SizeError, check_size, render
 
 DESIGN = Path("design/crivo_sizer.toml")
 LIMITS = Path("signoff/comparator.limits.toml")
@@ -416,12 +415,6 @@ def pair_curve(corner, sizes, vcm):
             low = np.where(rising, low, middle)
         corner.points[key] = (levels, side((low + high) / 2))
     return corner.points[key]
-
-
-def pair_current(corner, sizes, pre):
-    """Current of one side of the pair with both drains at PRE."""
-    levels, currents = pair_curve(corner, sizes, corner.vcm)
-    return float(np.interp(pre, levels, currents))
 
 
 def switch_voltage(corner, switch, current, source):

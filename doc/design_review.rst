@@ -64,12 +64,12 @@ Findings of the plan review
      - note
      - The clock buffer and delay line are about half of the energy per comparison.
      - In the sizer's energy model.
-     - The sizer's energy model charges every clock net, the delay line included, at VDD squared, and prints the clock share apart (doc/sizer.md). ``make acceptance`` compares the model with the energy row on both netlists.
+     - The sizer's energy model charges every clock net, the delay line included, with its gate-drain charge and the crowbar of each stage, and prints the clock buffer and the delay line apart (doc/sizer.md, doc/energy.md). A run that splits the supply by block put them at 0.33 and 0.21 pJ of 1.68 pJ on the extracted core of commit 5c2f030 at tt_27, after the sizer halved the clock buffer's share. ``make acceptance`` compares the model with the energy row on both netlists.
    * - 11
      - high
      - The hand-sized core drew 1.9 pJ, not the 0.55 to 0.62 pJ given to the reviewers, and the whole tile would pass 3 pJ.
      - Energy is the binding row, and the pair takes its area in length.
-     - Partly. The sizer searches widths and lengths of the pair and takes the least energy that meets every row. Its energy model charges the pair's gate to source capacitance on the tail, so area costs energy in either direction, and the drains' capacitance grows with width alone. It chose fingers of 2 um x 2 um, the narrowest width that we allow (doc/sizer.md). The binding row is offset_sigma, not energy. The row tile_energy of our configuration measures the tile's schematic with the DAC and the IREF share, and the sizer adds its prediction of the DAC's energy to its reserve (doc/trim.md). The crossing runs found that energy grows with Vcm, by 0.53 to 0.57 pJ from 1.65 to 3.0 V on the extracted core (doc/crossings.md). The rows energy_over_vcm on the extracted core and tile_energy on the tile's schematic now hold every Vcm. At 3.0 V the extracted core reads up to 2.76 pJ and the tile's schematic 2.43 pJ, which puts the extracted tile near 3.3 pJ there. The extracted tile waits for the layout (crivo:review:11, crivo:energy_with_dac).
+     - Partly. The sizer now sizes every device for least energy that meets every row, but holds the pair at the fingers of 3 um x 1.25 um that the offset at Vcm 3.0 V chose (doc/sizer.md, crivo:sizer:vcm_devices). Its energy model charges the pair's channel on the tail, so area costs energy in either direction. The offset target binds the pair's area, and the floor on the drains' fall binds most other devices. The row tile_energy of our configuration measures the tile's schematic with the DAC and the IREF share, and the sizer adds its prediction of the DAC's energy to its reserve (doc/trim.md). The crossing runs found that energy grows with Vcm, by 0.53 to 0.57 pJ from 1.65 to 3.0 V on the extracted core (doc/crossings.md). The rows energy_over_vcm on the extracted core and tile_energy on the tile's schematic now hold every Vcm. On the design of commit 5c2f030 the extracted core reads up to 2.28 pJ at 3.0 V and the tile's schematic 2.33 pJ, which puts the extracted tile near 2.8 pJ there, against about 3.2 pJ on the design of commit db2e1f2. The extracted tile waits for the layout (crivo:review:11, crivo:energy_with_dac).
 
 Cases from a second review of the plan
 --------------------------------------

@@ -690,7 +690,8 @@ def test_discharge_tail_carries_both_sides(corners):
     for name in ("tt_27", "ss_125", "ff_m40"):
         corner = corners[name]
         for pre in (2.2, 1.0, 0.5):
-            side = sizer.pair_current(corner, sizes, pre)
+            levels, currents = sizer.pair_curve(corner, sizes, corner.vcm)
+            side = float(sizer.np.interp(pre, levels, currents))
             # A side's current falls as the tail rises
             tail = sizer.crossing(lambda level: side - corner.device("nfet", sizes["pair"]["nfet"], corner.vcm - level, pre - level, level)["id"], 0.0, pre)
             mt1 = corner.device("nfet", sizes["tail"]["nfet"], corner.vdd, tail)["id"]

@@ -19,7 +19,7 @@ crivo_core is the comparator of the Crivo tile without its trim DAC and bias. It
 | Mt2 | latch tail | latch_tail | clk2 | VSS |
 | Mop, Mon | output inverters | OUTP, OUTN | latch_minus, latch_plus | supplies |
 
-The netlist is rendered from crivo/templates/crivo_core.spice.j2 with the sizes that the sizer writes (doc/sizer.md). design/crivo_core.toml is the committed copy of them. The sizer chooses the input pair, four fingers of 3 um x 1.25 um a side, and takes every other size from design/crivo_sizer.toml, where they stand as they were picked by hand. Mt1 is 1.5 um x 1 um, so that it limits the pair's current at high Vcm, and the delay line's pull-down is 5 um long (Offset over Vcm, below). A device of several fingers is that many repeated instances.
+The netlist is rendered from crivo/templates/crivo_core.spice.j2 with the sizes that the sizer writes (doc/sizer.md), and every device carries the junction areas and perimeters of the strips that the layout generator draws for it (doc/junctions.md). design/crivo_core.toml is the committed copy of the sizes. The sizer chooses every device for least energy from the sizes that design/crivo_sizer.toml lists, and the list holds the tail, the pair and the switches at the sizes of the study below (Offset over Vcm). The pair is four fingers of 3 um x 1.25 um a side, and Mt1 is 1.5 um x 1 um, so that it limits the pair's current at high Vcm. A device of several fingers is that many repeated instances.
 
 ## Operation
 
@@ -54,27 +54,29 @@ Offset is the differential input at which the decisions change, positive when IN
 
 - **Drain memory.** After a large input, one preamp drain is emptied and the other is not. The NMOS switches recharge both only towards VDD minus a threshold, where they stop conducting, so the difference would survive the reset. Meq removes it. The recovery bench (benches/recovery.sp) checks a 1 mV input of each sign right after 1.5 V of the other sign, at four Vcm values.
 - **Losing output.** With a small input both latch nodes dip together before they split. The output inverters have a strong pull-down and a weak pull-up, which puts their switching point below that dip, so the losing output stays low. The decision bench, run as the bench losing, reports the losing output's peak at four Vcm values.
-- **Systematic offset over Vcm.** The drawn core has no mismatch, yet its extracted parasitics are not perfectly alike on the two sides, and any such difference shows up as offset when the preamp gain at clk2 is low. That happens at both ends of the Vcm range. At Vcm 3.0 V a pair of 1 um x 2 um fingers emptied its drains before clk2, and at Vcm 1.4 V after a large input the tail starts high and the pair turns on late. Wide fingers and the 4 um pull-down in the delay line kept the extracted offset within 0.5 mV at every corner and Vcm on the design of commit 7231873 (figures below). We have not run the staircase on the present design, whose fingers are 3 um x 1.25 um and whose pull-down is 5 um long. The hand-sized pair had four fingers of 2 um x 1 um a side. Long gates take a row of poly contacts over their length. On the 1 um x 2 um fingers that cut the extracted gate resistance from about 230 ohm to about 80 ohm a finger, and the 2 um x 1 um fingers have about 125 ohm. The figures for the 1 um x 2 um fingers came from an earlier form of the offset staircase, kept outside the project, on the extracted core at tt and 125 C and at ff and -40 C.
+- **Systematic offset over Vcm.** The drawn core has no mismatch, yet its extracted parasitics are not perfectly alike on the two sides, and any such difference shows up as offset when the preamp gain at clk2 is low. That happens at both ends of the Vcm range. At Vcm 3.0 V a pair of 1 um x 2 um fingers emptied its drains before clk2, and at Vcm 1.4 V after a large input the tail starts high and the pair turns on late. Wide fingers and the 4 um pull-down in the delay line kept the extracted offset within 0.5 mV at every corner and Vcm on the design of commit 7231873 (figures below). We have not run the staircase on the present design, whose fingers are 3 um x 1.25 um and whose pull-down is 3 um long, the sizer's choice, with a t12 of 1.31 ns at tt_27 on the extracted core against 1.24 ns on the design of commit db2e1f2. The hand-sized pair had four fingers of 2 um x 1 um a side. Long gates take a row of poly contacts over their length. On the 1 um x 2 um fingers that cut the extracted gate resistance from about 230 ohm to about 80 ohm a finger, and the 2 um x 1 um fingers have about 125 ohm. The figures for the 1 um x 2 um fingers came from an earlier form of the offset staircase, kept outside the project, on the extracted core at tt and 125 C and at ff and -40 C.
 - **Large inputs.** The static bench measures the supply current after 1 mV and after 0.5 V of each sign. A switch that fails to open leaves a path only when its side wins, and only a large input makes it win.
 
 ## Figures
 
-All figures are on the extracted crivo_core with the sizer's pair of four 3 um x 1.25 um fingers a side, from `signoff run signoff/comparator.toml` on the design of commit db2e1f2. Each row is the worst over the nine corners and, where the row names them, over Vcm 1.4, 1.65, 2.2 and 3.0 V. The figures before the change to the tail, the pair and the delay line are those of the same rows at commit 46fcfa6.
+All figures are on the extracted crivo_core, from `signoff run signoff/comparator.toml` on the design of commit 5c2f030, where the sizer first chose every device. Each row is the worst over the nine corners and, where the row names them, over Vcm 1.4, 1.65, 2.2 and 3.0 V. The figures before are those of the same rows on the design of commit db2e1f2, whose devices other than the pair were sized by hand.
 
 | Row | Limit | Worst | Where | Before |
 |---|---|---|---|---|
-| delay | at most 4 ns | 0.644 ns | ss_125 | 0.776 ns |
-| offset_sigma | at most 6 mV | 3.36 mV | tt_27, 40 samples | 4.73 mV |
-| offset_over_vcm (own) | at most 6 mV | 10.84 mV, missed | tt_27, Vcm 3.0 V, 40 samples | 12.40 mV |
-| energy, core alone | at most 3 pJ | 2.190 pJ | ff_125 | 2.192 pJ |
-| energy_over_vcm (own) | at most 3 pJ | 2.639 pJ | ff_125, Vcm 3.0 V | 2.76 pJ |
-| delay_over_vcm (own) | at most 4 ns | 0.826 ns | ss_125, Vcm 1.4 V | |
-| static_current | at most 100 nA | 41.9 nA | ss_125, Vcm 1.4 V | 6.25 nA |
-| tile_area (stretch), core alone | at most 10000 um2 | 681 um2 | 35.80 um x 19.02 um | 716 um2 |
-| losing_output (own) | at most 0.5 V | 0.132 V | ff_125, Vcm 1.4 V | 0.181 V |
+| delay | at most 4 ns | 0.882 ns | ss_125 | 0.644 ns |
+| offset_sigma | at most 6 mV | 4.55 mV | tt_27, 40 samples | 3.36 mV |
+| offset_over_vcm (own) | at most 6 mV | 10.24 mV, missed | tt_27, Vcm 3.0 V, 40 samples | 10.84 mV |
+| energy, core alone | at most 3 pJ | 1.858 pJ | ff_125 | 2.190 pJ |
+| energy_over_vcm (own) | at most 3 pJ | 2.278 pJ | ff_125, Vcm 3.0 V | 2.639 pJ |
+| delay_over_vcm (own) | at most 4 ns | 1.035 ns | ss_125, Vcm 1.4 V | 0.826 ns |
+| static_current | at most 100 nA | 31.5 nA | ss_125, Vcm 1.4 V | 41.9 nA |
+| tile_area (stretch), core alone | at most 10000 um2 | 660 um2 | 33.80 um x 19.52 um | 681 um2 |
+| losing_output (own) | at most 0.5 V | 0.117 V | ff_125, Vcm 1.4 V | 0.132 V |
 | overload_recovery (own) | both right | both right everywhere | | |
 
-The row losing_output held the losing output below VDD/2 until this change. The new design dips its latch nodes less before they split, and the planted fault plain_output_inverters then peaked at 1.22 V, under VDD/2, so the row no longer caught it. A pulse on the losing output turns on the pull-downs of the logic it drives once it passes their threshold, 0.67 V for a 5 V nfet of 0.5 um at ff_125 in our tables. We therefore hold the row at 0.5 V, which the design meets with 0.132 V and the fault misses with 1.22 V.
+The sizer traded delay for energy. The core draws 15 % less at ff_125 and is 37 % slower, well inside the delay row. doc/sizer.md (Acceptance) discusses the rise of the extracted sigma, which the schematic does not show.
+
+The row losing_output held the losing output below VDD/2 until this change. The new design dips its latch nodes less before they split, and the planted fault plain_output_inverters then peaked at 1.22 V, under VDD/2, so the row no longer caught it. A pulse on the losing output turns on the pull-downs of the logic it drives once it passes their threshold, 0.67 V for a 5 V nfet of 0.5 um at ff_125 in our tables. We therefore hold the row at 0.5 V, which the design of commit db2e1f2 met with 0.132 V and the fault missed with 1.22 V.
 
 The 40 offsets at Vcm 1.65 V lay between -5.9 and +7.5 mV. The offset bench (benches/offset.sp) bisects the input ten times over +-102.4 mV on the comparator's own decisions and prints the middle of the last 0.2 mV interval, or the window's edge for an offset outside the window. The search runs as the converter runs it, in one transient. The first period only settles the drains from the operating point, and each comparison takes the period after it. The transient stops a quarter period into each reset phase, where the bench sets the next input, and goes on. We checked its sense and scale once against a second simulation, a 3 mV source in series with INP on one mismatch sample of the schematic, which moved the printed offset from -7.1 to -10.1 mV (tests/test_offset_bench.py).
 

@@ -41,7 +41,7 @@ The tail, the pair and the switches have one listed size each, those that the st
 
 ## The choice
 
-`make size` on the tree of this change, with the design file as committed, evaluated 142 designs in 4 sweeps. Sizes are fingers x width x length, and the costs are at the worst corner.
+`make size` on the tree of commit 5c2f030 evaluated 142 designs in 4 sweeps. Sizes are fingers x width x length, and the costs are at the worst corner.
 
 | Device | Size | Binds | Next size down | Next size up |
 |---|---|---|---|---|
@@ -146,7 +146,7 @@ The delay is counted from clk2, as the row measures it (finding 4 of the plan re
 - **Output.** The output pfet charges its load, 20 fF plus its drains and wiring, to VDD/2 at its average current. We add a quarter of the time that the latch node takes from the switching point to ground, since the pfet reaches full drive only there. This share is a rule of thumb that no run of ours has tested on its own.
 - **t12.** Each delay-line stage charges its output to VDD/2 at the average current of its driving device.
 
-The t12 model reads 0.31 to 0.37 of the extracted core's t12 (Other figures, below). It leaves out the gate-drain charge that slows the delay line, which the clock chain of the energy model counts, and that chain read 0.97 to 1.12 of the extracted t12 of the design of commit f1a83e0 (doc/energy.md). The sizer keeps its own t12, since the floor on the drains' fall and the offset model's calibration were taken with it. The discharge therefore leaves the latch nodes at 2.7 to 2.9 V at clk2 and Vcm 1.65 V, where the runs of doc/energy.md read 1.7 to 2.0 V.
+The t12 model reads 0.31 to 0.37 of the extracted core's t12 (Other figures, below). It leaves out the gate-drain charge that slows the delay line, which the clock chain of the energy model counts, and that chain read 0.97 to 1.12 of the extracted t12 of the design of commit f1a83e0 (doc/energy.md). The sizer keeps its own t12, since the floor on the drains' fall and the offset model's calibration were taken with it. The discharge therefore leaves the latch nodes at 2.7 to 2.9 V at clk2 and Vcm 1.65 V, where the runs of doc/energy.md read 1.7 to 2.0 V. In a check of ours outside the repository on the design of commit 5c2f030, the chain's t12 read 0.84 to 1.03 of the extracted t12 at the nine corners, but the discharge fed with it left the latch nodes at 0.9 to 1.1 V, and the delay then read 0.70 to 0.72 of the extracted delay. The discharge needs work of its own before the sizer can take the chain's t12.
 
 ### Energy
 
@@ -165,58 +165,90 @@ The prediction read 54.9 nA for that trial design, 0.36 of the extracted 152.6 n
 
 ## Acceptance
 
-`make acceptance` runs the decision and offset benches on the schematic (`signoff sim --schematic`) and compares the sizer's predictions with them and with the extracted figures of the last `signoff run`. A prediction passes within 35 % of the simulated value. Where a bench prints a figure for each input sign, the greater is taken, as the row does. A figure that misses is a failure unless signoff/pending lists it as crivo:acceptance:FIGURE, and a listed figure that no longer misses is a failure too.
+`make acceptance` runs the decision and offset benches on the schematic (`signoff sim --schematic`) and compares the sizer's predictions with them and with the extracted figures of the last `signoff run`. A prediction passes within 35 % of the simulated value. Where a bench prints a figure for each input sign, the greater is taken, as the row does. A figure that misses is a failure unless signoff/pending lists it, as crivo:acceptance:FIGURE for both netlists or crivo:acceptance:FIGURE:NETLIST for one, and a listed key under which nothing misses is a failure too.
 
-The figures below come from `signoff run signoff/comparator.toml` and `make acceptance` on the design of commit db2e1f2, with the discharge model that solves the tail, at the corners' own Vcm of 1.65 V. Each ratio is predicted over simulated.
+The figures below come from `signoff run signoff/comparator.toml` and `make acceptance` on the design of commit 5c2f030, at the corners' own Vcm of 1.65 V. Each ratio is predicted over simulated.
 
 | Figure at tt_27 | Predicted | Schematic | Extracted |
 |---|---|---|---|
-| offset sigma, 40 samples (mV) | 3.94 | 3.42 (1.15) | 3.36 (1.17) |
+| offset sigma, 40 samples (mV) | 3.94 | 3.38 (1.17) | 4.55 (0.87) |
 
 | Corner | Delay predicted (ns) | Schematic | Extracted | Energy predicted (pJ) | Schematic | Extracted |
 |---|---|---|---|---|---|---|
-| tt_27 | 0.446 | 0.444 (1.00) | 0.554 (0.81) | 1.32 | 1.29 (1.03) | 1.95 (0.68) |
-| tt_m40 | 0.395 | 0.393 (1.01) | 0.505 (0.78) | 1.29 | 1.22 (1.06) | 1.85 (0.70) |
-| tt_125 | 0.525 | 0.525 (1.00) | 0.630 (0.83) | 1.37 | 1.40 (0.98) | 2.12 (0.65) |
-| ss_m40 | 0.420 | 0.421 (1.00) | 0.526 (0.80) | 1.28 | 1.17 (1.09) | 1.80 (0.71) |
-| ss_27 | 0.475 | 0.472 (1.01) | 0.575 (0.83) | 1.31 | 1.24 (1.06) | 1.90 (0.69) |
-| ss_125 | 0.560 | 0.553 (1.01) | 0.644 (0.87) | 1.36 | 1.34 (1.01) | 2.06 (0.66) |
-| ff_m40 | 0.372 | 0.368 (1.01) | 0.479 (0.78) | 1.30 | 1.27 (1.02) | 1.90 (0.68) |
-| ff_27 | 0.418 | 0.416 (1.00) | 0.528 (0.79) | 1.33 | 1.34 (0.99) | 2.01 (0.66) |
-| ff_125 | 0.492 | 0.494 (0.99) | 0.606 (0.81) | 1.38 | 1.47 (0.94) | 2.19 (0.63) |
+| tt_27 | 0.628 | 0.586 (1.07) | 0.711 (0.88) | 1.64 | 1.22 (1.34) | 1.69 (0.97) |
+| tt_m40 | 0.557 | 0.516 (1.08) | 0.633 (0.88) | 1.60 | 1.17 (1.37) | 1.61 (0.99) |
+| tt_125 | 0.728 | 0.676 (1.08) | 0.811 (0.90) | 1.73 | 1.31 (1.32) | 1.81 (0.96) |
+| ss_m40 | 0.597 | 0.573 (1.04) | 0.695 (0.86) | 1.57 | 1.14 (1.37) | 1.58 (0.99) |
+| ss_27 | 0.674 | 0.652 (1.03) | 0.778 (0.87) | 1.62 | 1.19 (1.36) | 1.65 (0.98) |
+| ss_125 | 0.781 | 0.749 (1.04) | 0.882 (0.89) | 1.70 | 1.27 (1.33) | 1.76 (0.97) |
+| ff_m40 | 0.520 | 0.462 (1.13) | 0.578 (0.90) | 1.61 | 1.19 (1.35) | 1.65 (0.98) |
+| ff_27 | 0.586 | 0.525 (1.12) | 0.649 (0.90) | 1.67 | 1.25 (1.34) | 1.73 (0.96) |
+| ff_125 | 0.679 | 0.608 (1.12) | 0.741 (0.92) | 1.76 | 1.34 (1.31) | 1.86 (0.95) |
 
-Sigma and delay pass on both netlists at every corner. Energy passes on the schematic and misses on the extracted core at tt_125 and ff_125, listed as crivo:acceptance:energy. The model reads 0.63 to 0.71 of the extracted energy. On the design of commit 7231873, with the tail held at 0.15 V, it read 0.61 to 0.68, and we found then that the schematic draws about 0.4 pJ of current that the model does not count, while the extraction adds more than the model's wiring. We have not measured where the missing charge goes. The wiring estimates come from Magic's extraction of the core's layout at commit 28711ad, with a pair of 2 um x 2 um fingers.
+Sigma, delay and energy pass on the extracted core at every corner, and crivo:acceptance:energy, which the earlier model's 0.63 to 0.71 of the extracted energy had kept in signoff/pending, is gone. The sizer predicts the drawn core, wiring and junctions included, so against the schematic, which holds neither wiring nor, before this change, junctions, its energy reads 1.31 to 1.37, past 35 % at four corners. signoff/pending lists that as crivo:acceptance:energy:schematic.
 
-The extracted sigma on the row's 40 seeds is 3.36 mV against 3.94 mV predicted and 3.42 mV on the schematic. Three times 3.36 mV plus 0.5 mV of systematic offset is 10.6 mV. The systematic offset of 0.5 mV was measured on the earlier design (doc/comparator.md).
+On the design of commit db2e1f2 the ratios on the extracted core were 1.17 for sigma, 0.78 to 0.87 for delay and 0.63 to 0.71 for energy.
+
+The extracted sigma rose from 3.36 to 4.55 mV while the schematic's stayed at 3.38 mV. The offsets of the two netlists come from different random values, since the extraction names its devices by position and each new layout draws afresh, so each figure carries some 11 % of sampling error, and the difference is about twice their combined error. We have not run more samples to tell a change of the layout from the draw. Three times 4.55 mV plus 0.5 mV of systematic offset is 14.2 mV, against 16.3 mV that 15 LSB of 1.088 mV cover in the sizer's prediction. The trim transfer curve was not rerun on this design (signoff/pending, crivo:trim:transfer_new_pair).
+
+## Energy by block before and after
+
+char/energy_split.py (`make energy-split`, doc/energy.md) splits the supply charge of one comparison by the block that draws it. Before is the design of commit f1a83e0, whose runs doc/energy.md records, and whose schematic then held no junctions. After is the design of commit 5c2f030, its schematic with junctions as `python3 -m crivo.netlist` renders it and its extraction from the signoff run named under Acceptance, run with `python3 char/energy_split.py --schematic ... --extracted ... --jobs 4` on copies of the two netlists. The model after is crivo.energy as the sizer calls it, with the sizer's t12 and latch level and each netlist's own capacitances, so that on the schematic it takes the junctions and no wiring.
+
+Schematic, before / after / model after, in pJ:
+
+| Block | tt_27, 1.65 V | tt_27, 3.0 V | ff_125, 1.65 V | ff_125, 3.0 V |
+|---|---|---|---|---|
+| clock buffer | 0.259 / 0.192 / 0.191 | 0.260 / 0.194 / 0.197 | 0.272 / 0.200 / 0.195 | 0.273 / 0.201 / 0.201 |
+| delay line | 0.112 / 0.137 / 0.161 | 0.112 / 0.137 / 0.162 | 0.138 / 0.153 / 0.179 | 0.138 / 0.152 / 0.179 |
+| reset | 0.513 / 0.553 / 0.562 | 0.893 / 0.953 / 1.029 | 0.568 / 0.599 / 0.622 | 0.950 / 0.998 / 1.108 |
+| pull-ups | 0.110 / 0.086 / 0.053 | 0.096 / 0.073 / 0.076 | 0.143 / 0.114 / 0.057 | 0.130 / 0.100 / 0.087 |
+| outputs | 0.292 / 0.253 / 0.243 | 0.322 / 0.265 / 0.254 | 0.344 / 0.274 / 0.246 | 0.394 / 0.298 / 0.264 |
+| total | 1.286 / 1.221 / 1.210 | 1.683 / 1.621 / 1.717 | 1.465 / 1.340 / 1.298 | 1.886 / 1.749 / 1.839 |
+
+Extracted, before / after / model after, in pJ:
+
+| Block | tt_27, 1.65 V | tt_27, 3.0 V | ff_125, 1.65 V | ff_125, 3.0 V |
+|---|---|---|---|---|
+| clock buffer | 0.428 / 0.326 / 0.299 | 0.430 / 0.328 / 0.305 | 0.440 / 0.334 / 0.304 | 0.442 / 0.336 / 0.310 |
+| delay line | 0.212 / 0.211 / 0.219 | 0.212 / 0.211 / 0.219 | 0.248 / 0.236 / 0.242 | 0.248 / 0.235 / 0.242 |
+| reset | 0.747 / 0.695 / 0.776 | 1.168 / 1.118 / 1.276 | 0.801 / 0.750 / 0.853 | 1.223 / 1.173 / 1.375 |
+| pull-ups | 0.186 / 0.161 / 0.088 | 0.163 / 0.133 / 0.116 | 0.236 / 0.207 / 0.095 | 0.212 / 0.176 / 0.132 |
+| outputs | 0.372 / 0.290 / 0.258 | 0.409 / 0.301 / 0.271 | 0.456 / 0.329 / 0.263 | 0.514 / 0.351 / 0.287 |
+| total | 1.944 / 1.684 / 1.640 | 2.382 / 2.090 / 2.188 | 2.182 / 1.855 / 1.756 | 2.639 / 2.270 / 2.345 |
+
+The smaller clock buffer saves about 0.10 pJ on the extracted core and the smaller output inverters 0.08 to 0.16 pJ, while the delay line's wider pull-up and the latch tail's larger gate on clk2 hold the delay line where it was. The reset block falls by about 0.05 pJ, likely with the smaller gates of the output inverters on the latch nodes. On the extracted core the model reads 0.95 to 1.05 of the total. It reads the pull-ups at 0.46 to 0.87 and the outputs at 0.80 to 0.90, as doc/energy.md found on the earlier design, since the sizer's discharge leaves the latch nodes high at clk2, and the reset at 1.12 to 1.17.
 
 ## Other figures against the runs
 
-The same runs give t12 and the supply current after a decision, which no acceptance limit holds.
+The same runs give t12, the static current, the losing output and the reset, which no acceptance limit holds. The extracted figures are the greatest over the rows' Vcm points, and the predictions too.
 
-| Corner | t12 predicted (ns) | Schematic | Extracted |
-|---|---|---|---|
-| tt_27 | 0.495 | 0.636 | 1.237 |
-| tt_m40 | 0.369 | 0.497 | 0.971 |
-| tt_125 | 0.702 | 0.827 | 1.619 |
-| ss_m40 | 0.383 | 0.562 | 1.124 |
-| ss_27 | 0.513 | 0.723 | 1.428 |
-| ss_125 | 0.725 | 0.936 | 1.865 |
-| ff_m40 | 0.356 | 0.446 | 0.853 |
-| ff_27 | 0.478 | 0.568 | 1.088 |
-| ff_125 | 0.680 | 0.740 | 1.424 |
+| Corner | t12 predicted (ns) | Schematic | Extracted | Static predicted (nA) | Extracted | Losing output predicted (V) | Extracted |
+|---|---|---|---|---|---|---|---|
+| tt_27 | 0.443 | 0.801 | 1.310 | 0.15 | 0.92 | 0.026 | 0.082 |
+| tt_m40 | 0.354 | 0.644 | 1.059 | 0.15 | 0.09 | 0.017 | 0.068 |
+| tt_125 | 0.584 | 1.038 | 1.689 | 2.87 | 12.39 | 0.036 | 0.101 |
+| ss_m40 | 0.372 | 0.737 | 1.214 | 0.14 | 0.41 | 0.014 | 0.055 |
+| ss_27 | 0.465 | 0.916 | 1.499 | 0.36 | 3.98 | 0.021 | 0.068 |
+| ss_125 | 0.611 | 1.181 | 1.923 | 4.95 | 31.49 | 0.030 | 0.086 |
+| ff_m40 | 0.337 | 0.570 | 0.935 | 0.15 | 0.05 | 0.021 | 0.081 |
+| ff_27 | 0.422 | 0.709 | 1.158 | 0.14 | 0.28 | 0.031 | 0.096 |
+| ff_125 | 0.559 | 0.923 | 1.502 | 2.34 | 8.58 | 0.044 | 0.117 |
 
-The t12 model reads 0.68 to 0.92 of the schematic and 0.34 to 0.48 of the extracted core. It counts each stage from the moment its input crosses VDD/2. A likely cause, which we have not checked by simulation, is that Mdl1's strong pfet holds clk2_bar up until clk1 is well past VDD/2, and that the wiring of clk2_bar weighs more on the weak pull-down than the model allows.
-
-The sizer predicts 1.69 nA of supply current 5 ns after clk2 at ff_125. The static row read 41.9 nA at worst on the extracted core, at ss_125 and Vcm 1.4 V, against 6.25 nA before the tail was made weaker. We have not looked into which device carries it. The row's limit is 100 nA.
+The t12 model reads 0.50 to 0.61 of the schematic and 0.31 to 0.37 of the extracted core (Models, Delay and t12). Where the extracted static current passes 1 nA, the prediction reads 0.09 to 0.27 of it, and 0.16 at ss_125, where it is greatest. The clock buffer's and the delay line's own settling, which the model leaves out (Models, Static current), is a likely part of the rest, though we traced it only on the design of commit f1a83e0. The losing output reads 0.25 to 0.38 of the extracted peak, which the discharge's high latch level explains in part. Both hold a margin against their rows, a quarter and a half, and the extracted figures stand at 31.5 nA against 100 nA and 0.117 V against 0.5 V.
 
 ## The sixteenfold cut
 
-The planted fault pair_area_sixteenth patches the sizer to hand on a pair of a sixteenth of the area it chose, drawn as four fingers of 0.5 um x 0.5 um, the only legal shape of 1 um2 with four fingers a side (finding 6 of the plan review). Its predictions stay those of the chosen pair. A sizer that predicted the cut would refuse it, since 15 LSB no longer cover three sigma, and the fault's build would fail instead of its row. tests/test_sizer.py holds the cut inside the model bins and draws it. The generator draws it since pair strips between 0.5 um gates were widened to keep the stub pitch.
+The planted fault pair_area_sixteenth patches the sizer to hand on a pair of a sixteenth of the area it chose, with the same four fingers a side at the shortest gate, 0.469 um x 0.5 um (finding 6 of the plan review). Its predictions stay those of the chosen pair. A sizer that predicted the cut would refuse it, since 15 LSB no longer cover three sigma, and the fault's build would fail instead of its row. tests/test_sizer.py holds the cut inside the model bins and draws it.
 
-In the signoff run named above, the fault's build drew the cut, and the offset_sigma row then read 14.07 mV of sigma on the extracted core, so the fault was caught. Its offsets lay inside the search window of +-102.4 mV.
+In the signoff run named above, the fault's build drew the cut, and the offset_sigma row then read 13.03 mV of sigma on the extracted core, so the fault was caught. The planted fault plain_output_inverters now patches the sizer too, since the design file no longer holds the output inverters' sizes. It hands on inverters of a 1 um pull-down and a 3.5 um pull-up, as before, and the losing_output row read 1.28 V against 0.5 V in the same run.
 
 ## Tests
 
-tests/test_sizer.py runs the sizer on a short search in seconds. It checks that a tighter target in its own copy of the design file gives a larger pair that is legal and drawable, that a target no pair can meet fails, the pair threshold term and the energy blocks by hand, the worst corner with unequal values in both orders, and that a missing or garbled design file, Pelgrom fit, table or specification row fails. tests/test_acceptance.py covers the acceptance check with cases just past 35 % on each side, and asserts each verdict line and their count. It also fails a missing or garbled predictions file, a figure predicted at no corner, a values line with an unknown netlist or no corner, a pending row without a reason, and a listed figure that is not predicted.
+tests/test_sizer.py runs the sizer on the committed design file and on copies of it. A delay share of 0.15 gives a faster design that meets every row and is drawn, at more energy. An energy share between the committed design's and 1 gives another design that is legal and drawn, since the descent passes through other designs on the way. On the tree of commit 5c2f030, a share of 0.828 gave a delay line of a 4 um pull-down with a 0.5 um pull-up and a latch tail of 2 um, at 7 fJ less at the worst corner, so the committed design is a local optimum of the search, not the least energy of every listed combination. In copies that search two devices only, an energy share of 0.3 and a target sigma of 1 mV fail with the shares of the design the search settled on, and a budget of five evaluations fails as undecided, while the budget that a search took lets it settle on the same design.
+
+The binding row is checked on a search over made-up designs, with the broken rows in both orders, along with the least listed size and a share just past 1. The own rows' shares are checked just either side of their limits, the static current's settling against a resistor of known time constant, the reset time and the first crossing on a grid by hand, the switch's gate voltage against bisection, and the losing output of the skewed and the plain inverter. The pair threshold term is checked by hand, the worst and least corner with unequal values in both orders, and the energy share with the IREF reserve and the DAC. A missing or garbled design file, search range, margin, budget, own row, Pelgrom fit, table or specification row fails, and so does a core group that the design file fixes. tests/test_energy.py, tests/test_wiring.py and tests/test_junctions.py hold the models of doc/energy.md, doc/wiring.md and doc/junctions.md.
+
+tests/test_acceptance.py covers the acceptance check with cases just past 35 % on each side, and asserts each verdict line and their count. It also fails a missing or garbled predictions file, a figure predicted at no corner, a values line with an unknown netlist or no corner, a pending row without a reason, a listed figure that is not predicted, and a listing of one netlist that is met, while that listing excuses its own netlist and not the other.
 
 tests/test_referral_gains.py builds samples whose fit is known exactly, and checks each coefficient, each term against its coefficient times the sample sigma of its differences, the gain of a negative coefficient, and a residual rms over n - 1 that the same residual over n would miss by 1.3 %. Five samples fit the five unknowns and four fail, 40 sample folders are taken and 39 fail, and an offset 0.1 mV inside the +-102.4 mV window is kept while the edge fails. A rank-deficient fit, a NaN or infinite value, a deck without a control block, a garbled threshold and a repeated device fail too.
