@@ -80,11 +80,13 @@ def committed(tmp_path_factory):
 
 
 # A delay share under the committed design's: the search must trade energy
-# for speed
+# for speed. The output inverters and the latch tail set most of the delay,
+# and holding the rest keeps the search short.
 @pytest.fixture(scope="module")
 def faster(tmp_path_factory):
     work = tmp_path_factory.mktemp("faster")
-    return finished(work, design_copy(work, changes=[("delay = 0.5", "delay = 0.15")]))
+    free = committed_only(("output", "nfet"), ("output", "pfet"), ("latch_tail", "nfet"))
+    return finished(work, design_copy(work, ranges=free, changes=[("delay = 0.5", "delay = 0.15")]))
 
 
 @pytest.fixture(scope="module")

@@ -45,6 +45,7 @@ These targets run outside CI.
 |---|---|
 | `make plots` | the gm/ID plots of doc/devices.md, from the tables |
 | `make wiring-compare` | our wiring estimate of each switching net against Magic's extraction in the last sign-off run (doc/wiring.md) |
+| `make energy-split` | the supply charge of one comparison split by block on the schematic and the last sign-off run's extraction, at tt_27 and ff_125, against the energy model (doc/energy.md) |
 | `make junction-compare` | our drain and source junctions against Magic's, terminal by terminal, in the last sign-off run (doc/junctions.md) |
 | `make comparison-cost` | CPU seconds of one comparison, extracted and schematic, for the CI budget |
 | `make offset-staircase` | bounds of the systematic offset at each corner and at Vcm 1.4, 1.65, 2.2 and 3.0 V |

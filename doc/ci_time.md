@@ -372,3 +372,18 @@ The row offset_over_vcm runs the offset bench on the extracted core at two more 
 | CPU of the whole run | 3,570 s | 3,564 s |
 
 Both exited 0 with SIGNOFF OPEN. On 2 cores CI took 32.4 minutes, inside the plan's 60, so crivo:budget is not listed. Commit 46fcfa6 took 1,721 s and 3,320 CPU-s on 2 cores of another machine, so the new row costs about 7 % more CPU, if the two machines are alike. A machine half as fast would need about 65 minutes, inside CI's 120.
+
+## The sizer over every device
+
+The sizer now draws every design it weighs and runs the energy model by block at each corner, so a sizer run takes about 100 s of CPU instead of about 10 s. `make size` runs it once, the faults plain_output_inverters and pair_area_sixteenth run it again in their builds, and tests/test_sizer.py runs two full searches and several short ones in one module, which holds one pytest worker. `make tables` also builds the junction capacitance, nine ngspice runs of about 4 CPU-s in all.
+
+We ran `.ci/run` on fresh clones of commit 6ffb46b with an empty HOME and CI=true, under `taskset -c 2-7` and, started 90 s later, under `taskset -c 0,1`. The 2-core run shared the machine with the 6-core one for its first 21 minutes and with a `make trim-transfer` on the other cores after that. Both exited 0 with SIGNOFF OPEN, lock, rebuilt, drc, lvs and pex passed, all seven faults caught, pytest 818 passed with the two listed misses, and the acceptance check passed with its listed schematic energy miss.
+
+| Part | Wall on 6 cores | Wall on 2 cores |
+|---|---|---|
+| pytest | 261 s | 214 s |
+| spec | 506 s | 1,433 s |
+| faults, with their builds | 221 s | 419 s |
+| whole `.ci/run` | 1,297 s | 2,586 s |
+
+On 2 cores CI took 43.1 minutes, inside the plan's 60, against 32.4 minutes for commit adb3f92 on 2 cores of this machine, so crivo:budget is not listed. We did not time the CPU of these runs. pytest now takes about the same wall time on any number of cores, since the sizer's module runs on one worker. In a run of the unit tests on six cores, its three full searches took 77, 72 and 47 s. We then narrowed the delay-share test's search to the output inverters and the latch tail, which leaves two full searches.

@@ -155,10 +155,10 @@ The model as the sizer calls it reads 0.91 to 1.03 of the runs' totals, and 0.99
 
 ## Not done
 
-- The sizer does not call block_energy yet. crivo/sizer.py was being changed by another engineer, so this change leaves it alone.
+- The runs above are on the design of commit f1a83e0, before the sizer called block_energy. doc/sizer.md (Energy by block before and after) holds the same split on the design that the sizer chose with it.
 - The split ran at tt_27 and ff_125 only.
 - The model leaves out the charge that Mt1 takes in the reset phase, as clk1 falls and again as it rises, about 6 fC at tt_27 in our own deck, the charge that overshooting nets return to VDD, the channels of the latch devices other than M7 and the switches, and the equaliser's channel, which the split measures at under 0.012 pJ.
-- The t12 of the model's clock chain is reported, not used. The delay model and sizer.discharge keep the sizer's t12, and the energy model takes whatever t12 and latch level it is given.
+- The t12 of the model's clock chain is reported, not used. The delay model and sizer.discharge keep the sizer's t12, and the energy model takes whatever t12 and latch level it is given (doc/sizer.md, Delay and t12).
 
 ## Tests
 

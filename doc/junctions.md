@@ -93,4 +93,4 @@ The junctions add 0.11 to 0.13 pJ and 16 to 26 ps, 15 % to 21 % of the gap betwe
 
 - The sizer reads the junctions of each design it weighs, as doc/sizer.md describes. The table's cdd still carries its own 0.29 um strip, which the sizer takes off before it adds the drawn strips.
 - The noise bench's preamp deck has its own device macro and carries no junctions.
-- The offset, losing and recovery benches were not rerun with junctions.
+- The offset, losing and recovery benches were not rerun with junctions on the design of commit f1a83e0. The signoff run on the sizer's design of commit 5c2f030 ran them on its extraction, whose netlist holds the same junctions (doc/sizer.md).

@@ -189,7 +189,7 @@ Sigma, delay and energy pass on the extracted core at every corner, and crivo:ac
 
 On the design of commit db2e1f2 the ratios on the extracted core were 1.17 for sigma, 0.78 to 0.87 for delay and 0.63 to 0.71 for energy.
 
-The extracted sigma rose from 3.36 to 4.55 mV while the schematic's stayed at 3.38 mV. The offsets of the two netlists come from different random values, since the extraction names its devices by position and each new layout draws afresh, so each figure carries some 11 % of sampling error, and the difference is about twice their combined error. We have not run more samples to tell a change of the layout from the draw. Three times 4.55 mV plus 0.5 mV of systematic offset is 14.2 mV, against 16.3 mV that 15 LSB of 1.088 mV cover in the sizer's prediction. The trim transfer curve was not rerun on this design (signoff/pending, crivo:trim:transfer_new_pair).
+The extracted sigma rose from 3.36 to 4.55 mV while the schematic's stayed at 3.38 mV. The offsets of the two netlists come from different random values, since the extraction names its devices by position and each new layout draws afresh, so each figure carries some 11 % of sampling error, and the difference is about twice their combined error. We have not run more samples to tell a change of the layout from the draw. Three times 4.55 mV plus 0.5 mV of systematic offset is 14.2 mV, against 16.3 mV that 15 LSB of 1.088 mV cover in the sizer's prediction. `make trim-transfer` on this design measured an LSB of 1.077 mV and a reach of 15.95 mV at tt_27, which covers it (doc/trim.md).
 
 ## Energy by block before and after
 
@@ -245,7 +245,7 @@ In the signoff run named above, the fault's build drew the cut, and the offset_s
 
 ## Tests
 
-tests/test_sizer.py runs the sizer on the committed design file and on copies of it. A delay share of 0.15 gives a faster design that meets every row and is drawn, at more energy. An energy share between the committed design's and 1 gives another design that is legal and drawn, since the descent passes through other designs on the way. On the tree of commit 5c2f030, a share of 0.828 gave a delay line of a 4 um pull-down with a 0.5 um pull-up and a latch tail of 2 um, at 7 fJ less at the worst corner, so the committed design is a local optimum of the search, not the least energy of every listed combination. In copies that search two devices only, an energy share of 0.3 and a target sigma of 1 mV fail with the shares of the design the search settled on, and a budget of five evaluations fails as undecided, while the budget that a search took lets it settle on the same design.
+tests/test_sizer.py runs the sizer on the committed design file and on copies of it. A delay share of 0.15, with the output inverters and the latch tail free and the rest held, gives a faster design that meets every row and is drawn, at more energy. An energy share between the committed design's and 1 gives another design that is legal and drawn, since the descent passes through other designs on the way. On the tree of commit 5c2f030, a share of 0.828 gave a delay line of a 4 um pull-down with a 0.5 um pull-up and a latch tail of 2 um, at 7 fJ less at the worst corner, so the committed design is a local optimum of the search, not the least energy of every listed combination. In copies that search two devices only, an energy share of 0.3 and a target sigma of 1 mV fail with the shares of the design the search settled on, and a budget of five evaluations fails as undecided, while the budget that a search took lets it settle on the same design.
 
 The binding row is checked on a search over made-up designs, with the broken rows in both orders, along with the least listed size and a share just past 1. The own rows' shares are checked just either side of their limits, the static current's settling against a resistor of known time constant, the reset time and the first crossing on a grid by hand, the switch's gate voltage against bisection, and the losing output of the skewed and the plain inverter. The pair threshold term is checked by hand, the worst and least corner with unequal values in both orders, and the energy share with the IREF reserve and the DAC. A missing or garbled design file, search range, margin, budget, own row, Pelgrom fit, table or specification row fails, and so does a core group that the design file fixes. tests/test_energy.py, tests/test_wiring.py and tests/test_junctions.py hold the models of doc/energy.md, doc/wiring.md and doc/junctions.md.
 

@@ -69,7 +69,7 @@ We reached the design above in five steps, on the tile's schematic in this issue
 
 A unit is a fixed current while the pair's gm follows Vcm, and the core's own offset grows at Vcm 3.0 V, where the pair leaves saturation (finding 9 of the plan review). The stretch row vcm_offset_shift holds a sample's offset to 3 mV over Vcm 1.4 to 3.0 V at the code that the trim search finds at 1.65 V (the second review's case 2). benches/cm_sweep.sp measures it on the tile.
 
-The figures of this section are those of the pair of 2 um x 2 um fingers and the earlier tail. doc/comparator.md (Offset over Vcm) gives cm_sweep before and after the change to the tail, the pair and the delay line. We have not run the trim transfer curve on the new pair, so the LSB and reach in this note are those of the earlier pair (crivo:trim:transfer_new_pair).
+The figures of this section are those of the pair of 2 um x 2 um fingers and the earlier tail. doc/comparator.md (Offset over Vcm) gives cm_sweep before and after the change to the tail, the pair and the delay line. The trim transfer curve of Results, below, was run again on the design of commit 6ffb46b, with the pair of 3 um x 1.25 um fingers. The other figures of this note are those of the earlier pair.
 
 ### The cm_sweep bench
 
@@ -170,6 +170,22 @@ All figures are from the tile's schematic, on the tree of commit 2e83b0b. The si
 | ff_125 | 1.340 | 1.397 | 1.25 | 1.40 | 20.10 | 20.15 |
 
 Figures are in mV. The LSB is the least-squares slope over the 31 codes. The reach is each half's distance from code zero to full scale. At tt_27 the check asks for an LSB within 20 % of 1.08 mV, every step within half an LSB of the LSB, and a reach of at least the systematic offset plus three times the extracted sigma, 0.5 + 3 x 4.73 = 14.69 mV. The sizer's LSB, the calibrated tt_27 figure scaled by the pair's gm, lies within 8 % of the measured one at every corner.
+
+On the design of commit 6ffb46b, where the sizer chose every device of the core (doc/sizer.md), we ran `make trim-transfer` again, on the pair of 3 um x 1.25 um fingers that the change of doc/comparator.md (Offset over Vcm) brought. The check passed at every corner. It asked for a reach of 0.5 + 3 x 4.554 = 14.16 mV at tt_27, from the extracted sigma of the signoff run on that design, and the curve reached 15.95 and 16.00 mV.
+
+| Corner | LSB, measured | LSB, sizer | Least step | Greatest step | Reach, negative half | Reach, positive half |
+|---|---|---|---|---|---|---|
+| tt_27 | 1.077 | 1.088 | 1.00 | 1.15 | 16.00 | 15.95 |
+| tt_m40 | 0.878 | 0.858 | 0.80 | 0.95 | 13.00 | 12.95 |
+| tt_125 | 1.357 | 1.445 | 1.30 | 1.40 | 20.25 | 20.30 |
+| ss_m40 | 0.950 | 0.921 | 0.85 | 1.05 | 14.00 | 13.90 |
+| ss_27 | 1.161 | 1.163 | 1.05 | 1.25 | 17.10 | 17.05 |
+| ss_125 | 1.483 | 1.536 | 1.35 | 1.65 | 22.00 | 22.05 |
+| ff_m40 | 0.815 | 0.804 | 0.75 | 0.85 | 12.20 | 12.10 |
+| ff_27 | 1.001 | 1.022 | 0.95 | 1.05 | 15.00 | 14.95 |
+| ff_125 | 1.273 | 1.365 | 1.20 | 1.30 | 19.00 | 19.05 |
+
+The tt_27 LSB of 1.077 mV over the unit's 0.1543 uA gives 6.98 mV/uA, within 1 % of the design file's 7.05 mV/uA, so the calibration held for this pair. At -40 C the reach is 12.10 to 14.00 mV, still short of 14.16 mV (crivo:trim:cold_reach).
 
 The check takes the list of corners the run should hold, the specification's nine under `make trim-transfer`, and fails on a corner folder that is missing or was not asked for.
 
