@@ -239,9 +239,33 @@ class Listed(sizer.Search):
 
     def evaluate(self, state):
         if state not in self.seen:
-            energy, shares = self.table[state[0]]
-            self.seen[state] = {"state": state, "sizes": {}, "shares": shares, "refusal": None, "energy": energy, "area": state[0]}
+            found = self.table[state[0]]
+            if isinstance(found, str):
+                self.seen[state] = {"state": state, "sizes": {}, "refusal": found}
+            else:
+                energy, shares = found
+                self.seen[state] = {"state": state, "sizes": {}, "shares": shares, "refusal": None, "energy": energy, "area": state[0]}
         return self.seen[state]
+
+
+def test_a_refused_design_is_passed_over_and_binds_as_drawing():
+    search = Listed({0: "channel 1: VSS falling and tail rising meet", 1: (1.1e-12, {"delay": 0.5}), 2: (1.2e-12, {"delay": 0.5})})
+    choice = search.run()
+    assert choice["entry"]["state"] == (1,)
+    reason = choice["reasons"][0]
+    assert reason["binding"] == "drawing"
+    assert reason["down"]["refusal"] == "channel 1: VSS falling and tail rising meet"
+
+
+def test_a_refused_start_moves_to_a_drawn_design():
+    search = Listed({0: (1.0e-12, {"delay": 0.5}), 1: (1.1e-12, {"delay": 0.5}), 2: "pair strips clash"})
+    assert search.run()["entry"]["state"] == (0,)
+
+
+def test_only_refused_designs_fail():
+    search = Listed({index: "pair strips clash" for index in range(3)})
+    with pytest.raises(SizerError, match="no listed design meets every row; the search settled on one with pair strips clash"):
+        search.run()
 
 
 @pytest.mark.parametrize("order", [("delay", "energy_over_vcm"), ("energy_over_vcm", "delay")], ids=["forward", "reversed"])

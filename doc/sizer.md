@@ -247,7 +247,7 @@ In the signoff run named above, the fault's build drew the cut, and the offset_s
 
 tests/test_sizer.py runs the sizer on the committed design file and on copies of it. A delay share of 0.15, with the output inverters and the latch tail free and the rest held, gives a faster design that meets every row and is drawn, at more energy. An energy share between the committed design's and 1 gives another design that is legal and drawn, since the descent passes through other designs on the way. On the tree of commit 5c2f030, a share of 0.828 gave a delay line of a 4 um pull-down with a 0.5 um pull-up and a latch tail of 2 um, at 7 fJ less at the worst corner, so the committed design is a local optimum of the search, not the least energy of every listed combination. In copies that search two devices only, an energy share of 0.3 and a target sigma of 1 mV fail with the shares of the design the search settled on, and a budget of five evaluations fails as undecided, while the budget that a search took lets it settle on the same design.
 
-The binding row is checked on a search over made-up designs, with the broken rows in both orders, along with the least listed size and a share just past 1. The own rows' shares are checked just either side of their limits, the static current's settling against a resistor of known time constant, the reset time and the first crossing on a grid by hand, the switch's gate voltage against bisection, and the losing output of the skewed and the plain inverter. The pair threshold term is checked by hand, the worst and least corner with unequal values in both orders, and the energy share with the IREF reserve and the DAC. A missing or garbled design file, search range, margin, budget, own row, Pelgrom fit, table or specification row fails, and so does a core group that the design file fixes. tests/test_energy.py, tests/test_wiring.py and tests/test_junctions.py hold the models of doc/energy.md, doc/wiring.md and doc/junctions.md.
+The binding row is checked on a search over made-up designs, with the broken rows in both orders, along with the least listed size, a share just past 1, a design that the generator refuses, which is passed over and binds the size above it as drawing, and a list of refused designs only, which fails. The own rows' shares are checked just either side of their limits, the static current's settling against a resistor of known time constant, the reset time and the first crossing on a grid by hand, the switch's gate voltage against bisection, and the losing output of the skewed and the plain inverter. The pair threshold term is checked by hand, the worst and least corner with unequal values in both orders, and the energy share with the IREF reserve and the DAC. A missing or garbled design file, search range, margin, budget, own row, Pelgrom fit, table or specification row fails, and so does a core group that the design file fixes. tests/test_energy.py, tests/test_wiring.py and tests/test_junctions.py hold the models of doc/energy.md, doc/wiring.md and doc/junctions.md.
 
 tests/test_acceptance.py covers the acceptance check with cases just past 35 % on each side, and asserts each verdict line and their count. It also fails a missing or garbled predictions file, a figure predicted at no corner, a values line with an unknown netlist or no corner, a pending row without a reason, a listed figure that is not predicted, and a listing of one netlist that is met, while that listing excuses its own netlist and not the other.
 
