@@ -19,7 +19,7 @@ Findings of the plan review
      - high
      - A DAC summing node on whichever drain TRIM[4] selects loads one preamp drain by a few fF even at code zero, which is 10 to 100 mV of systematic offset.
      - Two mirrored half-DACs, one fixed on each drain, with foot switches below the cascodes, so that the code changes only current.
-     - Partly. crivo_dac has a half on each drain at every code, with the magnitude switch under the cascode (doc/trim.md). ``make trim-transfer``, outside CI, checks the transfer curve on the tile's schematic at nine corners, rising at every step and with each half's sign as in the port table, and the trimmed_offset row passes on the schematic. The schematic carries no junction capacitance, so the capacitance balance of the drains is only tested once the tile is laid out and extracted (crivo:review:1).
+     - Partly. crivo_dac has a half on each drain at every code, with the magnitude switch under the cascode (doc/trim.md). ``make trim-transfer``, outside CI, checks the transfer curve on the tile's schematic at nine corners, rising at every step and with each half's sign as in the port table, and the trimmed_offset row passes on the schematic. The core's devices now carry the junctions of their drawn strips in the schematic, but the DAC's devices carry none and the schematic holds no wiring, so the capacitance balance of the drains is only tested once the tile is laid out and extracted (crivo:review:1).
    * - 2
      - high
      - The planned CI took about 190 CPU-minutes, past the limit on 2 cores.
