@@ -9,7 +9,7 @@ REF_SIZES := build/sizer/crivo_ref.toml
 REF_PREDICTIONS := build/sizer/crivo_ref.json
 REF_NETLIST := build/netlist/crivo_ref.spice
 
-.PHONY: all deps size netlist layout acceptance referral-gains tables table-files pelgrom plots signoff unit test extracted comparison-cost offset-staircase trim-transfer trim-residual trim-sequence trim-vcm noise-step print-step crossings referral-over-vcm vcm-forms preamp-gain wiring-compare junction-compare energy-split clean FORCE
+.PHONY: all deps size netlist layout guard-rings acceptance referral-gains tables table-files pelgrom plots signoff unit test extracted comparison-cost offset-staircase trim-transfer trim-residual trim-sequence trim-vcm noise-step print-step crossings referral-over-vcm vcm-forms preamp-gain wiring-compare junction-compare energy-split layout-picture net-caps clean FORCE
 
 all: deps tables pelgrom size netlist layout signoff
 
@@ -108,6 +108,11 @@ plots: tables
 signoff: deps size netlist layout
 	signoff run signoff/comparator.toml
 
+# Our guard-ring check of every drawn cell, on its GDS, against the rings
+# that design/guard_rings.toml asks of it
+guard-rings: layout
+	$(PYTHON) -m crivo.guard_rings --gds build/gds
+
 # One pytest worker a core. The tests that share a module fixture stay on
 # one worker (tests/conftest.py).
 unit: deps tables pelgrom
@@ -123,7 +128,7 @@ acceptance: size netlist
 		--values build/signoff/comparator/spec/values.csv \
 		--values build/signoff/acceptance/spec/values.csv
 
-test: unit signoff acceptance
+test: unit guard-rings signoff acceptance
 
 # CHARACTERISATION, OUTSIDE CI
 extracted: netlist layout
@@ -139,6 +144,16 @@ wiring-compare: deps netlist
 	$(PYTHON) char/wiring_compare.py --netlist $(NETLIST) \
 		--layout build/signoff/comparator/cells/crivo_core/rc/flat.gds \
 		--extracted build/signoff/comparator/netlists/crivo_core.spice
+
+# The picture of crivo_core in doc/layout.md, in the kit's layer colours,
+# under the Python that has KLayout's view
+layout-picture: layout
+	$(PYTHON_EXE) char/layout_picture.py $(GDS) --cell crivo_core --pdk-root $(PDK_ROOT) --output doc/crivo_core.png --width 1000
+
+# Each switching net's wiring from the last signoff run's extraction beside
+# the capacitance of its devices, both sides apart (doc/layout.md)
+net-caps: deps
+	$(PYTHON) char/net_caps.py --sizes design/crivo_core.toml
 
 # Our junctions against Magic's, terminal by terminal, in the last signoff
 # run, whose layout must be the one drawn now (doc/junctions.md)

@@ -71,6 +71,46 @@ Findings of the plan review
      - Energy is the binding row, and the pair takes its area in length.
      - Partly. The sizer now sizes every device for least energy that meets every row, but holds the pair at the fingers of 3 um x 1.25 um that the offset at Vcm 3.0 V chose (doc/sizer.md, crivo:sizer:vcm_devices). Its energy model charges the pair's channel on the tail, so area costs energy in either direction. The offset target binds the pair's area, and the floor on the drains' fall binds most other devices. The row tile_energy of our configuration measures the tile's schematic with the DAC and the IREF share, and the sizer adds its prediction of the DAC's energy to its reserve (doc/trim.md). The crossing runs found that energy grows with Vcm, by 0.53 to 0.57 pJ from 1.65 to 3.0 V on the extracted core (doc/crossings.md). The rows energy_over_vcm on the extracted core and tile_energy on the tile's schematic now hold every Vcm. On the design of commit 5c2f030 the extracted core reads up to 2.28 pJ at 3.0 V and the tile's schematic 2.33 pJ, which puts the extracted tile near 2.8 pJ there, against about 3.2 pJ on the design of commit db2e1f2. The extracted tile waits for the layout (crivo:review:11, crivo:energy_with_dac).
 
+Findings of the review of the tile-layout step
+----------------------------------------------
+
+The review of the plan's step that draws the tile raised five more findings. None of them is covered in full until the tile is drawn, and each stands in signoff/pending as crivo:review:N until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 12
+     - high
+     - CI on 2 cores once every row and fault runs on the extracted tile, at 1.5 to 2 times the core's cost a comparison, would take 100 to 125 minutes, past CI's 120.
+     - Time one comparison on the extracted DAC and tile before the rows move. Step the TRIM codes through successive periods of one run. Leave out of CI any search step that no row reads. Run the unit tests in parallel.
+     - Partly. The trim bench's residual bisection left CI for `make trim-residual`, and the unit tests run on one worker a core (doc/ci_time.md). CI on 2 cores took 43.1 minutes at commit 6ffb46b, on the extracted core and the tile's schematic. The comparison cost on the extracted DAC and tile, and TRIM stepped within one run, wait for the tile's layout.
+   * - 13
+     - high
+     - trim_sign_inverted on the extracted tile rebuilds the netlist only, so the row simulates an unfaulted extraction and the fault slips through.
+     - Swap TRIM4 and its inverse at the half-select gates, in the template and in the DAC's floorplan, build with the layout, and hold the faulted tile LVS-clean against its faulted schematic.
+     - Not yet. The fault runs on the tile's schematic, where it is caught, and the DAC's floorplan comes with its layout.
+   * - 14
+     - medium-high
+     - The DAC's cascode junctions and its wire on each preamp drain bring the tile near 2.8 pJ at ff_125 and lower the preamp's gain at clk2.
+     - Cascodes beside the pair, mirrored, on one drain strip joined straight to the preamp drain, long wires from the cascode sources, no shields on switching nets, and the drain load of the drawn DAC in the sizer.
+     - Partly. The sizer now takes the wiring and junctions of each core it draws (doc/sizer.md), and on the design of commit 6ffb46b the extracted core draws 1.86 pJ at ff_125 against 2.19 pJ before. The DAC's floorplan and its drain load wait for its layout.
+   * - 15
+     - medium
+     - Under a layout fault signoff reaches inner nets only through top-cell labels, and decision.sp probes clk1, whose label would sit inside the core's subcell of the tile, so the faults no_equaliser and plain_output_inverters would crash on the tile.
+     - Label clk1 and clk2 on metal in the tile's top cell, and a test that finds a top-cell label for every net that a tile bench probes.
+     - Not yet. crivo_core labels clk1 and clk2 on metal in its own top cell today. The tile's labels and the test wait for the tile's layout.
+   * - 16
+     - medium
+     - static_current at -40 C and Vcm 3.0 V on the tile reads a little below zero, which signoff fails unless the bench lists the figure as printed, and that entry sits on tile_static, which the tile's layout retires.
+     - The static bench that runs on the tile carries as_printed for idd_na with its reason.
+     - Not yet. tile_static carries it on the tile's schematic today. The bench that will run on the extracted tile waits for its layout.
+
 Cases from a second review of the plan
 --------------------------------------
 
@@ -91,11 +131,11 @@ A second reading of the plan and the specification raised four cases, without si
    * - 2
      - A DAC unit is a fixed current while the pair's gm follows Vcm, so a code found at 1.65 V corrects a different offset at 1.4 V and 3.0 V. cm_sweep at code zero would miss it.
      - cm_sweep also runs the trim search at 1.65 V and judges the shift at that code. If it fails, the unit current tracks the pair's gm.
-     - Partly. The cm_sweep bench runs the trim search at 1.65 V and judges the shift at that code, for the stretch row vcm_offset_shift, on 40 samples of the tile's schematic. Before the change of doc/comparator.md (Offset over Vcm), at commit 46fcfa6, 31 of 40 samples shifted by more than 3 mV, with a median of 5.8 mV and a worst of 18.2 mV. After it, on the design of commit db2e1f2, 28 of 40 do, with a median of 4.2 mV and a worst of 14.0 mV. The shift is nearly all the core's own offset at 3.0 V, so a unit that tracks the pair's gm would take away only the DAC's share, and we did not build it. The case stays open (crivo:second_review:2) until the offset at 3.0 V is mended.
+     - Partly. The cm_sweep bench runs the trim search at 1.65 V and judges the shift at that code, for the stretch row vcm_offset_shift, on 40 samples of the tile's schematic. Before the change of doc/comparator.md (Offset over Vcm), at commit 46fcfa6, 31 of 40 samples shifted by more than 3 mV, with a median of 5.8 mV and a worst of 18.2 mV. After it, on the design of commit db2e1f2, 28 of 40 do, with a median of 4.2 mV and a worst of 14.0 mV, and on the sizer's design of commit 6ffb46b 17 of 40, with a median of 2.75 mV and a worst of 9.4 mV. The shift is nearly all the core's own offset at 3.0 V, so a unit that tracks the pair's gm would take away only the DAC's share, and we did not build it. The case stays open (crivo:second_review:2) until the offset at 3.0 V is mended.
    * - 3
      - With 1 mV at the input both latch nodes dip together, and inverters switching near VDD/2 drive both outputs high for a while. Held on the schematic with plain inverters, where the losing output reached 1.85 V at ff, 125 C and Vcm 3.0 V. A delay taken at the winner's first crossing would time the dip.
      - Output inverters skewed to a low switching point, delay measured to the winner's last VDD/2 crossing.
-     - Row losing_output (decision.loser_peak_v at Vcm 1.4, 1.65, 2.2 and 3.0 V) and fault plain_output_inverters. The row held VDD/2 until the change of doc/comparator.md (Offset over Vcm), after which the fault peaked at 1.22 V and passed it. It now holds 0.5 V, under a 5 V nfet's threshold at every corner, which the design meets with 0.132 V.
+     - Row losing_output (decision.loser_peak_v at Vcm 1.4, 1.65, 2.2 and 3.0 V) and fault plain_output_inverters. The row held VDD/2 until the change of doc/comparator.md (Offset over Vcm), after which the fault peaked at 1.22 V and passed it. It now holds 0.5 V, under a 5 V nfet's threshold at every corner, which the design of commit 6ffb46b meets with 0.117 V and the fault misses with 1.28 V.
    * - 4
      - The plan does not say which sign of offset TRIM[4] = 1 corrects, so the DAC and the ADC's calibration logic can read it oppositely.
      - The port table states it. TRIM[4] = 1 sinks from M1's drain and moves the offset negative, TRIM[4] = 0 sinks from M2's and moves it positive. The Verilog-A model is checked at a nonzero code of each sign.

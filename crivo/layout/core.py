@@ -492,6 +492,9 @@ def move(placed, dx, dy, flip=False):
         if flip:
             polygon.mirror((0, 0), (1, 0))
         polygon.translate(dx / 1000, dy / 1000)
+    for label in placed.cell.labels:
+        x, height = label.origin
+        label.origin = (x + dx / 1000, y(round(height * 1000)) / 1000)
     for chain in placed.chains:
         chain.diff, chain.extent, chain.npc = box(chain.diff), box(chain.extent), box(chain.npc)
         chain.centres = [(x + dx, net) for x, net in chain.centres]
@@ -1109,6 +1112,8 @@ def build(netlist):
     for group in groups:
         for polygon in group.cell.polygons:
             drawing.cell.add(polygon)
+        for label in group.cell.labels:
+            drawing.cell.add(label)
     for row in rows:
         bridge_implants(drawing, row)
     draw_wells(drawing, rows)

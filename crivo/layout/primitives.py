@@ -28,6 +28,10 @@ LAYERS = {
 LABEL_PURPOSE = 5
 PIN_PURPOSE = 16
 
+# Kit's text layer, which Magic reads as a comment. A label there names the
+# device of each gate for our guard-ring check.
+DEVICE_TEXT = (83, 44)
+
 # Lengths below are integer nanometres. Rule values stay in um in rules.py.
 
 
@@ -158,6 +162,10 @@ class Drawing:
     def text(self, layer, x, y, text):
         number, _ = LAYERS[layer]
         self.cell.add(gdstk.Label(text, (snap(x) / 1000, snap(y) / 1000), layer=number, texttype=LABEL_PURPOSE))
+
+    def device(self, x, y, text):
+        number, purpose = DEVICE_TEXT
+        self.cell.add(gdstk.Label(text, (snap(x) / 1000, snap(y) / 1000), layer=number, texttype=purpose))
 
 
 # PADS
@@ -369,6 +377,7 @@ def mos(drawing, kind, fingers, x, top, wells=True, widths=None, doubled=()):
         # poly contact is some 150 ohm and the input pair's kickback flows
         # through it. A short one narrows to the landing of one contact.
         drawing.rect("poly", Box(cursor, bottom - nm(rules.POLY_8), cursor + length, top + nm(rules.POLY_8)))
+        drawing.device(centre, (bottom + top) // 2, finger.name)
         row = cut_row(cursor + nm(rules.LICON_8), cursor + length - nm(rules.LICON_8), licon, nm(rules.LICON_2))
         if len(row) < 2:
             row = [centre - licon // 2]

@@ -34,7 +34,7 @@ CI runs `.ci/run`, which checks that the tools are on PATH, calls `make test` an
 | `make size` | sizes of crivo_core, of the trim DAC and bias and of the reference in build/sizer/crivo_core.toml, crivo_trim.toml and crivo_ref.toml, and the sizer's predictions in build/sizer/crivo_core.json and crivo_ref.json |
 | `make acceptance` | the benches of the delay, energy and offset rows on the schematic, then the sizer's predictions against both netlists |
 
-doc/devices.md describes the tables and the fit, doc/sizer.md the sizer and its acceptance check, doc/junctions.md the drain and source junctions that the netlists take from the layout, doc/wiring.md our wiring estimate from the drawing, doc/energy.md where the supply charge goes, doc/trim.md the trim DAC, its bias and the tile, doc/reference.md the reference, and doc/noise.md the noise bench. doc/crossings.md records the runs at the corners beyond the specification's. design/crivo_core.toml, design/crivo_trim.toml and design/crivo_ref.toml are the committed copies of the sizer's output, and signoff's rebuilt check holds them equal to it. After a change to design/crivo_sizer.toml, run `make size` and copy the new files over. A designer queries a table by hand:
+doc/devices.md describes the tables and the fit, doc/sizer.md the sizer and its acceptance check, doc/layout.md the layout generator, crivo_core's floorplan and its guard rings, doc/junctions.md the drain and source junctions that the netlists take from the layout, doc/wiring.md our wiring estimate from the drawing, doc/energy.md where the supply charge goes, doc/trim.md the trim DAC, its bias and the tile, doc/reference.md the reference, and doc/noise.md the noise bench. doc/crossings.md records the runs at the corners beyond the specification's. design/crivo_core.toml, design/crivo_trim.toml and design/crivo_ref.toml are the committed copies of the sizer's output, and signoff's rebuilt check holds them equal to it. After a change to design/crivo_sizer.toml, run `make size` and copy the new files over. A designer queries a table by hand:
 
     python -m crivo.tables query nfet_g5v0d10v5 --corner tt_27 --length 1 --vgs 1.2 --vds 1.65 --vsb 0
     python -m crivo.tables reverse nfet_g5v0d10v5 --corner tt_27 --length 1 --vds 1.65 --gm-id 12
@@ -47,6 +47,8 @@ These targets run outside CI.
 | `make wiring-compare` | our wiring estimate of each switching net against Magic's extraction in the last sign-off run (doc/wiring.md) |
 | `make energy-split` | the supply charge of one comparison split by block on the schematic and the last sign-off run's extraction, at tt_27 and ff_125, against the energy model (doc/energy.md) |
 | `make junction-compare` | our drain and source junctions against Magic's, terminal by terminal, in the last sign-off run (doc/junctions.md) |
+| `make layout-picture` | the picture of crivo_core in doc/layout.md, doc/crivo_core.png, under KLayout's Python |
+| `make net-caps` | each switching net's wiring from the last sign-off run's extraction beside the capacitance of its devices, both sides apart (doc/layout.md) |
 | `make comparison-cost` | CPU seconds of one comparison, extracted and schematic, for the CI budget |
 | `make offset-staircase` | bounds of the systematic offset at each corner and at Vcm 1.4, 1.65, 2.2 and 3.0 V |
 | `make referral-gains` | the regression behind the sizer's referral gains, on five sizes of the schematic (doc/sizer.md) |
