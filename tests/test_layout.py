@@ -1,3 +1,4 @@
+import importlib.util
 from pathlib import Path
 
 import gdstk
@@ -8,6 +9,9 @@ from crivo.layout.primitives import Box, Drawing, Finger, RuleError
 from crivo.netlist import load_sizes, render
 
 ROOT = Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("layout_digest", ROOT / "tests/cases/layout_digest.py")
+layout_digest = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(layout_digest)
 
 
 def build(tmp_path, **changes):
@@ -137,3 +141,30 @@ def test_generator_follows_sizes(tmp_path, layout):
 def test_two_finger_pair_routes(tmp_path):
     changed = build(tmp_path, pair={"width": 1.5, "length": 1.0, "fingers": 2}, pair_dummy={"width": 1.5, "length": 1.0})
     assert len(changed.groups["pair"].instances) == 6
+
+
+# DIGEST
+
+
+def test_core_keeps_its_committed_shapes(layout):
+    committed = layout_digest.read(layout_digest.FIXTURE)
+    drawn = layout_digest.digest(layout.cell)
+    differ = sorted(layer for layer in set(committed) | set(drawn) if committed.get(layer) != drawn.get(layer))
+    assert not differ, f"shapes differ on {', '.join(differ)}"
+
+
+def test_digest_names_the_layer_that_moved(layout):
+    cell = layout.cell.copy("moved")
+    via = next(polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == primitives.LAYERS["via"])
+    via.translate(0.005, 0)
+    committed = layout_digest.digest(layout.cell)
+    drawn = layout_digest.digest(cell)
+    assert [layer for layer in committed if committed[layer] != drawn[layer]] == ["polygons %d/%d" % primitives.LAYERS["via"]]
+
+
+@pytest.mark.parametrize("text", ["", "labels 69/5 9 abc\n", "# Written by hand\n"])
+def test_garbled_digest_is_refused(tmp_path, text):
+    path = tmp_path / "shapes.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        layout_digest.read(path)
