@@ -26,7 +26,7 @@ deps:
 size: $(SIZES) $(REF_SIZES)
 
 $(SIZES) $(TRIM_SIZES) $(PREDICTIONS) &: design/crivo_sizer.toml crivo/sizer.py crivo/junctions.py crivo/netlist.py \
-		crivo/templates/crivo_core.spice.j2 crivo/templates/devices.spice.j2 $(wildcard crivo/layout/*.py) \
+		crivo/templates/crivo_core.spice.j2 crivo/templates/devices.spice.j2 $(wildcard crivo/layout/*.py crivo/layout/floorplans/*.py) \
 		signoff/comparator.limits.toml signoff/comparator.toml
 	$(PYTHON) -m crivo.sizer --output $(SIZES) --trim-output $(TRIM_SIZES) --predictions $(PREDICTIONS)
 
@@ -42,10 +42,10 @@ $(REF_SIZES) $(REF_PREDICTIONS) &: design/crivo_sizer.toml crivo/reference.py cr
 # the strips that the layout generator places for them.
 netlist: $(NETLIST) $(TILE_NETLIST) $(REF_NETLIST)
 
-$(NETLIST): $(SIZES) crivo/netlist.py crivo/templates/crivo_core.spice.j2 crivo/templates/devices.spice.j2 $(wildcard crivo/layout/*.py)
+$(NETLIST): $(SIZES) crivo/netlist.py crivo/templates/crivo_core.spice.j2 crivo/templates/devices.spice.j2 $(wildcard crivo/layout/*.py crivo/layout/floorplans/*.py)
 	$(PYTHON) -m crivo.netlist crivo_core --sizes $(SIZES) --output $@
 
-$(TILE_NETLIST): $(SIZES) $(TRIM_SIZES) crivo/netlist.py $(wildcard crivo/templates/*.j2) $(wildcard crivo/layout/*.py)
+$(TILE_NETLIST): $(SIZES) $(TRIM_SIZES) crivo/netlist.py $(wildcard crivo/templates/*.j2) $(wildcard crivo/layout/*.py crivo/layout/floorplans/*.py)
 	$(PYTHON) -m crivo.netlist crivo_tile --sizes $(SIZES) --sizes $(TRIM_SIZES) --output $@
 
 $(REF_NETLIST): $(REF_SIZES) crivo/netlist.py crivo/templates/crivo_ref.spice.j2 crivo/templates/devices.spice.j2
@@ -53,7 +53,7 @@ $(REF_NETLIST): $(REF_SIZES) crivo/netlist.py crivo/templates/crivo_ref.spice.j2
 
 layout: $(GDS)
 
-$(GDS): $(NETLIST) $(wildcard crivo/layout/*.py)
+$(GDS): $(NETLIST) $(wildcard crivo/layout/*.py crivo/layout/floorplans/*.py)
 	$(PYTHON) -m crivo.layout crivo_core --netlist $(NETLIST) --output $@
 
 # DEVICE TABLES

@@ -4,7 +4,8 @@ import shlex
 import sys
 from pathlib import Path
 
-from crivo.layout.core import build_core, junctions, read_netlist
+from crivo.layout.core import build_core, junctions
+from crivo.layout.reading import read_netlist
 
 EXTRACTION = Path("build/signoff/comparator/cells/crivo_core/flat.ext")
 NAMED = Path("build/signoff/comparator/netlists/crivo_core.spice")

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import jinja2
 
-from crivo.layout.core import junctions, parse_netlist
+from crivo.layout.core import junctions
+from crivo.layout.reading import parse_netlist
 
 TEMPLATES = Path(__file__).parent / "templates"
 

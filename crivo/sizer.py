@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from crivo import energy, junctions, spice, tables
-from crivo.layout import core, wiring
+from crivo.layout import core, reading, wiring
 from crivo.netlist import SizeError, check_size, render
 
 DESIGN = Path("design/crivo_sizer.toml")
@@ -918,7 +918,7 @@ class DrawingRefused(Exception):
 
 def draw(sizes):
     """Our layout generator's netlist and drawing of crivo_core with these sizes."""
-    netlist = core.parse_netlist(render("crivo_core.spice.j2", sizes, "sizer candidate"), "crivo_core")
+    netlist = reading.parse_netlist(render("crivo_core.spice.j2", sizes, "sizer candidate"), "crivo_core")
     try:
         return netlist, core.build(netlist)
     except ValueError as error:

@@ -9,7 +9,7 @@ import pytest
 
 from crivo import junctions, netlist
 from crivo.junctions import JunctionError
-from crivo.layout import core, primitives
+from crivo.layout import cell, core, primitives, reading
 from crivo.layout.primitives import Drawing, Finger
 from crivo.netlist import load_sizes, render
 
@@ -62,18 +62,18 @@ def test_pair_fingers_by_hand(tmp_path):
     # pitch apart, 0.40 + 0.17 + 2 x 0.055 = 0.68 um, on 3 um fingers. The
     # strip between a finger and its dummy is a single column, 0.28 um.
     found = core.core_junctions(core_netlist(tmp_path))
-    assert found["XM1_1"] == core.Junction(1.02, 3.68, 1.02, 3.68)
+    assert found["XM1_1"] == cell.Junction(1.02, 3.68, 1.02, 3.68)
     outer = [found[f"XM1_{index}"] for index in (0, 3)]
-    assert outer == [core.Junction(1.02, 3.68, 0.42, 3.28)] * 2
-    assert found["XMd1"] == core.Junction(0.42, 3.28, 0.84, 6.56)
+    assert outer == [cell.Junction(1.02, 3.68, 0.42, 3.28)] * 2
+    assert found["XMd1"] == cell.Junction(0.42, 3.28, 0.84, 6.56)
 
 
 def test_inverter_by_hand(tmp_path):
     # Single fingers of 2 um and 1 um, each between two end strips of 0.3 um
     path = core_netlist(tmp_path, output={"nfet": {"width": 2.0, "length": 0.5}, "pfet": {"width": 1.0, "length": 0.5}})
     found = core.core_junctions(path)
-    assert found["XMopn"] == core.Junction(0.6, 4.6, 0.6, 4.6)
-    assert found["XMopp"] == core.Junction(0.3, 2.6, 0.3, 2.6)
+    assert found["XMopn"] == cell.Junction(0.6, 4.6, 0.6, 4.6)
+    assert found["XMopp"] == cell.Junction(0.3, 2.6, 0.3, 2.6)
 
 
 def test_stacked_strip_widened_by_the_row_below(tmp_path):
@@ -386,7 +386,7 @@ def test_garbled_extraction_fails(tmp_path, text):
 
 def synthetic_extraction(tmp_path, path, change=0.0):
     """A Magic-like extraction of our own junctions, one value moved by CHANGE um2."""
-    netlist_of = core.read_netlist(path, "crivo_core")
+    netlist_of = reading.read_netlist(path, "crivo_core")
     found = core.junctions(netlist_of)
     gates = junction_extraction.gate_corners(core.build_core(path))
     instances = {"X" + item.name: item for fingers in netlist_of.devices.values() for item in fingers}
