@@ -205,10 +205,10 @@ def place_group(group, netlist, spread=0):
 
 
 def shared_strips(fingers, idle):
-    """Strips of the pair that carry the current of two fingers.
+    """Strips of a common-centroid pair that carry the current of two fingers.
 
     They take a column of contacts, a pad and a stub for each finger, so that
-    every finger sees the same resistance to its drain and tail tracks. With
+    every finger sees the same resistance to its drain and source tracks. With
     one path, the B fingers, whose middle source strip carries two currents,
     sat 37 ohm times the finger current higher than the A fingers, whose outer
     strips carry one current beside an idle dummy; a second column of contacts

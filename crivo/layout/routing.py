@@ -34,6 +34,10 @@ class Beside:
     right: str
 
 
+# Rows of each channel from the bottom. A row holds a net, twins, or a tuple of
+# these side by side. A net may take several rows of a channel. Nets listed
+# nowhere go to the channel marked FREE that reaches them, into the lowest row
+# without twins where they fit, or into new rows on top.
 FREE = "free"
 GAP = "gap"
 

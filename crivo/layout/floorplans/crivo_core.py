@@ -32,11 +32,6 @@ STACKS = (("clock_nfets", "clock_pfets"), ("latch_nfets", "latch_pfets"))
 # the two columns, and the latch groups spread at their centres to reach them.
 COLUMNS = ("pre_minus", "pre_plus")
 
-# Rows of each channel from the bottom. A row holds a net, twins, or a tuple of
-# these side by side. A net may take several rows of a channel. Nets listed
-# nowhere go to the channel marked FREE that reaches them, into the lowest row
-# without twins where they fit, or into new rows on top.
-#
 # Each pair of twins that share a span lies between two tracks of one static
 # net as wide as they are, so that both twins face the same conductors. The
 # pair's drain stubs reach higher than anything but the tail's stubs, which
