@@ -23,7 +23,7 @@ This release sizes the comparator core, crivo_core, with our sizer from the spec
 On a fresh machine with the tools above, two commands do all the set-up. Each installs the Python packages first.
 
     make         # tables, Pelgrom fit, sizes, netlist, layout and the sign-off run
-    make test    # unit tests, the same sign-off run, then the acceptance check
+    make test    # unit tests, the guard-ring check, the same sign-off run, then the acceptance check
 
 CI runs `.ci/run`, which checks that the tools are on PATH, calls `make test` and prints signoff/pending. `make test` builds the device tables and the Pelgrom fit before pytest, since the tests and the sizer read them. Make runs the table decks, and pytest its tests, in parallel on `JOBS` processes, one for each core by default.
 
@@ -32,6 +32,7 @@ CI runs `.ci/run`, which checks that the tools are on PATH, calls `make test` an
 | `make tables` | gm/ID tables of nfet_g5v0d10v5 and pfet_g5v0d10v5 at the nine corners, and their junction capacitance per area, perimeter and gate edge, in build/tables/ |
 | `make pelgrom` | Pelgrom coefficients of both devices from our own Monte Carlo, in build/tables/pelgrom.json |
 | `make size` | sizes of crivo_core, of the trim DAC and bias and of the reference in build/sizer/crivo_core.toml, crivo_trim.toml and crivo_ref.toml, and the sizer's predictions in build/sizer/crivo_core.json and crivo_ref.json |
+| `make guard-rings` | our guard-ring check of every drawn cell on its GDS, against design/guard_rings.toml (doc/layout.md) |
 | `make acceptance` | the benches of the delay, energy and offset rows on the schematic, then the sizer's predictions against both netlists |
 
 doc/devices.md describes the tables and the fit, doc/sizer.md the sizer and its acceptance check, doc/layout.md the layout generator, crivo_core's floorplan and its guard rings, doc/junctions.md the drain and source junctions that the netlists take from the layout, doc/wiring.md our wiring estimate from the drawing, doc/energy.md where the supply charge goes, doc/trim.md the trim DAC, its bias and the tile, doc/reference.md the reference, and doc/noise.md the noise bench. doc/crossings.md records the runs at the corners beyond the specification's. design/crivo_core.toml, design/crivo_trim.toml and design/crivo_ref.toml are the committed copies of the sizer's output, and signoff's rebuilt check holds them equal to it. After a change to design/crivo_sizer.toml, run `make size` and copy the new files over. A designer queries a table by hand:

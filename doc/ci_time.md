@@ -387,3 +387,7 @@ We ran `.ci/run` on fresh clones of commit 6ffb46b with an empty HOME and CI=tru
 | whole `.ci/run` | 1,297 s | 2,586 s |
 
 On 2 cores CI took 43.1 minutes, inside the plan's 60, against 32.4 minutes for commit adb3f92 on 2 cores of this machine, so crivo:budget is not listed. We did not time the CPU of these runs. pytest now takes about the same wall time on any number of cores, since the sizer's module runs on one worker. In a run of the unit tests on six cores, its three full searches took 77, 72 and 47 s. We then narrowed the delay-share test's search to the output inverters and the latch tail, which leaves two full searches.
+
+## Guard-ring check
+
+`make test` now runs our guard-ring check on the GDS after pytest, and the fault guard_ring_deleted rebuilds the layout in its copy and runs the check there. We ran `.ci/run` on a fresh clone of commit 220ff0a with an empty HOME and CI=true, on 8 cores. It exited 0 in 1,073 s with SIGNOFF OPEN, lock, rebuilt, drc, lvs and pex passed, all eight faults caught, guard_ring_deleted by the check's line for the missing ring, pytest 850 passed with the two listed misses, and the acceptance check passed with its listed schematic energy miss. The six rings passed the check. The check took 0.82 s of wall time in a second run on that clone. The faults took 223 s, against 221 s for commit 6ffb46b on 6 cores and 227 s for commit 21d13bf on 8 cores, so the new fault costs little. We did not run this commit on 2 cores. The last 2-core run, at commit 6ffb46b, took 43.1 minutes.
