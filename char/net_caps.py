@@ -10,18 +10,6 @@ COMPARE = importlib.util.spec_from_file_location("wiring_compare", Path(__file__
 wiring_compare = importlib.util.module_from_spec(COMPARE)
 COMPARE.loader.exec_module(wiring_compare)
 
-# Switching nets of node_caps, each side apart
-SIDES = {
-    "pre": ("pre_minus", "pre_plus"),
-    "latch": ("latch_minus", "latch_plus"),
-    "output": ("OUTP", "OUTN"),
-    "tail": ("tail",),
-    "clk1": ("clk1",),
-    "clk2": ("clk2",),
-    "clk_bar": ("clk_bar",),
-    "clk2_bar": ("clk2_bar",),
-    "latch_tail": ("latch_tail",),
-}
 FEMTO = 1e15
 
 
@@ -32,7 +20,7 @@ def device_caps(corner, sizes):
     junction = sizer.junction_caps(corner, layout["strips"])
     wire = layout["wiring"]
     found = {}
-    for name, nets in SIDES.items():
+    for name, nets in sizer.WIRED_NETS.items():
         drawn = max(wire[net] + junction.get(net, 0.0) for net in nets)
         for net in nets:
             found[net] = caps[name] - drawn + junction.get(net, 0.0)
@@ -61,7 +49,7 @@ def main(argv=None):
 
     print(f"| Net | Wiring, extracted (fF) | Devices, {args.corner} (fF) | Other side's wiring | Other side's devices |")
     print("|---|---|---|---|---|")
-    for name, nets in SIDES.items():
+    for name, nets in sizer.WIRED_NETS.items():
         wires = []
         for net in nets:
             total = sum(value for (first, _), value in pairs.items() if first == net)

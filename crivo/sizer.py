@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from crivo import energy, junctions, spice, tables
-from crivo.layout import core, reading, wiring
+from crivo.layout import cell, core, reading, wiring
 from crivo.netlist import SizeError, check_size, render
 
 DESIGN = Path("design/crivo_sizer.toml")
@@ -949,7 +949,7 @@ def layout_parasitics(sizes, technology=None):
     netlist, layout = draw(sizes)
     try:
         found = wiring.net_capacitance(layout, technology=technology)
-        strips = core.junctions(netlist)
+        strips = cell.placed_junctions(netlist, layout.groups.values())
     except wiring.WiringError as error:
         raise SizerError(f"wiring of the drawn core: {error}") from None
     missing = sorted(net for nets in WIRED_NETS.values() for net in nets if net not in found)

@@ -86,6 +86,11 @@ def junctions(netlist, floorplan):
     """
     groups = [group for row in layout_groups(netlist, floorplan) for group in row]
     check_coverage(netlist, groups)
+    return placed_junctions(netlist, groups)
+
+
+def placed_junctions(netlist, groups):
+    """The junction of every instance from groups already placed, as build leaves them in its Layout."""
     instances = {item.name: item for fingers in netlist.devices.values() for item in fingers}
     result = {}
     for placed in groups:

@@ -52,15 +52,15 @@ The cell's bounding box is 33.80 um x 19.52 um, 660 um2, on the design of commit
 
 | Net | Wiring, extracted (fF) | Devices, tt_27 (fF) | Other side's wiring | Other side's devices |
 |---|---|---|---|---|
+| clk_bar | 2.21 | 1.79 |  |  |
+| clk1 | 7.76 | 11.63 |  |  |
+| clk2_bar | 2.61 | 3.11 |  |  |
+| clk2 | 2.20 | 5.03 |  |  |
 | pre_minus / pre_plus | 6.09 | 7.58 | 6.10 | 7.58 |
 | latch_minus / latch_plus | 6.43 | 7.60 | 6.42 | 7.60 |
-| OUTP / OUTN | 1.22 | 0.95 | 1.22 | 0.95 |
 | tail | 9.02 | 75.19 |  |  |
-| clk1 | 7.76 | 11.63 |  |  |
-| clk2 | 2.20 | 5.03 |  |  |
-| clk_bar | 2.21 | 1.79 |  |  |
-| clk2_bar | 2.61 | 3.11 |  |  |
 | latch_tail | 3.26 | 3.09 |  |  |
+| OUTP / OUTN | 1.22 | 0.95 | 1.22 | 0.95 |
 
 The two sides of each pair of nets agree to 0.01 fF in their wiring, and their devices are alike by construction. The tail carries the pair's gates and its ten junctions, which is why its devices dwarf its wiring. doc/wiring.md compares our own wiring estimate from the drawing with Magic's, net by net.
 
