@@ -1,6 +1,6 @@
 # Trim DAC, bias and tile
 
-The tile adds a 5-bit trim DAC (crivo_dac) and its bias cell (crivo_bias) to crivo_core. The DAC sinks a small current from one preamp drain during evaluation, which moves the comparator's offset by a code-controlled amount. The ADC's calibration logic finds the code once with the inputs shorted and keeps it. In this issue the three cells exist as schematics only. Their layout comes with the tile's in a later issue.
+The tile adds a 5-bit trim DAC (crivo_dac) and its bias cell (crivo_bias) to crivo_core. The DAC sinks a small current from one preamp drain during evaluation, which moves the comparator's offset by a code-controlled amount. The ADC's calibration logic finds the code with the inputs shorted, at the temperature where the converter runs, and must search again once the temperature has moved, since the LSB follows temperature (Special cases). In this issue the three cells exist as schematics only. Their layout comes with the tile's in a later issue.
 
 ## Design
 
@@ -53,7 +53,7 @@ The sizer (doc/sizer.md) sizes the trim cells from design/crivo_sizer.toml and w
 ## Special cases
 
 - **Vcm.** A unit is a fixed current while the pair's gm follows Vcm, so a code found at 1.65 V corrects a different offset at other Vcm values (the second review's case 2).
-- **Temperature.** The unit current is the same at every corner, but the pair's gm is not, so the LSB in millivolts grows with temperature.
+- **Temperature.** At a fixed IREF the unit current is the same at every corner. crivo_ref's IREF rises with temperature (Reference, Results), and the unit current follows it, so the LSB in millivolts grows with temperature through both the unit and the pair's gm. A code found at one temperature corrects a different offset at another.
 
 ## What was tried before this design
 
@@ -189,7 +189,7 @@ The tt_27 LSB of 1.077 mV over the unit's 0.1543 uA gives 6.98 mV/uA, within 1 %
 
 The check takes the list of corners the run should hold, the specification's nine under `make trim-transfer`, and fails on a corner folder that is missing or was not asked for.
 
-The LSB grows by more than half from -40 C to 125 C, because the unit current is fixed while the pair's gm falls with temperature. A code found at one temperature therefore corrects a different offset at another. The ADC calibrates at its operating temperature, so we leave it so, but the trim range at -40 C, 12.85 to 14.20 mV, is short of the 14.69 mV that three extracted sigma ask at tt_27. The trimmed_offset row is held at tt_27 only, so this stands in signoff/pending as crivo:trim:cold_reach. We did not measure the offset sigma at -40 C.
+The bench holds IREF at 5 uA, so the unit current is fixed, and the LSB grows by more than half from -40 C to 125 C because the pair's gm falls with temperature. The trim range at -40 C, 12.85 to 14.20 mV, is short of the 14.69 mV that three extracted sigma ask at tt_27. The trimmed_offset row is held at tt_27 only, so this stands in signoff/pending as crivo:trim:cold_reach. We did not measure the offset sigma at -40 C.
 
 The LSB also grows faster than the unit current. Units of 0.140 uA gave 0.982 mV and units of 0.154 uA gave 1.088 mV at tt_27, in transfer runs of this issue's work on the tile with 36 and 33 replica sinks. The design file's 7.05 mV/uA comes from the second and holds only near the chosen unit.
 
@@ -209,7 +209,7 @@ The dac_headroom row sweeps the drain of one unit of the plus half at every corn
 | ff_27 | 0.1545 | 0.1535 | 0.267 | 0.267 | 0.998 | 1.010 | 0.995 |
 | ff_125 | 0.1558 | 0.1538 | 0.313 | 0.311 | 0.920 | 0.938 | 0.986 |
 
-Currents are in uA and levels in V. The unit current stays within 1.8 % over the corners, and the sizer's within 1.6 % of it. A unit keeps 95 % of its current down to 0.44 V or less, under the 0.8 V that the preamp drain reaches in an evaluation. The sizer reads the headroom up to 0.13 V high at the slow corners, on the safe side.
+Currents are in uA and levels in V. The bench holds IREF at 5 uA. The unit current then stays within 1.8 % over the corners, and the sizer's within 1.6 % of it. A unit keeps 95 % of its current down to 0.44 V or less, under the 0.8 V that the preamp drain reaches in an evaluation. The sizer reads the headroom up to 0.13 V high at the slow corners, on the safe side.
 
 ### Trimmed offset
 
