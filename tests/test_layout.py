@@ -4,7 +4,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from crivo.layout import core, primitives
+from crivo.layout import cell, core, primitives
 from crivo.layout.primitives import Box, Drawing, Finger, RuleError
 from crivo.netlist import load_sizes, render
 
@@ -89,6 +89,37 @@ def test_core_is_on_grid(layout):
     points += [label.origin for label in layout.cell.labels]
     off = [point for point in points for value in point if abs(value * 1000 / 5 - round(value * 1000 / 5)) > 1e-6]
     assert not off
+
+
+# THICK-OXIDE MARKER
+
+
+def marker_boxes(drawn):
+    return [polygon.bounding_box() for polygon in drawn.polygons if (polygon.layer, polygon.datatype) == primitives.LAYERS["hvi"]]
+
+
+def test_marker_encloses_every_diffusion_and_tap(layout):
+    [((left, bottom), (right, top))] = marker_boxes(layout.cell)
+    least = min(
+        min(x0 - left, y0 - bottom, right - x1, top - y1)
+        for polygon in layout.cell.polygons
+        if (polygon.layer, polygon.datatype) in (primitives.LAYERS["diff"], primitives.LAYERS["tap"])
+        for (x0, y0), (x1, y1) in [polygon.bounding_box()]
+    )
+    assert least >= 0.18 - 1e-9
+
+
+def tap_near_edge(margin_um):
+    """A tap whose implant reaches margin_um past its right edge."""
+    drawn = gdstk.Cell("edge")
+    drawn.add(gdstk.rectangle((0, 0), (1, 1), *primitives.LAYERS["tap"]))
+    drawn.add(gdstk.rectangle((-0.5, -0.5), (1 + margin_um, 1.5), *primitives.LAYERS["psdm"]))
+    return drawn
+
+
+@pytest.mark.parametrize("margin, right", [(0.125, 1180), (0.175, 1180), (0.185, 1185)])
+def test_marker_grows_only_where_a_tap_is_too_near(margin, right):
+    assert cell.thick_oxide_marker(tap_near_edge(margin)) == Box(-500, -500, right, 1500)
 
 
 # GUARD RINGS

@@ -3,7 +3,8 @@ from dataclasses import dataclass
 import gdstk
 
 from crivo.layout.placement import bridge_implants, check_coverage, draw_wells, layout_groups
-from crivo.layout.primitives import Box, Drawing, chain_junctions, nm
+from crivo.layout import rules
+from crivo.layout.primitives import LAYERS, Box, Drawing, chain_junctions, nm
 from crivo.layout.routing import plan_routes, route
 
 
@@ -56,12 +57,23 @@ def build(netlist, floorplan):
     draw_wells(drawing, rows)
 
     # One thick-oxide marker over the whole tile, so no device straddles its edge
-    (x0, y0), (x1, y1) = drawing.cell.bounding_box()
-    drawing.rect("hvi", Box(nm(x0), nm(y0), nm(x1), nm(y1)))
+    drawing.rect("hvi", thick_oxide_marker(drawing.cell))
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(drawing.cell)
     return Layout(library, drawing.cell, {group.group.name: group for group in groups}, tracks)
+
+
+def thick_oxide_marker(cell):
+    """The tile's bounding box, grown where a diffusion or tap lies nearer its edge than difftap.22 allows."""
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    marker = Box(nm(x0), nm(y0), nm(x1), nm(y1))
+    enclosure = nm(rules.DIFFTAP_22)
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) in (LAYERS["diff"], LAYERS["tap"]):
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            marker = marker.union(Box(nm(x0), nm(y0), nm(x1), nm(y1)).grow(enclosure))
+    return marker
 
 
 # JUNCTIONS

@@ -17,6 +17,7 @@ DIFFTAP_15B = 0.37  # hv n+ diff to hv p+ tap
 DIFFTAP_17 = 0.33  # nwell enclosure of hv p+ diff (0.18 at 1.8 V, difftap.8)
 DIFFTAP_19 = 0.33  # nwell enclosure of hv n+ tap (0.18 at 1.8 V, difftap.10)
 DIFFTAP_20 = 0.76  # hv diff or tap in nwell to p+ tap
+DIFFTAP_22 = 0.18  # thick-oxide marker enclosure of diff or tap
 
 # POLY
 POLY_1A = 0.15  # width
