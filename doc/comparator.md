@@ -70,9 +70,11 @@ All figures are on the extracted crivo_core, from `signoff run signoff/comparato
 | energy_over_vcm (own) | at most 3 pJ | 2.278 pJ | ff_125, Vcm 3.0 V | 2.639 pJ |
 | delay_over_vcm (own) | at most 4 ns | 1.035 ns | ss_125, Vcm 1.4 V | 0.826 ns |
 | static_current | at most 100 nA | 31.5 nA | ss_125, Vcm 1.4 V | 41.9 nA |
-| tile_area (stretch), core alone | at most 10000 um2 | 660 um2 | 33.80 um x 19.52 um | 681 um2 |
+| tile_area (stretch), core alone | at most 10000 um2 | 661 um2 | 33.86 um x 19.52 um | 681 um2 |
 | losing_output (own) | at most 0.5 V | 0.117 V | ff_125, Vcm 1.4 V | 0.132 V |
 | overload_recovery (own) | both right | both right everywhere | | |
+
+The tile_area row alone comes from a later run, the same sign-off in CI on commit 18bcc66, which gave 660.95 um2. That commit moved only the thick-oxide marker of the drawing, which now sets the cell's right edge (Layout of crivo_core, Floorplan of crivo_core).
 
 The sizer traded delay for energy. The core draws 15 % less at ff_125 and is 37 % slower, well inside the delay row. doc/sizer.md (Acceptance) discusses the rise of the extracted sigma, which the schematic does not show.
 
